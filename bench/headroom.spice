@@ -1,0 +1,99 @@
+* Output stack headroom
+
+.include ../ip/pa_bias.spice
+.include ../ip/pa_trim_dac.spice
+.include ../ip/pa_replica.spice
+.include ../ip/pa_output.spice
+
+.param code=0
+
+* Supplies
+Vsupply vdd 0 {vdd}
+Vdrain drain 0 {vddpa}
+
+* Enable and trim pins through 1 kohm
+Renable vdd en 1k
+Vtrim0 trim0_source 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Vtrim1 trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim2 trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vtrim3 trim3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vtrim4 trim4_source 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Rtrim0 trim0_source trim0 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim3 trim3_source trim3 1k
+Rtrim4 trim4_source trim4 1k
+
+* Bias, DAC, replica and output stack
+* Each feed passes through a 0 V source. Sweeping that source takes voltage
+* away from the feed, and the headroom is the voltage taken when the feed's
+* current has fallen 1% below the line of its own output conductance.
+Xbias en enb iref_sink idrv_source vcaso vcasd vdd 0 pa_bias
+Viref_shift iref_dac iref_sink 0
+Xdac iref_dac irep_dac trim0 trim1 trim2 trim3 trim4 enb vdd 0 pa_trim_dac
+Virep_shift irep_dac irep 0
+Xreplica irep gate 0 pa_replica
+Xoutput gate drain vcaso 0 pa_output
+
+* Driver gate replica as the IDRV load
+Vidrv_shift idrv_source idrv_diode 0
+Xidrv_load idrv_diode idrv_diode 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ; as the driver's replica
+
+* Stack at its knee, gate driven
+Vknee_gate knee_gate 0 1.2
+Vknee_drain knee_drain 0 0.8
+Xknee knee_gate knee_drain vcaso 0 pa_output
+
+.control
+set num_threads=1
+
+* Reference, cascode gate and knee
+alterparam code=31
+reset
+op
+let iref_ua = i(viref_shift)*1e6
+let idrv_ua = i(vidrv_shift)*1e6
+let vcaso_v = v(vcaso)
+let stack_ma_at_0v8 = -i(vknee_drain)*1e3
+print iref_ua idrv_ua vcaso_v stack_ma_at_0v8
+
+* Knee of a feed
+* The headroom is the voltage taken from the feed when its current has fallen
+* 1% below the line of its own output conductance. The least of every feed is
+* kept in a variable, because each sweep starts a new plot.
+set feed_min = 10
+
+* IREF sink
+dc viref_shift 0 1.5 5m
+let current = i(viref_shift)
+.include headroom_knee.spice
+meas dc headroom_iref_v when knee=0 cross=1
+let candidate = headroom_iref_v
+.include headroom_least.spice
+
+* IDRV source
+dc vidrv_shift 0 1.5 5m
+let current = i(vidrv_shift)
+.include headroom_knee.spice
+meas dc headroom_idrv_v when knee=0 cross=1
+let candidate = headroom_idrv_v
+.include headroom_least.spice
+
+* DAC at codes 0, 8, 24 and 31
+foreach code 0 8 24 31
+  alterparam code=$code
+  reset
+  op
+  dc virep_shift 0 1.5 5m
+  let current = i(virep_shift)
+  .include headroom_knee.spice
+  meas dc headroom_dac_v$code when knee=0 cross=1
+  let candidate = headroom_dac_v$code
+  .include headroom_least.spice
+end
+
+let feed_headroom_min_v = $feed_min
+print feed_headroom_min_v
+.endc
+
+.end

@@ -1,0 +1,5 @@
+* Least feed headroom
+
+if candidate < $feed_min
+  set feed_min = "$&candidate"
+end

@@ -1,0 +1,107 @@
+* RF power sweep
+
+.include pa_fixture.spice
+
+* Power steps
+* Available power rises from -19 dBm in 1 dB steps of 0.15 us. The last 10
+* cycles of each step are measured. Each rise takes 5 ns, because a sudden
+* step in amplitude stalls the time step at full drive.
+.param step_time=0.15u first_dbm=-19 steps=15
+.param rf_on={1 - trimming}
+Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, ({first_dbm} + min({steps - 1}, floor(time/{step_time}) - 1 + min(1, (time - {step_time}*floor(time/{step_time}))/5n)))/10))*sin(5.749114556e9*time)
+Rsource rf_source rfin 50
+Rload rfout 0 50
+
+.save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
+.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xoutput.mid) v(xapplication.vsspa_pad)
+.save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
+
+* Gear integration keeps the hard-driven steps from stalling the time step
+.options klu method=gear
+
+.control
+set num_threads=1
+.include trim_search.spice
+
+* Sweep at 40 points a cycle
+tran 27p 2.25u 0 27p
+let sweep_steps = 15
+let sweep_step_time = 0.15u
+
+* Products for the fundamental and second harmonic
+let omega = 2*pi*915e6
+let period = 1/915e6
+let out_c1 = v(rfout)*cos(omega*time)
+let out_s1 = v(rfout)*sin(omega*time)
+let out_c2 = v(rfout)*cos(2*omega*time)
+let out_s2 = v(rfout)*sin(2*omega*time)
+let input_current = (v(rf_source) - v(rfin))/50
+let in_vc = v(rfin)*cos(omega*time)
+let in_vs = v(rfin)*sin(omega*time)
+let in_ic = input_current*cos(omega*time)
+let in_is = input_current*sin(omega*time)
+let supply_power = -v(vdd_board)*i(vvdd) - v(vddpa_board)*i(vvddpa)
+
+* Terminal pairs of the signal-path lv devices
+let output_ds = v(xapplication.xamplifier.xoutput.mid) - v(xapplication.vsspa_pad)
+let output_dg = v(xapplication.xamplifier.xoutput.mid) - v(xapplication.xamplifier.gate)
+let output_gs = v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad)
+let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
+let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
+let driver_gs = v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad)
+
+* One line a step
+echo "# pin_dbm pout_dbm phase_deg pdc_mw h2_dbc lv_vmax_v" > rf_sweep.txt
+let step = 0
+while step < sweep_steps
+  let window_end = (step + 1)*sweep_step_time
+  let window_start = window_end - 10*period
+  meas tran out_c1_integral integ out_c1 from=$&window_start to=$&window_end
+  meas tran out_s1_integral integ out_s1 from=$&window_start to=$&window_end
+  meas tran out_c2_integral integ out_c2 from=$&window_start to=$&window_end
+  meas tran out_s2_integral integ out_s2 from=$&window_start to=$&window_end
+  meas tran in_vc_integral integ in_vc from=$&window_start to=$&window_end
+  meas tran in_vs_integral integ in_vs from=$&window_start to=$&window_end
+  meas tran in_ic_integral integ in_ic from=$&window_start to=$&window_end
+  meas tran in_is_integral integ in_is from=$&window_start to=$&window_end
+  meas tran supply_power_mean avg supply_power from=$&window_start to=$&window_end
+  meas tran output_ds_max max output_ds from=$&window_start to=$&window_end
+  meas tran output_dg_max max output_dg from=$&window_start to=$&window_end
+  meas tran output_gd_max min output_dg from=$&window_start to=$&window_end
+  meas tran output_gs_max max output_gs from=$&window_start to=$&window_end
+  meas tran output_gs_min min output_gs from=$&window_start to=$&window_end
+  meas tran driver_ds_max max driver_ds from=$&window_start to=$&window_end
+  meas tran driver_dg_max max driver_dg from=$&window_start to=$&window_end
+  meas tran driver_gd_max min driver_dg from=$&window_start to=$&window_end
+  meas tran driver_gs_max max driver_gs from=$&window_start to=$&window_end
+  meas tran driver_gs_min min driver_gs from=$&window_start to=$&window_end
+
+  * Fourier coefficients over 10 cycles
+  let scale = 2/(10*period)
+  let out1 = scale*(out_c1_integral + j(out_s1_integral))
+  let out2 = scale*(out_c2_integral + j(out_s2_integral))
+  let vin = scale*(in_vc_integral + j(in_vs_integral))
+  let iin = scale*(in_ic_integral + j(in_is_integral))
+  let pin_w = 0.5*real(vin*conj(iin))
+  let pout_w = 0.5*mag(out1)^2/50
+  let pin_dbm = 10*log10(pin_w) + 30
+  let pout_dbm = 10*log10(pout_w) + 30
+  let phase_deg = 180/pi*(ph(out1) - ph(vin))
+  let pdc_mw = 1000*supply_power_mean
+  let h2_dbc = 20*log10(mag(out2)/mag(out1))
+
+  * Largest lv terminal-pair voltage
+  let lv_vmax = output_ds_max
+  foreach pair output_dg_max -output_gd_max output_gs_max -output_gs_min driver_ds_max driver_dg_max -driver_gd_max driver_gs_max -driver_gs_min
+    let candidate = $pair
+    if candidate > lv_vmax
+      let lv_vmax = candidate
+    end
+  end
+
+  echo "$&pin_dbm $&pout_dbm $&phase_deg $&pdc_mw $&h2_dbc $&lv_vmax" >> rf_sweep.txt
+  let step = step + 1
+end
+.endc
+
+.end

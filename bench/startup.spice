@@ -1,0 +1,81 @@
+* Bias start-up from a slow supply ramp
+
+* Ramped copy
+Vramp supply_ramped 0 PWL(0 0 1m {vdd} 1.2m {vdd})
+Rramp supply_ramped vdd_ramped 1
+Renable_ramped vdd_ramped en_ramped 1k
+Vpin_ramped vdd_ramped pin_ramped 0
+Xramped en_ramped enb_ramped iref_ramped idrv_ramped vcaso_ramped vcasd_ramped pin_ramped 0 pa_bias
+Vref_ramped dac_ramped iref_ramped 0
+Xdac_ramped dac_ramped dac_ramped vdd_ramped vdd_ramped sg13_hv_pmos w=20u l=2u ng=4
+Vdrv_ramped idrv_ramped drv_ramped 0
+Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Cenb_ramped enb_ramped 0 50f
+
+* Forced copy
+Vforced supply_forced 0 {vdd}
+Rforced supply_forced vdd_forced 1
+Renable_forced vdd_forced en_forced 1k
+Xforced en_forced enb_forced iref_forced idrv_forced vcaso_forced vcasd_forced vdd_forced 0 pa_bias
+Vref_forced dac_forced iref_forced 0
+Xdac_forced dac_forced dac_forced vdd_forced vdd_forced sg13_hv_pmos w=20u l=2u ng=4
+Vdrv_forced idrv_forced drv_forced 0
+Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Cenb_forced enb_forced 0 50f
+
+* Start both references with current flowing
+.ic v(xforced.flat_ngate)=0.8 v(xforced.flat_pgate)={vdd-0.9}
+.ic v(xforced.gm_ngate)=0.9 v(xforced.gm_pgate)={vdd-0.9}
+
+* Disabled copy
+Vdisabled supply_disabled 0 {vdd}
+Rdisabled supply_disabled vdd_disabled 1
+Renable_disabled en_disabled 0 1k
+Vpin_disabled vdd_disabled pin_disabled 0
+Xdisabled en_disabled enb_disabled iref_disabled idrv_disabled vcaso_disabled vcasd_disabled pin_disabled 0 pa_bias
+Xdac_disabled iref_disabled iref_disabled vdd_disabled vdd_disabled sg13_hv_pmos w=20u l=2u ng=4
+Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Cenb_disabled enb_disabled 0 50f
+
+.control
+set num_threads=1
+save vref_ramped#branch vref_forced#branch vdrv_ramped#branch vpin_ramped#branch vpin_disabled#branch vcaso_ramped vcasd_ramped
+tran 1u 1.2m 0 5u
+
+* Average over the settled tail
+let measured_iref_ramped = -1
+let measured_iref_forced = -1
+let measured_idrv_ramped = -1
+let measured_idd_ramped = -1
+let measured_idd_disabled = -1
+let measured_vcaso_ramped = -1
+let measured_vcasd_ramped = -1
+meas tran measured_iref_ramped avg i(vref_ramped) from=1.15m to=1.2m
+meas tran measured_iref_forced avg i(vref_forced) from=1.15m to=1.2m
+meas tran measured_idrv_ramped avg i(vdrv_ramped) from=1.15m to=1.2m
+meas tran measured_idd_ramped avg i(vpin_ramped) from=1.15m to=1.2m
+meas tran measured_idd_disabled avg i(vpin_disabled) from=1.15m to=1.2m
+meas tran measured_vcaso_ramped avg v(vcaso_ramped) from=1.15m to=1.2m
+meas tran measured_vcasd_ramped avg v(vcasd_ramped) from=1.15m to=1.2m
+
+* Refuse a short run or a failed measurement
+let time_end = time[length(time) - 1]
+if time_end < 1.2m - 1n | measured_iref_forced < 1e-6 | measured_iref_ramped = -1 | measured_idrv_ramped = -1 | measured_idd_ramped = -1 | measured_idd_disabled = -1 | measured_vcaso_ramped = -1 | measured_vcasd_ramped = -1
+  echo "error: a start-up measurement failed or the forced reference is off"
+  quit 1
+end
+
+let iref_ratio = measured_iref_ramped / measured_iref_forced
+let iref_ua = measured_iref_ramped * 1e6
+let idrv_ua = measured_idrv_ramped * 1e6
+let idd_ua = measured_idd_ramped * 1e6
+let idd_off_ua = measured_idd_disabled * 1e6
+echo "iref_ratio = $&iref_ratio"
+echo "iref_ua = $&iref_ua"
+echo "idrv_ua = $&idrv_ua"
+echo "vcaso_v = $&measured_vcaso_ramped"
+echo "vcasd_v = $&measured_vcasd_ramped"
+echo "idd_ua = $&idd_ua"
+echo "idd_off_ua = $&idd_off_ua"
+.endc
+.end

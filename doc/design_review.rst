@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults they could show.
+A second reading of the plan and the specification added cases S1 to S4. The
+table keeps each case that held, its fix, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold and 1.8 V a cascode bias made of a Vgs(lv) plus Vgs(hv)
+       diode stack leaves its DAC feed 0 to 0.15 V, so the replica current
+       collapses at high codes and the two trim readings come out equal.
+     - serious
+     - The replica is the lv device alone, as a diode near 0.6 V. The
+       cascode gates come from a switched rppd divider on VDD, VCASO at
+       0.82 VDD and VCASD at 0.72 VDD, each tap with at least 20 pF.
+     - ``headroom`` bench at tt and ss_cold, rows ``feed_headroom`` (every
+       feed at least 0.3 V at codes 0, 8, 24 and 31).
+   * - R2
+     - An hv cascode of 320 um at L 0.45 um needs more than 1.75 V on its
+       gate to pass 40 mA at ss_cold, so the knee is 0.9 to 1.2 V and P1dB
+       falls to 8 to 9 dBm.
+     - serious
+     - hv 1600 um (the 1000 to 1100 um of the plan still gave a 0.8 V knee at
+       ss_hot), lv 350 um, choke tuned for the larger drain.
+     - ``headroom`` row ``stack_current`` (at least 45 mA at 0.8 V drain,
+       ss_cold), ``rf`` rows ``p1db`` and ``lv_stress``.
+   * - R3
+     - A gain budget of 21 dB at tt leaves 17.5 to 18.7 dB at ss_hot after
+       mobility and passive losses.
+     - serious
+     - Budget of 22 dB at tt. The driver current follows a constant-gm
+       reference, so its gm holds at 85 C.
+     - ``sp`` row ``gain`` at every corner, ``rf`` row ``pae``.
+   * - R4
+     - The driver cascode bias repeated the diode stack of R1.
+     - serious
+     - An lv diode replica of the driver input device, fed by IDRV through
+       an rppd, and its own divider tap VCASD with its own bypass.
+     - ``headroom`` (IDRV feed), ``sp`` at ss_cold.
+   * - R5
+     - An on-die VDDPA bypass with an off-die choke either shorts the drain
+       or puts the choke on the die.
+     - major
+     - VDDPA is the drain pad with no on-die bypass. Choke and trap are
+       application parts with their bond wire.
+     - ``sp`` and ``rf`` through ``bench/pa_application.spice``.
+   * - R6
+     - An output DC block of a few pF adds tens of ohms to the loadline.
+     - major
+     - 40 pF cap_cmim (4.3 ohm at 915 MHz).
+     - ``rf`` row ``p1db``, ``sp`` row ``gain``.
+   * - R7
+     - A 1 ms ramp and microsecond bias settling make the RF sweep about
+       470,000 timepoints, 7 to 15 minutes a corner.
+     - major
+     - The function bench ramps in 2 us. RF-path bias nodes settle within
+       60 ns, so each 1 dB step lasts 0.15 us. The DAC is one device for
+       each binary weight, which doubled the timepoint rate.
+     - CPU time of every bench in the ``signoff run`` report.
+   * - R8
+     - With EN low and the cascode gates held high, the lv drain rises to
+       VDD minus Vth(hv), above 1.5 V.
+     - serious
+     - EN low switches the divider off and pulls both cascode gates and the
+       output gate to VSS.
+     - ``function`` rows ``disabled_current`` and ``lv_disabled``.
+   * - S1
+     - Trimming at each corner's own temperature hides the drift of a
+       shipped part. The reference that the DAC copies rises about 30% from
+       27 to 85 C.
+     - serious
+     - The code is found at 27 C and 2.0 V for each process and mismatch
+       sample and then held at the corner, in ``trim`` and in every RF
+       bench. The DAC copies a temperature-flat reference of its own.
+     - ``trim`` row ``iq_trim``, and the trim search in ``function``,
+       ``sp``, ``rf`` and ``idle``.
+   * - S2
+     - With VSS taken straight to board ground, the benches miss the
+       feedback loop through the ground bond wires.
+     - serious
+     - VSS has two pads and VSSPA, the output stage's own ground, has four,
+       each with a 1 nH wire. The cascode-gate bypass returns to VSSPA.
+     - ``sp`` row ``stability`` and every RF bench.
+   * - S3
+     - The lv stress is simulated cold, but its worst case is 2.2 V at 85 C.
+     - major
+     - The ``rf`` bench also runs at ff, 2.2 V and 85 C.
+     - Row ``lv_stress_hot``.
+   * - S4
+     - IREF defined as a source into a PMOS diode that also hangs from VDD
+       gives the DAC no current.
+     - serious
+     - pa_bias sinks IREF through an NMOS drain from the DAC's PMOS diode,
+       and sources IDRV into the driver's NMOS diode.
+     - ``startup`` loads IREF with the DAC's PMOS diode, ``headroom``
+       prints the IREF sink headroom.

@@ -1,0 +1,70 @@
+* Bias generator
+.subckt pa_bias EN ENB IREF IDRV VCASO VCASD VDD VSS
+
+* Enable buffer
+XinvN1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; hv because VDD reaches 2.2 V
+XinvP1 ENB EN VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 ; drives about 0.1 pF in a few ns
+XinvN2 enable ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; two gates of load
+XinvP2 enable ENB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; two gates of load
+
+* Flat reference core
+* The core runs in moderate inversion, so rsil and rppd share the resistance about equally
+* rather than in the strong-inversion ratio; the mix was set by a temperature sweep at tt.
+XflatP1 flat_ngate flat_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; Vsg near 0.9 V at 20 uA for 1.8 V headroom
+XflatP2 flat_pgate flat_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; matches XflatP1
+XflatN1 flat_ngate flat_ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 ; 20 uA in moderate inversion
+XflatN2 flat_pgate flat_ngate flat_source VSS sg13_hv_nmos w=64u l=2u ng=8 ; four times XflatN1
+XflatRsil flat_source flat_mid VSS rsil w=0.5u l=198u ; 2.7 kohm at +3100 ppm/K, drawn folded
+XflatRppd flat_mid VSS VSS rppd w=1u l=9.9u ; 2.6 kohm at +170 ppm/K, sets the flat mix
+
+* Flat reference output
+XflatOut IREF flat_ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 ; copy of XflatN1 sinks 20 uA
+
+* Flat reference start-up and disable
+XflatKickLoad flat_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled
+XflatKickSense flat_kick flat_ngate VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; outsinks the load once running
+XflatKick flat_pgate flat_kick flat_ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; injects until the core runs
+XflatKickOff flat_kick ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the kick off when disabled
+XflatOffN flat_ngate ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; gate to VSS when disabled
+XflatOffP flat_pgate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
+
+* Constant-gm reference core
+XgmP1 gm_ngate gm_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; 25 uA a branch
+XgmP2 gm_pgate gm_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; matches XgmP1
+XgmN1 gm_ngate gm_ngate VSS VSS sg13_hv_nmos w=8u l=2u ng=1 ; 25 uA in strong inversion
+XgmN2 gm_pgate gm_ngate gm_source VSS sg13_hv_nmos w=32u l=2u ng=4 ; four times XgmN1
+XgmR gm_source VSS VSS rppd w=1u l=22.9u ; 6.0 kohm sets gm of XgmN1 and 50 uA at tt
+
+* Constant-gm reference output
+XgmOut IDRV gm_pgate VDD VDD sg13_hv_pmos w=80u l=2u ng=8 ; twice XgmP2 sources 50 uA
+
+* Constant-gm start-up and disable
+XgmKickLoad gm_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled
+XgmKickSense gm_kick gm_ngate VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; outsinks the load once running
+XgmKick gm_pgate gm_kick gm_ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; injects until the core runs
+XgmKickOff gm_kick ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the kick off when disabled
+XgmOffN gm_ngate ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; gate to VSS when disabled
+XgmOffP gm_pgate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
+
+* Cascode gate string
+* A copy of the flat reference feeds an rppd string, so both gates hold
+* their voltage over the supply range. A divider on VDD moved the output lv
+* drain with the supply, and a part trimmed at 2.0 V drifted 9% at 1.8 V.
+XstringSource VCASO flat_pgate VDD VDD sg13_hv_pmos w=400u l=2u ng=40 ; ten times XflatP2, 200 uA
+XstringMid VCASO VCASD VSS rppd w=2u l=6.6u ; 0.9 kohm parts the two taps
+XstringBottom VCASD VSS VSS rppd w=2u l=55.5u ; 7.25 kohm, VCASO near 1.6 V at tt
+XcapDriver VCASD VSS cap_cmim w=118u l=118u ; 21 pF
+XpullOutput VCASO ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
+XpullDriver VCASD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
+
+* Wire loads
+XwireIref IREF VSS cparasitic c=10f ; route to the trim DAC mirror
+XwireIdrv IDRV VSS cparasitic c=10f ; route to the driver replica
+XwireVcaso VCASO VSS cparasitic c=10f ; route to the output hv gate
+XwireVcasd VCASD VSS cparasitic c=10f ; route to the driver hv gate
+XwireEnb ENB VSS cparasitic c=8f ; route to the DAC switches
+XwireEn EN VSS cparasitic c=3f ; pin to buffer
+XwireEnable enable VSS cparasitic c=3f ; two disable gates
+XwireFlatGate flat_ngate VSS cparasitic c=3f ; across the block to the IREF sink
+XwireGmGate gm_pgate VSS cparasitic c=3f ; across the block to the IDRV source
+.ends pa_bias

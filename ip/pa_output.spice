@@ -1,0 +1,24 @@
+* Output stack
+
+.subckt pa_output IN DRAIN VCASO VSS
+
+* Common-source device
+* 350 um: 7 mA quiescent near threshold, 40 mA peak at 0.2 V drain
+Xcommon_source MID IN VSS VSS sg13_lv_nmos w=350u l=0.13u ng=100
+
+* Cascode device
+* 1600 um: at ss_hot 1.8 V it passes the 40 mA peak with its drain at 0.6 V
+* L 0.45 um: the hv minimum, for the drain peak near 3.3 V
+Xcascode DRAIN VCASO MID VSS sg13_hv_nmos w=1600u l=0.45u ng=200
+
+* Cascode gate bypass
+* 21 pF returns to the output stage's own ground, because a bypass to the
+* driver's ground closes a reverse path through the VSS bond wires (K fell to 0.4).
+Xgate_bypass VCASO VSS cap_cmim w=118u l=118u
+
+* Wire loads
+Xwire_mid MID VSS cparasitic c=30f
+Xwire_drain DRAIN VSS cparasitic c=60f
+Xwire_gate IN VSS cparasitic c=25f
+
+.ends pa_output

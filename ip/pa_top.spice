@@ -1,0 +1,35 @@
+* Amplifier top level
+
+.subckt pa_top RFIN RFOUT VDDPA VDD VSS VSSPA EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* Bias and trim
+Xbias EN ENB IREF IDRV VCASO VCASD VDD VSS pa_bias
+Xdac IREF IREP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ENB VDD VSS pa_trim_dac
+Xreplica IREP GATE VSSPA pa_replica
+
+* Signal path
+Xdriver RFIN GATE VCASD IDRV VDD VSS pa_driver
+Xoutput GATE VDDPA VCASO VSSPA pa_output
+
+* Output DC block
+* 40 pF: under 5 ohm at 915 MHz, so the loadline stays 50 ohm
+Xoutput_block VDDPA RFOUT cap_cmim w=163u l=163u
+
+* Supply bypass
+* 50 pF: 3.5 ohm at 915 MHz against the 1 nH VDD wire
+Xbypass VDD VSS cap_cmim w=183u l=183u
+
+* Pads
+* 80 fF each, an estimate for an 80 um pad on the top metal
+Xpad_rfin RFIN VSS cparasitic c=80f
+Xpad_rfout RFOUT VSS cparasitic c=80f
+Xpad_vddpa VDDPA VSS cparasitic c=80f
+Xpad_vdd VDD VSS cparasitic c=80f
+Xpad_en EN VSS cparasitic c=80f
+Xpad_trim0 TRIM0 VSS cparasitic c=80f
+Xpad_trim1 TRIM1 VSS cparasitic c=80f
+Xpad_trim2 TRIM2 VSS cparasitic c=80f
+Xpad_trim3 TRIM3 VSS cparasitic c=80f
+Xpad_trim4 TRIM4 VSS cparasitic c=80f
+
+.ends pa_top

@@ -1,0 +1,1 @@
+"""Quiescent-current trim."""
