@@ -3,12 +3,13 @@
 .include pa_fixture.spice
 
 * Supply ramp, then enable
-.param ramp=2u ramp_from=0 enable_low=1 enable_at=2.5u
+* EN stays low 1.5 us after the ramp, so the disabled current has settled.
+.param ramp=2u ramp_from=0 enable_low=1 enable_at=3.5u
 
 * Signal
 * -5 dBm available from 50 ohm at 915 MHz, from 0.1 us before the enable edge
 .param rf_amplitude={(1 - trimming)*sqrt(0.4*pwr(10, -0.5))}
-Vsource rf_source 0 dc 0 sin(0 {rf_amplitude} 915meg 2.4u)
+Vsource rf_source 0 dc 0 sin(0 {rf_amplitude} 915meg 3.4u)
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
@@ -22,22 +23,22 @@ Rload rfout 0 50
 set num_threads=1
 .include trim_search.spice
 
-* Ramp, disabled hold, enable at 2.5 us
+* Ramp, disabled hold, enable at 3.5 us
 * The time step follows the signal, so the ramp takes few points.
-tran 50p 4u
+tran 50p 5u
 
 * Disabled state, RF off
 let supply_current = -i(vvdd) - i(vvddpa)
-meas tran disabled_current avg supply_current from=2.2u to=2.4u
+meas tran disabled_current avg supply_current from=3.2u to=3.4u
 let idd_disabled_ua = 1e6*disabled_current
 let output_ds = v(xapplication.xamplifier.xoutput.mid) - v(xapplication.vsspa_pad)
 let output_dg = v(xapplication.xamplifier.xoutput.mid) - v(xapplication.xamplifier.gate)
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
-meas tran output_ds_disabled max output_ds from=0 to=2.5u
-meas tran output_dg_disabled max output_dg from=0 to=2.5u
-meas tran driver_ds_disabled max driver_ds from=0 to=2.5u
-meas tran driver_dg_disabled max driver_dg from=0 to=2.5u
+meas tran output_ds_disabled max output_ds from=0 to=3.5u
+meas tran output_dg_disabled max output_dg from=0 to=3.5u
+meas tran driver_ds_disabled max driver_ds from=0 to=3.5u
+meas tran driver_dg_disabled max driver_dg from=0 to=3.5u
 let lv_disabled_max_v = output_ds_disabled
 foreach pair output_dg_disabled driver_ds_disabled driver_dg_disabled
   let candidate = $pair
@@ -51,11 +52,11 @@ print idd_disabled_ua lv_disabled_max_v
 let omega = 2*pi*915e6
 let out_c1 = v(rfout)*cos(omega*time)
 let out_s1 = v(rfout)*sin(omega*time)
-meas tran out_c1_integral integ out_c1 from=3.8u to=4u
-meas tran out_s1_integral integ out_s1 from=3.8u to=4u
+meas tran out_c1_integral integ out_c1 from=4.8u to=5u
+meas tran out_s1_integral integ out_s1 from=4.8u to=5u
 let amplitude = 2/0.2u*sqrt(out_c1_integral^2 + out_s1_integral^2)
 let pout_dbm = 10*log10(0.5*amplitude^2/50) + 30
-meas tran enabled_current avg supply_current from=3.8u to=4u
+meas tran enabled_current avg supply_current from=4.8u to=5u
 let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
 .endc

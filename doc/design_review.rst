@@ -21,8 +21,8 @@ table keeps each case that held, its fix, and the run or test that covers it.
        collapses at high codes and the two trim readings come out equal.
      - serious
      - The replica is the lv device alone, as a diode near 0.6 V. The
-       cascode gates come from a switched rppd divider on VDD, VCASO at
-       0.82 VDD and VCASD at 0.72 VDD, each tap with at least 20 pF.
+       cascode gates come from an rppd string, not a stack on the DAC feed,
+       each gate with at least 20 pF (see the change below).
      - ``headroom`` bench at tt and ss_cold, rows ``feed_headroom`` (every
        feed at least 0.3 V at codes 0, 8, 24 and 31).
    * - R2
@@ -65,7 +65,8 @@ table keeps each case that held, its fix, and the run or test that covers it.
      - major
      - The function bench ramps in 2 us. RF-path bias nodes settle within
        60 ns, so each 1 dB step lasts 0.15 us. The DAC is one device for
-       each binary weight, which doubled the timepoint rate.
+       each binary weight, and the signal path uses the kit's standard
+       device model, which together doubled the timepoint rate.
      - CPU time of every bench in the ``signoff run`` report.
    * - R8
      - With EN low and the cascode gates held high, the lv drain rises to
@@ -104,3 +105,15 @@ table keeps each case that held, its fix, and the run or test that covers it.
        and sources IDRV into the driver's NMOS diode.
      - ``startup`` loads IREF with the DAC's PMOS diode, ``headroom``
        prints the IREF sink headroom.
+
+Change after the review
+-----------------------
+
+The plan fed the cascode gates from a switched rppd divider on VDD. The
+``trim`` bench then showed that a part trimmed at 2.0 V drifted about 9% at
+1.8 V and at 2.2 V, because the output lv drain followed the supply. The
+divider was replaced by an rppd string that a copy of the temperature-flat
+reference feeds, over an hv diode at the cascode's quiescent density (see
+``doc/design_notes.md``). EN low still turns the string off and pulls both
+gates to VSS. This change has not yet had an independent review of its own,
+and it stands as an open item in ``signoff/pending``.

@@ -47,12 +47,20 @@ XgmOffN gm_ngate ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; gate to VSS when d
 XgmOffP gm_pgate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
 
 * Cascode gate string
-* A copy of the flat reference feeds an rppd string, so both gates hold
-* their voltage over the supply range. A divider on VDD moved the output lv
-* drain with the supply, and a part trimmed at 2.0 V drifted 9% at 1.8 V.
-XstringSource VCASO flat_pgate VDD VDD sg13_hv_pmos w=400u l=2u ng=40 ; ten times XflatP2, 200 uA
-XstringMid VCASO VCASD VSS rppd w=2u l=6.6u ; 0.9 kohm parts the two taps
-XstringBottom VCASD VSS VSS rppd w=2u l=55.5u ; 7.25 kohm, VCASO near 1.6 V at tt
+* A copy of the flat reference runs through an rppd string into an hv diode
+* at the output cascode's quiescent density. VCASO is then the cascode's own
+* Vgs plus a flat 0.84 V, so the output lv drain holds its voltage over the
+* supply, temperature and process. A divider on VDD moved that drain with the
+* supply, and a part trimmed at 2.0 V drifted 9% at 1.8 V.
+* The string source hangs on its own diode, because its 5 pF of gate on the
+* core's node slowed the start-up by microseconds.
+XstringSink string_gate flat_ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 ; copy of XflatN1, 20 uA
+XstringDiode string_gate string_gate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; as XflatP2
+XstringSource VCASO string_gate VDD VDD sg13_hv_pmos w=400u l=2u ng=40 ; ten times the diode, 200 uA
+XstringOff string_gate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
+XstringMid VCASO VCASD VSS rppd w=2u l=10.1u ; 1.35 kohm, output lv drain near 0.84 V
+XstringLow VCASD string_foot VSS rppd w=2u l=21.7u ; 2.85 kohm, driver lv drain near 0.4 V
+XstringFoot string_foot string_foot VSS VSS sg13_hv_nmos w=48u l=0.45u ng=6 ; 4.2 uA/um as the output cascode
 XcapDriver VCASD VSS cap_cmim w=118u l=118u ; 21 pF
 XpullOutput VCASO ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
 XpullDriver VCASD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us

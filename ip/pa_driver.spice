@@ -22,8 +22,8 @@ Xgate_feed IDRV GATE VSS rppd w=0.5u l=9.5u
 Xcommon_source MID GATE VSS VSS sg13_lv_nmos w=240u l=0.13u ng=48
 
 * Cascode device
-* 200 um: 1/gm well under the load, drain swing taken off the lv device
-Xcascode DRAIN VCASD MID VSS sg13_hv_nmos w=200u l=0.45u ng=40
+* 400 um: 11 uA/um keeps its Vgs low enough for the lv drain at ss_hot
+Xcascode DRAIN VCASD MID VSS sg13_hv_nmos w=400u l=0.45u ng=50
 
 * Load resistor
 * 165 ohm: 0.74 V drop at 4.5 mA leaves the stack its headroom at 1.8 V

@@ -17,6 +17,18 @@ With the match set by the feedback resistor alone, S11 was -6.7 dB at ss_hot, be
 ## RF sweep too slow
 The first `rf` sweep ran at about 370 timepoints a second, so a 5.6 us sweep at 40 points a cycle would have taken 9 minutes. The DAC's 31 unit instances and their switches were half the devices. Each binary weight is now one device of 2^k unit fingers, which gives the same mismatch spread because the kit scales it with the whole gate area. The driver gate feed went from 20 to 5 kohm (60 ns), and the sweep now takes 15 steps of 0.15 us. The sweep runs in about 3 minutes at tt.
 
+## Output Iq drifted with the supply after trim
+With the cascode gates on a divider of VDD (VCASO at 0.82 VDD), a part trimmed at 27 C and 2.0 V read about 9% low at 1.8 V and 9% high at 2.2 V, because the output lv drain followed VCASO while the replica drain stayed near 0.58 V. A longer lv device did not help enough: L of 0.25 um still moved the current 4% for 0.1 V of drain. The cascode gates now come from an rppd string fed by a copy of the temperature-flat reference, over an hv diode at the cascode's quiescent density. After that change, the `trim` bench holds every corner and sample within 4.8% of the target.
+
+## Trim readings had not settled
+The first trim readings ramped the supply in 2 us and read the current at 3 us. The bias network had not settled at the ss corners (2% in 0.2 us), and the reading was refused. Each reading now starts from the operating point, as a part that has been powered for a while, and reads the current from 1.3 to 1.5 us of the transient.
+
+## Start-up slowed by the string source
+The first cascode string source, a 400 um PMOS, hung its 5 pF gate on the flat reference's own PMOS gate. Its start-up current of about 0.5 uA then took microseconds to charge that node, and the `function` bench read 5.8 dBm at ss_hot 1.3 us after the enable edge. The string source now has its own PMOS diode, fed by an NMOS copy of the reference.
+
+## Time step collapsed in the RF-mode devices
+With `rfmode=1` on the signal-path devices, the `function` bench stopped with "timestep too small" about 0.35 us after the enable edge, at every setting of the integration method. The internal non-quasi-static nodes of the hv cascode's RF model jumped by volts between two time points. The signal-path devices now use the kit's standard model, which also runs faster.
+
 ## Time step stalled at each power step
 A sudden change of the source amplitude at each step boundary stopped the transient with "timestep too small" at full drive. Each step now rises over 5 ns.
 
@@ -24,4 +36,15 @@ A sudden change of the source amplitude at each step boundary stopped the transi
 The first resistor mix came from the strong-inversion rule, mostly rsil with about 20% rppd, so that 1/(mu R^2) stays flat. IREF still fell 12% from -20 to 85 C at tt, and 19% with rsil alone, because the core runs in moderate inversion, where part of the current rises with temperature by itself. The mix was set by a temperature sweep instead: rsil 2.7 kohm in series with rppd 2.6 kohm. IREF reads 20.22, 20.04 and 20.27 uA at -20, 27 and 85 C.
 
 ## Divider taps settle slower than one tap alone
-The two taps were joined by 0.54 kohm, so both 21 pF capacitors acted almost in parallel and the time constant was 0.13 us rather than half that. The taps are now 1.8 kohm apart, and the VCASO capacitor sits at the output stack.
+The two taps of the first divider were joined by 0.54 kohm, so both 21 pF capacitors acted almost in parallel and the time constant was 0.13 us rather than half that. The divider has since given way to the cascode string, and the VCASO capacitor sits at the output stack.
+
+## P1dB at ss_hot against the lv stress at ff_cold
+P1dB at ss_hot needs a high VCASO, because the hot, slow cascode needs a large Vgs at the current peak. The lv drain stress at ff_cold needs a low one, because at full output the cut-off cascode lets the lv drain rise nearly to VCASO. Three settings were run with the `rf` bench:
+
+| Attempt | VCASO at ss_hot, ff_cold | P1dB at ss_hot | lv_vmax_v at ff_cold |
+|---|---|---|---|
+| divider at 0.82 VDD | 1.48 V, 1.80 V | 7.4 dBm | 1.80 V |
+| string, hv diode plus 0.62 V | 1.40 V, 1.42 V | 6.7 dBm | 1.22 V |
+| string, hv diode plus 0.84 V | 1.61 V, 1.66 V | 9.7 dBm | 1.69 V |
+
+A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was taken out. A string made of an hv and an lv diode did not widen the spread of VCASO between ss and ff, because the reference current itself is 23% higher at ff. The design keeps the last setting, and both rows stay open.
