@@ -31,7 +31,7 @@ table keeps each case that held, its fix, and the run or test that covers it.
        falls to 8 to 9 dBm.
      - serious
      - hv 1600 um (the 1000 to 1100 um of the plan still gave a 0.8 V knee at
-       ss_hot), lv 350 um, choke tuned for the larger drain.
+       ss_hot), lv 448 um, choke tuned for the larger drain.
      - ``headroom`` row ``stack_current`` (at least 45 mA at 0.8 V drain,
        ss_cold), ``rf`` rows ``p1db`` and ``lv_stress``.
    * - R3
@@ -95,8 +95,10 @@ table keeps each case that held, its fix, and the run or test that covers it.
    * - S3
      - The lv stress is simulated cold, but its worst case is 2.2 V at 85 C.
      - major
-     - The ``rf`` bench also runs at ff, 2.2 V and 85 C.
-     - Row ``lv_stress_hot``.
+     - The ``rf`` bench also runs at ff, 2.2 V and 85 C. In this design the
+       cold fast corner is the worse one at full output, because it has the
+       most gain, and the stress is still open at both.
+     - Rows ``lv_stress_hot`` and ``lv_stress``.
    * - S4
      - IREF defined as a source into a PMOS diode that also hangs from VDD
        gives the DAC no current.

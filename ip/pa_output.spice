@@ -3,8 +3,8 @@
 .subckt pa_output IN DRAIN VCASO VSS
 
 * Common-source device
-* 350 um: 7 mA quiescent near threshold, 40 mA peak at 0.2 V drain
-Xcommon_source MID IN VSS VSS sg13_lv_nmos w=350u l=0.13u ng=100
+* 448 um: 7 mA quiescent near threshold, and the peak current at ss_hot with the gate under 1 V
+Xcommon_source MID IN VSS VSS sg13_lv_nmos w=448u l=0.13u ng=128
 
 * Cascode device
 * 1600 um: at ss_hot 1.8 V it passes the 40 mA peak with its drain at 0.6 V

@@ -40,7 +40,32 @@ You mount the die with 1 nH bond wires on every pad: two on VSS, four on VSSPA, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/ikastack.toml` on the schematic, with estimated wire loads and no extracted layout. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` figure is taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
+|---|---|---|---|---|---|---|
+| function_tt | at least 10 dBm | 14.7 |  |  |  | yes |
+| function | at least 10 dBm | 14.7 | 12.4 | 13.9 | 16.2 | yes |
+| p1db | at least 10 dBm | 13.6 | 10.3 | 12.5 | 15.5 | yes |
+| pae | at least 20 % | 24.1 | 27.1 | 28.2 | 21.4 | yes |
+| gain | at least 18 dB | 23.7 | 23 | 24.2 | 24.2 | yes |
+| s11 | at most -10 dB | -21.4 | -16.4 | -16.8 | -28 | yes |
+| stability | at least 1 | 2.33 | 2.45 | 1.97 | 2.19 | yes |
+| lv_stress | at most 1.5 V | 1.42 | 1.11 | 1.29 | 1.73 | no |
+| iq_trim | at most 6 % | 1.53 | 2.02 | 5.38 | 2.67 | yes |
+| quiescent_power | at most 40 mW | 24.1 |  |  |  | yes |
+| startup | at least 0.95 | 1 | 1 | 1 | 1 | yes |
+| imd3 | at most -30 dBc |  |  |  |  | not built |
+| model_p1db | at most 0.5 dB |  |  |  |  | not built |
+| h2 | at most -35 dBc | -26.3 | -26.6 | -26.5 | -26.1 | stretch, missed |
+| am_pm | at most 3 deg | 5.29 | 2.84 | 4.24 | 6.67 | stretch, missed |
+| feed_headroom | at least 0.3 V | 0.685 |  | 0.496 |  | yes |
+| stack_current | at least 45 mA |  |  | 101 |  | yes |
+| disabled_current | at most 1 uA | 0.185 | 0.223 | 0.175 | 0.149 | yes |
+| lv_disabled | at most 1.5 V | 0.0289 | 0.0252 | 0.0674 | 0.0332 | yes |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.51 | no |
+
+The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet, and the core is not drawn, so no figure comes from an extracted layout.
 
 ## Trim
 

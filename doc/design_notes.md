@@ -39,12 +39,13 @@ The first resistor mix came from the strong-inversion rule, mostly rsil with abo
 The two taps of the first divider were joined by 0.54 kohm, so both 21 pF capacitors acted almost in parallel and the time constant was 0.13 us rather than half that. The divider has since given way to the cascode string, and the VCASO capacitor sits at the output stack.
 
 ## P1dB at ss_hot against the lv stress at ff_cold
-P1dB at ss_hot needs a high VCASO, because the hot, slow cascode needs a large Vgs at the current peak. The lv drain stress at ff_cold needs a low one, because at full output the cut-off cascode lets the lv drain rise nearly to VCASO. Three settings were run with the `rf` bench:
+P1dB at ss_hot needs a high VCASO, because the hot, slow cascode needs a large Vgs at the current peak. The lv drain stress at ff_cold needs a low one, because at full output the cut-off cascode lets the lv drain rise to about VCASO. These settings were run with the `rf` bench:
 
 | Attempt | VCASO at ss_hot, ff_cold | P1dB at ss_hot | lv_vmax_v at ff_cold |
 |---|---|---|---|
-| divider at 0.82 VDD | 1.48 V, 1.80 V | 7.4 dBm | 1.80 V |
-| string, hv diode plus 0.62 V | 1.40 V, 1.42 V | 6.7 dBm | 1.22 V |
-| string, hv diode plus 0.84 V | 1.61 V, 1.66 V | 9.7 dBm | 1.69 V |
+| divider at 0.82 VDD, lv 350 um | 1.48 V, 1.80 V | 7.4 dBm | 1.80 V |
+| string, hv diode plus 0.62 V, lv 350 um | 1.40 V, 1.42 V | 6.7 dBm | 1.22 V |
+| string, hv diode plus 0.84 V, lv 350 um | 1.61 V, 1.66 V | 9.7 dBm | 1.69 V |
+| as above, lv 448 um | 1.61 V, 1.66 V | 10.3 dBm | 1.73 V |
 
-A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was taken out. A string made of an hv and an lv diode did not widen the spread of VCASO between ss and ff, because the reference current itself is 23% higher at ff. The design keeps the last setting, and both rows stay open.
+A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was taken out. A string made of an hv and an lv diode did not widen the spread of VCASO between ss and ff, because the reference current itself is 23% higher at ff. The design keeps the last setting: P1dB is met at every corner, and the lv stress stays open at ff_cold (1.73 V) and at ff, 2.2 V and 85 C (1.51 V). Sharing the drain swing between the two devices through a capacitor at the cascode gate, as stacked amplifiers do, is the next step for it.
