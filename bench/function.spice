@@ -59,6 +59,9 @@ let pout_dbm = 10*log10(0.5*amplitude^2/50) + 30
 meas tran enabled_current avg supply_current from=4.8u to=5u
 let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
+
+* CPU time of the whole run, for the record
+rusage totaltime
 .endc
 
 .end

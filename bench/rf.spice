@@ -102,6 +102,9 @@ while step < sweep_steps
   echo "$&pin_dbm $&pout_dbm $&phase_deg $&pdc_mw $&h2_dbc $&lv_vmax" >> rf_sweep.txt
   let step = step + 1
 end
+
+* CPU time of the whole run, for the record
+rusage totaltime
 .endc
 
 .end

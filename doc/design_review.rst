@@ -67,7 +67,8 @@ table keeps each case that held, its fix, and the run or test that covers it.
        60 ns, so each 1 dB step lasts 0.15 us. The DAC is one device for
        each binary weight, and the signal path uses the kit's standard
        device model, which together doubled the timepoint rate.
-     - CPU time of every bench in the ``signoff run`` report.
+     - ngspice's own analysis time of every ``rf`` and ``function`` run,
+       which ``.ci/run`` prints after the sign-off.
    * - R8
      - With EN low and the cascode gates held high, the lv drain rises to
        VDD minus Vth(hv), above 1.5 V.
