@@ -61,7 +61,7 @@ let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
 
 * CPU time of the whole run, for the record
-rusage totaltime
+rusage time
 .endc
 
 .end

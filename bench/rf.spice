@@ -104,7 +104,7 @@ while step < sweep_steps
 end
 
 * CPU time of the whole run, for the record
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -3,18 +3,15 @@
 .subckt pa_output IN DRAIN VCASO VSS
 
 * Common-source device
-* 448 um: 7 mA quiescent near threshold, and the peak current at ss_hot with the gate under 1 V
-Xcommon_source MID IN VSS VSS sg13_lv_nmos w=448u l=0.13u ng=128
+Xcommon_source MID IN VSS VSS sg13_lv_nmos w=448u l=0.13u ng=128 ; 448 um: 7 mA quiescent near threshold, and the peak current at ss_hot with the gate under 1 V
 
 * Cascode device
-* 1600 um: at ss_hot 1.8 V it passes the 40 mA peak with its drain at 0.6 V
-* L 0.45 um: the hv minimum, for the drain peak near 3.3 V
-Xcascode DRAIN VCASO MID VSS sg13_hv_nmos w=1600u l=0.45u ng=200
+Xcascode DRAIN VCASO MID VSS sg13_hv_nmos w=1600u l=0.45u ng=200 ; 1600 um: passes the 40 mA peak at ss_hot and 1.8 V with its drain at 0.6 V
 
 * Cascode gate bypass
-* 21 pF returns to the output stage's own ground, because a bypass to the
+* The bypass returns to the output stage's own ground, because a bypass to the
 * driver's ground closes a reverse path through the VSS bond wires (K fell to 0.4).
-Xgate_bypass VCASO VSS cap_cmim w=118u l=118u
+Xgate_bypass VCASO VSS cap_cmim w=118u l=118u ; 21 pF
 
 * Wire loads
 Xwire_mid MID VSS cparasitic c=30f

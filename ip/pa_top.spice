@@ -12,12 +12,10 @@ Xdriver RFIN GATE VCASD IDRV VDD VSS pa_driver
 Xoutput GATE VDDPA VCASO VSSPA pa_output
 
 * Output DC block
-* 40 pF: under 5 ohm at 915 MHz, so the loadline stays 50 ohm
-Xoutput_block VDDPA RFOUT cap_cmim w=163u l=163u
+Xoutput_block VDDPA RFOUT cap_cmim w=163u l=163u ; 40 pF: under 5 ohm at 915 MHz, so the loadline stays 50 ohm
 
 * Supply bypass
-* 50 pF: 3.5 ohm at 915 MHz against the 1 nH VDD wire
-Xbypass VDD VSS cap_cmim w=183u l=183u
+Xbypass VDD VSS cap_cmim w=183u l=183u ; 50 pF: 3.5 ohm at 915 MHz against the 1 nH VDD wire
 
 * Pads
 * 80 fF each, an estimate for an 80 um pad on the top metal
