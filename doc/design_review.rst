@@ -68,7 +68,9 @@ table keeps each case that held, its fix, and the run or test that covers it.
        each binary weight, and the signal path uses the kit's standard
        device model, which together doubled the timepoint rate.
      - ngspice's own analysis time of every ``rf`` and ``function`` run,
-       which ``.ci/run`` prints after the sign-off.
+       which ``.ci/run`` prints after the sign-off. In the first full CI run
+       an ``rf`` corner took 160 to 194 s with eight runs sharing the
+       machine, so the 3 minute aim is missed at ss_cold and ff_cold.
    * - R8
      - With EN low and the cascode gates held high, the lv drain rises to
        VDD minus Vth(hv), above 1.5 V.

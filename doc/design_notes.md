@@ -3,22 +3,22 @@
 Each entry is a design failure met while building the first cut: what failed, the cause and the fix.
 
 ## Output stack knee at ss_hot
-With an hv cascode of 1050 um and VCASO at 0.78 VDD, an ideal-bias loadline sweep gave P1dB of 7.8 dBm at ss_hot and 1.8 V. The drain bottomed out at 0.8 V while the gain was already 1 dB down, because the hot hv device could not pass the peak current with its gate only 1.4 V above VSS. The hv device is now 1600 um and VCASO is 0.82 VDD, which gave 10.7 dBm in the same sweep.
+With an hv cascode of 1050 um and VCASO at 0.78 VDD, an ideal-bias loadline sweep gave P1dB of 7.8 dBm at ss_hot and 1.8 V. The drain bottomed out at 0.8 V while the gain was already 1 dB down, because the hot hv device could not pass the peak current with its gate only 1.4 V above VSS. With the hv device at 1600 um and VCASO at 0.82 VDD the same sweep gave 10.7 dBm. VCASO now comes from the cascode string described below.
 
 ## Driver input device out of saturation
-With VCASD at 0.58 VDD the driver lv drain sat at 0.17 V at tt, and the gain was low. VCASD is now 0.72 VDD, which puts that drain near 0.45 V.
+With VCASD at 0.58 VDD the driver lv drain sat at 0.17 V at tt, and the gain was low. VCASD is now the lower tap of the cascode string, and the driver cascode is 400 um wide, so that its Vgs leaves the lv drain near 0.35 V even at ss_hot.
 
 ## Rollett K of 0.42 in band
-The first `sp` run gave K of 0.42 near 1 GHz. The output cascode gate was bypassed to VSS, the driver's ground, so the drain current coupled through the hv gate capacitance into the VSS bond wires and back to the driver source. With the VSS wires made ideal, K rose to 2. The 21 pF VCASO bypass now sits in `pa_output` and returns to VSSPA, the output stage's own ground, and K is 2.0 or more at every corner.
+The first `sp` run gave K of 0.42 near 1 GHz. The output cascode gate was bypassed to VSS, the driver's ground, so the drain current coupled through the hv gate capacitance into the VSS bond wires and back to the driver source. With the VSS wires made ideal, K rose to 2. The 21 pF VCASO bypass now sits in `pa_output` and returns to VSSPA, the output stage's own ground, and K stays near 2 at every corner.
 
 ## Input match at ss_hot
-With the match set by the feedback resistor alone, S11 was -6.7 dB at ss_hot, because the input resistance follows 1/gm and rose to about 120 ohm. A 108 ohm rppd from RFIN to VSS now holds the match, and a larger feedback resistor (600 ohm) restores the voltage gain. S11 is -15 dB at ss_hot.
+With the match set by the feedback resistor alone, S11 was -6.7 dB at ss_hot, because the input resistance follows 1/gm and rose to about 120 ohm. A 108 ohm rppd from RFIN to VSS now holds the match, and a larger feedback resistor (600 ohm) restores the voltage gain. S11 now meets its row with more than 6 dB to spare at ss_hot.
 
 ## RF sweep too slow
 The first `rf` sweep ran at about 370 timepoints a second, so a 5.6 us sweep at 40 points a cycle would have taken 9 minutes. The DAC's 31 unit instances and their switches were half the devices. Each binary weight is now one device of 2^k unit fingers, which gives the same mismatch spread because the kit scales it with the whole gate area. The driver gate feed went from 20 to 5 kohm (60 ns), and the sweep now takes 15 steps of 0.15 us. The sweep runs in about 3 minutes at tt.
 
 ## Output Iq drifted with the supply after trim
-With the cascode gates on a divider of VDD (VCASO at 0.82 VDD), a part trimmed at 27 C and 2.0 V read about 9% low at 1.8 V and 9% high at 2.2 V, because the output lv drain followed VCASO while the replica drain stayed near 0.58 V. A longer lv device did not help enough: L of 0.25 um still moved the current 4% for 0.1 V of drain. The cascode gates now come from an rppd string fed by a copy of the temperature-flat reference, over an hv diode at the cascode's quiescent density. After that change, the `trim` bench holds every corner and sample within 4.8% of the target.
+With the cascode gates on a divider of VDD (VCASO at 0.82 VDD), a part trimmed at 27 C and 2.0 V read about 9% low at 1.8 V and 9% high at 2.2 V, because the output lv drain followed VCASO while the replica drain stayed near 0.58 V. A longer lv device did not help enough: L of 0.25 um still moved the current 4% for 0.1 V of drain. The cascode gates now come from an rppd string fed by a copy of the temperature-flat reference, over an hv diode at the cascode's quiescent density. After that change, the `trim` bench holds every corner and sample inside the 6% row.
 
 ## Trim readings had not settled
 The first trim readings ramped the supply in 2 us and read the current at 3 us. The bias network had not settled at the ss corners (2% in 0.2 us), and the reading was refused. Each reading now starts from the operating point, as a part that has been powered for a while, and reads the current from 1.3 to 1.5 us of the transient.
