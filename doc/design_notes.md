@@ -49,3 +49,6 @@ P1dB at ss_hot needs a high VCASO, because the hot, slow cascode needs a large V
 | as above, lv 448 um | 1.61 V, 1.66 V | 10.3 dBm | 1.73 V |
 
 A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was taken out. A string made of an hv and an lv diode did not widen the spread of VCASO between ss and ff, because the reference current itself is 23% higher at ff. The design keeps the last setting: P1dB is met at every corner, and the lv stress stays open at ff_cold (1.73 V) and at ff, 2.2 V and 85 C (1.51 V). Sharing the drain swing between the two devices through a capacitor at the cascode gate, as stacked amplifiers do, is the next step for it.
+
+## Function window not fully settled
+A check of the `function` bench with a second window, 0.2 us before the measured one, read 0.06 dB less output at tt and 0.22 dB less at ss_hot, and the supply current was still rising. The output power is still climbing 1.3 us after the enable edge, so the figure that the row judges is on the low side. The slow part has not been found yet. The likely cause is the start-up of the bias after the enable edge.
