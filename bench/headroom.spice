@@ -1,9 +1,7 @@
 * Output stack headroom
 
 .include ../ip/pa_bias.spice
-.include ../ip/pa_trim_dac.spice
-.include ../ip/pa_replica.spice
-.include ../ip/pa_output.spice
+.include ../ip/pa_core.spice
 
 .param code=0
 
@@ -24,25 +22,27 @@ Rtrim2 trim2_source trim2 1k
 Rtrim3 trim3_source trim3 1k
 Rtrim4 trim4_source trim4 1k
 
-* Bias, DAC, replica and output stack
+* Bias and core
 * Each feed passes through a 0 V source. Sweeping that source takes voltage
 * away from the feed, and the headroom is the voltage taken when the feed's
 * current has fallen 1% below the line of its own output conductance.
+* The DAC output is inside the core, so its feed is taken by lifting the
+* core's ground instead, and its current is the core's VDD current less IREF.
 Xbias en enb iref_sink idrv_source vcaso vcasd vdd 0 pa_bias
 Viref_shift iref_dac iref_sink 0
-Xdac iref_dac irep_dac trim0 trim1 trim2 trim3 trim4 enb vdd 0 pa_trim_dac
-Virep_shift irep_dac irep 0
-Xreplica irep gate 0 pa_replica
-Xoutput gate drain vcaso 0 pa_output
+Vcore_supply vdd vdd_core 0
+Vcore_lift core_ground 0 0
+Xcore gate drain vcaso iref_dac enb trim0 trim1 trim2 trim3 trim4 vdd_core core_ground pa_core
 
 * Driver gate replica as the IDRV load
 Vidrv_shift idrv_source idrv_diode 0
 Xidrv_load idrv_diode idrv_diode 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ; as the driver's replica
 
 * Stack at its knee, gate driven
+* A second core with its DAC disabled, so that the source alone sets the gate
 Vknee_gate knee_gate 0 1.2
 Vknee_drain knee_drain 0 0.8
-Xknee knee_gate knee_drain vcaso 0 pa_output
+Xknee knee_gate knee_drain vcaso vdd vdd 0 0 0 0 0 vdd 0 pa_core
 
 .control
 set num_threads=1
@@ -84,8 +84,8 @@ foreach code 0 8 24 31
   alterparam code=$code
   reset
   op
-  dc virep_shift 0 1.5 5m
-  let current = i(virep_shift)
+  dc vcore_lift 0 1.5 5m
+  let current = i(vcore_supply) - i(viref_shift)
   .include headroom_knee.spice
   meas dc headroom_dac_v$code when knee=0 cross=1
   let candidate = headroom_dac_v$code

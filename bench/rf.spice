@@ -13,7 +13,7 @@ Rsource rf_source rfin 50
 Rload rfout 0 50
 
 .save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
-.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xoutput.mid) v(xapplication.vsspa_pad)
+.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 
 * Gear integration keeps the hard-driven steps from stalling the time step
@@ -43,8 +43,8 @@ let in_is = input_current*sin(omega*time)
 let supply_power = -v(vdd_board)*i(vvdd) - v(vddpa_board)*i(vvddpa)
 
 * Terminal pairs of the signal-path lv devices
-let output_ds = v(xapplication.xamplifier.xoutput.mid) - v(xapplication.vsspa_pad)
-let output_dg = v(xapplication.xamplifier.xoutput.mid) - v(xapplication.xamplifier.gate)
+let output_ds = v(xapplication.xamplifier.xcore.mid) - v(xapplication.vsspa_pad)
+let output_dg = v(xapplication.xamplifier.xcore.mid) - v(xapplication.xamplifier.gate)
 let output_gs = v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad)
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)

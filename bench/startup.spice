@@ -7,10 +7,8 @@ Renable_ramped vdd_ramped en_ramped 1k
 Vpin_ramped vdd_ramped pin_ramped 0
 Xramped en_ramped enb_ramped iref_ramped idrv_ramped vcaso_ramped vcasd_ramped pin_ramped 0 pa_bias
 Vref_ramped dac_ramped iref_ramped 0
-* The trim DAC and replica load IREF, 1.35 pF stands for the output gate
-Xdac_ramped dac_ramped irep_ramped 0 0 0 0 0 enb_ramped vdd_ramped 0 pa_trim_dac
-Xreplica_ramped irep_ramped gate_ramped 0 pa_replica
-Xgate_ramped gate_ramped 0 cap_cmim w=30u l=30u
+* The core's DAC and replica load IREF, its output stack loads VCASO
+Xcore_ramped gate_ramped vdd_ramped vcaso_ramped dac_ramped enb_ramped 0 0 0 0 0 vdd_ramped 0 pa_core
 Vdrv_ramped idrv_ramped drv_ramped 0
 Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=2.67u l=0.13u ng=1
 
@@ -20,10 +18,8 @@ Rforced supply_forced vdd_forced 1
 Renable_forced vdd_forced en_forced 1k
 Xforced en_forced enb_forced iref_forced idrv_forced vcaso_forced vcasd_forced vdd_forced 0 pa_bias
 Vref_forced dac_forced iref_forced 0
-* The trim DAC and replica load IREF, 1.35 pF stands for the output gate
-Xdac_forced dac_forced irep_forced 0 0 0 0 0 enb_forced vdd_forced 0 pa_trim_dac
-Xreplica_forced irep_forced gate_forced 0 pa_replica
-Xgate_forced gate_forced 0 cap_cmim w=30u l=30u
+* The core's DAC and replica load IREF, its output stack loads VCASO
+Xcore_forced gate_forced vdd_forced vcaso_forced dac_forced enb_forced 0 0 0 0 0 vdd_forced 0 pa_core
 Vdrv_forced idrv_forced drv_forced 0
 Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=2.67u l=0.13u ng=1
 
@@ -37,10 +33,8 @@ Rdisabled supply_disabled vdd_disabled 1
 Renable_disabled en_disabled 0 1k
 Vpin_disabled vdd_disabled pin_disabled 0
 Xdisabled en_disabled enb_disabled iref_disabled idrv_disabled vcaso_disabled vcasd_disabled pin_disabled 0 pa_bias
-* The trim DAC and replica load IREF, 1.35 pF stands for the output gate
-Xdac_disabled iref_disabled irep_disabled 0 0 0 0 0 enb_disabled vdd_disabled 0 pa_trim_dac
-Xreplica_disabled irep_disabled gate_disabled 0 pa_replica
-Xgate_disabled gate_disabled 0 cap_cmim w=30u l=30u
+* The core's DAC and replica load IREF, its output stack loads VCASO
+Xcore_disabled gate_disabled vdd_disabled vcaso_disabled iref_disabled enb_disabled 0 0 0 0 0 vdd_disabled 0 pa_core
 Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=2.67u l=0.13u ng=1
 
 * Gear integration, because the trapezoidal rule stalled during the slow ramp

@@ -4,12 +4,12 @@
 
 * Bias and trim
 Xbias EN ENB IREF IDRV VCASO VCASD VDD VSS pa_bias
-Xdac IREF IREP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ENB VDD VSS pa_trim_dac
-Xreplica IREP GATE VSSPA pa_replica
 
 * Signal path
 Xdriver RFIN GATE VCASD IDRV VDD VSS pa_driver
-Xoutput GATE VDDPA VCASO VSSPA pa_output
+
+* Output stack, replica and trim DAC
+Xcore GATE VDDPA VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA pa_core
 
 * Output DC block
 Xoutput_block VDDPA RFOUT cap_cmim w=163u l=163u ; 40 pF: under 5 ohm at 915 MHz, so the loadline stays 50 ohm

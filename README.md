@@ -91,7 +91,7 @@ You run the unit tests alone with:
 
 | Path | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `pa_driver`, `pa_output`, `pa_replica`, `pa_trim_dac`, `pa_bias`, `pa_top`, and the application parts `pa_choke` and `pa_trap` |
+| `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
 | `bench/` | ngspice benches, the application circuit and the rf sweep's measurement script |
 | `trim/` | the production trim procedure |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -9,7 +9,7 @@ With an hv cascode of 1050 um and VCASO at 0.78 VDD, an ideal-bias loadline swee
 With VCASD at 0.58 VDD the driver lv drain sat at 0.17 V at tt, and the gain was low. VCASD is now the lower tap of the cascode string, and the driver cascode is 400 um wide, so that its Vgs leaves the lv drain near 0.35 V even at ss_hot.
 
 ## Rollett K of 0.42 in band
-The first `sp` run gave K of 0.42 near 1 GHz. The output cascode gate was bypassed to VSS, the driver's ground, so the drain current coupled through the hv gate capacitance into the VSS bond wires and back to the driver source. With the VSS wires made ideal, K rose to 2. The 21 pF VCASO bypass now sits in `pa_output` and returns to VSSPA, the output stage's own ground, and K stays near 2 at every corner.
+The first `sp` run gave K of 0.42 near 1 GHz. The output cascode gate was bypassed to VSS, the driver's ground, so the drain current coupled through the hv gate capacitance into the VSS bond wires and back to the driver source. With the VSS wires made ideal, K rose to 2. The 21 pF VCASO bypass now sits beside the output stack and returns to VSSPA, the output stage's own ground, and K stays near 2 at every corner.
 
 ## Input match at ss_hot
 With the match set by the feedback resistor alone, S11 was -6.7 dB at ss_hot, because the input resistance follows 1/gm and rose to about 120 ohm. A 108 ohm rppd from RFIN to VSS now holds the match, and a larger feedback resistor (600 ohm) restores the voltage gain. S11 now meets its row with more than 6 dB to spare at ss_hot.
