@@ -3,10 +3,11 @@
 .include pa_fixture.spice
 
 * Power steps
-* Available power rises from -19 dBm in 1 dB steps of 0.15 us. The last 10
+* Available power rises from -19 dBm to 0 dBm, the largest input that the
+* datasheet rates, in 1 dB steps of 0.15 us. The last 10
 * cycles of each step are measured. Each rise takes 5 ns, because a sudden
 * step in amplitude stalls the time step at full drive.
-.param step_time=0.15u first_dbm=-19 steps=15
+.param step_time=0.15u first_dbm=-19 steps=20
 .param rf_on={1 - trimming}
 Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, ({first_dbm} + min({steps - 1}, floor(time/{step_time}) - 1 + min(1, (time - {step_time}*floor(time/{step_time}))/5n)))/10))*sin(5.749114556e9*time)
 Rsource rf_source rfin 50
@@ -15,6 +16,7 @@ Rload rfout 0 50
 .save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
+.save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 
 * Gear integration keeps the hard-driven steps from stalling the time step
 .options klu method=gear
@@ -24,8 +26,8 @@ set num_threads=1
 .include trim_search.spice
 
 * Sweep at 40 points a cycle
-tran 27p 2.25u 0 27p
-let sweep_steps = 15
+tran 27p 3u 0 27p
+let sweep_steps = 20
 let sweep_step_time = 0.15u
 
 * Products for the fundamental and second harmonic
@@ -102,6 +104,33 @@ while step < sweep_steps
   echo "$&pin_dbm $&pout_dbm $&phase_deg $&pdc_mw $&h2_dbc $&lv_vmax" >> rf_sweep.txt
   let step = step + 1
 end
+
+* Largest sg13_hv terminal-pair voltages over the whole sweep
+* The gate oxide is rated 3.3 V. The drain-source and drain-body pairs are
+* printed apart, because their limits are the breakdown voltages.
+let hv_output_dg = v(xapplication.vddpa_pad) - v(xapplication.xamplifier.vcaso)
+let hv_output_gs = v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.xcore.mid)
+let hv_output_ds = v(xapplication.vddpa_pad) - v(xapplication.xamplifier.xcore.mid)
+let hv_output_db = v(xapplication.vddpa_pad) - v(xapplication.vsspa_pad)
+let hv_driver_dg = v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.vcasd)
+let hv_driver_gs = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xdriver.mid)
+let hv_driver_ds = v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.xdriver.mid)
+let hv_gate_high = vecmax(abs(hv_output_dg))
+foreach pair hv_output_gs hv_driver_dg hv_driver_gs
+  let candidate = vecmax(abs($pair))
+  if candidate > hv_gate_high
+    let hv_gate_high = candidate
+  end
+end
+let hv_drain_high = vecmax(abs(hv_output_ds))
+foreach pair hv_output_db hv_driver_ds
+  let candidate = vecmax(abs($pair))
+  if candidate > hv_drain_high
+    let hv_drain_high = candidate
+  end
+end
+echo "hv_gate_vmax_v = $&hv_gate_high"
+echo "hv_drain_vmax_v = $&hv_drain_high"
 
 * CPU time of the whole run, for the record
 rusage time
