@@ -25,5 +25,21 @@ sim:
 trim:
 	$(PYTHON) -m trim.bench --corner $(CORNER)
 
+# Each block's shortest bench at the crossings of the specification's ranges,
+# recorded under runs/crossings with its verdict, failures too
+CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ff_cold_wcs ss_hot_bcs
+CROSSING_BENCHES := startup headroom sp function
+crossings:
+	mkdir -p runs/crossings
+	for corner in $(CROSSINGS); do \
+	  echo "crossings: $$corner"; \
+	  if signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
+	  then verdict="every bench ran"; else verdict="a bench failed to run, see the log"; fi; \
+	  { echo "# Crossing $$corner"; echo; \
+	    echo "Written by \`make crossings\` from \`signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner\` ($$verdict)."; echo; \
+	    cat build/crossings/$$corner/spec/table.md 2>/dev/null || echo "No table was written."; echo; \
+	    grep -h '^row ' build/crossings.$$corner.log || true; } > runs/crossings/$$corner.md; \
+	done
+
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ set num_threads=1
 
 * Ramp, disabled hold, enable at 3.5 us
 * The time step follows the signal, so the ramp takes few points.
-tran 50p 5u
+tran 50p 5.5u
 
 * Disabled state, RF off
 let supply_current = -i(vvdd) - i(vvddpa)
@@ -52,13 +52,40 @@ print idd_disabled_ua lv_disabled_max_v
 let omega = 2*pi*915e6
 let out_c1 = v(rfout)*cos(omega*time)
 let out_s1 = v(rfout)*sin(omega*time)
-meas tran out_c1_integral integ out_c1 from=4.8u to=5u
-meas tran out_s1_integral integ out_s1 from=4.8u to=5u
+meas tran out_c1_integral integ out_c1 from=5.3u to=5.5u
+meas tran out_s1_integral integ out_s1 from=5.3u to=5.5u
 let amplitude = 2/0.2u*sqrt(out_c1_integral^2 + out_s1_integral^2)
 let pout_dbm = 10*log10(0.5*amplitude^2/50) + 30
-meas tran enabled_current avg supply_current from=4.8u to=5u
+meas tran enabled_current avg supply_current from=5.3u to=5.5u
 let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
+
+* Same window 0.5 us earlier, to show that the output had settled
+meas tran early_c1_integral integ out_c1 from=4.8u to=5u
+meas tran early_s1_integral integ out_s1 from=4.8u to=5u
+let early_amplitude = 2/0.2u*sqrt(early_c1_integral^2 + early_s1_integral^2)
+let pout_early_dbm = 10*log10(0.5*early_amplitude^2/50) + 30
+print pout_early_dbm
+
+* Turn-on time
+* Output power in windows of ten cycles from the enable edge. The turn-on
+* time ends with the last window more than 0.2 dB from the settled output.
+let window = 10/915e6
+let window_start = 3.5u
+let outside_until = 3.5u
+while window_start + window <= 5.5u
+  let window_end = window_start + window
+  meas tran window_c1 integ out_c1 from=$&window_start to=$&window_end
+  meas tran window_s1 integ out_s1 from=$&window_start to=$&window_end
+  let window_amplitude = 2/window*sqrt(window_c1^2 + window_s1^2)
+  let window_dbm = 10*log10(0.5*window_amplitude^2/50 + 1e-30) + 30
+  if abs(window_dbm - pout_dbm) > 0.2
+    let outside_until = window_end
+  end
+  let window_start = window_end
+end
+let turn_on_us = 1e6*(outside_until - 3.5u)
+print turn_on_us
 
 * CPU time of the whole run, for the record
 rusage time

@@ -4,11 +4,13 @@
 
 * Power steps
 * Available power rises from -19 dBm to 0 dBm, the largest input that the
-* datasheet rates, in 1 dB steps of 0.15 us. The last 10
-* cycles of each step are measured. Each rise takes 5 ns, because a sudden
-* step in amplitude stalls the time step at full drive.
-.param step_time=0.15u first_dbm=-19 steps=20
+* datasheet rates, in 1 dB steps of 0.2 us. The slowest bias node that a
+* step moves, the output gate, settles with 36 ns, so a step lasts more than
+* five of them. The last 10 cycles of each step are measured. Each rise takes
+* 5 ns, because a sudden step in amplitude stalls the time step at full drive.
+.param step_time=0.2u first_dbm=-19 steps=20
 .param rf_on={1 - trimming}
+.csparam sweep_step_time={step_time} sweep_steps={steps}
 Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, ({first_dbm} + min({steps - 1}, floor(time/{step_time}) - 1 + min(1, (time - {step_time}*floor(time/{step_time}))/5n)))/10))*sin(5.749114556e9*time)
 Rsource rf_source rfin 50
 Rload rfout 0 50
@@ -26,9 +28,8 @@ set num_threads=1
 .include trim_search.spice
 
 * Sweep at 40 points a cycle
-tran 27p 3u 0 27p
-let sweep_steps = 20
-let sweep_step_time = 0.15u
+let sweep_stop = sweep_steps*sweep_step_time
+tran 27p $&sweep_stop 0 27p
 
 * Products for the fundamental and second harmonic
 let omega = 2*pi*915e6

@@ -36,7 +36,7 @@ XgmN2 gm_pgate gm_ngate gm_source VSS sg13_hv_nmos w=32u l=2u ng=4 ; four times 
 XgmR gm_source VSS VSS rppd w=1u l=22.9u ; 6.0 kohm sets gm of XgmN1 and 50 uA at tt
 
 * Constant-gm reference output
-XgmOut IDRV gm_pgate VDD VDD sg13_hv_pmos w=80u l=2u ng=8 ; twice XgmP2 sources 50 uA
+XgmOut IDRV gm_pgate VDD VDD sg13_hv_pmos w=160u l=2u ng=16 ; four times XgmP2 sources 100 uA
 
 * Constant-gm start-up and disable
 XgmKickLoad gm_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled
@@ -61,7 +61,7 @@ XstringOff string_gate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to V
 XstringMid VCASO VCASD VSS rppd w=2u l=10.1u ; 1.35 kohm, output lv drain near 0.84 V
 XstringLow VCASD string_foot VSS rppd w=2u l=21.7u ; 2.85 kohm, driver lv drain near 0.4 V
 XstringFoot string_foot string_foot VSS VSS sg13_hv_nmos w=48u l=0.45u ng=6 ; 4.2 uA/um as the output cascode
-XcapDriver VCASD VSS cap_cmim w=118u l=118u ; 21 pF
+XcapDriver VCASD VSS cap_cmim w=82u l=82u ; 10 pF
 XpullOutput VCASO ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
 XpullDriver VCASD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
 

@@ -16,7 +16,7 @@ Xgate_bypass VCASO VSSPA cap_cmim w=118u l=118u ; 21 pF
 
 * Replica diode at 1/50
 Xreplica IREP IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers
-Xreplica_feed IREP GATE VSSPA rppd w=1u l=19u b=0 ; 5 kohm, 45 ns with the gate and the 8 pF interstage block
+Xreplica_feed IREP GATE VSSPA rppd w=1u l=9.5u b=0 ; 2.5 kohm, 25 ns with the gate and the 8 pF interstage block
 
 * DAC reference diode
 Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; 20 uA at about 0.2 V overdrive

@@ -11,8 +11,11 @@ Xinput_shunt IN VSS VSS rppd w=4u l=1.4u ; 108 ohm
 Xinput_block IN GATE cap_cmim w=63u l=63u ; 6 pF: 29 ohm at 915 MHz, small beside the 50 ohm match
 
 * Gate bias replica
-Xreplica IDRV IDRV VSS VSS sg13_lv_nmos w=2.67u l=0.13u ng=1 ; 1/90 of the common-source device, so 50 uA of IDRV sets 4.5 mA
-Xgate_feed IDRV GATE VSS rppd w=0.5u l=9.5u ; 5 kohm: far above the input, and 60 ns with the two 6 pF blocks
+Xreplica IDRV IDRV VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=1 ; 100 uA of IDRV sets 4.5 mA, and the diode is 0.65 kohm
+* The bypass keeps the RF that leaks through the feed out of the diode, because
+* the diode rectifies it and the driver bias fell 54 mV at 0 dBm without it.
+Xreplica_bypass IDRV VSS cap_cmim w=45u l=45u ; 3 pF: 58 ohm at 915 MHz against the diode's 650 ohm
+Xgate_feed IDRV GATE VSS rppd w=1u l=3.8u ; 1 kohm: 20 times the input, and about 40 ns with the blocks
 
 * Common-source device
 Xcommon_source MID GATE VSS VSS sg13_lv_nmos w=240u l=0.13u ng=48 ; 240 um: about 70 mS at 4.5 mA, in moderate inversion
@@ -25,7 +28,7 @@ Xload VDD DRAIN VSS rppd w=10u l=6u ; 165 ohm: 0.74 V drop at 4.5 mA leaves the 
 
 * Shunt feedback
 Xfeedback DRAIN FEEDBACK VSS rppd w=4u l=9u ; 600 ohm: about 11 dB of voltage gain into the output gate
-Xfeedback_block FEEDBACK GATE cap_cmim w=63u l=63u ; 6 pF: blocks the drain voltage from the gate bias
+Xfeedback_block FEEDBACK GATE cap_cmim w=32u l=32u ; 1.5 pF: 116 ohm beside the 600 ohm
 
 * Interstage DC block
 Xoutput_block DRAIN OUT cap_cmim w=73u l=73u ; 8 pF: 22 ohm against the 0.7 pF output gate

@@ -52,3 +52,9 @@ A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was take
 
 ## Function window not fully settled
 A check of the `function` bench with a second window, 0.2 us before the measured one, read 0.06 dB less output at tt and 0.22 dB less at ss_hot, and the supply current was still rising. The output power is still climbing 1.3 us after the enable edge, so the figure that the row judges is on the low side. The slow part has not been found yet. The likely cause is the start-up of the bias after the enable edge.
+
+## Driver gate bias settled in half a microsecond
+The driver gate was fed through 5 kohm from a replica diode of about 1.3 kohm, and it carried the 6 pF feedback block to the driver drain. Below a few MHz the driver has a voltage gain of about 11.5, so the block acted as about 75 pF and the gate settled with about 0.5 us. The `function` output was still rising 1.3 us after the enable edge, and each 0.15 us step of the `rf` sweep was a third of a time constant. The feed is now 1 kohm from a replica of twice the current (100 uA, 0.65 kohm), the feedback block is 1.5 pF, and the replica feed of the output gate is 2.5 kohm. A probe run at tt (function deck, -5 dBm then 0 dBm) gave 24 ns at the driver gate and 36 ns at the output gate after a 5 dB power step, and the `rf` steps are now 0.2 us long. Small-signal gain fell about 1.2 dB at tt and ss_hot.
+
+## Driver bias fell at full drive
+With the 1 kohm feed, the RF at the driver gate reached the replica diode, which rectified it. The driver gate fell 54 mV at 0 dBm available, and the output at 0 dBm fell 0.2 dB. A 3 pF bypass on the replica diode now holds the shift under 1 mV.
