@@ -31,6 +31,16 @@ Rwire_vsspa3 VSSPA3_LOSS 0 0.1
 Lwire_vsspa4 VSSPA_PAD VSSPA4_LOSS 1n
 Rwire_vsspa4 VSSPA4_LOSS 0 0.1
 
+* Coupling of neighbouring ground wires
+* Wires side by side on neighbouring pads share flux, so four VSSPA wires give
+* more than a quarter of one wire's inductance. The pads run VSS, VSS, VSSPA
+* four times, so the last VSS wire also couples to the first VSSPA wire.
+Kvss Lwire_vss1 Lwire_vss2 0.4
+Kvss_vsspa Lwire_vss2 Lwire_vsspa1 0.4
+Kvsspa12 Lwire_vsspa1 Lwire_vsspa2 0.4
+Kvsspa23 Lwire_vsspa2 Lwire_vsspa3 0.4
+Kvsspa34 Lwire_vsspa3 Lwire_vsspa4 0.4
+
 * Choke and trap
 Xchoke VDDPA_SUPPLY DRAIN_BOARD pa_choke
 Xtrap DRAIN_BOARD 0 pa_trap

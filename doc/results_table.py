@@ -30,14 +30,15 @@ def main():
     if not VALUES.exists():
         sys.exit(f"results_table: {VALUES} is missing; run signoff first")
     print("results_table: reading", VALUES.relative_to(ROOT), file=sys.stderr)
-    table = {}
+    table, sources = {}, {}
     with VALUES.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+            sources.setdefault(entry["row"], set()).add(entry["netlist"])
 
-    print("| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |")
+    print("|---|---|---|---|---|---|---|---|")
     for row in rows():
         name = row["name"]
         unit = row.get("unit", "")
@@ -57,7 +58,8 @@ def main():
             status = "stretch, " + ("met" if held else "missed")
         else:
             status = "yes" if held else "no"
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} |")
+        source = ", ".join(sorted(sources.get(name, ()))) or "none"
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} | {source} |")
 
 
 if __name__ == "__main__":
