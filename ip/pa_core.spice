@@ -6,8 +6,21 @@
 * Fingers of 4.48 um, the replica's, so that the replica sits in the same array
 Xoutput_common_source MID GATE VSSPA VSSPA sg13_lv_nmos w=448u l=0.13u ng=100 ; 448 um: 7 mA quiescent near threshold, and the peak current at ss_hot with the gate under 1 V
 
-* Output cascode device
-Xoutput_cascode DRAIN VCASO MID VSSPA sg13_hv_nmos w=1600u l=0.45u ng=200 ; 1600 um: the headroom bench reads about 100 mA at 0.8 V drain at ss_cold, well above the 40 mA peak
+* Output cascode devices
+* The kit's hv model puts a fixed 35 ohm (RGO) in series with each device's gate,
+* whatever its width. As one 1600 um device, the fast drain edge lifted its inner
+* gate through Cgd and the lv drain rose 0.3 V above VCASO, so the cascode is ten
+* devices, each with its own gate feed, and 3.5 ohm of gate resistance in all.
+Xoutput_cascode0 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode1 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode2 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode3 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode4 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode5 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode6 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode7 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode8 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode9 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
 
 * Cascode gate bypass
 * The bypass returns to the output stage's own ground, because a bypass to the
