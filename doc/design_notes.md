@@ -48,7 +48,32 @@ P1dB at ss_hot needs a high VCASO, because the hot, slow cascode needs a large V
 | string, hv diode plus 0.84 V, lv 350 um | 1.61 V, 1.66 V | 9.7 dBm | 1.69 V |
 | as above, lv 448 um | 1.61 V, 1.66 V | 10.3 dBm | 1.73 V |
 
-A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was taken out. A string made of an hv and an lv diode did not widen the spread of VCASO between ss and ff, because the reference current itself is 23% higher at ff. The design keeps the last setting: P1dB is met at every corner, and the lv stress stays open at ff_cold (1.73 V) and at ff, 2.2 V and 85 C (1.51 V). Sharing the drain swing between the two devices through a capacitor at the cascode gate, as stacked amplifiers do, is the next step for it.
+A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was taken out. A string made of an hv and an lv diode did not widen the spread of VCASO between ss and ff, because the reference current itself is 23% higher at ff. The design kept the last setting, with P1dB met at every corner and the lv stress open at ff_cold (1.73 V) and at ff, 2.2 V and 85 C (1.51 V). The cause of the stress turned out to be the cascode's gate resistance, described next.
+
+## lv drain overshoot on the drain's rising edge
+With the sweep taken to 0 dBm available, the `rf` bench read an lv_vmax_v of 1.98 V at ff_cold and 1.72 V at ff, 2.2 V and 85 C (schematic), against the specification's 1.5 V. The drain rises from about 0.4 to 2.7 V in 80 ps. On that edge the lv device turns off, and the lv drain rose to 1.82 V while VCASO sat at 1.54 V, so the cascode went on conducting with its outer gate 0.3 V below its source. The cause is in the kit's hv model, which puts a fixed gate resistance (RGO, 35 ohm) in series with every device, whatever its width. An AC run of one 1600 um device read 35 to 36 ohm at its gate for 100, 200 and 400 fingers. On the drain edge the cascode's gate capacitance to the drain and channel draws about 35 mA through that resistance, and a probe run at ff_cold, 0 dBm, saved the model's inner gate node: it peaked at 2.76 V, up to 1.26 V above VCASO. A larger VCASO bypass or a sink on the lv drain can't reach a node behind that resistance.
+
+The cascode is now ten devices of 160 um, each with its own gate feed, which leaves 3.5 ohm of gate resistance in all. The drawn core must keep them as ten devices with their own gate contacts, because one merged device brings the 35 ohm back into the extracted netlist. Probe runs of the `rf` deck cut to its last four steps (-3 to 0 dBm available, code 4, ff_cold, schematic), with the same total width split into more devices, gave:
+
+| Cascode devices | lv drain-source peak | lv drain-gate peak | Output at 0 dBm available |
+|---|---|---|---|
+| 1 of 1600 um | 1.98 V | 1.81 V | 16.7 dBm |
+| 2 of 800 um | 1.51 V | 1.41 V | 17.1 dBm |
+| 4 of 400 um | 1.21 V | 1.37 V | 17.2 dBm |
+| 5 of 320 um | 1.15 V | 1.36 V | 17.2 dBm |
+| 10 of 160 um | 1.15 V | 1.36 V | 17.3 dBm |
+| 20 of 80 um | 1.15 V | 1.36 V | 17.3 dBm |
+
+The peak stops falling at five devices, and ten leave margin for the wiring. The whole `rf` bench gave, from the schematic:
+
+| Cascode devices | lv_vmax_v, ff_cold | lv_vmax_v, ff, 2.2 V, 85 C | P1dB, ss_hot | PAE, ff, 2.2 V, 85 C | Small-signal gain, ff_cold |
+|---|---|---|---|---|---|
+| 1 of 1600 um | 1.98 V | 1.72 V | 10.5 dBm | 20.1% | 24.4 dB |
+| 10 of 160 um | 1.35 V | 1.35 V | 12.0 dBm | 20.2% | 24.4 dB |
+
+The largest lv pair is now drain to gate, because the lv gate swings to -0.35 V at full drive. The drain-source peak is 1.15 V. The hv gate oxide sees at most 2.69 V and the hv drain 4.44 V at ff_cold, against the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4, HV-NMOS). With the time step halved to 13.5 ps, the `rf` bench at ff_cold read 1.351 V against 1.354 V at 27 ps, so the bench resolves the edge. That run took 230 s of analysis against 148 s. The hv figures moved more (2.76 V on the gate, 4.52 V on the drain), and h2_dbc moved from -26.6 to -32.1 dBc, so the 27 ps step does not resolve the second harmonic.
+
+The cascode gate resistance also damped the loop at high frequency. The least Rollett K from the `sp` bench fell from 1.81 to 1.44 at ff_cold and from 1.96 to 1.47 at ss_cold, near 8.9 GHz, and a sweep of 401 points from 6 to 10 GHz read no lower value (1.42 and 1.47).
 
 ## Function window not fully settled
 A check of the `function` bench with a second window, 0.2 us before the measured one, read 0.06 dB less output at tt and 0.22 dB less at ss_hot, and the supply current was still rising. The output power is still climbing 1.3 us after the enable edge, so the figure that the row judges is on the low side. The slow part has not been found yet. The likely cause is the start-up of the bias after the enable edge.
