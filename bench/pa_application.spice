@@ -16,12 +16,14 @@ Rwire_vddpa VDDPA_LOSS DRAIN_BOARD 0.1
 Lwire_vdd VDD_PAD VDD_LOSS 1n
 Rwire_vdd VDD_LOSS VDD_WIRE 0.1
 
-* VSS has two pads and VSSPA four, each with its own 1 nH wire, so that the
+* VSS has three pads and VSSPA four, each with its own 1 nH wire, so that the
 * output-stage current does not return through the driver's ground.
 Lwire_vss1 VSS_PAD VSS1_LOSS 1n
 Rwire_vss1 VSS1_LOSS 0 0.1
 Lwire_vss2 VSS_PAD VSS2_LOSS 1n
 Rwire_vss2 VSS2_LOSS 0 0.1
+Lwire_vss3 VSS_PAD VSS3_LOSS 1n
+Rwire_vss3 VSS3_LOSS 0 0.1
 Lwire_vsspa1 VSSPA_PAD VSSPA1_LOSS 1n
 Rwire_vsspa1 VSSPA1_LOSS 0 0.1
 Lwire_vsspa2 VSSPA_PAD VSSPA2_LOSS 1n
@@ -33,10 +35,12 @@ Rwire_vsspa4 VSSPA4_LOSS 0 0.1
 
 * Coupling of neighbouring ground wires
 * Wires side by side on neighbouring pads share flux, so four VSSPA wires give
-* more than a quarter of one wire's inductance. The pads run VSS, VSS, VSSPA
-* four times, so the last VSS wire also couples to the first VSSPA wire.
-Kvss Lwire_vss1 Lwire_vss2 0.4
-Kvss_vsspa Lwire_vss2 Lwire_vsspa1 0.4
+* more than a quarter of one wire's inductance. The pads run VSS three times,
+* then VSSPA four times, so the last VSS wire also couples to the first VSSPA
+* wire.
+Kvss12 Lwire_vss1 Lwire_vss2 0.4
+Kvss23 Lwire_vss2 Lwire_vss3 0.4
+Kvss_vsspa Lwire_vss3 Lwire_vsspa1 0.4
 Kvsspa12 Lwire_vsspa1 Lwire_vsspa2 0.4
 Kvsspa23 Lwire_vsspa2 Lwire_vsspa3 0.4
 Kvsspa34 Lwire_vsspa3 Lwire_vsspa4 0.4

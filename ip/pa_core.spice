@@ -25,7 +25,7 @@ Xoutput_cascode9 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one t
 * Cascode gate bypass
 * The bypass returns to the output stage's own ground, because a bypass to the
 * driver's ground closes a reverse path through the VSS bond wires (K fell to 0.4).
-Xgate_bypass VCASO VSSPA cap_cmim w=118u l=118u ; 21 pF
+Xgate_bypass VCASO VSSPA cap_cmim w=82u l=82u ; 10 pF: settles the string tap in under 0.1 us
 
 * Replica diode at 1/50
 Xreplica IREP IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers

@@ -76,10 +76,13 @@ The largest lv pair is now drain to gate, because the lv gate swings to -0.35 V 
 The cascode gate resistance also damped the loop at high frequency. The least Rollett K from the `sp` bench fell from 1.81 to 1.44 at ff_cold and from 1.96 to 1.47 at ss_cold, near 8.9 GHz, and a sweep of 401 points from 6 to 10 GHz read no lower value (1.42 and 1.47).
 
 ## Function window not fully settled
-A check of the `function` bench with a second window, 0.2 us before the measured one, read 0.06 dB less output at tt and 0.22 dB less at ss_hot, and the supply current was still rising. The output power is still climbing 1.3 us after the enable edge, so the figure that the row judges is on the low side. The slow part has not been found yet. The likely cause is the start-up of the bias after the enable edge.
+A check of the `function` bench with a second window, 0.2 us before the measured one, read 0.06 dB less output at tt and 0.22 dB less at ss_hot, and the supply current was still rising. The output power was still climbing 1.3 us after the enable edge, so the figure that the row judged was on the low side. The slow node was the driver gate bias (next note). The window now ends 2 us after the enable edge, and the bench prints the same window read 0.5 us earlier and the turn-on time.
 
 ## Driver gate bias settled in half a microsecond
 The driver gate was fed through 5 kohm from a replica diode of about 1.3 kohm, and it carried the 6 pF feedback block to the driver drain. Below a few MHz the driver has a voltage gain of about 11.5, so the block acted as about 75 pF and the gate settled with about 0.5 us. The `function` output was still rising 1.3 us after the enable edge, and each 0.15 us step of the `rf` sweep was a third of a time constant. The feed is now 1 kohm from a replica of twice the current (100 uA, 0.65 kohm), the feedback block is 1.5 pF, and the replica feed of the output gate is 2.5 kohm. A probe run at tt (function deck, -5 dBm then 0 dBm) gave 24 ns at the driver gate and 36 ns at the output gate after a 5 dB power step, and the `rf` steps are now 0.2 us long. Small-signal gain fell about 1.2 dB at tt and ss_hot.
 
 ## Driver bias fell at full drive
 With the 1 kohm feed, the RF at the driver gate reached the replica diode, which rectified it. The driver gate fell 54 mV at 0 dBm available, and the output at 0 dBm fell 0.2 dB. A 3 pF bypass on the replica diode now holds the shift under 1 mV.
+
+## Rollett K under 1 with coupled ground wires
+With neighbouring bond wires coupled (k of 0.4), the `sp` bench read K of 0.98 at ss_cold near 500 MHz (schematic, two VSS wires, 21 pF VCASO bypass). Two coupled VSS wires act as 0.7 nH rather than 0.5 nH, and the last VSS wire also couples to the first VSSPA wire, so the output-stage current reaches the driver's ground. With the couplings taken out K was 1.54, and with the VSS-to-VSSPA coupling alone taken out 1.13. A third VSS pad brings K back to 1.53 at ss_cold with every coupling in place. The VCASO bypass was then cut from 21 to 10 pF, so that the cascode string settles in under 0.1 us, and K reads 1.69 or more at the four corners. The lv peak at ff_cold rose from 1.35 to 1.43 V with the smaller bypass.
