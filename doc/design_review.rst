@@ -111,6 +111,73 @@ table keeps each case that held, its fix, and the run or test that covers it.
      - ``startup`` loads IREF with the DAC's PMOS diode, ``headroom``
        prints the IREF sink headroom.
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as netlists and waveforms, from extra runs of the
+project's own ``rf`` and ``function`` benches with more nodes saved. A reviewer
+who had no part in the design read the change from the VDD divider to the
+cascode string (below), the VSSPA ground and the input shunt, and found them
+sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss_hot the driver gate, fed through 5 kohm and loaded by the 6 pF
+       feedback block at a low-frequency gain of about 11.5, settled with
+       about 0.5 us. The ``function`` window and every 0.15 us ``rf`` step
+       read a bias that lagged the drive.
+     - serious
+     - A 1 kohm feed from a replica at 100 uA with a 3 pF bypass, a 1.5 pF
+       feedback block, a 2.5 kohm output gate feed and a 10 pF VCASO bypass.
+       The slowest node after a power step settles with 36 ns and the string
+       after the enable edge with 90 ns at tt. The ``rf`` steps last 0.2 us
+       and the ``function`` window ends 2 us after the enable edge.
+     - ``function`` prints the window read 0.5 us earlier and the turn-on
+       time at every corner. ``runs/settling.md`` records the early window at
+       tt and ss_hot and ``rf`` at ss_hot with its steps doubled.
+   * - D2
+     - At ff_cold and 0 dBm available the lv drain reached 1.94 V, above
+       VCASO, on the drain's fast rising edge.
+     - serious
+     - The kit's hv model puts 35 ohm in series with each device's gate, and
+       the edge lifted the inner gate of the one 1600 um cascode by up to
+       1.26 V. The cascode is ten devices of 160 um, each with its own gate
+       contact in the drawn core.
+     - Rows ``lv_stress`` and ``lv_stress_hot`` on the sweep to 0 dBm, the
+       printed ``hv_gate_vmax_v`` and ``hv_drain_vmax_v``, row ``p1db`` at
+       ss_hot, row ``stability``.
+   * - D3
+     - The ``rf`` sweep stopped at -5 dBm available, where the output and the
+       lv drain were still rising.
+     - serious
+     - The sweep runs from -19 to 0 dBm available in 1 dB steps, and
+       ``lv_vmax_v`` is the largest value over the whole sweep.
+     - Rows ``lv_stress`` and ``lv_stress_hot``.
+   * - D4
+     - At ss_cold a part trimmed at 27 C and 2.0 V lost 4.4% at -20 C and
+       1.8 V before any mismatch, and the ten samples reached 5.38%.
+     - major
+     - DRIFT_FIX
+     - Row ``iq_trim`` at every corner with ten samples, and ``make trim``,
+       which prints the spread before and after trim.
+   * - D5
+     - The crossings had not been run, PAE at ff, 2.2 V and 85 C had 0.1
+       point of margin, and the ground wires were not coupled.
+     - major
+     - ``make crossings`` runs each block's shortest bench at the crossings
+       and records the result in ``runs/crossings``. Neighbouring ground
+       wires are coupled with k of 0.4, which took K to 0.98, and a third
+       VSS pad brought it back. PAE at ff, 2.2 V and 85 C is kept as a row.
+     - ``make crossings``, rows ``pae_hot`` and ``stability``.
+
 Change after the review
 -----------------------
 
@@ -120,5 +187,4 @@ The plan fed the cascode gates from a switched rppd divider on VDD. The
 divider was replaced by an rppd string that a copy of the temperature-flat
 reference feeds, over an hv diode at the cascode's quiescent density (see
 ``doc/design_notes.md``). EN low still turns the string off and pulls both
-gates to VSS. This change has not yet had an independent review of its own,
-and it stands as an open item in ``signoff/pending``.
+gates to VSS. The review of the first cut above read this change and found it sound.

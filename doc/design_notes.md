@@ -85,4 +85,4 @@ The driver gate was fed through 5 kohm from a replica diode of about 1.3 kohm, a
 With the 1 kohm feed, the RF at the driver gate reached the replica diode, which rectified it. The driver gate fell 54 mV at 0 dBm available, and the output at 0 dBm fell 0.2 dB. A 3 pF bypass on the replica diode now holds the shift under 1 mV.
 
 ## Rollett K under 1 with coupled ground wires
-With neighbouring bond wires coupled (k of 0.4), the `sp` bench read K of 0.98 at ss_cold near 500 MHz (schematic, two VSS wires, 21 pF VCASO bypass). Two coupled VSS wires act as 0.7 nH rather than 0.5 nH, and the last VSS wire also couples to the first VSSPA wire, so the output-stage current reaches the driver's ground. With the couplings taken out K was 1.54, and with the VSS-to-VSSPA coupling alone taken out 1.13. A third VSS pad brings K back to 1.53 at ss_cold with every coupling in place. The VCASO bypass was then cut from 21 to 10 pF, so that the cascode string settles in under 0.1 us, and K reads 1.69 or more at the four corners. The lv peak at ff_cold rose from 1.35 to 1.43 V with the smaller bypass.
+With neighbouring bond wires coupled (k of 0.4), the `sp` bench read K of 0.98 at ss_cold near 500 MHz (schematic, two VSS wires, 21 pF VCASO bypass). Two coupled VSS wires act as 0.7 nH rather than 0.5 nH, and the last VSS wire also couples to the first VSSPA wire, so the output-stage current reaches the driver's ground. With the couplings taken out K was 1.54, and with the VSS-to-VSSPA coupling alone taken out 1.13. A third VSS pad brings K back to 1.53 at ss_cold with every coupling in place. The VCASO bypass was then cut from 21 to 10 pF, so that the cascode string settles in under 0.1 us, and K reads 1.69 or more at the four corners. The lv peak at ff_cold rose from 1.35 to 1.43 V with the smaller bypass. A probe run of the function deck at tt then gave a time constant of 90 ns at VCASO after the enable edge, down from 135 ns with 21 pF.
