@@ -27,8 +27,8 @@ TRIM[4:0] ------------------------------------^
 | RFOUT | output | 50 ohm RF output, AC-coupled on chip from the drain (40 pF) |
 | VDDPA | supply and RF | output-stage drain, fed through the external choke; no on-die bypass |
 | VDD | supply | 1.8 to 2.2 V for the driver, bias and DAC, with 50 pF on-die bypass |
-| VSS | ground | driver, bias and DAC ground, two pads |
-| VSSPA | ground | output-stage ground, four pads, joined to VSS on the board |
+| VSS | ground | driver and bias ground, three pads |
+| VSSPA | ground | output stage, replica and trim DAC ground, four pads, joined to VSS on the board |
 | EN | input | high enables the amplifier, CMOS levels referred to VDD |
 | TRIM0 to TRIM4 | input | quiescent-current trim code, TRIM0 is the LSB, CMOS levels referred to VDD |
 
@@ -36,7 +36,7 @@ With EN low every bias current is off, and the output gate and both cascode gate
 
 ## Application circuit
 
-You mount the die with 1 nH bond wires on every pad: two on VSS, four on VSSPA, one on each other pin. The choke (15 nH, Q 30) feeds VDDPA from the supply, and a series L-C trap (9 nH with 0.76 pF, Q 30) on the board side of the VDDPA wire shorts the second harmonic. The benches model exactly this circuit in `bench/pa_application.spice`.
+You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA, one on each other pin. The ground pads run VSS three times, then VSSPA four times, and the benches couple each pair of neighbouring ground wires with k of 0.4. The choke (15 nH, Q 30) feeds VDDPA from the supply, and a series L-C trap (9 nH with 0.76 pF, Q 30) on the board side of the VDDPA wire shorts the second harmonic. The benches model exactly this circuit in `bench/pa_application.spice`.
 
 ## Results
 
