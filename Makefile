@@ -21,9 +21,10 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Production trim on the transistors
+# Production trim on the transistors, every corner unless one is given, for example: make trim CORNER=ss_cold
+SAMPLES ?= 10
 trim:
-	$(PYTHON) -m trim.bench --corner $(CORNER)
+	$(PYTHON) -m trim.bench $(if $(filter file,$(origin CORNER)),,--corner $(CORNER)) --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -14,22 +14,41 @@ Xoutput_cascode DRAIN VCASO MID VSSPA sg13_hv_nmos w=1600u l=0.45u ng=200 ; 1600
 * driver's ground closes a reverse path through the VSS bond wires (K fell to 0.4).
 Xgate_bypass VCASO VSSPA cap_cmim w=118u l=118u ; 21 pF
 
-* Replica diode at 1/50
-Xreplica IREP IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers
+* Replica at 1/50
+* The replica has its own cascode on VCASO, so that its lv drain sits at the
+* output lv drain over process, temperature and supply. A replica diode held
+* its drain at its own gate voltage, 0.05 V under the output lv drain at ss and
+* 0.22 V under it at ff. The gap closed at ss_cold, and a held code lost 4%.
+Xreplica_cascode REPLICA_TOP VCASO REPLICA_MID VSSPA sg13_hv_nmos w=32u l=0.45u ng=4 ; four of the output cascode's 200 fingers
+Xreplica REPLICA_MID IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers
 Xreplica_feed IREP GATE VSSPA rppd w=1u l=19u b=0 ; 5 kohm, 45 ns with the gate and the 8 pF interstage block
 
+* Replica gate shift
+* The replica gate sits a flat 0.34 V under the DAC output, so that the replica
+* cascode keeps its drain above its source. A source above and a sink below
+* carry the shift current, so the whole DAC current reaches the replica.
+Xshift REPLICA_TOP IREP VSSPA rppd w=1u l=32u b=0 ; 8.4 kohm: 0.34 V at 40 uA, and the DAC keeps 0.6 V of headroom at ss_cold
+Xshift_source REPLICA_TOP IREF VDD VDD sg13_hv_pmos w=84u l=2u ng=12 ; 40 uA, twelve unit fingers
+Xshift_mirror_source SHIFT_GATE IREF VDD VDD sg13_hv_pmos w=84u l=2u ng=12 ; 40 uA, twelve unit fingers
+Xshift_diode SHIFT_GATE SHIFT_GATE VSSPA VSSPA sg13_hv_nmos w=32u l=2u ng=4 ; 40 uA in moderate inversion
+Xshift_sink IREP SHIFT_GATE VSSPA VSSPA sg13_hv_nmos w=32u l=2u ng=4 ; copy of the diode
+
 * DAC reference diode
-Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; 20 uA at about 0.2 V overdrive
+* The DAC unit is one finger of 7 um by 2 um, 3.33 uA at 20 uA of IREF.
+Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=42u l=2u ng=6 ; six unit fingers, 20 uA at about 0.2 V overdrive
 
 * DAC enable
 Xenable_p ENI ENB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic
 Xenable_n ENI ENB VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; logic
 Xdac_off IREF ENI VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; holds every source off when disabled
 Xreplica_off IREP ENB VSSPA VSSPA sg13_hv_nmos w=2u l=0.45u ng=1 ; pulls the replica gate to VSSPA
+Xshift_off SHIFT_GATE ENB VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the shift sink off
 
-* DAC base source, 0.55 of nominal
-Xbase BASE IREF VDD VDD sg13_hv_pmos w=154u l=2u ng=16 ; 77 uA, 3.85 times the diode
-Xbase_switch IREP ENB BASE BASE sg13_hv_pmos w=64u l=0.45u ng=8 ; on while enabled, own well
+* DAC base source
+* Code 16 gives 42 units, 140 uA, the 7 mA target at nominal IREF. Codes 0 to
+* 31 then give 0.62 to 1.36 of that, with an LSB of 2.4%.
+Xbase BASE IREF VDD VDD sg13_hv_pmos w=182u l=2u ng=26 ; twenty-six unit fingers, 87 uA
+Xbase_switch REPLICA_TOP ENB BASE BASE sg13_hv_pmos w=104u l=0.45u ng=26 ; on while enabled, own well
 
 * DAC bit inverters
 Xinvert0_p SELECT0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic
@@ -47,22 +66,23 @@ Xinvert4_n SELECT4 TRIM4 VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; logic
 * Each weight is one device of 2^k unit fingers. The kit's mismatch scales
 * with the whole gate area, so a weight has the spread of 2^k separate units,
 * and the transient benches run several times faster than with 31 instances.
-Xsource0 DRAIN0 IREF VDD VDD sg13_hv_pmos w=9.5u l=2u ng=1 ; 4.74 uA, 0.2375 of the diode
-Xswitch0 IREP SELECT0 DRAIN0 DRAIN0 sg13_hv_pmos w=4u l=0.45u ng=1 ; own well, no body effect
-Xsource1 DRAIN1 IREF VDD VDD sg13_hv_pmos w=19u l=2u ng=2 ; two units
-Xswitch1 IREP SELECT1 DRAIN1 DRAIN1 sg13_hv_pmos w=8u l=0.45u ng=2 ; two units
-Xsource2 DRAIN2 IREF VDD VDD sg13_hv_pmos w=38u l=2u ng=4 ; four units
-Xswitch2 IREP SELECT2 DRAIN2 DRAIN2 sg13_hv_pmos w=16u l=0.45u ng=4 ; four units
-Xsource3 DRAIN3 IREF VDD VDD sg13_hv_pmos w=76u l=2u ng=8 ; eight units
-Xswitch3 IREP SELECT3 DRAIN3 DRAIN3 sg13_hv_pmos w=32u l=0.45u ng=8 ; eight units
-Xsource4 DRAIN4 IREF VDD VDD sg13_hv_pmos w=152u l=2u ng=16 ; sixteen units
-Xswitch4 IREP SELECT4 DRAIN4 DRAIN4 sg13_hv_pmos w=64u l=0.45u ng=16 ; sixteen units
+Xsource0 DRAIN0 IREF VDD VDD sg13_hv_pmos w=7u l=2u ng=1 ; one unit finger, 3.33 uA
+Xswitch0 REPLICA_TOP SELECT0 DRAIN0 DRAIN0 sg13_hv_pmos w=4u l=0.45u ng=1 ; own well, no body effect
+Xsource1 DRAIN1 IREF VDD VDD sg13_hv_pmos w=14u l=2u ng=2 ; two unit fingers
+Xswitch1 REPLICA_TOP SELECT1 DRAIN1 DRAIN1 sg13_hv_pmos w=8u l=0.45u ng=2 ; two units
+Xsource2 DRAIN2 IREF VDD VDD sg13_hv_pmos w=28u l=2u ng=4 ; four unit fingers
+Xswitch2 REPLICA_TOP SELECT2 DRAIN2 DRAIN2 sg13_hv_pmos w=16u l=0.45u ng=4 ; four units
+Xsource3 DRAIN3 IREF VDD VDD sg13_hv_pmos w=56u l=2u ng=8 ; eight unit fingers
+Xswitch3 REPLICA_TOP SELECT3 DRAIN3 DRAIN3 sg13_hv_pmos w=32u l=0.45u ng=8 ; eight units
+Xsource4 DRAIN4 IREF VDD VDD sg13_hv_pmos w=112u l=2u ng=16 ; sixteen unit fingers
+Xswitch4 REPLICA_TOP SELECT4 DRAIN4 DRAIN4 sg13_hv_pmos w=64u l=0.45u ng=16 ; sixteen units
 
 * Wire loads until drawn
 Xwire_mid MID VSSPA cparasitic c=30f
 Xwire_drain DRAIN VSSPA cparasitic c=60f
 Xwire_gate GATE VSSPA cparasitic c=75f
-Xwire_irep IREP VSSPA cparasitic c=170f
+Xwire_irep IREP VSSPA cparasitic c=60f
+Xwire_replica_top REPLICA_TOP VSSPA cparasitic c=150f
 Xwire_iref IREF VSSPA cparasitic c=100f
 Xwire_select4 SELECT4 VSSPA cparasitic c=20f
 

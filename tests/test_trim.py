@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from trim import procedure, transistors
+from trim import bench, procedure, transistors
 
 CASES = Path(__file__).parent / "cases"
 CODE_CASES = tomllib.loads((CASES / "trim_codes.toml").read_text())["case"]
@@ -150,3 +150,26 @@ def test_header_of_corner_has_its_models():
     assert transistors.conditions(text) == (-20.0, 1.8, 1.8)
     assert "cornerMOShv.lib mos_ss_mismatch" in text and "res_wcs_mismatch" in text and ".option seed=7" in text
     assert "cornerMOSlv.lib mos_tt\n" in transistors.header_text(transistors.corners()["tt"])
+
+
+# corners and summary of the bench
+
+def test_chosen_corners():
+    known = transistors.corners()
+    assert bench.chosen_corners(None, known) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert bench.chosen_corners(["ss_cold"], known) == ["ss_cold"]
+    with pytest.raises(transistors.SimulationError, match="no corner ss_warm"):
+        bench.chosen_corners(["tt", "ss_warm"], known)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as_given", "reversed"])
+def test_worst_by_corner(order):
+    labels = ["tt", "tt", "ss_cold", "ss_cold"][::order]
+    errors = [0.5, -1.5, -4.2, 2.0][::order]
+    assert bench.worst_by_corner(labels, errors) == {"tt": pytest.approx(1.5), "ss_cold": pytest.approx(4.2)}
+
+
+@pytest.mark.parametrize("labels, errors", [([], []), (["tt"], [1.0, 2.0]), (["tt"], [math.nan])])
+def test_worst_by_corner_fails(labels, errors):
+    with pytest.raises(procedure.TrimError):
+        bench.worst_by_corner(labels, errors)

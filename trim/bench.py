@@ -65,16 +65,33 @@ def under_signoff():
     show(run_sample(sample))
 
 
-def by_hand(arguments):
-    known = transistors.corners()
-    names = arguments.corner or ["tt"]
+def chosen_corners(names, known):
+    """The corners asked for, or every corner of the specification when none is named."""
+    names = list(names or known)
     if unknown := [name for name in names if name not in known]:
         raise transistors.SimulationError(f"no corner {', '.join(unknown)}; the corners are {', '.join(known)}")
+    return names
+
+
+def worst_by_corner(labels, errors):
+    """The greatest absolute error at each corner, keyed by the corner's name in first-seen order."""
+    if len(labels) != len(errors) or not labels:
+        raise procedure.TrimError(f"{len(labels)} labels for {len(errors)} errors")
+    worst = {}
+    for label, error in zip(labels, errors):
+        least, most = procedure.spread([error])
+        worst[label] = max(worst.get(label, 0.0), abs(most))
+    return worst
+
+
+def by_hand(arguments):
+    known = transistors.corners()
+    names = chosen_corners(arguments.corner, known)
     seeds = list(range(1, arguments.samples + 1)) or [None]
     netlist = Path(arguments.folder) / "cells.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(transistors.netlist_text())
-    before, after = [], []
+    before, after, corners_of = [], [], []
 
     # Trim every part
     for name in names:
@@ -88,17 +105,20 @@ def by_hand(arguments):
             show(figures)
             before.append(figures["signed_untrimmed_error_pct"])
             after.append(figures["signed_error_pct"])
+            corners_of.append(name)
 
     # Report the spread
     for what, errors in (("untrimmed", before), ("trimmed", after)):
         least, most = procedure.spread(errors)
         print(f"{what} error over {len(errors)} parts runs from {least:+.2f}% to {most:+.2f}%", flush=True)
         print(f"{what}_spread_pct = {most - least:.4g}", flush=True)
+    for name, worst in worst_by_corner(corners_of, after).items():
+        print(f"{name}: worst trimmed error over {len(seeds)} parts is {worst:.2f}%", flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m trim.bench", description="Production trim on the transistors.")
-    parser.add_argument("--corner", action="append", help="corner of the specification (tt unless given; repeatable)")
+    parser.add_argument("--corner", action="append", help="corner of the specification (every corner unless given; repeatable)")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each corner (0: none)")
     parser.add_argument("--folder", default=str(transistors.ROOT / "build" / "trim"), help="work folder")
     arguments = parser.parse_args(argv)

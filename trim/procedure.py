@@ -10,7 +10,7 @@ CODE_HIGH = 24
 CODE_MID = 16
 TARGET_MA = 7.0
 
-# Readings over 16 codes differ by about half their mean on a working DAC, so a
+# Readings over 16 codes differ by about a third of their mean on a working DAC, so a
 # difference under 1% of the mean means that the DAC does not steer the current.
 LEAST_RELATIVE_DIFFERENCE = 0.01
 
