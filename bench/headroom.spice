@@ -5,6 +5,11 @@
 
 .param code=0
 
+* More DC iterations
+* The disabled knee core leaves the replica shift mirror with leakage alone at
+* ss_cold, and the first point of a sweep then failed to converge.
+.option itl1=1000
+
 * Supplies
 Vsupply vdd 0 {vdd}
 Vdrain drain 0 {vddpa}

@@ -38,7 +38,9 @@ Xcore_disabled gate_disabled vdd_disabled vcaso_disabled iref_disabled enb_disab
 Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=2.67u l=0.13u ng=1
 
 * Gear integration, because the trapezoidal rule stalled during the slow ramp
-.options method=gear
+* The tighter tolerance carries the ramp through the start of the reference at
+* -20 C, where the default one stalled at about 1 V of supply.
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

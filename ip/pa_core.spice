@@ -21,7 +21,13 @@ Xgate_bypass VCASO VSSPA cap_cmim w=118u l=118u ; 21 pF
 * 0.22 V under it at ff. The gap closed at ss_cold, and a held code lost 4%.
 Xreplica_cascode REPLICA_TOP VCASO REPLICA_MID VSSPA sg13_hv_nmos w=32u l=0.45u ng=4 ; four of the output cascode's 200 fingers
 Xreplica REPLICA_MID IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers
+* While VCASO is still low the replica cascode is off, and the DAC current had
+* no path: the start-up bench stalled as the supply ramp passed 1 V.
+Xreplica_bleed REPLICA_TOP VDD REPLICA_MID VSSPA sg13_hv_nmos w=1u l=20u ng=1 ; 0.4 uA in operation, 0.3% of the replica current
 Xreplica_feed IREP GATE VSSPA rppd w=1u l=19u b=0 ; 5 kohm, 45 ns with the gate and the 8 pF interstage block
+* The replica gate is a high-impedance node, and without the bypass the RF on
+* the output gate reached it through the feed and lowered the gate bias.
+Xreplica_bypass IREP VSSPA cap_cmim w=36u l=36u ; 2 pF: 87 ohm at 915 MHz, 1/60 of the gate swing through the feed
 
 * Replica gate shift
 * The replica gate sits a flat 0.34 V under the DAC output, so that the replica
@@ -42,7 +48,6 @@ Xenable_p ENI ENB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic
 Xenable_n ENI ENB VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; logic
 Xdac_off IREF ENI VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; holds every source off when disabled
 Xreplica_off IREP ENB VSSPA VSSPA sg13_hv_nmos w=2u l=0.45u ng=1 ; pulls the replica gate to VSSPA
-Xshift_off SHIFT_GATE ENB VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the shift sink off
 
 * DAC base source
 * Code 16 gives 42 units, 140 uA, the 7 mA target at nominal IREF. Codes 0 to

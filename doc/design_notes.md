@@ -54,7 +54,13 @@ A 2 pF capacitor on the lv drain moved the stress by 0.01 V only, so it was take
 A check of the `function` bench with a second window, 0.2 us before the measured one, read 0.06 dB less output at tt and 0.22 dB less at ss_hot, and the supply current was still rising. The output power is still climbing 1.3 us after the enable edge, so the figure that the row judges is on the low side. The slow part has not been found yet. The likely cause is the start-up of the bias after the enable edge.
 
 ## Held trim code drifted at ss_cold
-A part trimmed at 27 C and 2.0 V lost up to 4.9% of its quiescent current when held at ss_cold, and the `trim` bench read 5.40% at ss_cold, sample 7, against the 6% row (schematic, `signoff sim` of `trim` at the four corners). The `trim_drift` bench at ss_cold, code 16, split the 4.15% of drift into IREF -1.53%, the DAC -0.14% and the replica-to-stack ratio -2.53% (schematic). The replica was an lv diode, so its drain sat at its own gate voltage: 46 mV under the output lv drain at the trim reading, 3 mV under it at ss_cold, and 218 mV under it at ff. The replica now has its own hv cascode on VCASO at the output cascode's density, four of its 200 fingers, so that both lv drains sit at VCASO less the same hv Vgs. The cascode needs its drain above the replica gate, so the replica gate hangs 0.34 V under the DAC output on an 8.4 kohm rppd that carries 40 uA from a DAC-unit source above and an NMOS copy below, and the whole DAC current still reaches the replica. A first version took the shift current from the DAC through a second lv diode, and the mismatch spread of the untrimmed current at tt rose from 6.3% to 10.8% over ten samples (schematic, an operating-point probe of `pa_bias` and `pa_core`), so the shift current now comes from its own source. After the change `trim_drift` reads, at ss_cold, IREF -1.50%, DAC -0.03% and ratio -0.43%, -1.94% in all, and the lv drains stay within 26 mV of each other (schematic). The `trim` bench reads 1.03%, 2.66%, 3.68% and 3.27% at tt, ss_hot, ss_cold and ff_cold (schematic, `signoff sim` of `trim`, run `build/sim_trim_all`), against 1.48%, 3.01%, 5.40% and 1.62% before. ff_cold rose, because the old ratio drift of -0.79% there had hidden the rise of IREF, +2.77% from 27 C and 2.0 V to -20 C and 2.2 V (schematic, `trim_drift`). The rest of the drift is now IREF's own supply dependence in `pa_bias`: its flat core moves about 1.4% for 0.2 V of supply at ss, and its output sink's drain follows VDD less the DAC diode's Vsg.
+A part trimmed at 27 C and 2.0 V lost up to 4.9% of its quiescent current when held at ss_cold, and the `trim` bench read 5.40% at ss_cold, sample 7, against the 6% row (schematic, `signoff sim` of `trim` at the four corners on the previous core). The `trim_drift` bench at ss_cold, code 16, split the 4.15% of drift into IREF -1.53%, the DAC -0.14% and the replica-to-stack ratio -2.53% (schematic, previous core). The replica was an lv diode, so its drain sat at its own gate voltage: 46 mV under the output lv drain at the trim reading, 3 mV under it at ss_cold, and 218 mV under it at ff. The replica now has its own hv cascode on VCASO at the output cascode's density, four of its 200 fingers, so that both lv drains sit at VCASO less the same hv Vgs. The cascode needs its drain above the replica gate, so the replica gate hangs 0.34 V under the DAC output on an 8.4 kohm rppd. The rppd carries 40 uA from a source of DAC unit fingers above and an NMOS copy below, so the whole DAC current still reaches the replica. A first version took the shift current from the DAC through a second lv diode, and the mismatch spread of the untrimmed current at tt rose from 6.3% to 10.8% over ten samples (schematic, an operating-point probe of `pa_bias` and `pa_core`), so the shift current now has its own source. After the change `trim_drift` reads, at ss_cold, IREF -1.52%, DAC -0.13% and ratio -0.37%, -2.01% in all, and the lv drains stay within 26 mV of each other at ss and 41 mV at ff (schematic, run `build/sim_trim_drift_final`). The `trim` bench reads 1.25%, 1.92%, 3.56% and 3.36% at tt, ss_hot, ss_cold and ff_cold (schematic, `signoff sim` of `trim`, run `build/sim_trim_all`), against 1.48%, 3.01%, 5.40% and 1.62% before. ff_cold rose, because the old ratio drift of -0.79% there had hidden the rise of IREF, +2.77% from 27 C and 2.0 V to -20 C and 2.2 V (schematic, `trim_drift`). The rest of the drift is IREF's own supply dependence in `pa_bias`: its flat core moves about 1.4% for 0.2 V of supply at ss, and its output sink's drain follows VDD less the DAC diode's Vsg.
 
 ## Trim DAC range wider than needed
-The DAC gave 0.55 to 1.6 times the nominal current over codes 0 to 31, an LSB of 3.4%, and the parts used codes 1 to 24 (schematic, `trim` before the change). With the cascoded replica the replica-to-stack ratio no longer moves with process (50.9 at tt, 50.8 at ss and 51.3 at ff against 53.9, 51.4 and 56.3 before, at the trim reading; schematic, operating-point probe), so the parts need less range. A first try at 0.67 to 1.31 put the ss parts at exact codes up to 30.6 of 31, with no margin, because the untrimmed spread over the ten samples at tt is still about 25% (schematic, `make trim`). The DAC now gives 0.62 to 1.36, 2.4% a code, and the parts use codes 3 to 28 (schematic, run `build/sim_trim_all`). The unit is one hv PMOS finger of 7 um by 2 um: the diode is 6 fingers, the base 26, the weights 1, 2, 4, 8 and 16, and each shift source 12. Halving the LSB needs a narrower untrimmed spread first, from the mismatch of IREF and of the two-finger replica.
+The DAC gave 0.55 to 1.6 times the nominal current over codes 0 to 31, an LSB of 3.4%, and the parts used codes 1 to 24 (schematic, `trim` on the previous core). With the cascoded replica the replica-to-stack ratio no longer moves with process: 50.9 at tt, 50.8 at ss and 51.3 at ff at the trim reading, against 53.9, 51.4 and 56.3 before (schematic, operating-point probe), so the parts need less range. A first try at 0.67 to 1.31 put the ss parts at exact codes up to 30.6 of 31, with no margin, because the tt parts alone still span ten codes (schematic, `make trim`). The DAC now gives 0.62 to 1.36, 2.4% a code, and the parts use codes 3 to 28 (schematic, run `build/sim_trim_all`). The unit is one hv PMOS finger of 7 um by 2 um: the diode is 6 fingers, the base 26, the weights 1, 2, 4, 8 and 16, and each shift source 12. Halving the LSB needs a narrower untrimmed spread first, from the mismatch of IREF and of the two-finger replica.
+
+## RF on the replica gate
+With the cascoded replica the `function` bench read 14.20 dBm at tt against 14.73 dBm before, and the supply current under drive fell from 32.8 to 30.3 mA (schematic). The replica gate had been a diode node of about 250 ohm; now it is a high-impedance node, and the RF on the output gate reached it through the 5 kohm feed and pulled the bias down. A 2 pF cap_cmim from the replica gate to VSSPA holds it, and the bench reads 14.80 dBm (schematic, `signoff sim` of `function` at tt).
+
+## Start-up stalled with the cascoded replica
+The `startup` bench stopped with "timestep too small" as the supply ramp passed 1 V at -20 C, in four of its eight runs. VCASO was still near 0 V, so the replica cascode was off and the DAC current had no path. A weak hv device (1 um by 20 um, gate on VDD) around the replica cascode now gives it one; it carries 0.4 to 0.5 uA in operation, 0.3% of the replica current, which the replica lv device still sees (schematic, `trim_drift`). One run still stalled with the default tolerance, and the bench now runs at `reltol=1e-4`, where all eight runs read an `iref_ratio` of 1 (schematic). The `headroom` bench also needed more DC iterations (`itl1=1000`), because the disabled knee core leaves the shift mirror on leakage alone at ss_cold.
