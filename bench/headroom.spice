@@ -41,7 +41,7 @@ Xcore gate drain vcaso iref_dac enb trim0 trim1 trim2 trim3 trim4 vdd_core core_
 
 * Driver gate replica as the IDRV load
 Vidrv_shift idrv_source idrv_diode 0
-Xidrv_load idrv_diode idrv_diode 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=1 ; as the driver's replica
+Xidrv_load idrv_diode idrv_diode 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1 ; as the driver's replica
 
 * Stack at its knee, gate driven
 * A second core with its DAC disabled, so that the source alone sets the gate

@@ -10,7 +10,7 @@ Vref_ramped dac_ramped iref_ramped 0
 * The core's DAC and replica load IREF, its output stack loads VCASO
 Xcore_ramped gate_ramped vdd_ramped vcaso_ramped dac_ramped enb_ramped 0 0 0 0 0 vdd_ramped 0 pa_core
 Vdrv_ramped idrv_ramped drv_ramped 0
-Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=1
+Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 
 * Forced copy
 Vforced supply_forced 0 {vdd}
@@ -21,7 +21,7 @@ Vref_forced dac_forced iref_forced 0
 * The core's DAC and replica load IREF, its output stack loads VCASO
 Xcore_forced gate_forced vdd_forced vcaso_forced dac_forced enb_forced 0 0 0 0 0 vdd_forced 0 pa_core
 Vdrv_forced idrv_forced drv_forced 0
-Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=1
+Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 
 * Start both references with current flowing
 .ic v(xforced.flat_ngate)=0.8 v(xforced.flat_pgate)={vdd-0.9}
@@ -35,7 +35,7 @@ Vpin_disabled vdd_disabled pin_disabled 0
 Xdisabled en_disabled enb_disabled iref_disabled idrv_disabled vcaso_disabled vcasd_disabled pin_disabled 0 pa_bias
 * The core's DAC and replica load IREF, its output stack loads VCASO
 Xcore_disabled gate_disabled vdd_disabled vcaso_disabled iref_disabled enb_disabled 0 0 0 0 0 vdd_disabled 0 pa_core
-Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=1
+Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 
 * Gear integration, because the trapezoidal rule stalled during the slow ramp
 * The tighter tolerance carries the ramp through the start of the reference at
@@ -45,7 +45,9 @@ Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=1
 .control
 set num_threads=1
 save vref_ramped#branch vref_forced#branch vdrv_ramped#branch vpin_ramped#branch vpin_disabled#branch vcaso_ramped vcasd_ramped
-tran 1u 1.2m 0 5u
+* The step is held to 1 us, because a longer one stalled the tt run at -20 C
+* as the ramp passed 1 V, where the replica cascode turns on.
+tran 1u 1.2m 0 1u
 
 * Average over the settled tail
 let measured_iref_ramped = -1

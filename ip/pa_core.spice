@@ -10,17 +10,30 @@ Xoutput_common_source MID GATE VSSPA VSSPA sg13_lv_nmos w=448u l=0.13u ng=100 ; 
 * The kit's hv model puts a fixed 35 ohm (RGO) in series with each device's gate,
 * whatever its width. As one 1600 um device, the fast drain edge lifted its inner
 * gate through Cgd and the lv drain rose 0.3 V above VCASO, so the cascode is ten
-* devices, each with its own gate feed, and 3.5 ohm of gate resistance in all.
-Xoutput_cascode0 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode1 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode2 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode3 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode4 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode5 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode6 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode7 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode8 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
-Xoutput_cascode9 DRAIN VCASO MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+* devices, each with its own gate feed.
+* The extracted core is simulated finger by finger, which leaves the gates
+* almost no resistance, and K fell below zero. Each device therefore has a
+* drawn 35 ohm gate resistor, about 3.7 ohm in all after extraction.
+Xcascode_gate0 VCASO CASCODE_GATE0 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode0 DRAIN CASCODE_GATE0 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate1 VCASO CASCODE_GATE1 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode1 DRAIN CASCODE_GATE1 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate2 VCASO CASCODE_GATE2 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode2 DRAIN CASCODE_GATE2 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate3 VCASO CASCODE_GATE3 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode3 DRAIN CASCODE_GATE3 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate4 VCASO CASCODE_GATE4 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode4 DRAIN CASCODE_GATE4 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate5 VCASO CASCODE_GATE5 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode5 DRAIN CASCODE_GATE5 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate6 VCASO CASCODE_GATE6 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode6 DRAIN CASCODE_GATE6 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate7 VCASO CASCODE_GATE7 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode7 DRAIN CASCODE_GATE7 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate8 VCASO CASCODE_GATE8 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode8 DRAIN CASCODE_GATE8 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xcascode_gate9 VCASO CASCODE_GATE9 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
+Xoutput_cascode9 DRAIN CASCODE_GATE9 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
 
 * Cascode gate bypass
 * The bypass returns to the output stage's own ground, because a bypass to the

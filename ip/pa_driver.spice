@@ -11,7 +11,7 @@ Xinput_shunt IN VSS VSS rppd w=4u l=1.4u ; 108 ohm
 Xinput_block IN GATE cap_cmim w=63u l=63u ; 6 pF: 29 ohm at 915 MHz, small beside the 50 ohm match
 
 * Gate bias replica
-Xreplica IDRV IDRV VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=1 ; 100 uA of IDRV sets 4.5 mA, and the diode is 0.65 kohm
+Xreplica IDRV IDRV VSS VSS sg13_lv_nmos w=5.3u l=0.13u ng=1 ; 100 uA of IDRV sets about 4 mA, and the diode is 0.65 kohm
 * The bypass keeps the RF that leaks through the feed out of the diode, because
 * the diode rectifies it and the driver bias fell 54 mV at 0 dBm without it.
 Xreplica_bypass IDRV VSS cap_cmim w=45u l=45u ; 3 pF: 58 ohm at 915 MHz against the diode's 650 ohm
