@@ -98,3 +98,12 @@ With the cascoded replica the `function` bench read 14.20 dBm at tt against 14.7
 
 ## Start-up stalled with the cascoded replica
 The `startup` bench stopped with "timestep too small" as the supply ramp passed 1 V at -20 C, in four of its eight runs. VCASO was still near 0 V, so the replica cascode was off and the DAC current had no path. A weak hv device (1 um by 20 um, gate on VDD) around the replica cascode now gives it one; it carries 0.4 to 0.5 uA in operation, 0.3% of the replica current, which the replica lv device still sees (schematic, `trim_drift`). One run still stalled with the default tolerance, and the bench now runs at `reltol=1e-4`, where all eight runs read an `iref_ratio` of 1 (schematic). The `headroom` bench also needed more DC iterations (`itl1=1000`), because the disabled knee core leaves the shift mirror on leakage alone at ss_cold.
+
+## K below zero on the extracted core
+The extracted core is simulated finger by finger, so each finger of the cascode has the model's 35 ohm gate resistance and the 200 fingers together almost none. A first drawing of the core, with the cascode as one device, read K of -2.1 at tt and -1.6 to -2.5 at the other corners in the `sp` bench on the extracted netlist (2.2 at tt on the schematic). Each of the ten cascode devices now has its own 35 ohm rsil gate stopper, which leaves about 3.7 ohm in all once extracted. A schematic in which each device was split into its 20 single fingers, as the extraction simulates it, read K of 1.38 or more at the four corners (`sp`, schematic). On the schematic itself, where each device keeps the model's 35 ohm as well, K reads 1.43 or more and the lv peak at ff_cold is 1.38 V (`sp` and `rf`, schematic).
+
+## PAE at ff, 2.2 V and 85 C down to its limit
+With the cascoded replica and its level shift, the row pae_hot read 20.02% against 20% (`rf` at ff_cold and 85 C, schematic). The driver takes most of the DC power that does not reach the output, and its constant-gm bias rises with temperature. Its replica is now 5.3 um, which cuts the driver current by about a tenth. pae_hot reads 20.48%, and the least gain over the corners is still 21.8 dB at ss_hot (schematic).
+
+## Start-up run stalled at -20 C
+The `startup` bench stopped with "timestep too small" at tt and -20 C as the supply ramp passed 0.98 V, with the time step left free up to 5 us. With the step held to 1 us, or with gmin at 1e-10, the run finished with an iref_ratio of 1. The bench now holds the step to 1 us. The planted start-up fault could catch nothing while the clean run failed.
