@@ -1,27 +1,27 @@
 # Crossing ff_cold_wcs
 
-Written by `make crossings` from `signoff sim bench/crossings.toml startup headroom sp function --corner ff_cold_wcs` (every bench ran).
+Written by `make crossings` from `signoff sim bench/crossings.toml startup headroom sp function --corner ff_cold_wcs` (every bench ran), at commit 8250ef5, on the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable, typical corner | at least 10 | 16.358 | dBm | ff_cold_wcs | 16.358 | 16.358 | met on the schematic |
-| Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | at least 10 | 16.358 | dBm | ff_cold_wcs | 16.358 | 16.358 | met on the schematic |
-| Small-signal gain, least over 902 to 928 MHz | at least 18 | 23.883 | dB | ff_cold_wcs | 23.883 | 23.883 | met on the schematic |
-| Input return loss S11, greatest over 902 to 928 MHz | at most -10 | -21.885 | dB | ff_cold_wcs | -21.885 | -21.885 | met on the schematic |
-| Rollett K, least over 10 MHz to 10 GHz | at least 1 | 1.6525 |  | ff_cold_wcs | 1.6525 | 1.6525 | met on the schematic |
+| Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable, typical corner | at least 10 | 16.467 | dBm | ff_cold_wcs | 16.467 | 16.467 | met on the schematic |
+| Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | at least 10 | 16.467 | dBm | ff_cold_wcs | 16.467 | 16.467 | met on the schematic |
+| Small-signal gain, least over 902 to 928 MHz | at least 18 | 23.263 | dB | ff_cold_wcs | 23.263 | 23.263 | met on the schematic |
+| Input return loss S11, greatest over 902 to 928 MHz | at most -10 | -20.313 | dB | ff_cold_wcs | -20.313 | -20.313 | met on the schematic |
+| Rollett K, least over 10 MHz to 10 GHz | at least 1 | 1.8037 |  | ff_cold_wcs | 1.8037 | 1.8037 | met on the schematic |
 | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | at least 0.95 | 1 |  | ff_cold_wcs temp=-20 | 1 | 1 | met on the schematic |
-| Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | at least 0.3 | 0.84263 | V | ff_cold_wcs | 0.84263 | 0.84263 | met on the schematic |
+| Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | at least 0.3 | 0.75174 | V | ff_cold_wcs | 0.75174 | 0.75174 | met on the schematic |
 | Output stack current at 0.8 V drain with the lv gate at 1.2 V | at least 45 | 124.92 | mA | ff_cold_wcs | 124.92 | 124.92 | met on the schematic |
-| Supply current with EN low after the supply ramp, VDD and VDDPA together | at most 1 | 0.029786 | uA | ff_cold_wcs | 0.029786 | 0.029786 | met on the schematic |
-| Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | at most 1.5 | 0.030589 | V | ff_cold_wcs | 0.030589 | 0.030589 | met on the schematic |
+| Supply current with EN low after the supply ramp, VDD and VDDPA together | at most 1 | 0.030711 | uA | ff_cold_wcs | 0.030711 | 0.030711 | met on the schematic |
+| Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | at most 1.5 | 0.031199 | V | ff_cold_wcs | 0.031199 | 0.031199 | met on the schematic |
 
-row function_tt, met on the schematic: 16.35785 dBm (at least 10) at ff_cold_wcs
-row function, met on the schematic: 16.35785 dBm (at least 10) at ff_cold_wcs
-row gain, met on the schematic: 23.8832 dB (at least 18) at ff_cold_wcs
-row s11, met on the schematic: -21.88468 dB (at most -10) at ff_cold_wcs
-row stability, met on the schematic: 1.652531 (at least 1) at ff_cold_wcs
+row function_tt, met on the schematic: 16.46696 dBm (at least 10) at ff_cold_wcs
+row function, met on the schematic: 16.46696 dBm (at least 10) at ff_cold_wcs
+row gain, met on the schematic: 23.26318 dB (at least 18) at ff_cold_wcs
+row s11, met on the schematic: -20.31285 dB (at most -10) at ff_cold_wcs
+row stability, met on the schematic: 1.803711 (at least 1) at ff_cold_wcs
 row startup, met on the schematic: 1 (at least 0.95) at ff_cold_wcs temp=-20; 2 values from 1 to 1
-row feed_headroom, met on the schematic: 0.84263 V (at least 0.3) at ff_cold_wcs
+row feed_headroom, met on the schematic: 0.751739 V (at least 0.3) at ff_cold_wcs
 row stack_current, met on the schematic: 124.9164 mA (at least 45) at ff_cold_wcs
-row disabled_current, met on the schematic: 0.02978598 uA (at most 1) at ff_cold_wcs
-row lv_disabled, met on the schematic: 0.03058936 V (at most 1.5) at ff_cold_wcs
+row disabled_current, met on the schematic: 0.03071068 uA (at most 1) at ff_cold_wcs
+row lv_disabled, met on the schematic: 0.03119876 V (at most 1.5) at ff_cold_wcs
