@@ -165,7 +165,12 @@ sound.
      - At ss_cold a part trimmed at 27 C and 2.0 V lost 4.4% at -20 C and
        1.8 V before any mismatch, and the ten samples reached 5.38%.
      - major
-     - DRIFT_FIX
+     - The drift was mostly the replica's drain, which sat at its own gate
+       voltage rather than at the output lv drain. The replica now has its
+       own hv cascode on VCASO and a level-shifted gate, and the DAC spans
+       0.62 to 1.36 of nominal (2.4% a code) instead of 0.55 to 1.6. The rest
+       of the drift is the supply dependence of IREF. The worst sample now
+       reads 3.56% at ss_cold on the schematic.
      - Row ``iq_trim`` at every corner with ten samples, and ``make trim``,
        which prints the spread before and after trim.
    * - D5
