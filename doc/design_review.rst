@@ -168,7 +168,9 @@ sound.
      - The drift was mostly the replica's drain, which sat at its own gate
        voltage rather than at the output lv drain. The replica now has its
        own hv cascode on VCASO and a level-shifted gate, and the DAC spans
-       0.62 to 1.36 of nominal (2.4% a code) instead of 0.55 to 1.6. The rest
+       0.62 to 1.36 of nominal (2.4% a code) instead of 0.55 to 1.6, which cuts
+       the LSB by 30% rather than half, because the untrimmed parts at tt
+       alone span ten codes. The rest
        of the drift is the supply dependence of IREF. The worst sample now
        reads 3.56% at ss_cold on the schematic.
      - Row ``iq_trim`` at every corner with ten samples, and ``make trim``,
