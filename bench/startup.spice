@@ -24,8 +24,13 @@ Vdrv_forced idrv_forced drv_forced 0
 Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 
 * Start both references with current flowing
+* The initial condition alone let the flat core fall back to zero at -20 C
+* when its own start-up failed, so the bench also draws 5 uA from each PMOS
+* gate for the first 20 us, as a tester's start pulse would.
 .ic v(xforced.flat_ngate)=0.8 v(xforced.flat_pgate)={vdd-0.9}
 .ic v(xforced.gm_ngate)=0.9 v(xforced.gm_pgate)={vdd-0.9}
+Ipulse_flat xforced.flat_pgate 0 pwl(0 5u 20u 5u 21u 0)
+Ipulse_gm xforced.gm_pgate 0 pwl(0 5u 20u 5u 21u 0)
 
 * Disabled copy
 Vdisabled supply_disabled 0 {vdd}

@@ -1,5 +1,6 @@
 """Results table for the README"""
 
+import argparse
 import csv
 import sys
 import tomllib
@@ -26,16 +27,27 @@ def worst(row, values):
     return max(values)
 
 
-def main():
-    if not VALUES.exists():
-        sys.exit(f"results_table: {VALUES} is missing; run signoff first")
-    print("results_table: reading", VALUES.relative_to(ROOT), file=sys.stderr)
+def read(path):
+    """Values by row and corner, and the netlists that each row was simulated on."""
+    if not path.exists():
+        sys.exit(f"results_table: {path} is missing; run signoff first")
+    print("results_table: reading", path, file=sys.stderr)
     table, sources = {}, {}
-    with VALUES.open() as handle:
+    with path.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
             sources.setdefault(entry["row"], set()).add(entry["netlist"])
+    return table, sources
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Results table for the README.")
+    parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of the sign-off run")
+    parser.add_argument("--schematic", type=Path, help="values.csv of a run on the schematic, shown in parentheses")
+    arguments = parser.parse_args(argv)
+    table, sources = read(arguments.values)
+    schematic = read(arguments.schematic)[0] if arguments.schematic else {}
 
     print("| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |")
     print("|---|---|---|---|---|---|---|---|")
@@ -51,7 +63,10 @@ def main():
                 continue
             value = worst(row, measured[corner])
             held &= value >= row["min"] if "min" in row else value <= row["max"]
-            cells.append(f"{value:.3g}")
+            cell = f"{value:.3g}"
+            if corner in schematic.get(name, {}) and "schematic" not in sources.get(name, ()):
+                cell += f" ({worst(row, schematic[name][corner]):.3g})"
+            cells.append(cell)
         if not measured:
             status = "not built"
         elif row.get("stretch"):

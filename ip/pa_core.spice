@@ -60,14 +60,14 @@ Xreplica_bypass IREP VSSPA cap_cmim w=51u l=51u ; 4 pF: 43 ohm at 915 MHz, 1/60 
 * cascode keeps its drain above its source. A source above and a sink below
 * carry the shift current, so the whole DAC current reaches the replica.
 Xshift REPLICA_TOP IREP VSSPA rppd w=1u l=32u b=0 ; 8.4 kohm: 0.34 V at 40 uA, and the DAC keeps 0.6 V of headroom at ss_cold
-Xshift_source REPLICA_TOP IREF VDD VDD sg13_hv_pmos w=84u l=2u ng=12 ; 40 uA, twelve unit fingers
-Xshift_mirror_source SHIFT_GATE IREF VDD VDD sg13_hv_pmos w=84u l=2u ng=12 ; 40 uA, twelve unit fingers
+Xshift_source REPLICA_TOP IREF VDD VDD sg13_hv_pmos w=70u l=2u ng=10 ; 40 uA, ten unit fingers
+Xshift_mirror_source SHIFT_GATE IREF VDD VDD sg13_hv_pmos w=70u l=2u ng=10 ; 40 uA, ten unit fingers
 Xshift_diode SHIFT_GATE SHIFT_GATE VSSPA VSSPA sg13_hv_nmos w=32u l=2u ng=4 ; 40 uA in moderate inversion
 Xshift_sink IREP SHIFT_GATE VSSPA VSSPA sg13_hv_nmos w=32u l=2u ng=4 ; copy of the diode
 
 * DAC reference diode
-* The DAC unit is one finger of 7 um by 2 um, 3.33 uA at 20 uA of IREF.
-Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=42u l=2u ng=6 ; six unit fingers, 20 uA at about 0.2 V overdrive
+* The DAC unit is one finger of 7 um by 2 um, 4 uA at 20 uA of IREF.
+Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=35u l=2u ng=5 ; five unit fingers, 20 uA at about 0.2 V overdrive
 
 * DAC enable
 Xenable_p ENI ENB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic
@@ -76,10 +76,11 @@ Xdac_off IREF ENI VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; holds every source of
 Xreplica_off IREP ENB VSSPA VSSPA sg13_hv_nmos w=2u l=0.45u ng=1 ; pulls the replica gate to VSSPA
 
 * DAC base source
-* Code 16 gives 42 units, 140 uA, the 7 mA target at nominal IREF. Codes 0 to
-* 31 then give 0.62 to 1.36 of that, with an LSB of 2.4%.
-Xbase BASE IREF VDD VDD sg13_hv_pmos w=182u l=2u ng=26 ; twenty-six unit fingers, 87 uA
-Xbase_switch REPLICA_TOP ENB BASE BASE sg13_hv_pmos w=104u l=0.45u ng=26 ; on while enabled, own well
+* Code 13 gives 35 units, 140 uA, the 7 mA target at nominal IREF. Codes 0 to
+* 31 then give 0.63 to 1.51 of that, with an LSB of 2.9%, which covers the
+* mismatch samples with margin at both ends.
+Xbase BASE IREF VDD VDD sg13_hv_pmos w=154u l=2u ng=22 ; twenty-two unit fingers, 88 uA
+Xbase_switch REPLICA_TOP ENB BASE BASE sg13_hv_pmos w=88u l=0.45u ng=22 ; on while enabled, own well
 
 * DAC bit inverters
 Xinvert0_p SELECT0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic
@@ -97,7 +98,7 @@ Xinvert4_n SELECT4 TRIM4 VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; logic
 * Each weight is one device of 2^k unit fingers. The kit's mismatch scales
 * with the whole gate area, so a weight has the spread of 2^k separate units,
 * and the transient benches run several times faster than with 31 instances.
-Xsource0 DRAIN0 IREF VDD VDD sg13_hv_pmos w=7u l=2u ng=1 ; one unit finger, 3.33 uA
+Xsource0 DRAIN0 IREF VDD VDD sg13_hv_pmos w=7u l=2u ng=1 ; one unit finger, 4 uA
 Xswitch0 REPLICA_TOP SELECT0 DRAIN0 DRAIN0 sg13_hv_pmos w=4u l=0.45u ng=1 ; own well, no body effect
 Xsource1 DRAIN1 IREF VDD VDD sg13_hv_pmos w=14u l=2u ng=2 ; two unit fingers
 Xswitch1 REPLICA_TOP SELECT1 DRAIN1 DRAIN1 sg13_hv_pmos w=8u l=0.45u ng=2 ; two units

@@ -107,3 +107,9 @@ With the cascoded replica and its level shift, the row pae_hot read 20.02% again
 
 ## Start-up run stalled at -20 C
 The `startup` bench stopped with "timestep too small" at tt and -20 C as the supply ramp passed 0.98 V, with the time step left free up to 5 us. With the step held to 1 us, or with gmin at 1e-10, the run finished with an iref_ratio of 1. The bench now holds the step to 1 us. The planted start-up fault could catch nothing while the clean run failed.
+
+## Trim range too narrow for a new mismatch draw
+Each added device moves the fixed-seed mismatch draws, and after the gate stoppers a new draw put ss_cold sample 2 at exact code 33.5, past the DAC's last code, so `trim` read 7.53% at ss_cold against the 6% row (schematic, `signoff run`). The exact codes of that draw ran from 5.1 to 33.5, against 3.3 to 28.4 in the draw before. The DAC diode is now five unit fingers, so the unit carries 4 uA, and the base is 22 units. Codes 0 to 31 give 0.63 to 1.51 of the target, 2.9% a code, and the same samples then fall at codes 3.9 to 27.5, with `trim` at 4.46% at ff_cold and 3.15% at ss_cold (schematic, `signoff sim` of `trim` at ss_cold and ff_cold).
+
+## Start-up fault not caught
+With the flat reference's start-up load given the wrong enable, the `startup` bench stopped with an error instead of a low ratio: the copy started by an initial condition also fell back to zero current at -20 C, so there was no started current to compare with. The bench now also draws 5 uA from each reference's PMOS gate for the first 20 us of the started copy, and under the fault it reads an iref_ratio of 1.2e-7 at tt and -20 C, while the clean design reads 1 in all eight runs (schematic).
