@@ -69,9 +69,17 @@ The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows 
 
 ## Trim
 
-The production trim measures the VDDPA current with RF off at codes 8 and 24, at 27 C and 2.0 V, interpolates linearly to the 7.0 mA target, rounds and clamps the code, sets it and measures again. The code is then held, so the `iq_trim` figures show the drift of a shipped part at each corner's own temperature and supply. Run it on the transistors with `make trim`, which trims ten mismatch samples at every corner and prints the spread before and after trim and the worst part of each corner, or with `make trim CORNER=ss_cold` for one corner. The DAC gives 0.62 to 1.36 of the nominal replica current over codes 0 to 31, 2.4% a code. `bench/trim_drift.spice` (`make sim BENCH=trim_drift CORNER=ss_cold`) splits the drift of a held code between IREF, the DAC and the replica-to-stack ratio. Readings within 1% of each other stop the procedure with an error, because the DAC would not be steering the current.
+The production trim measures the VDDPA current with RF off at codes 8 and 24, at 27 C and 2.0 V, interpolates linearly to the 7.0 mA target, rounds and clamps the code, sets it and measures again. The code is then held, so the `iq_trim` figures show the drift of a shipped part at each corner's own temperature and supply. Run it on the transistors with `make trim`, which trims ten mismatch samples at every corner and prints the spread before and after trim and the worst part of each corner, or with `make trim CORNER=ss_cold` for one corner. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code. `bench/trim_drift.spice` (`make sim BENCH=trim_drift CORNER=ss_cold`) splits the drift of a held code between IREF, the DAC and the replica-to-stack ratio. Readings within 1% of each other stop the procedure with an error, because the DAC would not be steering the current.
 
 Every RF bench runs the same search in ngspice (`bench/trim_search.spice`) before it measures, so its figures are those of a trimmed part.
+
+## Turn-on and settling
+
+After the EN edge the output settles within 0.2 dB in under 1 us (the `function` bench prints this as turn_on_us at every corner). The slowest bias node, the cascode gate string, settles with 90 ns, and after a step of input power the gate bias settles with under 40 ns. `runs/settling.md` records the checks that the measured windows of `function` and `rf` start after the bias has settled.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block (`startup` for the bias, `headroom` for the core, `sp` for the driver) and the whole-circuit `function` bench at the crossings of the specification's ranges: ff at 85 C and 1.8 V, ff at 85 C and 2.2 V, ss at -20 C and 2.2 V, and the passives against the transistors (wcs with ff, bcs with ss). Its corners are in `bench/crossings.toml`, and it records each crossing under `runs/crossings`, failures too. The row `pae_hot` keeps the crossing with the least PAE (ff, 2.2 V and 85 C) in the sign-off.
 
 ## Sign-off
 
