@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim crossings clean
+.PHONY: all test signoff sim trim crossings layout clean
 
 all: test signoff
 
@@ -24,6 +24,11 @@ sim:
 # Production trim on the transistors
 trim:
 	$(PYTHON) -m trim.bench --corner $(CORNER)
+
+# Drawn core: build/gds/pa_core.gds from the kit's PCells, with the Python that has the klayout module
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/pa_core.py
 
 clean:
 	rm -rf build

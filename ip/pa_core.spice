@@ -12,7 +12,7 @@ Xoutput_cascode DRAIN VCASO MID VSSPA sg13_hv_nmos w=1600u l=0.45u ng=200 ; 1600
 * Cascode gate bypass
 * The bypass returns to the output stage's own ground, because a bypass to the
 * driver's ground closes a reverse path through the VSS bond wires (K fell to 0.4).
-Xgate_bypass VCASO VSSPA cap_cmim w=118u l=118u ; 21 pF
+Xgate_bypass VCASO VSSPA cap_cmim w=59u l=59u m=4 ; 21 pF, in four pieces under the largest MIM the kit allows
 
 * Replica diode at 1/50
 Xreplica IREP IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers
@@ -57,13 +57,5 @@ Xsource3 DRAIN3 IREF VDD VDD sg13_hv_pmos w=76u l=2u ng=8 ; eight units
 Xswitch3 IREP SELECT3 DRAIN3 DRAIN3 sg13_hv_pmos w=32u l=0.45u ng=8 ; eight units
 Xsource4 DRAIN4 IREF VDD VDD sg13_hv_pmos w=152u l=2u ng=16 ; sixteen units
 Xswitch4 IREP SELECT4 DRAIN4 DRAIN4 sg13_hv_pmos w=64u l=0.45u ng=16 ; sixteen units
-
-* Wire loads until drawn
-Xwire_mid MID VSSPA cparasitic c=30f
-Xwire_drain DRAIN VSSPA cparasitic c=60f
-Xwire_gate GATE VSSPA cparasitic c=75f
-Xwire_irep IREP VSSPA cparasitic c=170f
-Xwire_iref IREF VSSPA cparasitic c=100f
-Xwire_select4 SELECT4 VSSPA cparasitic c=20f
 
 .ends pa_core
