@@ -57,6 +57,10 @@ LOGIC = {name: finger(name) for name in ["Xenable_p", "Xenable_n", "Xdac_off", "
 BITS = 5
 
 # Floorplan constants
+# Current: the drain and VSSPA carry a 40 mA peak. The process specification's
+# maximum current densities give TopMetal1 15 mA/um and TopMetal2 16 mA/um, so the
+# drain and VSSPA sheets over the rows are on those; a finger strip is 0.21 um of
+# Metal1 and Metal2 (0.36 and 0.6 mA) with a Via1 (0.4 mA) every 0.41 um.
 DUMMY_FINGERS = 2       # at each end of the output lv array
 HV_ROWS = 2             # output cascode rows, above and below the lv array
 MID_GAP = 5.0           # lv array to cascode row

@@ -40,7 +40,7 @@ You mount the die with 1 nH bond wires on every pad: two on VSS, four on VSSPA, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ikastack.toml` on the schematic, with estimated wire loads and no extracted layout. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` figure is taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
+Every figure below comes from `signoff run signoff/ikastack.toml` on the schematic, with estimated wire loads, before the core was drawn. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` figure is taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,27 @@ Every figure below comes from `signoff run signoff/ikastack.toml` on the schemat
 | lv_disabled | at most 1.5 V | 0.0289 | 0.0252 | 0.0674 | 0.0332 | yes |
 | lv_stress_hot | at most 1.5 V |  |  |  | 1.51 | no |
 
-The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet, and the core is not drawn, so no figure comes from an extracted layout.
+The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. Since the core was drawn, `signoff/ikastack.toml` simulates its extracted netlist in every row, while `pa_driver` and `pa_bias` stay schematic; of the benches behind the table, only `headroom` and `idle` have been run on the extracted core so far, at tt (see Layout).
+
+## Layout
+
+The core cell `pa_core` (output stack, replica and trim DAC) is drawn by one klayout.db script with the kit's PCells:
+
+    make layout              # writes build/gds/pa_core.gds
+    signoff run signoff/pa_core.toml
+    python3 doc/layout_plot.py   # doc/pa_core_layout.png
+
+`make layout` runs `layout/pa_core.py` with `$(PYTHON_EXE)`, which defaults to `python3` and needs the `klayout` Python module (`klayout -zz -r layout/pa_core.py` also works). The script reads every device size from `ip/pa_core.spice` by instance name, so a size change in the schematic needs no edit of the script, and it stops, naming them, when the schematic holds a device that it does not place.
+
+![pa_core layout](doc/pa_core_layout.png)
+
+The cell is 231 by 126 um. The VCASO bypass is four 59 um MIM pieces at the left (the kit allows at most 5625 um2 for one MIM), whose Metal5 bottom plates merge with the VSSPA column beside the output stack, and whose top plate reaches the cascode gate spine by a TopMetal1 tab. The output stack is at the top right: the lv array (two halves of 50 fingers with the two replica fingers between them, and two shorted dummy fingers at each end) lies between two cascode rows of 100 fingers, joined to them by Metal2 MID sheets. The DAC is below: two rows of unit sources in common centroid, with the diode and the base source split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic, with Metal3 channels between the rows and Metal4 spines at the right.
+
+The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum current densities of the SG13G2 process specification (section 2.15), TopMetal1 takes 15 mA/um and TopMetal2 16 mA/um, and the drain's TopMetal2 is four strips of 19 um, TopMetal1 is 8 um over each cascode row, and the VSSPA TopMetal1 over the lv array is 4.48 um wide. Each finger's source and drain strip is 0.21 um of Metal1 and Metal2 (0.36 and 0.6 mA at that width) against 0.8 mA where two lv fingers share a strip, with 11 Via1 of 0.4 mA each.
+
+`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match, the capacitance extraction (about 1.6 pF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, about 102 mA at ss_cold against at least 45 mA), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches.
+
+On the extracted core at tt, the `headroom` bench gave 0.685 V of feed headroom and 114 mA of stack current, and the `idle` bench 24.0 mW of quiescent power at trim code 10.
 
 ## Trim
 
@@ -96,4 +116,5 @@ You run the unit tests alone with:
 | `trim/` | the production trim procedure |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the trim procedure and of the rf measurement, with their cases |
-| `doc/` | the design review and the design notes |
+| `layout/` | the script that draws the core cell `pa_core` |
+| `doc/` | the design review, the design notes and the layout picture with its script |
