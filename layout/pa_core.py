@@ -614,8 +614,7 @@ for net in SPINE_NETS:
 # Bypass capacitor pieces left of the stack
 print("bypass capacitor", flush=True)
 cap_w, cap_l, pieces = BYPASS
-rows = math.ceil(pieces / CAP_COLUMNS)
-cap_right = COLUMN[0] - 0.1 + 0.6 - 0.6        # Metal5 plates overlap the column
+cap_right = COLUMN[0] - 0.1                   # the Metal5 plates reach 0.6 um further, over the column
 plates = []
 for piece in range(pieces):
     column, row = piece % CAP_COLUMNS, piece // CAP_COLUMNS
@@ -633,6 +632,26 @@ box("TopMetal1", cap_right - 0.41, tab_y - 1.0, VCASO_SPINE[1] + 0.5, tab_y + 1.
 stack(VCASO_SPINE[0], tab_y - 0.475, VCASO_SPINE[1], tab_y + 0.475, "Metal2", "Metal5")
 cuts("TopVia1", VCASO_SPINE[0], tab_y - 0.475, VCASO_SPINE[1], tab_y + 0.475, margin=0.1)
 label("TopMetal1", "VCASO", cap_right - cap_w / 2, STACK_TOP - cap_l / 2)
+
+# Further stack capacitors from DRAIN to VSSPA, left of the bypass
+# Their bottom plates merge with the bypass's, and a TopMetal2 bus joins their
+# top plates to the drain strips over the cascode rows.
+extra_caps = {name: device for name, device in DEVICES.items() if device["model"] == "cap_cmim" and name not in drawn}
+x = min(x for x, _ in plates) - CAP_SPACE
+for name, device in sorted(extra_caps.items()):
+    if device["nets"] != ["DRAIN", "VSSPA"]:
+        sys.exit(f"{name}: layout/pa_core.py has no place for a capacitor from {device['nets'][0]} to {device['nets'][1]}")
+    width, length = micron(device["w"]), micron(device["l"])
+    x -= width
+    for piece in range(int(device.get("m", 1))):
+        y = STACK_TOP - (piece + 1) * length - piece * CAP_SPACE
+        Placed(name, "cmim", {"w": quantity(width), "l": quantity(length)}, x, y)
+        box("Metal5", x, y, x + width + CAP_SPACE, y + length)
+        cuts("TopVia2", x + 0.41, max(y + 0.41, YA + hv_finger - 10.0), x + width - 0.41,
+             min(y + length - 0.41, YA + hv_finger))
+    x -= CAP_SPACE
+if extra_caps:
+    box("TopMetal2", x + CAP_SPACE + 0.41, YA + hv_finger - 10.0, drain_strips[0][1], YA + hv_finger)
 
 # Every schematic device is drawn
 missing = sorted(set(DEVICES) - drawn)
