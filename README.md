@@ -87,6 +87,8 @@ The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum curre
 
 On the extracted core at tt, the `headroom` bench gave 0.685 V of feed headroom and 114 mA of stack current, and the `idle` bench 24.0 mW of quiescent power at trim code 10.
 
+On the extracted core the `sp` bench's Rollett K falls below 1 at every corner: -2.08 at tt, -2.50 at ss_hot, -1.55 at ss_cold and -1.73 at ff_cold, where the schematic gave 2.23 at tt; gain and S11 still hold. The extracted netlist simulates the cascode finger by finger, with less gate resistance than one instance of 200 fingers, and |S22| exceeds 1 from 4.5 to 8.9 GHz. In a trial on the extracted netlist, an ideal 20 ohm resistor in series with the cascode gates gave K of at least 1.26 at every corner; the design has no such resistor yet, and `stability` is listed in `signoff/pending`.
+
 ## Trim
 
 The production trim measures the VDDPA current with RF off at codes 8 and 24, at 27 C and 2.0 V, interpolates linearly to the 7.0 mA target, rounds and clamps the code, sets it and measures again. The code is then held, so the `iq_trim` figures show the drift of a shipped part at each corner's own temperature and supply. Run it on the transistors with `make trim CORNER=tt`. Readings within 1% of each other stop the procedure with an error, because the DAC would not be steering the current.
