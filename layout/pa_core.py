@@ -17,9 +17,15 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "pa_core.gds")
 
 # Schematic devices
 def read_schematic(path):
-    devices = {}
+    devices, lines = {}, []
     for line in open(path):
-        words = line.split(";")[0].split()
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
         if words and words[0].startswith("X"):
             nets = [word for word in words[1:] if "=" not in word]
             values = dict(word.split("=") for word in words[1:] if "=" in word)
@@ -31,7 +37,11 @@ DEVICES = read_schematic(SCHEMATIC)
 
 
 def micron(text):
-    return float(text.rstrip("u"))
+    """A schematic length in um, from 9.5u, 450n or 9.5e-6."""
+    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
+    if text[-1].lower() in scale:
+        return float(text[:-1]) * scale[text[-1].lower()]
+    return float(text) * 1e6
 
 
 def finger(name):
@@ -614,6 +624,7 @@ for net in SPINE_NETS:
 # Bypass capacitor pieces left of the stack
 print("bypass capacitor", flush=True)
 cap_w, cap_l, pieces = BYPASS
+assert cap_w * cap_l <= 5625, "one MIM may not exceed 5625 um2 (MIM.g): split the bypass with m"
 cap_right = COLUMN[0] - 0.1                   # the Metal5 plates reach 0.6 um further, over the column
 plates = []
 for piece in range(pieces):
