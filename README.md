@@ -65,7 +65,7 @@ Every figure below comes from `signoff run signoff/ikastack.toml` on the schemat
 | lv_disabled | at most 1.5 V | 0.0289 | 0.0252 | 0.0674 | 0.0332 | yes |
 | lv_stress_hot | at most 1.5 V |  |  |  | 1.51 | no |
 
-The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. Since the core was drawn, `signoff/ikastack.toml` simulates its extracted netlist in every row, while `pa_driver` and `pa_bias` stay schematic; of the benches behind the table, only `headroom` and `idle` have been run on the extracted core so far, at tt (see Layout).
+The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. Since the core was drawn, `signoff/ikastack.toml` simulates its extracted netlist in every row, while `pa_driver` and `pa_bias` stay schematic; of the benches behind the table, only `headroom`, `idle`, `rf` and `sp` have been run on the extracted core so far, `sp` at every corner and the others at tt (see Layout).
 
 ## Layout
 
@@ -85,7 +85,7 @@ The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum curre
 
 `signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match, the capacitance extraction (about 1.6 pF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, about 102 mA at ss_cold against at least 45 mA), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches.
 
-On the extracted core at tt, the `headroom` bench gave 0.685 V of feed headroom and 114 mA of stack current, and the `idle` bench 24.0 mW of quiescent power at trim code 10.
+On the extracted core at tt, the `headroom` bench gave 0.685 V of feed headroom and 114 mA of stack current, the `idle` bench 24.0 mW of quiescent power at trim code 10, and the `rf` bench 14.8 dBm of P1dB, 24.6% PAE and 1.17 V of lv stress. The extracted core holds 415 transistors, one a finger, against 32 device instances in the schematic, and the `rf` run at tt took 989 s of ngspice analysis time.
 
 On the extracted core the `sp` bench's Rollett K falls below 1 at every corner: -2.08 at tt, -2.50 at ss_hot, -1.55 at ss_cold and -1.73 at ff_cold, where the schematic gave 2.23 at tt; gain and S11 still hold. The extracted netlist simulates the cascode finger by finger, with less gate resistance than one instance of 200 fingers, and |S22| exceeds 1 from 4.5 to 8.9 GHz. In a trial on the extracted netlist, an ideal 20 ohm resistor in series with the cascode gates gave K of at least 1.26 at every corner; the design has no such resistor yet, and `stability` is listed in `signoff/pending`.
 
