@@ -38,7 +38,9 @@ Xoutput_cascode9 DRAIN CASCODE_GATE9 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20
 * Cascode gate bypass
 * The bypass returns to the output stage's own ground, because a bypass to the
 * driver's ground closes a reverse path through the VSS bond wires (K fell to 0.4).
-Xgate_bypass VCASO VSSPA cap_cmim w=82u l=82u ; 10 pF: settles the string tap in under 0.1 us
+* Two pieces, because the kit allows no larger MIM than 5625 um2
+Xgate_bypass0 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF, with the other piece 10 pF: settles the string tap in under 0.1 us
+Xgate_bypass1 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF
 
 * Replica at 1/50
 * The replica has its own cascode on VCASO, so that its lv drain sits at the
@@ -107,14 +109,5 @@ Xsource3 DRAIN3 IREF VDD VDD sg13_hv_pmos w=56u l=2u ng=8 ; eight unit fingers
 Xswitch3 REPLICA_TOP SELECT3 DRAIN3 DRAIN3 sg13_hv_pmos w=32u l=0.45u ng=8 ; eight units
 Xsource4 DRAIN4 IREF VDD VDD sg13_hv_pmos w=112u l=2u ng=16 ; sixteen unit fingers
 Xswitch4 REPLICA_TOP SELECT4 DRAIN4 DRAIN4 sg13_hv_pmos w=64u l=0.45u ng=16 ; sixteen units
-
-* Wire loads until drawn
-Xwire_mid MID VSSPA cparasitic c=30f
-Xwire_drain DRAIN VSSPA cparasitic c=60f
-Xwire_gate GATE VSSPA cparasitic c=75f
-Xwire_irep IREP VSSPA cparasitic c=60f
-Xwire_replica_top REPLICA_TOP VSSPA cparasitic c=150f
-Xwire_iref IREF VSSPA cparasitic c=100f
-Xwire_select4 SELECT4 VSSPA cparasitic c=20f
 
 .ends pa_core
