@@ -3,8 +3,8 @@
 .subckt pa_core GATE DRAIN VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA
 
 * Output common-source device
-* Fingers of 4.48 um, the replica's, so that the replica sits in the same array
-Xoutput_common_source MID GATE VSSPA VSSPA sg13_lv_nmos w=448u l=0.13u ng=100 ; 448 um: 7 mA quiescent near threshold, and the peak current at ss_hot with the gate under 1 V
+* Fingers of 8.96 um, the replica's, so that the replica sits in the same array
+Xoutput_common_source MID GATE VSSPA VSSPA sg13_lv_nmos w=448u l=0.13u ng=50 ; 448 um: 7 mA quiescent near threshold, and the peak current at ss_hot with the gate under 1 V
 
 * Output cascode devices
 * The kit's hv model puts a fixed 35 ohm (RGO) in series with each device's gate,
@@ -15,25 +15,25 @@ Xoutput_common_source MID GATE VSSPA VSSPA sg13_lv_nmos w=448u l=0.13u ng=100 ; 
 * almost no resistance, and K fell below zero. Each device therefore has a
 * drawn 35 ohm gate resistor, about 3.7 ohm in all after extraction.
 Xcascode_gate0 VCASO CASCODE_GATE0 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode0 DRAIN CASCODE_GATE0 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode0 DRAIN CASCODE_GATE0 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate1 VCASO CASCODE_GATE1 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode1 DRAIN CASCODE_GATE1 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode1 DRAIN CASCODE_GATE1 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate2 VCASO CASCODE_GATE2 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode2 DRAIN CASCODE_GATE2 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode2 DRAIN CASCODE_GATE2 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate3 VCASO CASCODE_GATE3 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode3 DRAIN CASCODE_GATE3 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode3 DRAIN CASCODE_GATE3 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate4 VCASO CASCODE_GATE4 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode4 DRAIN CASCODE_GATE4 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode4 DRAIN CASCODE_GATE4 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate5 VCASO CASCODE_GATE5 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode5 DRAIN CASCODE_GATE5 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode5 DRAIN CASCODE_GATE5 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate6 VCASO CASCODE_GATE6 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode6 DRAIN CASCODE_GATE6 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode6 DRAIN CASCODE_GATE6 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate7 VCASO CASCODE_GATE7 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode7 DRAIN CASCODE_GATE7 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode7 DRAIN CASCODE_GATE7 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate8 VCASO CASCODE_GATE8 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode8 DRAIN CASCODE_GATE8 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode8 DRAIN CASCODE_GATE8 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 Xcascode_gate9 VCASO CASCODE_GATE9 VSSPA rsil w=2u l=8.8u ; 35 ohm gate stopper
-Xoutput_cascode9 DRAIN CASCODE_GATE9 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=20 ; one tenth of 1600 um, which reads about 100 mA at 0.8 V drain at ss_cold
+Xoutput_cascode9 DRAIN CASCODE_GATE9 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10 ; one tenth of 1600 um in fingers of 16 um, which reads about 100 mA at 0.8 V drain at ss_cold
 
 * Cascode gate bypass
 * The bypass returns to the output stage's own ground, because a bypass to the
@@ -47,8 +47,8 @@ Xgate_bypass1 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF
 * output lv drain over process, temperature and supply. A replica diode held
 * its drain at its own gate voltage, 0.05 V under the output lv drain at ss and
 * 0.22 V under it at ff. The gap closed at ss_cold, and a held code lost 4%.
-Xreplica_cascode REPLICA_TOP VCASO REPLICA_MID VSSPA sg13_hv_nmos w=32u l=0.45u ng=4 ; four of the output cascode's 200 fingers
-Xreplica REPLICA_MID IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=2 ; two of the output device's 100 fingers
+Xreplica_cascode REPLICA_TOP VCASO REPLICA_MID VSSPA sg13_hv_nmos w=32u l=0.45u ng=2 ; two of the output cascode's 100 fingers
+Xreplica REPLICA_MID IREP VSSPA VSSPA sg13_lv_nmos w=8.96u l=0.13u ng=1 ; one of the output device's 50 fingers
 * While VCASO is still low the replica cascode is off, and the DAC current had
 * no path: the start-up bench stalled as the supply ramp passed 1 V.
 Xreplica_bleed REPLICA_TOP VDD REPLICA_MID VSSPA sg13_hv_nmos w=1u l=20u ng=1 ; 0.4 uA in operation, 0.3% of the replica current
@@ -81,7 +81,7 @@ Xreplica_off IREP ENB VSSPA VSSPA sg13_hv_nmos w=2u l=0.45u ng=1 ; pulls the rep
 * Code 16 gives 42 units, 140 uA, the 7 mA target at nominal IREF. Codes 0 to
 * 31 then give 0.62 to 1.36 of that, with an LSB of 2.4%.
 Xbase BASE IREF VDD VDD sg13_hv_pmos w=182u l=2u ng=26 ; twenty-six unit fingers, 87 uA
-Xbase_switch REPLICA_TOP ENB BASE BASE sg13_hv_pmos w=104u l=0.45u ng=26 ; on while enabled, own well
+Xbase_switch REPLICA_TOP ENB BASE BASE sg13_hv_pmos w=104u l=0.45u ng=5 ; on while enabled, own well, five fingers of 20.8 um
 
 * DAC bit inverters
 Xinvert0_p SELECT0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic
@@ -102,12 +102,12 @@ Xinvert4_n SELECT4 TRIM4 VSSPA VSSPA sg13_hv_nmos w=1u l=0.45u ng=1 ; logic
 Xsource0 DRAIN0 IREF VDD VDD sg13_hv_pmos w=7u l=2u ng=1 ; one unit finger, 3.33 uA
 Xswitch0 REPLICA_TOP SELECT0 DRAIN0 DRAIN0 sg13_hv_pmos w=4u l=0.45u ng=1 ; own well, no body effect
 Xsource1 DRAIN1 IREF VDD VDD sg13_hv_pmos w=14u l=2u ng=2 ; two unit fingers
-Xswitch1 REPLICA_TOP SELECT1 DRAIN1 DRAIN1 sg13_hv_pmos w=8u l=0.45u ng=2 ; two units
+Xswitch1 REPLICA_TOP SELECT1 DRAIN1 DRAIN1 sg13_hv_pmos w=8u l=0.45u ng=1 ; twice the width, one finger
 Xsource2 DRAIN2 IREF VDD VDD sg13_hv_pmos w=28u l=2u ng=4 ; four unit fingers
-Xswitch2 REPLICA_TOP SELECT2 DRAIN2 DRAIN2 sg13_hv_pmos w=16u l=0.45u ng=4 ; four units
+Xswitch2 REPLICA_TOP SELECT2 DRAIN2 DRAIN2 sg13_hv_pmos w=16u l=0.45u ng=1 ; four times the width, one finger
 Xsource3 DRAIN3 IREF VDD VDD sg13_hv_pmos w=56u l=2u ng=8 ; eight unit fingers
-Xswitch3 REPLICA_TOP SELECT3 DRAIN3 DRAIN3 sg13_hv_pmos w=32u l=0.45u ng=8 ; eight units
+Xswitch3 REPLICA_TOP SELECT3 DRAIN3 DRAIN3 sg13_hv_pmos w=32u l=0.45u ng=2 ; eight times the width, two fingers of 16 um
 Xsource4 DRAIN4 IREF VDD VDD sg13_hv_pmos w=112u l=2u ng=16 ; sixteen unit fingers
-Xswitch4 REPLICA_TOP SELECT4 DRAIN4 DRAIN4 sg13_hv_pmos w=64u l=0.45u ng=16 ; sixteen units
+Xswitch4 REPLICA_TOP SELECT4 DRAIN4 DRAIN4 sg13_hv_pmos w=64u l=0.45u ng=4 ; sixteen times the width, four fingers of 16 um
 
 .ends pa_core
