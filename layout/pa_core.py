@@ -53,17 +53,28 @@ def finger(name):
 
 # Device sizes, each read from the schematic by instance name
 OUTPUT_LV = finger("Xoutput_common_source")
-OUTPUT_HV = finger("Xoutput_cascode")
+CASCODES = sorted((name for name in DEVICES if name.startswith("Xoutput_cascode")), key=lambda name: int(name[15:]))
+STOPPERS = [f"Xcascode_gate{name[15:]}" for name in CASCODES]
+OUTPUT_HV = finger(CASCODES[0])
+STOPPER = micron(DEVICES[STOPPERS[0]]["w"]), micron(DEVICES[STOPPERS[0]]["l"])
 REPLICA = finger("Xreplica")
+REPLICA_HV = finger("Xreplica_cascode")
 FEED = micron(DEVICES["Xreplica_feed"]["w"]), micron(DEVICES["Xreplica_feed"]["l"])
-BYPASS = micron(DEVICES["Xgate_bypass"]["w"]), micron(DEVICES["Xgate_bypass"]["l"]), int(DEVICES["Xgate_bypass"].get("m", 1))
+SHIFT = micron(DEVICES["Xshift"]["w"]), micron(DEVICES["Xshift"]["l"])
+BYPASSES = sorted(name for name in DEVICES if name.startswith("Xgate_bypass"))
+BYPASS = micron(DEVICES[BYPASSES[0]]["w"]), micron(DEVICES[BYPASSES[0]]["l"])
+REPLICA_BYPASS = micron(DEVICES["Xreplica_bypass"]["w"]), micron(DEVICES["Xreplica_bypass"]["l"])
 DAC_DIODE = finger("Xdac_diode")
 DAC_BASE = finger("Xbase")
 DAC_UNIT = finger("Xsource0")
-DAC_SWITCH = finger("Xswitch0")
-BASE_SWITCH = finger("Xbase_switch")
+SHIFT_SOURCE = finger("Xshift_source")
 LOGIC = {name: finger(name) for name in ["Xenable_p", "Xenable_n", "Xdac_off", "Xreplica_off"]
          + [f"Xinvert{bit}_{kind}" for bit in range(5) for kind in "pn"]}
+# hv NMOS devices beside the logic: name, source and drain nets, gate net
+SIDE_DEVICES = [("Xreplica_cascode", ["REPLICA_MID", "REPLICA_TOP"], "VCASO"),
+                ("Xreplica_bleed", ["REPLICA_MID", "REPLICA_TOP"], "VDD"),
+                ("Xshift_diode", ["VSSPA", "SHIFT_GATE"], "SHIFT_GATE"),
+                ("Xshift_sink", ["VSSPA", "IREP"], "SHIFT_GATE")]
 BITS = 5
 
 # Floorplan constants
@@ -74,12 +85,15 @@ BITS = 5
 DUMMY_FINGERS = 2       # at each end of the output lv array
 HV_ROWS = 2             # output cascode rows, above and below the lv array
 MID_GAP = 5.0           # lv array to cascode row
+BREAK = 0.6             # active gap right of the replica, whose drain is its own
+STOPPER_GAP = 2.6       # cascode gate strap edge to stopper body
 CAP_COLUMNS = 2         # bypass capacitor pieces side by side
 CAP_SPACE = 1.2         # between bypass pieces
 TRACK = 0.8             # channel track pitch, Metal3
 SPINE = 1.0             # spine pitch, Metal4
 UNIT_GAP = 0.6          # between DAC source PCells
 LOGIC_PITCH = 3.5       # between logic columns
+SIDE_GAP = 2.0          # between the hv NMOS devices beside the logic
 SWITCH_WELL_SPACE = 2.0  # between switch wells of different nets
 
 # The ladder of unit sources in two rows: the weight of each slot, None for a dummy
@@ -90,11 +104,14 @@ UNIT_ROWS = [UNIT_ROW, [None if UNIT_ROW[-1 - n] == 0 else UNIT_ROW[-1 - n] for 
 
 for bit in range(BITS):
     assert finger(f"Xsource{bit}") == (DAC_UNIT[0], DAC_UNIT[1], 2 ** bit), f"Xsource{bit} is not 2^{bit} units"
-    assert finger(f"Xswitch{bit}")[:2] == DAC_SWITCH[:2], f"Xswitch{bit} has another finger"
     assert sum(row.count(bit) for row in UNIT_ROWS) == 2 ** bit
-assert REPLICA[:2] == OUTPUT_LV[:2], "the replica takes the output lv finger"
-assert OUTPUT_LV[2] % 4 == 0 and OUTPUT_HV[2] % (2 * HV_ROWS) == 0 and REPLICA[2] % 2 == 0
-assert DAC_DIODE[2] % 2 == 0 and DAC_BASE[2] % 2 == 0
+assert all(finger(name) == OUTPUT_HV for name in CASCODES), "the cascode devices differ"
+assert len(CASCODES) % HV_ROWS == 0 and all(name in DEVICES for name in STOPPERS)
+assert REPLICA[:2] == OUTPUT_LV[:2] and REPLICA[2] == 1, "the replica is one output lv finger"
+assert REPLICA_HV[:2] == OUTPUT_HV[:2], "the replica cascode takes the output cascode finger"
+assert OUTPUT_LV[2] % 2 == 0
+assert DAC_DIODE[2] % 2 == 0 and DAC_BASE[2] % 2 == 0 and SHIFT_SOURCE[2] % 2 == 0
+assert SHIFT_SOURCE[:2] == DAC_UNIT[:2] and finger("Xshift_mirror_source") == SHIFT_SOURCE
 
 # Layers
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -206,12 +223,13 @@ def quantity(value):
 print("output stack", flush=True)
 lv_finger, lv_length, lv_fingers = OUTPUT_LV
 hv_finger, hv_length, hv_fingers = OUTPUT_HV
-hv_row_fingers = hv_fingers // HV_ROWS
+row_devices = len(CASCODES) // HV_ROWS
+hv_row_fingers = hv_fingers * row_devices
 hv_pitch = hv_length + 0.38
 hv_width = hv_row_fingers * hv_pitch + 0.3
 lv_pitch = lv_length + 0.38
 lv_total = 2 * DUMMY_FINGERS + lv_fingers + REPLICA[2]
-lv_width = lv_total * lv_pitch + 0.3
+lv_width = lv_total * lv_pitch + 0.3 + 0.3 + BREAK
 XH = 0.0
 XHR = XH + hv_width
 XL = XH + round((hv_width - lv_width) / 2 / lv_pitch) * lv_pitch
@@ -220,21 +238,31 @@ YL = YB + hv_finger + MID_GAP              # lv array, active bottom
 YA = YL + lv_finger + MID_GAP              # upper cascode row, active bottom
 COLUMN = (XH - 8.0, XH - 6.0)              # VSSPA column
 VCASO_SPINE = (XH - 3.5, XH - 2.5)
-STACK_BOTTOM, STACK_TOP = YB - 2.8, YA + hv_finger + 2.8
+# strap, gap, stopper, its far pad and the VCASO bar, then the substrate tie
+STOPPER_REACH = 1.2 + STOPPER_GAP + STOPPER[1] + 1.07
+STACK_BOTTOM, STACK_TOP = YB - STOPPER_REACH - 1.7, YA + hv_finger + STOPPER_REACH + 1.7
 
-# lv array: dummy, half, replica, half, dummy; neighbours share their end strip
-lv_parts = [("dummy_left", DUMMY_FINGERS), ("Xoutput_common_source", lv_fingers // 2), ("Xreplica", REPLICA[2]),
-            ("Xoutput_common_source", lv_fingers // 2), ("dummy_right", DUMMY_FINGERS)]
+# lv array: dummy, half, replica, a break, half, dummy; neighbours share their end strip
+# The replica is one finger, so its drain strip ends the first group, and the
+# halves are even so that each ends on a VSSPA strip.
+first_half = 2 * (lv_fingers // 4)
+lv_parts = [("dummy_left", DUMMY_FINGERS), ("Xoutput_common_source", first_half), ("Xreplica", REPLICA[2]),
+            ("break", 0), ("Xoutput_common_source", lv_fingers - first_half), ("dummy_right", DUMMY_FINGERS)]
 strip_net, gate_net, gate_groups = {}, [], []
+replica_drain = None
 x = XL
 for part, fingers in lv_parts:
+    if part == "break":
+        x += 0.3 + BREAK
+        continue
     placed = Placed(part, "nmos", {"w": quantity(lv_finger * fingers), "l": quantity(lv_length), "ng": fingers}, x, YL)
     if part == "Xoutput_common_source":
         nets = ["VSSPA", "MID"]
         gate = "GATE"
     elif part == "Xreplica":
-        nets = ["VSSPA", "IREP"]
+        nets = ["VSSPA", "REPLICA_MID"]
         gate = "IREP"
+        replica_drain = placed.strips[-1]
     else:
         nets = ["VSSPA", "VSSPA"]
         gate = "VSSPA"
@@ -246,6 +274,7 @@ for part, fingers in lv_parts:
     gate_groups.append((gate, placed))
     x += fingers * lv_pitch
 lv_top = YL + lv_finger
+assert abs(x + 0.3 - (XL + lv_width)) < 0.01
 
 for centre, net in sorted(strip_net.items()):
     if net == "VSSPA":
@@ -253,7 +282,11 @@ for centre, net in sorted(strip_net.items()):
     elif net == "MID":
         strip(centre, YL - 0.65, lv_top + 0.65, "Metal2", YL, lv_top)
     else:
-        box("Metal1", centre - 0.105, YL, centre + 0.105, lv_top + 0.76)
+        # replica drain: up on Metal2 through a notch in the MID sheet, then Metal3 to its spine
+        # over the IREP line, whose spine stack it passes
+        strip(centre, YL, lv_top + 2.9, "Metal2", YL, lv_top)
+        box("Metal2", centre - 0.15, lv_top + 2.4, centre + 0.15, lv_top + 2.9)
+        cut("Via2", centre, lv_top + 2.65)
 
 # GATE strap under the array
 gate_polys = [poly for poly, net in gate_net if net == "GATE"]
@@ -263,7 +296,7 @@ for left, right in gate_polys:
 gate_left, gate_right = gate_polys[0][0] - 0.1, gate_polys[-1][1] + 0.1
 box("GatPoly", gate_left, YL - 0.78, gate_right, YL - 0.38)
 
-# Replica and dummy gate straps above the array, each tied to its middle strip
+# Replica and dummy gate straps above the array; a dummy's is tied to its middle strip
 replica_pad = None
 for gate, placed in gate_groups:
     if gate == "GATE":
@@ -275,20 +308,26 @@ for gate, placed in gate_groups:
         box("Cont", centre - 0.08, lv_top + 0.48, centre + 0.08, lv_top + 0.64)
     box("GatPoly", left, lv_top + 0.36, right, lv_top + 0.76)
     box("Metal1", left, lv_top + 0.38, right, lv_top + 0.76)
-    middle = placed.strips[len(placed.strips) // 2]
-    box("Metal1", middle - 0.105, lv_top, middle + 0.105, lv_top + 0.76)
     if gate == "IREP":
         replica_pad = (left, right)
+    else:
+        middle = placed.strips[len(placed.strips) // 2]
+        box("Metal1", middle - 0.105, lv_top, middle + 0.105, lv_top + 0.76)
 
 # Cascode rows, one above and one below the lv array
+# Each row is one PCell of several devices' fingers; each device has its own
+# gate strap and its own stopper resistor to the VCASO bar.
 # The drain's TopMetal2 is cut into strips narrower than the width that needs slits.
 count = math.ceil(hv_width / 25.0)
 width = (hv_width - 2.5 * (count - 1)) / count
 drain_strips = [(XH + index * (width + 2.5), XH + index * (width + 2.5) + width) for index in range(count)]
 hv_rows = []
+vcaso_bars = []
 for row, (bottom, flip) in enumerate([(YA, False), (YB, True)]):
-    placed = Placed("Xoutput_cascode", "nmosHV", {"w": quantity(hv_finger * hv_row_fingers), "l": quantity(hv_length),
-                                                  "ng": hv_row_fingers}, XH, bottom + (hv_finger if flip else 0), flip)
+    names = CASCODES[row * row_devices:(row + 1) * row_devices]
+    placed = Placed(names[0], "nmosHV", {"w": quantity(hv_finger * hv_row_fingers), "l": quantity(hv_length),
+                                          "ng": hv_row_fingers}, XH, bottom + (hv_finger if flip else 0), flip)
+    drawn.update(names)
     assert abs(placed.left - XH) < 0.01 and abs(placed.right - XHR) < 0.01
     hv_rows.append(placed)
     row_top = bottom + hv_finger
@@ -299,17 +338,30 @@ for row, (bottom, flip) in enumerate([(YA, False), (YB, True)]):
             strip(centre, bottom, row_top + 0.65, "Metal2", bottom, row_top)
         else:
             strip(centre, bottom - 0.65, row_top, "Metal2", bottom, row_top)
-    # gate strap on the outer side
+    # gate straps on the outer side, one a device, each through its stopper
     side = row_top if not flip else bottom
     sign = 1 if not flip else -1
     edge = side + sign * 0.18
+    near = side + sign * (1.2 + STOPPER_GAP)
+    far = near + sign * STOPPER[1]
     for left, right in placed.polys:
         centre = (left + right) / 2
         box("Cont", centre - 0.08, side + sign * 0.32, centre + 0.08, side + sign * 0.48)
-    box("GatPoly", placed.polys[0][0], edge, placed.polys[-1][1], side + sign * 0.62)
-    box("Metal1", VCASO_SPINE[0], side + sign * 0.25, placed.polys[-1][1] + 0.1, side + sign * 1.2)
-    cuts("Via1", VCASO_SPINE[0], min(side + sign * 0.25, side + sign * 1.2), VCASO_SPINE[1],
-         max(side + sign * 0.25, side + sign * 1.2))
+    for device, name in enumerate(names):
+        polys = placed.polys[device * hv_fingers:(device + 1) * hv_fingers]
+        box("GatPoly", polys[0][0], edge, polys[-1][1], side + sign * 0.62)
+        box("Metal1", polys[0][0] - 0.05, side + sign * 0.25, polys[-1][1] + 0.05, side + sign * 1.2)
+        middle = (polys[0][0] + polys[-1][1]) / 2
+        stopper = STOPPERS[CASCODES.index(name)]
+        Placed(stopper, "rsil", {"w": quantity(STOPPER[0]), "l": quantity(STOPPER[1]), "b": 0},
+               middle - STOPPER[0] / 2, min(near, far))
+        box("Metal1", middle - 0.5, side + sign * 1.0, middle + 0.5, near - sign * 0.07)
+        box("Metal1", middle - STOPPER[0] / 2 + 0.02, far + sign * 0.07, middle + STOPPER[0] / 2 - 0.02, far + sign * 0.7)
+        cuts("Via1", middle - STOPPER[0] / 2 + 0.02, min(far + sign * 0.2, far + sign * 0.7),
+             middle + STOPPER[0] / 2 - 0.02, max(far + sign * 0.2, far + sign * 0.7))
+    bar = (min(far + sign * 0.07, far + sign * 1.07), max(far + sign * 0.07, far + sign * 1.07))
+    box("Metal2", VCASO_SPINE[0], bar[0], placed.polys[-1][1] + 0.5, bar[1])
+    vcaso_bars.append(bar)
     box("ThickGateOx", XH - 0.6, bottom - (1.5 if flip else 0.52), XHR + 0.6, row_top + (0.52 if flip else 1.5))
     # drain plate: Metal3 to TopMetal1 over the row
     stack(XH, bottom, XHR, row_top, "Metal3", "Metal5")
@@ -321,19 +373,25 @@ for left, right in drain_strips:
     box("TopMetal2", left, YB, right, YA + hv_finger)
 label("TopMetal2", "DRAIN", sum(drain_strips[0]) / 2, (YB + YA + hv_finger) / 2)
 
-# MID sheets between the rows
-box("Metal2", XH, lv_top + 0.65, XHR, YA - 0.65)
+# MID sheets between the rows, the upper one notched for the replica drain
+box("Metal2", XH, lv_top + 3.3, XHR, YA - 0.65)
+box("Metal2", XH, lv_top + 0.65, replica_drain - 0.5, lv_top + 3.3)
+box("Metal2", replica_drain + 0.5, lv_top + 0.65, XHR, lv_top + 3.3)
 box("Metal2", XH, YB + hv_finger + 0.65, XHR, YL - 0.65)
 label("Metal2", "MID", XH + 1.0, (lv_top + YA) / 2)
 
-# VCASO spine joining the two gate straps
-box("Metal2", VCASO_SPINE[0], YB - 1.2, VCASO_SPINE[1], YA + hv_finger + 1.2)
+# VCASO spine joining the two stopper bars
+box("Metal2", VCASO_SPINE[0], vcaso_bars[1][0], VCASO_SPINE[1], vcaso_bars[0][1])
 
 # VSSPA: substrate ties above and below, the column at the left, the sheets over the lv array
-for y in (YA + hv_finger + 1.8, YB - 2.8):
+for y in (STACK_TOP - 1.0, STACK_BOTTOM):
     Placed("tie", "ptap1", {"w": quantity(XHR + 0.5 - COLUMN[0]), "l": "1u"}, COLUMN[0], y)
     box("Metal1", COLUMN[0], y, XHR + 0.5, y + 1.0)
-Placed("tie", "ptap1", {"w": "1u", "l": quantity(YA + hv_finger - YB + 1.7)}, COLUMN[0] + 0.5, YB - 1.2)
+Placed("tie", "ptap1", {"w": "1u", "l": quantity(STACK_TOP - STACK_BOTTOM - 3.2)}, COLUMN[0] + 0.5, STACK_BOTTOM + 1.6)
+# ties in the gaps beside the lv array, which lies further than 20 um (LU.b) from the outer ones
+for y in (lv_top + 2.0, YB + hv_finger + 1.2):
+    Placed("tie", "ptap1", {"w": quantity(XHR + 0.5 - COLUMN[1] - 0.6), "l": "1u"}, COLUMN[1] + 0.6, y)
+    box("Metal1", COLUMN[0], y, XHR + 0.5, y + 1.0)
 stack(COLUMN[0], STACK_BOTTOM, COLUMN[1], STACK_TOP - 1.8, "Metal1", "Metal5")
 box("Metal1", COLUMN[0], STACK_BOTTOM, COLUMN[1], STACK_TOP - 0.8)
 
@@ -369,8 +427,8 @@ def pad_via(x, y):
     box("Metal2", x - 0.105, y - 0.15, x + 0.105, y + 0.15)
 
 
-DAC_NETS = ["VDD"] + ["IREF", "BASE"] + [f"DRAIN{bit}" for bit in range(BITS)]
-SWITCH_NETS = [f"DRAIN{bit}" for bit in range(BITS)] + ["BASE", "IREP"]
+DAC_NETS = ["VDD"] + ["IREF", "BASE", "REPLICA_TOP", "SHIFT_GATE"] + [f"DRAIN{bit}" for bit in range(BITS)]
+SWITCH_NETS = [f"DRAIN{bit}" for bit in range(BITS)] + ["BASE", "REPLICA_TOP", "IREP"]
 XD = COLUMN[0] + 1.0
 unit_finger, unit_length, _ = DAC_UNIT
 diode_finger, diode_length, diode_fingers = DAC_DIODE
@@ -378,11 +436,11 @@ base_finger, base_length, base_fingers = DAC_BASE
 rows_height = max(unit_finger, diode_finger, base_finger)
 
 C0 = STACK_BOTTOM - 1.2
-set_channel("C0", C0, [], DAC_NETS)
-Y0 = C0 - len(DAC_NETS) * TRACK - 2.6 - rows_height            # source row 0, active bottom
+set_channel("C0", C0, ["VCASO"], DAC_NETS)
+Y0 = C0 - (1 + len(DAC_NETS)) * TRACK - 2.6 - rows_height           # source row 0, active bottom
 Y1 = Y0 - 1.5                                                  # source row 1, active top
 
-# Source rows: diode half, base half, dummy, unit slots, dummy
+# Source rows: diode half, base half, the shift sources' halves, dummy, unit slots, dummy
 source_rows = []
 for row in range(2):
     flip = row == 1
@@ -390,6 +448,8 @@ for row in range(2):
     x = XD + 1.5
     parts = [("Xdac_diode", diode_finger, diode_length, diode_fingers // 2, ["VDD", "IREF"]),
              ("Xbase", base_finger, base_length, base_fingers // 2, ["VDD", "BASE"]),
+             ("Xshift_source", unit_finger, unit_length, SHIFT_SOURCE[2] // 2, ["VDD", "REPLICA_TOP"]),
+             ("Xshift_mirror_source", unit_finger, unit_length, SHIFT_SOURCE[2] // 2, ["VDD", "SHIFT_GATE"]),
              ("dummy", unit_finger, unit_length, 1, ["VDD", "VDD"])]
     parts += [(f"Xsource{bit}" if bit is not None else "dummy", unit_finger, unit_length, 1,
                ["VDD", f"DRAIN{bit}" if bit is not None else "VDD"]) for bit in UNIT_ROWS[row]]
@@ -459,7 +519,7 @@ box("NWell", rows_left - 1.7, row1_bottom - 2.9, rows_right + 0.7, row0_top + 2.
 
 # Switch row: base switch and the five switches, each in its own well
 Y2 = after - 1.6                                               # switch row, active top
-switches = [("Xbase_switch", BASE_SWITCH, "BASE", "ENB")] + [
+switches = [("Xbase_switch", finger("Xbase_switch"), "BASE", "ENB")] + [
     (f"Xswitch{bit}", finger(f"Xswitch{bit}"), f"DRAIN{bit}", f"SELECT{bit}") for bit in reversed(range(BITS))]
 x = XD + 2.5
 switch_bottom = Y2
@@ -473,7 +533,7 @@ for name, (width, length, fingers), source, gate in switches:
                     x + 0.7, Y2 - width)
     for index, centre in enumerate(placed.strips):
         strip(centre, placed.bottom, placed.top, "Metal2")
-        reach(centre, placed.top, "C1", "below", source if index % 2 == 0 else "IREP")
+        reach(centre, placed.top, "C1", "below", source if index % 2 == 0 else "REPLICA_TOP")
     for left, right in placed.polys:
         centre = (left + right) / 2
         box("Cont", centre - 0.08, placed.bottom - 0.48, centre + 0.08, placed.bottom - 0.32)
@@ -489,7 +549,7 @@ switch_right = x
 LOGIC_OUT = [f"SELECT{bit}" for bit in range(BITS)] + ["ENI"]
 C2 = switch_bottom - 0.8
 after = set_channel("C2", C2, [f"SELECT{bit}" for bit in range(BITS)] + ["ENB"],
-                    ["VDD"] + LOGIC_OUT + ["IREF"])
+                    ["VDD"] + LOGIC_OUT + ["IREF", "VCASO", "SHIFT_GATE"])
 for x_gate, y_gate, gate in switch_gates:
     pad_via(x_gate, y_gate)
     reach(x_gate, y_gate, "C2", "above", gate)
@@ -537,18 +597,38 @@ for p_name, n_name, p_out, n_out, p_gate, n_gate in columns:
                 logic_inputs.append((x - 0.7, middle, gate))
     x += LOGIC_PITCH
 logic_right = x
+
+# Replica cascode, bleed and shift mirror beside the logic, gates on top
+x = logic_right + 2.0
+for name, nets, gate in SIDE_DEVICES:
+    width, length, fingers = finger(name)
+    placed = Placed(name, "nmosHV", {"w": quantity(width * fingers), "l": quantity(length), "ng": fingers}, x, Y4 - width)
+    n_bottom = min(n_bottom, placed.bottom)
+    for index, centre in enumerate(placed.strips):
+        strip(centre, placed.bottom, placed.top, "Metal2")
+        logic_inputs.append((centre, placed.bottom, nets[index % 2]))
+    for left, right in placed.polys:
+        centre = (left + right) / 2
+        box("Cont", centre - 0.08, placed.top + 0.32, centre + 0.08, placed.top + 0.48)
+    box("GatPoly", placed.polys[0][0], placed.top + 0.18, placed.polys[-1][1], placed.top + 0.62)
+    box("Metal1", placed.polys[0][0] - 0.05, placed.top + 0.25, placed.polys[-1][1] + 0.05, placed.top + 1.2)
+    middle = (placed.polys[0][0] + placed.polys[-1][1]) / 2
+    pad_via(middle, placed.top + 0.9)
+    reach(middle, placed.top + 0.9, "C2", "below", gate)
+    x = placed.right + SIDE_GAP
+side_right = x
 Placed("tie", "ntap1", {"w": quantity(logic_right - XD - 1.0), "l": "1u"}, XD + 1.0, Y3 + 0.8)
 box("Metal1", XD + 1.0, Y3 + 0.9, logic_right, Y3 + 1.7)
 pad_via(XD + 1.5, Y3 + 1.3)
 reach(XD + 1.5, Y3 + 1.3, "C2", "below", "VDD")
 box("NWell", XD + 0.3, Y3 - p_width - 1.1, logic_right + 0.7, Y3 + 2.5)
 ptap_y = n_bottom - 2.0
-Placed("tie", "ptap1", {"w": quantity(logic_right - XD - 1.0), "l": "1u"}, XD + 1.0, ptap_y)
-box("Metal1", XD + 1.0, ptap_y + 0.1, logic_right, ptap_y + 0.9)
+Placed("tie", "ptap1", {"w": quantity(side_right - XD - 1.0), "l": "1u"}, XD + 1.0, ptap_y)
+box("Metal1", XD + 1.0, ptap_y + 0.1, side_right, ptap_y + 0.9)
 pad_via(XD + 1.5, ptap_y + 0.5)
 logic_inputs.append((XD + 1.5, ptap_y + 0.5, "VSSPA"))
 C3 = ptap_y - 0.8
-bottom = set_channel("C3", C3, ["VSSPA"] + LOGIC_OUT + ["IREP", "ENB"], [])
+bottom = set_channel("C3", C3, ["VSSPA"] + LOGIC_OUT + ["IREP", "ENB", "REPLICA_MID", "REPLICA_TOP", "SHIFT_GATE"], [])
 trim_ports = []
 for x_point, y_point, net in logic_inputs:
     if net.startswith("TRIM"):
@@ -556,7 +636,7 @@ for x_point, y_point, net in logic_inputs:
         trim_ports.append((net, x_point))
     else:
         reach(x_point, y_point, "C3", "above", net)
-TGO_RIGHT = max(rows_right, switch_right, logic_right) + 1.5
+TGO_RIGHT = max(rows_right, switch_right, side_right) + 1.5
 box("ThickGateOx", XD - 1.0, n_bottom - 0.6, TGO_RIGHT, C0 + 0.5)
 CELL_BOTTOM = bottom - 1.0
 for net, x_point in trim_ports:
@@ -567,11 +647,24 @@ feed_x = TGO_RIGHT + 1.0
 feed_y = (Y0 + Y1) / 2 - FEED[1] / 2
 Placed("Xreplica_feed", "rppd", {"w": quantity(FEED[0]), "l": quantity(FEED[1]), "b": 0}, feed_x, feed_y)
 
+# Shift resistor beside the feed, its ends down and up to the channels
+shift_x = feed_x + FEED[0] + 2.0
+shift_y = (Y0 + Y1) / 2 - SHIFT[1] / 2
+Placed("Xshift", "rppd", {"w": quantity(SHIFT[0]), "l": quantity(SHIFT[1]), "b": 0}, shift_x, shift_y)
+for end_y, channel, net in ((shift_y + SHIFT[1] + 0.28, "C0", "REPLICA_TOP"), (shift_y - 0.28, "C1", "IREP")):
+    pad_via(shift_x + SHIFT[0] / 2, end_y)
+    box("Metal2", shift_x + SHIFT[0] / 2 - 0.105, end_y - 0.4, shift_x + SHIFT[0] / 2 + 0.105, end_y + 0.4)
+    reach(shift_x + SHIFT[0] / 2, end_y, channel, "below", net)
+
+# VCASO from the stack's spine down to channel C0
+reach(sum(VCASO_SPINE) / 2, vcaso_bars[1][1], "C0", "above", "VCASO")
+
 # Spines: one Metal4 line a net, right of everything
 print("spines", flush=True)
-SPINE_NETS = ["GATE", "IREP", "VSSPA", "IREF", "VDD", "ENB", "ENI", "BASE"] + \
+SPINE_NETS = ["GATE", "IREP", "VSSPA", "IREF", "VDD", "ENB", "ENI", "BASE", "REPLICA_TOP", "REPLICA_MID",
+              "SHIFT_GATE", "VCASO"] + \
     [f"DRAIN{bit}" for bit in range(BITS)] + [f"SELECT{bit}" for bit in range(BITS)]
-XS = max(XHR, feed_x + FEED[0]) + 3.0
+XS = max(XHR, shift_x + SHIFT[0]) + 3.0
 spine_x = {net: XS + index * SPINE for index, net in enumerate(SPINE_NETS)}
 extent = {net: [] for net in SPINE_NETS}
 for (channel, side, net), xs in channels.items():
@@ -611,6 +704,21 @@ for end_y, net in ((feed_y - 0.28, "IREP"), (feed_y + FEED[1] + 0.28, "GATE")):
     stack(end_x - 0.3, end_y - 0.15, end_x + 0.3, end_y + 0.15, "Metal1", "Metal3")
     to_spine(net, end_x - 0.3, end_y - 0.2, end_x + 0.3, end_y + 0.2, "Metal3")
 
+# Replica bypass left of the DAC, under the VCASO bypass, its top plate to the IREP spine on TopMetal1
+cap_right = COLUMN[0] - 0.1                   # the Metal5 plates reach 0.6 um further, over the column
+replica_route = STACK_BOTTOM - 4.0            # below every TopMetal1 of the stack
+replica_bypass = (cap_right - REPLICA_BYPASS[0],
+                  min(STACK_TOP - BYPASS[1] - 2 * CAP_SPACE - REPLICA_BYPASS[1], replica_route - 3.0))
+Placed("Xreplica_bypass", "cmim", {"w": quantity(REPLICA_BYPASS[0]), "l": quantity(REPLICA_BYPASS[1])}, *replica_bypass)
+box("TopMetal1", cap_right - 3.0, replica_route - 1.0, spine_x["IREP"] + 1.0, replica_route + 1.0)
+box("Metal5", spine_x["IREP"] - 0.4, replica_route - 0.6, spine_x["IREP"] + 0.4, replica_route + 0.6)
+cuts("TopVia1", spine_x["IREP"] - 0.4, replica_route - 0.6, spine_x["IREP"] + 0.4, replica_route + 0.6, margin=0.1)
+cuts("Via4", spine_x["IREP"] - 0.25, replica_route - 0.6, spine_x["IREP"] + 0.25, replica_route + 0.6)
+extent["IREP"] += [replica_route - 0.6, replica_route + 0.6]
+
+# Replica drain from the stack
+to_spine("REPLICA_MID", replica_drain - 0.15, lv_top + 2.4, replica_drain + 0.15, lv_top + 2.9, "Metal3")
+
 # Spine lines and port labels
 for net in SPINE_NETS:
     if extent[net]:
@@ -623,21 +731,23 @@ for net in SPINE_NETS:
 
 # Bypass capacitor pieces left of the stack
 print("bypass capacitor", flush=True)
-cap_w, cap_l, pieces = BYPASS
-assert cap_w * cap_l <= 5625, "one MIM may not exceed 5625 um2 (MIM.g): split the bypass with m"
-cap_right = COLUMN[0] - 0.1                   # the Metal5 plates reach 0.6 um further, over the column
+cap_w, cap_l = BYPASS
+assert cap_w * cap_l <= 5625, "one MIM may not exceed 5625 um2 (MIM.g): split the bypass into pieces"
 plates = []
-for piece in range(pieces):
+for piece, name in enumerate(BYPASSES):
+    assert (micron(DEVICES[name]["w"]), micron(DEVICES[name]["l"])) == BYPASS, f"{name} differs from the other pieces"
     column, row = piece % CAP_COLUMNS, piece // CAP_COLUMNS
     x = cap_right - (column + 1) * cap_w - column * CAP_SPACE
     y = STACK_TOP - (row + 1) * cap_l - row * CAP_SPACE
-    Placed("Xgate_bypass", "cmim", {"w": quantity(cap_w), "l": quantity(cap_l)}, x, y)
+    Placed(name, "cmim", {"w": quantity(cap_w), "l": quantity(cap_l)}, x, y)
     plates.append((x, y))
 # top plates joined on TopMetal1 into one sheet, with a tab to the VCASO spine
-plate_left = min(x for x, _ in plates) + 0.41
-plate_bottom = min(y for _, y in plates) + 0.41
+plate_left = min(x for x, _ in plates) + 0.02
+plate_bottom = min(y for _, y in plates) + 0.02
 box("Metal5", min(x for x, _ in plates), min(y for _, y in plates), cap_right + 0.6, STACK_TOP)
-box("TopMetal1", plate_left, plate_bottom, cap_right - 0.41, STACK_TOP - 0.41)
+# the replica bypass's bottom plate joins the same VSSPA sheet
+box("Metal5", replica_bypass[0] - 0.6, replica_bypass[1] - 0.6, cap_right + 0.6, min(y for _, y in plates))
+box("TopMetal1", plate_left, plate_bottom, cap_right - 0.02, STACK_TOP - 0.02)
 tab_y = YA + hv_finger + 0.725
 box("TopMetal1", cap_right - 0.41, tab_y - 1.0, VCASO_SPINE[1] + 0.5, tab_y + 1.0)
 stack(VCASO_SPINE[0], tab_y - 0.475, VCASO_SPINE[1], tab_y + 0.475, "Metal2", "Metal5")
