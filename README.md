@@ -79,15 +79,21 @@ The core cell `pa_core` (output stack, replica and trim DAC) is drawn by one kla
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The cell is 231 by 126 um. The VCASO bypass is four 59 um MIM pieces at the left (the kit allows at most 5625 um2 for one MIM), whose Metal5 bottom plates merge with the VSSPA column beside the output stack, and whose top plate reaches the cascode gate spine by a TopMetal1 tab. The output stack is at the top right: the lv array (two halves of 50 fingers with the two replica fingers between them, and two shorted dummy fingers at each end) lies between two cascode rows of 100 fingers, joined to them by Metal2 MID sheets. The DAC is below: two rows of unit sources in common centroid, with the diode and the base source split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic, with Metal3 channels between the rows and Metal4 spines at the right.
+The cell is 280 by 201 um (56,246 um2 by the `signoff run signoff/pa_core.toml` LVS figure). The VCASO bypass is two 58 um MIM pieces at the top left (the kit allows at most 5625 um2 for one MIM), whose Metal5 bottom plates merge with the VSSPA column beside the output stack, and whose top plate reaches the VCASO spine by a TopMetal1 tab. The 51 um replica bypass sits under them on the same Metal5 sheet, and its top plate runs on TopMetal1 across the DAC to the IREP spine.
 
-The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum current densities of the SG13G2 process specification (section 2.15), TopMetal1 takes 15 mA/um and TopMetal2 16 mA/um, and the drain's TopMetal2 is four strips of 19 um, TopMetal1 is 8 um over each cascode row, and the VSSPA TopMetal1 over the lv array is 4.48 um wide. Each finger's source and drain strip is 0.21 um of Metal1 and Metal2 (0.36 and 0.6 mA at that width) against 0.8 mA where two lv fingers share a strip, with 11 Via1 of 0.4 mA each.
+The output stack is at the top: the lv array lies between two cascode rows, joined to them by Metal2 MID sheets. The array holds two shorted dummy fingers at each end, a half of 24 fingers, the replica finger, a diffusion break, and a half of 26 fingers: the replica is one finger, so its drain strip cannot be shared with an output finger, and it rises on Metal2 through a notch in the upper MID sheet to its spine. Each cascode row is one PCell of 50 fingers whose gate strap is cut into five devices of 10 fingers; each strap feeds its own 35 ohm rsil stopper on the row's outer side, and the stoppers' far ends meet on a Metal2 VCASO bar. Substrate ties run above and below the stack and in the gaps beside the lv array (LU.b allows no more than 20 um to a tie).
 
-`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match, the capacitance extraction (about 1.6 pF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, about 102 mA at ss_cold against at least 45 mA), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches.
+The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two shift sources split over both rows (they copy IREF as the units do) and a dummy at each end, then the switch row, each switch in its own well, then the logic. The replica cascode, the bleed and the shift mirror's two NMOS sit beside the logic, and the feed and shift resistors at the right of the source rows, with Metal3 channels between the rows and Metal4 spines at the right.
 
-On the extracted core at tt, the `headroom` bench gave 0.685 V of feed headroom and 114 mA of stack current, the `idle` bench 24.0 mW of quiescent power at trim code 10, and the `rf` bench 14.8 dBm of P1dB, 24.6% PAE and 1.17 V of lv stress. The extracted core holds 415 transistors, one a finger, against 32 device instances in the schematic, and the `rf` run at tt took 989 s of ngspice analysis time.
+The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum current densities of the SG13G2 process specification (section 2.15), TopMetal1 takes 15 mA/um and TopMetal2 16 mA/um, and the drain's TopMetal2 is two strips of 19.7 um, TopMetal1 is 16 um over each cascode row, and the VSSPA TopMetal1 over the lv array is 8.96 um wide. Each finger's source and drain strip is 0.21 um of Metal1 and Metal2 (0.36 and 0.6 mA at that width). With 50 lv fingers, a finger carries 0.8 mA at the peak and a shared MID strip 1.6 mA, which leaves it on Metal2 at both ends, 0.8 mA each, over the 0.6 mA of that Metal2; a cascode MID strip leaves at one end with the same 0.8 mA. Those limits are for lasting current, and the peak is not, but the strips have no margin left at the peak.
 
-On the extracted core the `sp` bench's Rollett K falls below 1 at every corner: -2.08 at tt, -2.50 at ss_hot, -1.55 at ss_cold and -1.73 at ff_cold, where the schematic gave 2.23 at tt; gain and S11 still hold. The extracted netlist simulates the cascode finger by finger, with less gate resistance than one instance of 200 fingers, and |S22| exceeds 1 from 4.5 to 8.9 GHz. In a trial on the extracted netlist, an ideal 20 ohm resistor in series with the cascode gates gave K of at least 1.26 at every corner; the design has no such resistor yet, and `stability` is listed in `signoff/pending`.
+`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match (60 devices), the capacitance extraction (2147 fF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, 103.3 mA at ss_cold against at least 45 mA, 143.0 mA at most over its three corners), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches. All of these are from `signoff run signoff/pa_core.toml` on this drawing, which ended SIGNOFF PASS.
+
+The extracted core holds 286 transistors, one a finger, against 60 device instances in the schematic (415 transistors in the drawing before the finger cut).
+
+On the extracted core (`signoff sim signoff/ikastack.toml sp --corner tt,ss_hot,ss_cold,ff_cold`, build/sim_sp_extracted), the `sp` bench gave a least gain of 22.57, 21.93, 23.06 and 23.14 dB and a largest S11 of -26.6, -19.1, -19.7 and -28.1 dB at tt, ss_hot, ss_cold and ff_cold, but Rollett K of only 0.049, 0.250, 0.251 and -0.116, where the schematic gave 1.89 at tt and 1.80 at ff_cold (`--schematic`, build/sim_sp_schematic). The extracted netlist simulates each cascode finger as an instance, so each keeps the model's whole 35 ohm gate resistance in parallel with nine others, and a device sees about 38.5 ohm of gate resistance against the schematic's 70 ohm. In a trial on copies of those extracted decks, stoppers of four times the length (l=35.2u) gave K of 1.43, 1.59, 1.46 and 1.10 at the four corners, and three times the length gave 0.78 at ff_cold; the design keeps the 8.8 um stoppers, and `stability` stays in `signoff/pending`.
+
+On the extracted core at ff_cold (`signoff sim signoff/ikastack.toml rf --corner ff_cold`, build/sim_rf_extracted), the `rf` bench gave 16.55 dBm of P1dB, 21.9% PAE and 1.40 V of lv stress, and at ff_cold and 85 C 20.7% PAE and 1.42 V; ngspice's analysis time was 1000 s at ff_cold and 918 s at 85 C, with other simulations sharing the machine. One trim run at tt on the extracted core (`signoff sim signoff/ikastack.toml trim --corner tt --samples 0`, build/sim_trim_extracted) took 25 s and found code 15 with 0.64% of quiescent-current error.
 
 ## Trim
 
