@@ -333,7 +333,7 @@ for row, (bottom, flip) in enumerate([(YA, False), (YB, True)]):
     row_top = bottom + hv_finger
     for index, centre in enumerate(placed.strips):
         if index % 2:
-            strip(centre, bottom, row_top, "Metal3")
+            strip(centre, bottom, row_top, "Metal4")
         elif flip:
             strip(centre, bottom, row_top + 0.65, "Metal2", bottom, row_top)
         else:
@@ -363,8 +363,10 @@ for row, (bottom, flip) in enumerate([(YA, False), (YB, True)]):
     box("Metal2", VCASO_SPINE[0], bar[0], placed.polys[-1][1] + 0.5, bar[1])
     vcaso_bars.append(bar)
     box("ThickGateOx", XH - 0.6, bottom - (1.5 if flip else 0.52), XHR + 0.6, row_top + (0.52 if flip else 1.5))
-    # drain plate: Metal3 to TopMetal1 over the row
-    stack(XH, bottom, XHR, row_top, "Metal3", "Metal5")
+    # drain plate: Metal4 to TopMetal1 over the row
+    # A Metal3 plate lay just over the MID strips, and its 255 fF from DRAIN to
+    # MID held K under 1 on the extracted core.
+    stack(XH, bottom, XHR, row_top, "Metal4", "Metal5")
     box("TopMetal1", XH + 0.5, bottom, XHR, row_top)
     cuts("TopVia1", XH + 0.5, bottom, XHR, row_top)
     for left, right in drain_strips:
