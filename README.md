@@ -87,13 +87,13 @@ The DAC is below: two rows of unit sources in common centroid, with the diode, t
 
 The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum current densities of the SG13G2 process specification (section 2.15), TopMetal1 takes 15 mA/um and TopMetal2 16 mA/um, and the drain's TopMetal2 is two strips of 19.7 um, TopMetal1 is 16 um over each cascode row, and the VSSPA TopMetal1 over the lv array is 8.96 um wide. Each finger's source and drain strip is 0.21 um of Metal1 and Metal2 (0.36 and 0.6 mA at that width). With 50 lv fingers, a finger carries 0.8 mA at the peak and a shared MID strip 1.6 mA, which leaves it on Metal2 at both ends, 0.8 mA each, over the 0.6 mA of that Metal2; a cascode MID strip leaves at one end with the same 0.8 mA. Those limits are for lasting current, and the peak is not, but the strips have no margin left at the peak.
 
-`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match (60 devices), the capacitance extraction (2147 fF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, 103.3 mA at ss_cold against at least 45 mA, 143.0 mA at most over its three corners), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches. All of these are from `signoff run signoff/pa_core.toml` on this drawing, which ended SIGNOFF PASS.
+`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match (60 devices), the capacitance extraction (2125 fF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, 103.3 mA at ss_cold against at least 45 mA, 143.0 mA at most over its three corners), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches. All of these are from `signoff run signoff/pa_core.toml` on this drawing, which ended SIGNOFF PASS.
 
 The extracted core holds 286 transistors, one a finger, against 60 device instances in the schematic (415 transistors in the drawing before the finger cut).
 
-On the extracted core (`signoff sim signoff/ikastack.toml sp --corner tt,ss_hot,ss_cold,ff_cold`, build/sim_sp_extracted), the `sp` bench gave a least gain of 22.57, 21.93, 23.06 and 23.14 dB and a largest S11 of -26.6, -19.1, -19.7 and -28.1 dB at tt, ss_hot, ss_cold and ff_cold, but Rollett K of only 0.049, 0.250, 0.251 and -0.116, where the schematic gave 1.89 at tt and 1.80 at ff_cold (`--schematic`, build/sim_sp_schematic). The extracted netlist simulates each cascode finger as an instance, so each keeps the model's whole 35 ohm gate resistance in parallel with nine others, and a device sees about 38.5 ohm of gate resistance against the schematic's 70 ohm. In a trial on copies of those extracted decks, stoppers of four times the length (l=35.2u) gave K of 1.43, 1.59, 1.46 and 1.10 at the four corners, and three times the length gave 0.78 at ff_cold; the design keeps the 8.8 um stoppers, and `stability` stays in `signoff/pending`.
+On the extracted core (`signoff sim signoff/ikastack.toml sp --corner tt,ss_hot,ss_cold,ff_cold`, build/sim_sp_extracted), the `sp` bench gave a least gain of 22.56, 21.92, 23.05 and 23.13 dB and a largest S11 of -26.6, -19.1, -19.7 and -28.1 dB at tt, ss_hot, ss_cold and ff_cold, but Rollett K of only 0.23, 0.46, 0.41 and 0.026, where the schematic gave 1.89 at tt and 1.80 at ff_cold (`--schematic`, build/sim_sp_schematic). Two things part them. The extracted netlist simulates each cascode finger as an instance, so a device of ten fingers has a tenth of the model's 35 ohm gate resistance, about 38.5 ohm with its stopper against the schematic's 70 ohm. And the extraction adds 231 fF of wiring from DRAIN to MID, mostly between the neighbouring source and drain strips of the cascode fingers; with that one capacitor taken out of a copy of the tt deck, K read 1.27. The drain plate over the cascode rows starts on Metal4 for that reason: on Metal3 it lay just over the MID strips, the capacitance was 255 fF and K read 0.049 at tt and -0.116 at ff_cold. In a trial on copies of the extracted decks, stoppers of four times the length (l=35.2u) gave K of 1.53, 1.61, 1.54 and 1.22 at the four corners, and three times the length 0.92 at ff_cold; the design keeps the 8.8 um stoppers, and `stability` stays in `signoff/pending`.
 
-On the extracted core at ff_cold (`signoff sim signoff/ikastack.toml rf --corner ff_cold`, build/sim_rf_extracted), the `rf` bench gave 16.55 dBm of P1dB, 21.9% PAE and 1.40 V of lv stress, and at ff_cold and 85 C 20.7% PAE and 1.42 V; ngspice's analysis time was 1000 s at ff_cold and 918 s at 85 C, with other simulations sharing the machine. One trim run at tt on the extracted core (`signoff sim signoff/ikastack.toml trim --corner tt --samples 0`, build/sim_trim_extracted) took 25 s and found code 15 with 0.64% of quiescent-current error.
+@@RF@@
 
 ## Trim
 

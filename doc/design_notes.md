@@ -102,6 +102,8 @@ The `startup` bench stopped with "timestep too small" as the supply ramp passed 
 ## K below zero on the extracted core
 The extracted core is simulated finger by finger, so each finger of the cascode has the model's 35 ohm gate resistance and the 200 fingers together almost none. A first drawing of the core, with the cascode as one device, read K of -2.1 at tt and -1.6 to -2.5 at the other corners in the `sp` bench on the extracted netlist (2.2 at tt on the schematic). Each of the ten cascode devices now has its own 35 ohm rsil gate stopper, which leaves about 3.7 ohm in all once extracted. A schematic in which each device was split into its 20 single fingers, as the extraction simulates it, read K of 1.38 or more at the four corners (`sp`, schematic). On the schematic itself, where each device keeps the model's 35 ohm as well, K reads 1.43 or more and the lv peak at ff_cold is 1.38 V (`sp` and `rf`, schematic).
 
+The drawing with the ten stoppers, 10 fingers of 16 um a device, still read K of 0.049 at tt and -0.116 at ff_cold on the extracted core (`sp`, extracted). Besides the gate resistance, the extraction adds wiring capacitance from DRAIN to MID, which the single-finger schematic lacked: 255 fF with the drain plate on Metal3 over the MID strips, and 231 fF with it lifted to Metal4, where K reads 0.23 at tt and 0.026 at ff_cold (`sp`, extracted). Taking that one capacitor out of a copy of the tt deck gave 1.27, and stoppers of four times the length (l=35.2u) in copies of the four corners' decks gave 1.22 or more (trial on the extracted netlist).
+
 ## PAE at ff, 2.2 V and 85 C down to its limit
 With the cascoded replica and its level shift, the row pae_hot read 20.02% against 20% (`rf` at ff_cold and 85 C, schematic). The driver takes most of the DC power that does not reach the output, and its constant-gm bias rises with temperature. Its replica is now 5.3 um, which cuts the driver current by about a tenth. pae_hot reads 20.48%, and the least gain over the corners is still 21.8 dB at ss_hot (schematic).
 
