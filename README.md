@@ -93,7 +93,7 @@ The extracted core holds 286 transistors, one a finger, against 60 device instan
 
 On the extracted core (`signoff sim signoff/ikastack.toml sp --corner tt,ss_hot,ss_cold,ff_cold`, build/sim_sp_extracted), the `sp` bench gave a least gain of 22.56, 21.92, 23.05 and 23.13 dB and a largest S11 of -26.6, -19.1, -19.7 and -28.1 dB at tt, ss_hot, ss_cold and ff_cold, but Rollett K of only 0.23, 0.46, 0.41 and 0.026, where the schematic gave 1.89 at tt and 1.80 at ff_cold (`--schematic`, build/sim_sp_schematic). Two things part them. The extracted netlist simulates each cascode finger as an instance, so a device of ten fingers has 3.5 ohm of the model's gate resistance, about 38.5 ohm with its stopper against the schematic's 70 ohm. And the extraction adds 231 fF of wiring capacitance from DRAIN to MID, across the cascode; with that one capacitor taken out of a copy of the tt deck, K read 1.27. The drain plate over the cascode rows starts on Metal4 for that reason: on Metal3 it lay just over the MID strips, the capacitance was 255 fF and K read 0.049 at tt and -0.116 at ff_cold. In a trial on copies of the extracted decks, stoppers of four times the length (l=35.2u) gave K of 1.53, 1.61, 1.54 and 1.22 at the four corners, and three times the length 0.92 at ff_cold; the design keeps the 8.8 um stoppers, and `stability` stays in `signoff/pending`.
 
-On the extracted core at ff_cold (`signoff sim signoff/ikastack.toml rf --corner ff_cold`, build/sim_rf_extracted), the `rf` bench gave 16.55 dBm of P1dB, 21.9% PAE and 1.39 V of lv stress, and at ff_cold and 85 C 20.6% PAE and 1.41 V; ngspice's analysis time was 934 s at ff_cold and 882 s at 85 C, the two run side by side with another simulation on the machine, so the finger cut did not shorten the run as much as the transistor count (286 against 415) suggests. One trim run at tt on the extracted core (`signoff sim signoff/ikastack.toml trim --corner tt --samples 0`, build/sim_trim_extracted; `--samples 1` is refused) took 29 s and found code 15 with 0.64% of quiescent-current error.
+On the extracted core at ff_cold (`signoff sim signoff/ikastack.toml rf --corner ff_cold`, build/sim_rf_extracted), the `rf` bench gave 16.55 dBm of P1dB, 21.9% PAE and 1.39 V of lv stress, and at ff_cold and 85 C 20.6% PAE and 1.41 V; ngspice's analysis time was 934 s at ff_cold and 882 s at 85 C, the two run side by side with another simulation on the machine (the drawing before the finger cut took 989 s at tt). One trim run at tt on the extracted core (`signoff sim signoff/ikastack.toml trim --corner tt --samples 0`, build/sim_trim_extracted; `--samples 1` is refused) took 29 s and found code 15 with 0.64% of quiescent-current error.
 
 ## Trim
 
