@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim crossings clean
+.PHONY: all test signoff sim trim crossings layout clean
 
 all: test signoff
 
@@ -41,6 +41,11 @@ crossings:
 	    cat build/crossings/$$corner/spec/table.md 2>/dev/null || echo "No table was written."; echo; \
 	    grep -h '^row ' build/crossings.$$corner.log || true; } > runs/crossings/$$corner.md; \
 	done
+
+# Drawn core: build/gds/pa_core.gds from the kit's PCells, with the Python that has the klayout module
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/pa_core.py
 
 clean:
 	rm -rf build

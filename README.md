@@ -40,7 +40,7 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ikastack.toml` on the schematic, with estimated wire loads and no extracted layout. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` figure is taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
+Every figure below comes from `signoff run signoff/ikastack.toml` on the schematic, with estimated wire loads, before the core was drawn. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` figure is taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,35 @@ Every figure below comes from `signoff run signoff/ikastack.toml` on the schemat
 | lv_disabled | at most 1.5 V | 0.0289 | 0.0252 | 0.0674 | 0.0332 | yes |
 | lv_stress_hot | at most 1.5 V |  |  |  | 1.51 | no |
 
-The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet, and the core is not drawn, so no figure comes from an extracted layout.
+The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. Since the core was drawn, `signoff/ikastack.toml` simulates its extracted netlist in every row, while `pa_driver` and `pa_bias` stay schematic; of the benches behind the table, only `headroom`, `idle`, `rf` and `sp` have been run on the extracted core so far, `sp` at every corner and the others at tt (see Layout).
+
+## Layout
+
+The core cell `pa_core` (output stack, replica and trim DAC) is drawn by one klayout.db script with the kit's PCells:
+
+    make layout              # writes build/gds/pa_core.gds
+    signoff run signoff/pa_core.toml
+    python3 doc/layout_plot.py   # doc/pa_core_layout.png
+
+`make layout` runs `layout/pa_core.py` with `$(PYTHON_EXE)`, which defaults to `python3` and needs the `klayout` Python module (`klayout -zz -r layout/pa_core.py` also works). The script reads every device size from `ip/pa_core.spice` by instance name, so a size change in the schematic needs no edit of the script, and it stops, naming them, when the schematic holds a device that it does not place.
+
+![pa_core layout](doc/pa_core_layout.png)
+
+The cell is 280 by 201 um (56,246 um2 by the `signoff run signoff/pa_core.toml` LVS figure). The VCASO bypass is two 58 um MIM pieces at the top left (the kit allows at most 5625 um2 for one MIM), whose Metal5 bottom plates merge with the VSSPA column beside the output stack, and whose top plate reaches the VCASO spine by a TopMetal1 tab. The 51 um replica bypass sits under them on the same Metal5 sheet, and its top plate runs on TopMetal1 across the DAC to the IREP spine.
+
+The output stack is at the top: the lv array lies between two cascode rows, joined to them by Metal2 MID sheets. The array holds two shorted dummy fingers at each end, a half of 24 fingers, the replica finger, a diffusion break, and a half of 26 fingers: the replica is one finger, so its drain strip cannot be shared with an output finger, and it rises on Metal2 through a notch in the upper MID sheet to its spine. Each cascode row is one PCell of 50 fingers whose gate strap is cut into five devices of 10 fingers; each strap feeds its own 35 ohm rsil stopper on the row's outer side, and the stoppers' far ends meet on a Metal2 VCASO bar. Substrate ties run above and below the stack and in the gaps beside the lv array (LU.b allows no more than 20 um to a tie).
+
+The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two shift sources split over both rows (they copy IREF as the units do) and a dummy at each end, then the switch row, each switch in its own well, then the logic. The replica cascode, the bleed and the shift mirror's two NMOS sit beside the logic, and the feed and shift resistors at the right of the source rows, with Metal3 channels between the rows and Metal4 spines at the right.
+
+The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum current densities of the SG13G2 process specification (section 2.15), TopMetal1 takes 15 mA/um and TopMetal2 16 mA/um, and the drain's TopMetal2 is two strips of 19.7 um, TopMetal1 is 16 um over each cascode row, and the VSSPA TopMetal1 over the lv array is 8.96 um wide. Each finger's source and drain strip is 0.21 um of Metal1 and Metal2 (0.36 and 0.6 mA at that width). With 50 lv fingers, a finger carries 0.8 mA at the peak and a shared MID strip 1.6 mA, which leaves it on Metal2 at both ends, 0.8 mA each, over the 0.6 mA of that Metal2; a cascode MID strip leaves at one end with the same 0.8 mA. Those limits are for lasting current, and the peak is not, but the strips have no margin left at the peak.
+
+`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match (60 devices), the capacitance extraction (2125 fF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, 103.3 mA at ss_cold against at least 45 mA, 143.0 mA at most over its three corners), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches. All of these are from `signoff run signoff/pa_core.toml` on this drawing, which ended SIGNOFF PASS.
+
+The extracted core holds 286 transistors, one a finger, against 60 device instances in the schematic (415 transistors in the drawing before the finger cut).
+
+On the extracted core (`signoff sim signoff/ikastack.toml sp --corner tt,ss_hot,ss_cold,ff_cold`, build/sim_sp_extracted), the `sp` bench gave a least gain of 22.56, 21.92, 23.05 and 23.13 dB and a largest S11 of -26.6, -19.1, -19.7 and -28.1 dB at tt, ss_hot, ss_cold and ff_cold, but Rollett K of only 0.23, 0.46, 0.41 and 0.026, where the schematic gave 1.89 at tt and 1.80 at ff_cold (`--schematic`, build/sim_sp_schematic). Two things part them. The extracted netlist simulates each cascode finger as an instance, so a device of ten fingers has 3.5 ohm of the model's gate resistance, about 38.5 ohm with its stopper against the schematic's 70 ohm. And the extraction adds 231 fF of wiring capacitance from DRAIN to MID, across the cascode; with that one capacitor taken out of a copy of the tt deck, K read 1.27. The drain plate over the cascode rows starts on Metal4 for that reason: on Metal3 it lay just over the MID strips, the capacitance was 255 fF and K read 0.049 at tt and -0.116 at ff_cold. In a trial on copies of the extracted decks, stoppers of four times the length (l=35.2u) gave K of 1.53, 1.61, 1.54 and 1.22 at the four corners, and three times the length 0.92 at ff_cold; the design keeps the 8.8 um stoppers, and `stability` stays in `signoff/pending`.
+
+On the extracted core at ff_cold (`signoff sim signoff/ikastack.toml rf --corner ff_cold`, build/sim_rf_extracted), the `rf` bench gave 16.55 dBm of P1dB, 21.9% PAE and 1.39 V of lv stress, and at ff_cold and 85 C 20.6% PAE and 1.41 V; ngspice's analysis time was 934 s at ff_cold and 882 s at 85 C, the two run side by side with another simulation on the machine (the drawing before the finger cut took 989 s at tt). One trim run at tt on the extracted core (`signoff sim signoff/ikastack.toml trim --corner tt --samples 0`, build/sim_trim_extracted; `--samples 1` is refused) took 29 s and found code 15 with 0.64% of quiescent-current error.
 
 ## Trim
 
@@ -104,4 +132,5 @@ You run the unit tests alone with:
 | `trim/` | the production trim procedure |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the trim procedure and of the rf measurement, with their cases |
-| `doc/` | the design review and the design notes |
+| `layout/` | the script that draws the core cell `pa_core` |
+| `doc/` | the design review, the design notes and the layout picture with its script |

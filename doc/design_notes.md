@@ -102,6 +102,8 @@ The `startup` bench stopped with "timestep too small" as the supply ramp passed 
 ## K below zero on the extracted core
 The extracted core is simulated finger by finger, so each finger of the cascode has the model's 35 ohm gate resistance and the 200 fingers together almost none. A first drawing of the core, with the cascode as one device, read K of -2.1 at tt and -1.6 to -2.5 at the other corners in the `sp` bench on the extracted netlist (2.2 at tt on the schematic). Each of the ten cascode devices now has its own 35 ohm rsil gate stopper, which leaves about 3.7 ohm in all once extracted. A schematic in which each device was split into its 20 single fingers, as the extraction simulates it, read K of 1.38 or more at the four corners (`sp`, schematic). On the schematic itself, where each device keeps the model's 35 ohm as well, K reads 1.43 or more and the lv peak at ff_cold is 1.38 V (`sp` and `rf`, schematic).
 
+The drawing with the ten stoppers, 10 fingers of 16 um a device, still read K of 0.049 at tt and -0.116 at ff_cold on the extracted core (`sp`, extracted). Besides the gate resistance, the extraction adds wiring capacitance from DRAIN to MID, which the single-finger schematic lacked: 255 fF with the drain plate on Metal3 over the MID strips, and 231 fF with it lifted to Metal4, where K reads 0.23 at tt and 0.026 at ff_cold (`sp`, extracted). Taking that one capacitor out of a copy of the tt deck gave 1.27, and stoppers of four times the length (l=35.2u) in copies of the four corners' decks gave 1.22 or more (trial on the extracted netlist).
+
 ## PAE at ff, 2.2 V and 85 C down to its limit
 With the cascoded replica and its level shift, the row pae_hot read 20.02% against 20% (`rf` at ff_cold and 85 C, schematic). The driver takes most of the DC power that does not reach the output, and its constant-gm bias rises with temperature. Its replica is now 5.3 um, which cuts the driver current by about a tenth. pae_hot reads 20.48%, and the least gain over the corners is still 21.8 dB at ss_hot (schematic).
 
@@ -113,3 +115,6 @@ Each added device moves the fixed-seed mismatch draws, and after the gate stoppe
 
 ## Start-up fault not caught
 With the flat reference's start-up load given the wrong enable, the `startup` bench stopped with an error instead of a low ratio: the copy started by an initial condition also fell back to zero current at -20 C, so there was no started current to compare with. The bench now also draws 5 uA from each reference's PMOS gate for the first 20 us of the started copy, and under the fault it reads an iref_ratio of 1.2e-7 at tt and -20 C, while the clean design reads 1 in all eight runs (schematic).
+
+## Extracted core unstable
+On the extracted core the `sp` bench reads K of 0.23 at tt, 0.46 at ss_hot, 0.41 at ss_cold and 0.026 at ff_cold, with |S22| above 1 from about 5.6 to 6.7 GHz, near the resonance of the drain node with the 1 nH VDDPA wire (extracted, ten 35 ohm gate stoppers). The extraction simulates each cascode finger with its own model gate resistance, so a device behind its stopper has about 38 ohm of gate resistance instead of 70 ohm on the schematic, and the wiring adds 231 fF from DRAIN to MID. Trials on copies of the extracted decks at ff_cold gave: a 20 pF VCASO bypass, K of -0.51; 30 pF, -0.67; one 5 pF piece, 0.47; a 5 ohm rsil in series with the bypass, 0.75; stoppers of 70 ohm, 0.32; 140 ohm, 1.10 to 1.22; 1.5 pF from DRAIN to VSSPA alone, 1.10; 1.5 pF with 140 ohm stoppers and a 10 nH choke, 1.22 at ff_cold and 1.44 to 1.56 at the other corners. That last trial's `rf` runs read an lv peak of 1.54 V at ff, 2.2 V and 85 C, against the specification's 1.5 V, and a P1dB of 11.3 dBm at ss_hot. A fix that damps the drain resonance without slowing the cascode gate is still to be found, and until then the sign-off rows judge the pa_core schematic.
