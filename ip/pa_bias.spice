@@ -18,7 +18,7 @@ XflatRsil flat_source flat_mid VSS rsil w=0.5u l=198u ; 2.7 kohm at +3100 ppm/K,
 XflatRppd flat_mid VSS VSS rppd w=1u l=9.9u ; 2.6 kohm at +170 ppm/K, sets the flat mix
 
 * Flat reference output
-XflatOut IREF flat_ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 ; copy of XflatN1 sinks 20 uA
+XflatOut IREF flat_ngate VSS VSS sg13_hv_nmos w=19.2u l=2u ng=2 ; 1.2 times XflatN1 sinks 24 uA, six DAC units of 4 uA
 
 * Flat reference start-up and disable
 XflatKickLoad flat_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled

@@ -68,8 +68,8 @@ Xshift_diode SHIFT_GATE SHIFT_GATE VSSPA VSSPA sg13_hv_nmos w=32u l=2u ng=4 ; 40
 Xshift_sink IREP SHIFT_GATE VSSPA VSSPA sg13_hv_nmos w=32u l=2u ng=4 ; copy of the diode
 
 * DAC reference diode
-* The DAC unit is one finger of 7 um by 2 um, 4 uA at 20 uA of IREF.
-Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=35u l=2u ng=5 ; five unit fingers, 20 uA at about 0.2 V overdrive
+* The DAC unit is one finger of 7 um by 2 um, 4 uA at 24 uA of IREF.
+Xdac_diode IREF IREF VDD VDD sg13_hv_pmos w=42u l=2u ng=6 ; six unit fingers, 24 uA at about 0.2 V overdrive
 
 * DAC enable
 Xenable_p ENI ENB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; logic

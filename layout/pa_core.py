@@ -110,8 +110,7 @@ assert len(CASCODES) % HV_ROWS == 0 and all(name in DEVICES for name in STOPPERS
 assert REPLICA[:2] == OUTPUT_LV[:2] and REPLICA[2] == 1, "the replica is one output lv finger"
 assert REPLICA_HV[:2] == OUTPUT_HV[:2], "the replica cascode takes the output cascode finger"
 assert OUTPUT_LV[2] % 2 == 0
-assert DAC_BASE[2] % 2 == 0 and SHIFT_SOURCE[2] % 2 == 0
-assert DAC_DIODE[:2] == DAC_UNIT[:2], "the diode takes the unit finger"
+assert DAC_DIODE[2] % 2 == 0 and DAC_BASE[2] % 2 == 0 and SHIFT_SOURCE[2] % 2 == 0
 assert SHIFT_SOURCE[:2] == DAC_UNIT[:2] and finger("Xshift_mirror_source") == SHIFT_SOURCE
 
 # Layers
@@ -449,12 +448,7 @@ for row in range(2):
     flip = row == 1
     y = Y0 if not flip else Y1
     x = XD + 1.5
-    # An odd diode puts its extra finger in row 0 and a dummy in row 1
-    diode_half = (diode_fingers + 1 - row) // 2
-    parts = [("Xdac_diode", diode_finger, diode_length, diode_half, ["VDD", "IREF"])]
-    if diode_half < (diode_fingers + 1) // 2:
-        parts += [("dummy", unit_finger, unit_length, 1, ["VDD", "VDD"])]
-    parts += [
+    parts = [("Xdac_diode", diode_finger, diode_length, diode_fingers // 2, ["VDD", "IREF"]),
              ("Xbase", base_finger, base_length, base_fingers // 2, ["VDD", "BASE"]),
              ("Xshift_source", unit_finger, unit_length, SHIFT_SOURCE[2] // 2, ["VDD", "REPLICA_TOP"]),
              ("Xshift_mirror_source", unit_finger, unit_length, SHIFT_SOURCE[2] // 2, ["VDD", "SHIFT_GATE"]),

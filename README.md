@@ -71,29 +71,30 @@ The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows 
 
 The core cell `pa_core` (output stack, replica and trim DAC) is drawn by one klayout.db script with the kit's PCells:
 
-    make layout              # writes build/gds/pa_core.gds
+    make layout                  # writes build/gds/pa_core.gds
     signoff run signoff/pa_core.toml
     python3 doc/layout_plot.py   # doc/pa_core_layout.png
 
-`make layout` runs `layout/pa_core.py` with `$(PYTHON_EXE)`, which defaults to `python3` and needs the `klayout` Python module (`klayout -zz -r layout/pa_core.py` also works). The script reads every device size from `ip/pa_core.spice` by instance name, so a size change in the schematic needs no edit of the script, and it stops, naming them, when the schematic holds a device that it does not place.
+`make layout` runs `layout/pa_core.py` with `$(PYTHON_EXE)`, which defaults to `python3` and needs the `klayout` Python module. The script reads every device size from `ip/pa_core.spice` by instance name, and it stops, naming them, when the schematic holds a device that it does not place.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The cell is 280 by 201 um (56,246 um2 by the `signoff run signoff/pa_core.toml` LVS figure). The VCASO bypass is two 58 um MIM pieces at the top left (the kit allows at most 5625 um2 for one MIM), whose Metal5 bottom plates merge with the VSSPA column beside the output stack, and whose top plate reaches the VCASO spine by a TopMetal1 tab. The 51 um replica bypass sits under them on the same Metal5 sheet, and its top plate runs on TopMetal1 across the DAC to the IREP spine.
+The cell is 270 by 202 um. The output stack is at the top: the lv array (two shorted dummy fingers at each end, halves of 24 and 26 fingers, and the replica finger between them) lies between two cascode rows, each one PCell of 50 fingers whose gate strap is cut into five devices, each fed through its own 35 ohm rsil stopper from a Metal2 VCASO bar. The two 58 um VCASO bypass pieces and the replica bypass sit at the top left on the VSSPA column. The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two level-shift sources split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic.
 
-The output stack is at the top: the lv array lies between two cascode rows, joined to them by Metal2 MID sheets. The array holds two shorted dummy fingers at each end, a half of 24 fingers, the replica finger, a diffusion break, and a half of 26 fingers: the replica is one finger, so its drain strip cannot be shared with an output finger, and it rises on Metal2 through a notch in the upper MID sheet to its spine. Each cascode row is one PCell of 50 fingers whose gate strap is cut into five devices of 10 fingers; each strap feeds its own 35 ohm rsil stopper on the row's outer side, and the stoppers' far ends meet on a Metal2 VCASO bar. Substrate ties run above and below the stack and in the gaps beside the lv array (LU.b allows no more than 20 um to a tie).
+The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by the maximum current densities of the SG13G2 process specification (section 2.15). The 0.21 um Metal2 exits of the shared MID strips carry 0.8 mA at the peak against 0.6 mA of lasting current, so they have no margin at the peak.
 
-The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two shift sources split over both rows (they copy IREF as the units do) and a dummy at each end, then the switch row, each switch in its own well, then the logic. The replica cascode, the bleed and the shift mirror's two NMOS sit beside the logic, and the feed and shift resistors at the right of the source rows, with Metal3 channels between the rows and Metal4 spines at the right.
+`signoff/pa_core.toml` judges the core alone. The last `signoff run signoff/pa_core.toml` ended SIGNOFF PASS with these results:
 
-The drain and VSSPA carry the 40 mA peak on the top metals: by the maximum current densities of the SG13G2 process specification (section 2.15), TopMetal1 takes 15 mA/um and TopMetal2 16 mA/um, and the drain's TopMetal2 is two strips of 19.7 um, TopMetal1 is 16 um over each cascode row, and the VSSPA TopMetal1 over the lv array is 8.96 um wide. Each finger's source and drain strip is 0.21 um of Metal1 and Metal2 (0.36 and 0.6 mA at that width). With 50 lv fingers, a finger carries 0.8 mA at the peak and a shared MID strip 1.6 mA, which leaves it on Metal2 at both ends, 0.8 mA each, over the 0.6 mA of that Metal2; a cascode MID strip leaves at one end with the same 0.8 mA. Those limits are for lasting current, and the peak is not, but the strips have no margin left at the peak.
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no error |
+| LVS, netgen | match |
+| Extracted wiring capacitance | 2059 fF |
+| Area | 54,657 um2 |
+| stack_current, extracted, 0.8 V drain, lv gate at 1.2 V | 103.3 mA at ss_cold (at least 45 mA) |
+| Planted fault `tests/faults/replica_drain_to_mid.patch` | caught by LVS |
 
-`signoff/pa_core.toml` judges the core alone: zero errors in the kit's KLayout deck, the netgen match (60 devices), the capacitance extraction (2125 fF of wiring in all), the stack current at 0.8 V drain on the extracted core (`bench/core_knee.spice`, 103.3 mA at ss_cold against at least 45 mA, 143.0 mA at most over its three corners), and one planted layout fault, `tests/faults/replica_drain_to_mid.patch`, which LVS catches. All of these are from `signoff run signoff/pa_core.toml` on this drawing, which ended SIGNOFF PASS.
-
-The extracted core holds 286 transistors, one a finger, against 60 device instances in the schematic (415 transistors in the drawing before the finger cut).
-
-On the extracted core (`signoff sim signoff/ikastack.toml sp --corner tt,ss_hot,ss_cold,ff_cold`, build/sim_sp_extracted), the `sp` bench gave a least gain of 22.56, 21.92, 23.05 and 23.13 dB and a largest S11 of -26.6, -19.1, -19.7 and -28.1 dB at tt, ss_hot, ss_cold and ff_cold, but Rollett K of only 0.23, 0.46, 0.41 and 0.026, where the schematic gave 1.89 at tt and 1.80 at ff_cold (`--schematic`, build/sim_sp_schematic). Two things part them. The extracted netlist simulates each cascode finger as an instance, so a device of ten fingers has 3.5 ohm of the model's gate resistance, about 38.5 ohm with its stopper against the schematic's 70 ohm. And the extraction adds 231 fF of wiring capacitance from DRAIN to MID, across the cascode; with that one capacitor taken out of a copy of the tt deck, K read 1.27. The drain plate over the cascode rows starts on Metal4 for that reason: on Metal3 it lay just over the MID strips, the capacitance was 255 fF and K read 0.049 at tt and -0.116 at ff_cold. In a trial on copies of the extracted decks, stoppers of four times the length (l=35.2u) gave K of 1.53, 1.61, 1.54 and 1.22 at the four corners, and three times the length 0.92 at ff_cold; the design keeps the 8.8 um stoppers, and `stability` stays in `signoff/pending`.
-
-On the extracted core at ff_cold (`signoff sim signoff/ikastack.toml rf --corner ff_cold`, build/sim_rf_extracted), the `rf` bench gave 16.55 dBm of P1dB, 21.9% PAE and 1.39 V of lv stress, and at ff_cold and 85 C 20.6% PAE and 1.41 V; ngspice's analysis time was 934 s at ff_cold and 882 s at 85 C, the two run side by side with another simulation on the machine (the drawing before the finger cut took 989 s at tt). One trim run at tt on the extracted core (`signoff sim signoff/ikastack.toml trim --corner tt --samples 0`, build/sim_trim_extracted; `--samples 1` is refused) took 29 s and found code 15 with 0.64% of quiescent-current error.
+The rows of `signoff/ikastack.toml` still judge the pa_core schematic. On the extracted core the `sp` bench reads Rollett K of 0.22, 0.46, 0.41 and 0.019 at tt, ss_hot, ss_cold and ff_cold, against 1.89 at tt on the schematic, so the extracted core is not yet signed off in those rows. `signoff/pending` and `doc/design_notes.md` give the cause and the trials. The extracted core has 286 transistors, and one `rf` run on it took about 900 s of ngspice analysis time against about 200 s on the schematic.
 
 ## Trim
 
