@@ -129,9 +129,10 @@ You run the unit tests alone with:
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
-| `bench/` | ngspice benches, the application circuit and the rf sweep's measurement script |
+| `bench/` | ngspice benches, the application circuit, the rf sweep's measurement script and the crossings configuration |
 | `trim/` | the production trim procedure |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the trim procedure and of the rf measurement, with their cases |
+| `signoff/` | the sign-off configurations (`ikastack.toml` for the amplifier, `pa_core.toml` for the drawn core), the locked limits and the pending list |
+| `tests/` | unit tests of the trim procedure and of the rf measurement, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
-| `doc/` | the design review, the design notes and the layout picture with its script |
+| `doc/` | the design review, the design notes, the results table's script and the layout picture with its script |
+| `runs/` | recorded runs outside CI: the settling checks and the crossings |
