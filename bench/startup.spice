@@ -50,9 +50,10 @@ Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 .control
 set num_threads=1
 save vref_ramped#branch vref_forced#branch vdrv_ramped#branch vpin_ramped#branch vpin_disabled#branch vcaso_ramped vcasd_ramped
-* The step is held to 1 us, because a longer one stalled the tt run at -20 C
-* as the ramp passed 1 V, where the replica cascode turns on.
-tran 1u 1.2m 0 1u
+* The step is held to 0.5 us, because longer ones stalled the run at tt and
+* -20 C as the ramp passed 1 V, where the replica cascode turns on, and at ff
+* and 85 C near 0.6 V when the flat reference failed to start.
+tran 1u 1.2m 0 0.5u
 
 * Average over the settled tail
 let measured_iref_ramped = -1

@@ -118,3 +118,4 @@ With the flat reference's start-up load given the wrong enable, the `startup` be
 
 ## Extracted core unstable
 On the extracted core the `sp` bench reads K of 0.22 at tt, 0.46 at ss_hot, 0.41 at ss_cold and 0.019 at ff_cold, with |S22| above 1 from about 5.6 to 6.7 GHz, near the resonance of the drain node with the 1 nH VDDPA wire (extracted, ten 35 ohm gate stoppers). The extraction simulates each cascode finger with its own model gate resistance, so a device behind its stopper has about 38 ohm of gate resistance instead of 70 ohm on the schematic, and the wiring adds 231 fF from DRAIN to MID. Trials on copies of the extracted decks at ff_cold gave: a 20 pF VCASO bypass, K of -0.51; 30 pF, -0.67; one 5 pF piece, 0.47; a 5 ohm rsil in series with the bypass, 0.75; stoppers of 70 ohm, 0.32; 140 ohm, 1.10 to 1.22; 1.5 pF from DRAIN to VSSPA alone, 1.10; 1.5 pF with 140 ohm stoppers and a 10 nH choke, 1.22 at ff_cold and 1.44 to 1.56 at the other corners. That last trial's `rf` runs read an lv peak of 1.54 V at ff, 2.2 V and 85 C, against the specification's 1.5 V, and a P1dB of 11.3 dBm at ss_hot. A fix that damps the drain resonance without slowing the cascode gate is still to be found, and until then the sign-off rows judge the pa_core schematic.
+The first clean CI run then showed the planted start-up fault stalling the same way at ff and 85 C near 0.6 V of supply, so the fault was not caught, and the step is now held to 0.5 us. With 0.5 us the faulted run at ff and 85 C finishes (the reference starts there by leakage), and the clean bench reads 1 in all eight runs.
