@@ -62,8 +62,8 @@ XstringMid VCASO VCASD VSS rppd w=2u l=10.1u ; 1.35 kohm, output lv drain near 0
 XstringLow VCASD string_foot VSS rppd w=2u l=21.7u ; 2.85 kohm, driver lv drain near 0.4 V
 XstringFoot string_foot string_foot VSS VSS sg13_hv_nmos w=48u l=0.45u ng=6 ; 4.2 uA/um as the output cascode
 XcapDriver VCASD VSS cap_cmim w=82u l=82u ; 10 pF
-XpullOutput VCASO ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
-XpullDriver VCASD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 21 pF in under 1 us
+XpullOutput VCASO ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 10 pF in under 1 us
+XpullDriver VCASD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 10 pF in under 1 us
 
 * Wire loads
 XwireIref IREF VSS cparasitic c=10f ; route to the trim DAC mirror

@@ -40,32 +40,33 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ikastack.toml` on the schematic, with estimated wire loads, before the core was drawn. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` figure is taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
+Every figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 89b07f2, and every one is from the schematic. The pa_core schematic has had no estimated wire loads since the core was drawn, and the extracted core is not yet simulated in these rows (see Layout and `signoff/pending`). Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
-|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 14.7 |  |  |  | yes |
-| function | at least 10 dBm | 14.7 | 12.4 | 13.9 | 16.2 | yes |
-| p1db | at least 10 dBm | 13.6 | 10.3 | 12.5 | 15.5 | yes |
-| pae | at least 20 % | 24.1 | 27.1 | 28.2 | 21.4 | yes |
-| gain | at least 18 dB | 23.7 | 23 | 24.2 | 24.2 | yes |
-| s11 | at most -10 dB | -21.4 | -16.4 | -16.8 | -28 | yes |
-| stability | at least 1 | 2.33 | 2.45 | 1.97 | 2.19 | yes |
-| lv_stress | at most 1.5 V | 1.42 | 1.11 | 1.29 | 1.73 | no |
-| iq_trim | at most 6 % | 1.53 | 2.02 | 5.38 | 2.67 | yes |
-| quiescent_power | at most 40 mW | 24.1 |  |  |  | yes |
-| startup | at least 0.95 | 1 | 1 | 1 | 1 | yes |
-| imd3 | at most -30 dBc |  |  |  |  | not built |
-| model_p1db | at most 0.5 dB |  |  |  |  | not built |
-| h2 | at most -35 dBc | -26.3 | -26.6 | -26.5 | -26.1 | stretch, missed |
-| am_pm | at most 3 deg | 5.29 | 2.84 | 4.24 | 6.67 | stretch, missed |
-| feed_headroom | at least 0.3 V | 0.685 |  | 0.496 |  | yes |
-| stack_current | at least 45 mA |  |  | 101 |  | yes |
-| disabled_current | at most 1 uA | 0.185 | 0.223 | 0.175 | 0.149 | yes |
-| lv_disabled | at most 1.5 V | 0.0289 | 0.0252 | 0.0674 | 0.0332 | yes |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.51 | no |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
+|---|---|---|---|---|---|---|---|
+| function_tt | at least 10 dBm | 15.4 |  |  |  | yes | schematic |
+| function | at least 10 dBm | 15.4 | 13.2 | 14.6 | 16.7 | yes | schematic |
+| p1db | at least 10 dBm | 14.9 | 11.8 | 13.8 | 16.6 | yes | schematic |
+| pae | at least 20 % | 24.5 | 27.7 | 28.8 | 21.7 | yes | schematic |
+| gain | at least 18 dB | 22.7 | 22.2 | 23.3 | 23.2 | yes | schematic |
+| s11 | at most -10 dB | -27.6 | -20 | -20.5 | -26.2 | yes | schematic |
+| stability | at least 1 | 1.9 | 2.08 | 1.81 | 1.81 | yes | schematic |
+| lv_stress | at most 1.5 V | 1.18 | 1.11 | 1.21 | 1.41 | yes | schematic |
+| iq_trim | at most 6 % | 1.32 | 2.29 | 3.06 | 4.54 | yes | schematic |
+| quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | schematic |
+| startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | schematic |
+| imd3 | at most -30 dBc |  |  |  |  | not built | none |
+| model_p1db | at most 0.5 dB |  |  |  |  | not built | none |
+| h2 | at most -35 dBc | -27.1 | -27.2 | -27.7 | -27 | stretch, missed | schematic |
+| am_pm | at most 3 deg | 3.72 | 2.63 | 2.81 | 4.5 | stretch, missed | schematic |
+| feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | schematic |
+| stack_current | at least 45 mA |  |  | 104 |  | yes | schematic |
+| disabled_current | at most 1 uA | 0.0203 | 0.0136 | 0.00118 | 0.0254 | yes | schematic |
+| lv_disabled | at most 1.5 V | 0.0341 | 0.0379 | 0.0561 | 0.0314 | yes | schematic |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.4 | yes | schematic |
+| pae_hot | at least 20 % |  |  |  | 20.5 | yes | schematic |
 
-The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. Since the core was drawn, `signoff/ikastack.toml` simulates its extracted netlist in every row, while `pa_driver` and `pa_bias` stay schematic; of the benches behind the table, only `headroom`, `idle`, `rf` and `sp` have been run on the extracted core so far, `sp` at every corner and the others at tt (see Layout).
+The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. In the same run the largest sg13_hv gate-oxide voltage was 2.70 V and the largest hv drain voltage 4.53 V, both at ff_cold, against the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). The turn-on time was at most 0.69 us.
 
 ## Layout
 

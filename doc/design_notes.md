@@ -109,6 +109,7 @@ With the cascoded replica and its level shift, the row pae_hot read 20.02% again
 
 ## Start-up run stalled at -20 C
 The `startup` bench stopped with "timestep too small" at tt and -20 C as the supply ramp passed 0.98 V, with the time step left free up to 5 us. With the step held to 1 us, or with gmin at 1e-10, the run finished with an iref_ratio of 1. The bench now holds the step to 1 us. The planted start-up fault could catch nothing while the clean run failed.
+The first clean CI run then showed the planted start-up fault stalling the same way at ff and 85 C near 0.6 V of supply, so the fault was not caught, and the step is now held to 0.5 us. With 0.5 us the faulted run at ff and 85 C finishes (the reference starts there by leakage), and the clean bench reads 1 in all eight runs.
 
 ## Trim range too narrow for a new mismatch draw
 Each added device moves the fixed-seed mismatch draws, and after the gate stoppers a new draw put ss_cold sample 2 at exact code 33.5, past the DAC's last code, so `trim` read 7.53% at ss_cold against the 6% row (schematic, `signoff run`). The exact codes of that draw ran from 5.1 to 33.5, against 3.3 to 28.4 in the draw before. The reference sink now draws 24 uA into a diode of six unit fingers, so the unit carries 4 uA, and the base is 22 units. (A five-finger diode at 20 uA gave the same unit, but its odd finger count left a notch in the drawn DAC rows that broke the NBL.b spacing rule.) Codes 0 to 31 give 0.63 to 1.51 of the target, 2.9% a code, and the same samples then fall at codes 3.9 to 27.5, with `trim` at 4.46% at ff_cold and 3.15% at ss_cold (schematic, `signoff sim` of `trim` at ss_cold and ff_cold).
@@ -118,4 +119,3 @@ With the flat reference's start-up load given the wrong enable, the `startup` be
 
 ## Extracted core unstable
 On the extracted core the `sp` bench reads K of 0.22 at tt, 0.46 at ss_hot, 0.41 at ss_cold and 0.019 at ff_cold, with |S22| above 1 from about 5.6 to 6.7 GHz, near the resonance of the drain node with the 1 nH VDDPA wire (extracted, ten 35 ohm gate stoppers). The extraction simulates each cascode finger with its own model gate resistance, so a device behind its stopper has about 38 ohm of gate resistance instead of 70 ohm on the schematic, and the wiring adds 231 fF from DRAIN to MID. Trials on copies of the extracted decks at ff_cold gave: a 20 pF VCASO bypass, K of -0.51; 30 pF, -0.67; one 5 pF piece, 0.47; a 5 ohm rsil in series with the bypass, 0.75; stoppers of 70 ohm, 0.32; 140 ohm, 1.10 to 1.22; 1.5 pF from DRAIN to VSSPA alone, 1.10; 1.5 pF with 140 ohm stoppers and a 10 nH choke, 1.22 at ff_cold and 1.44 to 1.56 at the other corners. That last trial's `rf` runs read an lv peak of 1.54 V at ff, 2.2 V and 85 C, against the specification's 1.5 V, and a P1dB of 11.3 dBm at ss_hot. A fix that damps the drain resonance without slowing the cascode gate is still to be found, and until then the sign-off rows judge the pa_core schematic.
-The first clean CI run then showed the planted start-up fault stalling the same way at ff and 85 C near 0.6 V of supply, so the fault was not caught, and the step is now held to 0.5 us. With 0.5 us the faulted run at ff and 85 C finishes (the reference starts there by leakage), and the clean bench reads 1 in all eight runs.
