@@ -30,7 +30,7 @@ Xbias en enb iref idrv vcaso vcasd vdd 0 pa_bias
 Xcore gate drain vcaso iref enb trim0 trim1 trim2 trim3 trim4 vdd 0 pa_core
 
 * Driver gate replica as the IDRV load
-Xidrv_load idrv idrv 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ; as the driver's replica
+Xidrv_load idrv idrv 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1 ; as the driver's replica
 
 .control
 set num_threads=1

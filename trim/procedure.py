@@ -7,10 +7,11 @@ CODE_MIN = 0
 CODE_MAX = 31
 CODE_LOW = 8
 CODE_HIGH = 24
-CODE_MID = 16
+# An untrimmed part sits at the code that gives the target at nominal IREF
+CODE_MID = 13
 TARGET_MA = 7.0
 
-# Readings over 16 codes differ by about a third of their mean on a working DAC, so a
+# Readings over 16 codes differ by about two fifths of their mean on a working DAC, so a
 # difference under 1% of the mean means that the DAC does not steer the current.
 LEAST_RELATIVE_DIFFERENCE = 0.01
 
