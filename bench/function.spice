@@ -3,13 +3,15 @@
 .include pa_fixture.spice
 
 * Supply ramp, then enable
-* EN stays low 1.5 us after the ramp, so the disabled current has settled.
-.param ramp=2u ramp_from=0 enable_low=1 enable_at=3.5u
+* Two runs: the supply ramp with EN held low, then the enable edge with the
+* supplies up. EN stays low 1.5 us after the ramp, so the disabled current
+* has settled.
+.param ramp=2u ramp_from=0 enable_low=1 enable_at=3.5u rf_on=0
 
 * Signal
 * -5 dBm available from 50 ohm at 915 MHz, from 0.1 us before the enable edge
-.param rf_amplitude={(1 - trimming)*sqrt(0.4*pwr(10, -0.5))}
-Vsource rf_source 0 dc 0 sin(0 {rf_amplitude} 915meg 3.4u)
+.param rf_amplitude={(1 - trimming)*rf_on*sqrt(0.4*pwr(10, -0.5))}
+Vsource rf_source 0 dc 0 sin(0 {rf_amplitude} 915meg {enable_at - 0.1u})
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
@@ -23,9 +25,10 @@ Rload rfout 0 50
 set num_threads=1
 .include trim_search.spice
 
-* Ramp, disabled hold, enable at 3.5 us
-* The time step follows the signal, so the ramp takes few points.
-tran 50p 5.5u
+* Ramp and disabled hold, RF off
+* ngspice caps the time step at the print step, so the ramp runs on its own
+* with a 1 ns step; at 50 ps it took a quarter of the run's time.
+tran 1n 3.5u
 
 * Disabled state, RF off
 let supply_current = -i(vvdd) - i(vvddpa)
@@ -48,21 +51,30 @@ foreach pair output_dg_disabled driver_ds_disabled driver_dg_disabled
 end
 print idd_disabled_ua lv_disabled_max_v
 
+* Enable edge at 0.1 us from the disabled state, supplies up, RF on
+alterparam ramp_from=1
+alterparam ramp=50n
+alterparam enable_at=0.1u
+alterparam rf_on=1
+reset
+tran 50p 2.1u
+let supply_current = -i(vvdd) - i(vvddpa)
+
 * Output power over the last 0.2 us
 let omega = 2*pi*915e6
 let out_c1 = v(rfout)*cos(omega*time)
 let out_s1 = v(rfout)*sin(omega*time)
-meas tran out_c1_integral integ out_c1 from=5.3u to=5.5u
-meas tran out_s1_integral integ out_s1 from=5.3u to=5.5u
+meas tran out_c1_integral integ out_c1 from=1.9u to=2.1u
+meas tran out_s1_integral integ out_s1 from=1.9u to=2.1u
 let amplitude = 2/0.2u*sqrt(out_c1_integral^2 + out_s1_integral^2)
 let pout_dbm = 10*log10(0.5*amplitude^2/50) + 30
-meas tran enabled_current avg supply_current from=5.3u to=5.5u
+meas tran enabled_current avg supply_current from=1.9u to=2.1u
 let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
 
 * Same window 0.5 us earlier, to show that the output had settled
-meas tran early_c1_integral integ out_c1 from=4.8u to=5u
-meas tran early_s1_integral integ out_s1 from=4.8u to=5u
+meas tran early_c1_integral integ out_c1 from=1.4u to=1.6u
+meas tran early_s1_integral integ out_s1 from=1.4u to=1.6u
 let early_amplitude = 2/0.2u*sqrt(early_c1_integral^2 + early_s1_integral^2)
 let pout_early_dbm = 10*log10(0.5*early_amplitude^2/50) + 30
 print pout_early_dbm
@@ -71,9 +83,9 @@ print pout_early_dbm
 * Output power in windows of ten cycles from the enable edge. The turn-on
 * time ends with the last window more than 0.2 dB from the settled output.
 let window = 10/915e6
-let window_start = 3.5u
-let outside_until = 3.5u
-while window_start + window <= 5.5u
+let window_start = 0.1u
+let outside_until = 0.1u
+while window_start + window <= 2.1u
   let window_end = window_start + window
   meas tran window_c1 integ out_c1 from=$&window_start to=$&window_end
   meas tran window_s1 integ out_s1 from=$&window_start to=$&window_end
@@ -84,7 +96,7 @@ while window_start + window <= 5.5u
   end
   let window_start = window_end
 end
-let turn_on_us = 1e6*(outside_until - 3.5u)
+let turn_on_us = 1e6*(outside_until - 0.1u)
 print turn_on_us
 
 * CPU time of the whole run, for the record

@@ -7,8 +7,11 @@
 
 * More DC iterations
 * The disabled knee core leaves the replica shift mirror with leakage alone at
-* ss_cold, and the first point of a sweep then failed to converge.
-.option itl1=1000
+* ss_cold, and the first point of a sweep then failed to converge. A sweep
+* point that fails its 50 iterations falls back to a transient operating
+* point, which left one point of the IREF sweep 0.7% off at ss_cold and read a
+* knee of 0.07 V; itl2 gives sweep points as many iterations as the op.
+.option itl1=1000 itl2=1000
 
 * Supplies
 Vsupply vdd 0 {vdd}

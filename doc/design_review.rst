@@ -167,12 +167,12 @@ sound.
      - major
      - The drift was mostly the replica's drain, which sat at its own gate
        voltage rather than at the output lv drain. The replica now has its
-       own hv cascode on VCASO and a level-shifted gate, and the DAC spans
-       0.62 to 1.36 of nominal (2.4% a code) instead of 0.55 to 1.6, which cuts
-       the LSB by 30% rather than half, because the untrimmed parts at tt
-       alone span ten codes. The rest
-       of the drift is the supply dependence of IREF. The worst sample now
-       reads 3.56% at ss_cold on the schematic.
+       own hv cascode on VCASO and a level-shifted gate. The DAC spans 0.63
+       to 1.51 of nominal (2.9% a code) instead of 0.55 to 1.6 (3.4%). The
+       LSB did not halve: a range of 0.62 to 1.36 ran out of codes on a
+       later mismatch draw, because the untrimmed parts at tt alone span ten
+       codes. The rest of the drift is the supply dependence of IREF. The
+       README results table gives the worst sample at each corner.
      - Row ``iq_trim`` at every corner with ten samples, and ``make trim``,
        which prints the spread before and after trim.
    * - D5

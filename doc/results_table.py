@@ -27,17 +27,30 @@ def worst(row, values):
     return max(values)
 
 
+def netlist_source(path):
+    """What the run simulated, from the netlists beside its spec folder.
+    signoff writes a schematic cell as CELL.schematic.spice and an extracted one
+    as CELL.spice, and its values.csv says "schematic" while any cell is one."""
+    folder = path.parent.parent / "netlists"
+    if not folder.is_dir():
+        sys.exit(f"results_table: {folder} is missing, so the netlists of the run are unknown")
+    extracted = sorted(item.name[:-len(".spice")] for item in folder.glob("*.spice")
+                       if not item.name.endswith(".schematic.spice"))
+    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+
+
 def read(path):
     """Values by row and corner, and the netlists that each row was simulated on."""
     if not path.exists():
         sys.exit(f"results_table: {path} is missing; run signoff first")
     print("results_table: reading", path, file=sys.stderr)
+    source = netlist_source(path)
     table, sources = {}, {}
     with path.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
-            sources.setdefault(entry["row"], set()).add(entry["netlist"])
+            sources.setdefault(entry["row"], set()).add(source if entry["netlist"] == "schematic" else entry["netlist"])
     return table, sources
 
 
@@ -64,7 +77,7 @@ def main(argv=None):
             value = worst(row, measured[corner])
             held &= value >= row["min"] if "min" in row else value <= row["max"]
             cell = f"{value:.3g}"
-            if corner in schematic.get(name, {}) and "schematic" not in sources.get(name, ()):
+            if corner in schematic.get(name, {}) and sources.get(name) != {"schematic"}:
                 cell += f" ({worst(row, schematic[name][corner]):.3g})"
             cells.append(cell)
         if not measured:

@@ -42,6 +42,14 @@ Xoutput_cascode9 DRAIN CASCODE_GATE9 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10
 Xgate_bypass0 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF, with the other piece 10 pF: settles the string tap in under 0.1 us
 Xgate_bypass1 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF
 
+* Drain snubber
+* On the extracted core the drain node and the 1 nH VDDPA wire resonate near
+* 6 GHz, and the wiring's 231 fF from DRAIN to MID feeds that back to the
+* cascode source: K fell to 0.02 at ff_cold. A series RC damps the resonance and
+* takes about 0.7% of the output power at 915 MHz.
+Xsnubber_cap DRAIN SNUBBER cap_cmim w=11.6u l=11.6u ; 0.2 pF: 130 ohm at 6 GHz, 870 ohm at 915 MHz
+Xsnubber_res SNUBBER VSSPA VSSPA rsil w=2u l=26u ; 100 ohm, near the drain node's impedance at 6 GHz
+
 * Replica at 1/50
 * The replica has its own cascode on VCASO, so that its lv drain sits at the
 * output lv drain over process, temperature and supply. A replica diode held

@@ -82,6 +82,8 @@ BITS = 5
 # maximum current densities give TopMetal1 15 mA/um and TopMetal2 16 mA/um, so the
 # drain and VSSPA sheets over the rows are on those; a finger strip is 0.21 um of
 # Metal1 and Metal2 (0.36 and 0.6 mA) with a Via1 (0.4 mA) every 0.41 um.
+# A shared MID strip of the lv array carries 1.6 mA, half through each end.
+MID_EXIT = 0.45         # Metal2 width of those ends beyond the active: 2 mA/um over 0.3 um, 0.9 mA
 DUMMY_FINGERS = 2       # at each end of the output lv array
 HV_ROWS = 2             # output cascode rows, above and below the lv array
 MID_GAP = 5.0           # lv array to cascode row
@@ -278,9 +280,12 @@ assert abs(x + 0.3 - (XL + lv_width)) < 0.01
 
 for centre, net in sorted(strip_net.items()):
     if net == "VSSPA":
-        strip(centre, YL, lv_top, "Metal3")
+        # held back from the active ends, to clear the wide MID exits beside them
+        strip(centre, YL + 0.3, lv_top - 0.3, "Metal3")
     elif net == "MID":
         strip(centre, YL - 0.65, lv_top + 0.65, "Metal2", YL, lv_top)
+        for y1, y2 in ((YL - 0.65, YL), (lv_top, lv_top + 0.65)):
+            box("Metal2", centre - MID_EXIT / 2, y1, centre + MID_EXIT / 2, y2)
     else:
         # replica drain: up on Metal2 through a notch in the MID sheet, then Metal3 to its spine
         # over the IREP line, whose spine stack it passes
@@ -756,25 +761,34 @@ stack(VCASO_SPINE[0], tab_y - 0.475, VCASO_SPINE[1], tab_y + 0.475, "Metal2", "M
 cuts("TopVia1", VCASO_SPINE[0], tab_y - 0.475, VCASO_SPINE[1], tab_y + 0.475, margin=0.1)
 label("TopMetal1", "VCASO", cap_right - cap_w / 2, STACK_TOP - cap_l / 2)
 
-# Further stack capacitors from DRAIN to VSSPA, left of the bypass
-# Their bottom plates merge with the bypass's, and a TopMetal2 bus joins their
-# top plates to the drain strips over the cascode rows.
-extra_caps = {name: device for name, device in DEVICES.items() if device["model"] == "cap_cmim" and name not in drawn}
-x = min(x for x, _ in plates) - CAP_SPACE
-for name, device in sorted(extra_caps.items()):
-    if device["nets"] != ["DRAIN", "VSSPA"]:
-        sys.exit(f"{name}: layout/pa_core.py has no place for a capacitor from {device['nets'][0]} to {device['nets'][1]}")
-    width, length = micron(device["w"]), micron(device["l"])
-    x -= width
-    for piece in range(int(device.get("m", 1))):
-        y = STACK_TOP - (piece + 1) * length - piece * CAP_SPACE
-        Placed(name, "cmim", {"w": quantity(width), "l": quantity(length)}, x, y)
-        box("Metal5", x, y, x + width + CAP_SPACE, y + length)
-        cuts("TopVia2", x + 0.41, max(y + 0.41, YA + hv_finger - 10.0), x + width - 0.41,
-             min(y + length - 0.41, YA + hv_finger))
-    x -= CAP_SPACE
-if extra_caps:
-    box("TopMetal2", x + CAP_SPACE + 0.41, YA + hv_finger - 10.0, drain_strips[0][1], YA + hv_finger)
+# Drain snubber left of the bypass: its capacitor's top plate on the drain bus,
+# its bottom plate through the resistor beside it to the bypass's VSSPA sheet
+print("drain snubber", flush=True)
+SNUBBER_CAP = micron(DEVICES["Xsnubber_cap"]["w"]), micron(DEVICES["Xsnubber_cap"]["l"])
+SNUBBER_RES = micron(DEVICES["Xsnubber_res"]["w"]), micron(DEVICES["Xsnubber_res"]["l"])
+assert DEVICES["Xsnubber_cap"]["nets"] == ["DRAIN", "SNUBBER"] and DEVICES["Xsnubber_res"]["nets"][:2] == ["SNUBBER", "VSSPA"]
+sheet_left = min(x for x, _ in plates)
+bus = (YA + hv_finger - 10.0, YA + hv_finger)
+snubber_x = sheet_left - 3.0 - SNUBBER_CAP[0]
+snubber_y = bus[1] - SNUBBER_CAP[1]
+Placed("Xsnubber_cap", "cmim", {"w": quantity(SNUBBER_CAP[0]), "l": quantity(SNUBBER_CAP[1])}, snubber_x, snubber_y)
+cuts("TopVia2", snubber_x + 0.41, max(snubber_y + 0.41, bus[0]), snubber_x + SNUBBER_CAP[0] - 0.41, snubber_y + SNUBBER_CAP[1] - 0.41)
+box("TopMetal2", snubber_x + 0.41, bus[0], drain_strips[0][1], bus[1])
+res_x = snubber_x - 3.0 - SNUBBER_RES[0]
+near = snubber_y - 2.0
+far = near + SNUBBER_RES[1]
+assert far + 2.5 < STACK_TOP, "the snubber resistor's far end must meet the VSSPA sheet"
+Placed("Xsnubber_res", "rsil", {"w": quantity(SNUBBER_RES[0]), "l": quantity(SNUBBER_RES[1]), "b": 0}, res_x, near)
+inner = (res_x + 0.02, res_x + SNUBBER_RES[0] - 0.02)
+# near end to the capacitor's bottom plate on Metal5
+box("Metal1", inner[0], near - 2.5, inner[1], near - 0.07)
+stack(inner[0], near - 2.5, inner[1], near - 1.0, "Metal1", "Metal5")
+box("Metal5", inner[0], near - 2.5, snubber_x + 1.0, near - 1.0)
+box("Metal5", snubber_x - 1.5, near - 2.5, snubber_x + 1.0, snubber_y)
+# far end to the VSSPA sheet on Metal5
+box("Metal1", inner[0], far + 0.07, inner[1], far + 2.5)
+stack(inner[0], far + 1.0, inner[1], far + 2.5, "Metal1", "Metal5")
+box("Metal5", inner[0], far + 1.0, sheet_left + 1.0, far + 2.5)
 
 # Every schematic device is drawn
 missing = sorted(set(DEVICES) - drawn)

@@ -80,9 +80,9 @@ The core cell `pa_core` (output stack, replica and trim DAC) is drawn by one kla
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The cell is 270 by 202 um. The output stack is at the top: the lv array (two shorted dummy fingers at each end, halves of 24 and 26 fingers, and the replica finger between them) lies between two cascode rows, each one PCell of 50 fingers whose gate strap is cut into five devices, each fed through its own 35 ohm rsil stopper from a Metal2 VCASO bar. The two 58 um VCASO bypass pieces and the replica bypass sit at the top left on the VSSPA column. The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two level-shift sources split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic.
+The cell is 290 by 202 um. The output stack is at the top: the lv array (two shorted dummy fingers at each end, halves of 24 and 26 fingers, and the replica finger between them) lies between two cascode rows, each one PCell of 50 fingers whose gate strap is cut into five devices, each fed through its own 35 ohm rsil stopper from a Metal2 VCASO bar. The two 58 um VCASO bypass pieces and the replica bypass sit at the top left on the VSSPA column, and the drain snubber (0.2 pF and 100 ohm, DRAIN to VSSPA) left of them, its capacitor on a TopMetal2 bus from the drain strips. The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two level-shift sources split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic.
 
-The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by the maximum current densities of the SG13G2 process specification (section 2.15). The 0.21 um Metal2 exits of the shared MID strips carry 0.8 mA at the peak against 0.6 mA of lasting current, so they have no margin at the peak.
+The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by the maximum current densities of the SG13G2 process specification (section 2.15). A shared MID strip of the lv array carries 1.6 mA at the peak, half through each end, so its Metal2 ends beyond the active are 0.45 um wide (0.9 mA).
 
 `signoff/pa_core.toml` judges the core alone. The last `signoff run signoff/pa_core.toml` ended SIGNOFF PASS with these results:
 
@@ -90,12 +90,12 @@ The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by th
 |---|---|
 | DRC, the kit's KLayout deck | no error |
 | LVS, netgen | match |
-| Extracted wiring capacitance | 2059 fF |
-| Area | 54,657 um2 |
+| Extracted wiring capacitance | 2095 fF |
+| Area | 58,535 um2 |
 | stack_current, extracted, 0.8 V drain, lv gate at 1.2 V | 103.3 mA at ss_cold (at least 45 mA) |
 | Planted fault `tests/faults/replica_drain_to_mid.patch` | caught by LVS |
 
-The rows of `signoff/ikastack.toml` still judge the pa_core schematic. On the extracted core the `sp` bench reads Rollett K of 0.22, 0.46, 0.41 and 0.019 at tt, ss_hot, ss_cold and ff_cold, against 1.89 at tt on the schematic, so the extracted core is not yet signed off in those rows. `signoff/pending` and `doc/design_notes.md` give the cause and the trials. The extracted core has 286 transistors, and one `rf` run on it took about 900 s of ngspice analysis time against about 200 s on the schematic.
+The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` entry gives the layout), with the driver and the bias as schematics. The extraction simulates each cascode finger on its own, with the model's gate resistance on each, and adds 231 fF from DRAIN to MID, so the extracted core first read Rollett K of 0.02 at ff_cold. The drain snubber brought K to 1.38 or more; `doc/design_notes.md` gives the trials. signoff's reports say "on the schematic" for these rows, because two of the three cells are schematics. The extracted core has 286 transistors, and one `rf` run on it takes about 1050 s of ngspice analysis time against about 290 s on the schematic.
 
 ## Trim
 

@@ -118,4 +118,24 @@ Each added device moves the fixed-seed mismatch draws, and after the gate stoppe
 With the flat reference's start-up load given the wrong enable, the `startup` bench stopped with an error instead of a low ratio: the copy started by an initial condition also fell back to zero current at -20 C, so there was no started current to compare with. The bench now also draws 5 uA from each reference's PMOS gate for the first 20 us of the started copy, and under the fault it reads an iref_ratio of 1.2e-7 at tt and -20 C, while the clean design reads 1 in all eight runs (schematic).
 
 ## Extracted core unstable
-On the extracted core the `sp` bench reads K of 0.22 at tt, 0.46 at ss_hot, 0.41 at ss_cold and 0.019 at ff_cold, with |S22| above 1 from about 5.6 to 6.7 GHz, near the resonance of the drain node with the 1 nH VDDPA wire (extracted, ten 35 ohm gate stoppers). The extraction simulates each cascode finger with its own model gate resistance, so a device behind its stopper has about 38 ohm of gate resistance instead of 70 ohm on the schematic, and the wiring adds 231 fF from DRAIN to MID. Trials on copies of the extracted decks at ff_cold gave: a 20 pF VCASO bypass, K of -0.51; 30 pF, -0.67; one 5 pF piece, 0.47; a 5 ohm rsil in series with the bypass, 0.75; stoppers of 70 ohm, 0.32; 140 ohm, 1.10 to 1.22; 1.5 pF from DRAIN to VSSPA alone, 1.10; 1.5 pF with 140 ohm stoppers and a 10 nH choke, 1.22 at ff_cold and 1.44 to 1.56 at the other corners. That last trial's `rf` runs read an lv peak of 1.54 V at ff, 2.2 V and 85 C, against the specification's 1.5 V, and a P1dB of 11.3 dBm at ss_hot. A fix that damps the drain resonance without slowing the cascode gate is still to be found, and until then the sign-off rows judge the pa_core schematic.
+On the extracted core the `sp` bench reads K of 0.22 at tt, 0.46 at ss_hot, 0.41 at ss_cold and 0.019 at ff_cold, with |S22| above 1 from about 5.6 to 6.7 GHz, near the resonance of the drain node with the 1 nH VDDPA wire (extracted, ten 35 ohm gate stoppers). The extraction simulates each cascode finger with its own model gate resistance, so a device behind its stopper has about 38 ohm of gate resistance instead of 70 ohm on the schematic, and the wiring adds 231 fF from DRAIN to MID. Trials on copies of the extracted decks at ff_cold gave: a 20 pF VCASO bypass, K of -0.51; 30 pF, -0.67; one 5 pF piece, 0.47; a 5 ohm rsil in series with the bypass, 0.75; stoppers of 70 ohm, 0.32; 140 ohm, 1.10 to 1.22; 1.5 pF from DRAIN to VSSPA alone, 1.10; 1.5 pF with 140 ohm stoppers and a 10 nH choke, 1.22 at ff_cold and 1.44 to 1.56 at the other corners. That last trial's `rf` runs read an lv peak of 1.54 V at ff, 2.2 V and 85 C, against the specification's 1.5 V, and a P1dB of 11.3 dBm at ss_hot.
+
+The fix damps the drain node and leaves the cascode gate as it was. Trials on copies of the four corners' extracted `sp` decks, least K over the corners (always at ff_cold):
+
+| Added from DRAIN to VSSPA | Least K |
+|---|---|
+| 1.0 pF | 0.97 |
+| 1.5 pF | 1.16 |
+| 2.5 pF | 1.16 |
+| 2 pF in series with 30 ohm | 1.43 |
+| 0.7 pF in series with 40 ohm | 1.41 |
+| 0.2 pF in series with 100 ohm | 1.39 |
+| 0.15 pF in series with 150 ohm | 1.36 |
+
+A plain capacitor only moves the resonance, while a resistor in series damps it, and a small capacitor is enough: the 6 GHz loop has little gain to spare. The core now has a series snubber of 0.2 pF (cmim) and 100 ohm (rsil) from DRAIN to VSSPA, drawn left of the VCASO bypass, which takes about 0.7% of the output power at 915 MHz. With the snubber's two kit devices added to a copy of the extracted netlist, the `rf` trial read an lv peak of 1.39 V at ff_cold and 1.41 V at ff, 2.2 V and 85 C, PAE of 21.9% and 20.6% there, and P1dB of 11.8 dBm at ss_hot. The sign-off rows now simulate the extracted core.
+
+## Feed headroom read 0.14 V at ss_cold
+With the drain snubber added, `headroom` read 0.136 V at ss_cold on the extracted core and 0.068 V on the schematic, against 0.49 V before. The circuit had not changed at DC. One point of a sweep had failed its 50 iterations and fallen back to a transient operating point, which left it 0.7% off (the IREF sweep's point at 50 mV, the one that sets the slope of the knee line). The bench now gives sweep points the same 1000 iterations as the operating point (`itl2`), no point falls back, and the figure reads 0.486 V at ss_cold on both netlists (`signoff sim` of `headroom`).
+
+## CI time on the extracted core
+The extracted core has 286 transistors against 38 in the core schematic, and one run of `rf` took about 1050 s and of `function` about 800 s (extracted, `signoff run` with six runs at a time). ngspice caps the time step at the print step, so the `function` run spent most of its points on the 2 us supply ramp at 50 ps. The ramp and the disabled hold are now their own run with a 1 ns step and RF off, and the enable edge and the output window a second run from the disabled state with the supplies up. At tt and ss_hot the output and the turn-on time were unchanged (15.316 and 13.145 dBm; 0.557 and 0.689 us), and the run took 150 s against 205 s (schematic). `rf` is now the first bench in `signoff/ikastack.toml`, so that its five runs start together.

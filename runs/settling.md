@@ -33,3 +33,12 @@ A probe deck made from the `function` deck at tt (enable at 0.5 us, -5 dBm, then
 | VCASO and VCASD | enable edge | 90 ns |
 
 VCASO moves by under 1 mV between -5 and 0 dBm, so the power steps do not wait for it.
+
+## Function window after the bench was split
+
+The `function` bench now runs the supply ramp on its own and starts a second run from the disabled state, with the enable edge at 0.1 us. The row reads 1.9 to 2.1 us and the early window 1.4 to 1.6 us, the same 1.8 us and 1.3 us after the enable edge as before. `signoff sim signoff/ikastack.toml function --schematic --corner tt` and `--corner ss_hot`, schematic, with the drain snubber:
+
+| Corner | pout_dbm, 1.9 to 2.1 us | pout_early_dbm, 1.4 to 1.6 us | Difference | turn_on_us |
+|---|---|---|---|---|
+| tt | 15.316 | 15.316 | under 0.001 dB | 0.557 |
+| ss_hot | 13.145 | 13.145 | under 0.001 dB | 0.689 |
