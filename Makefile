@@ -13,12 +13,12 @@ all: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Full sign-off run
-signoff:
+# Full sign-off run; the rows simulate the extracted core
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # One bench at one corner, for example: make sim BENCH=rf CORNER=ss_hot
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Production trim on the transistors, every corner unless one is given, for example: make trim CORNER=ss_cold
@@ -30,7 +30,7 @@ trim:
 # recorded under runs/crossings with its verdict, failures too
 CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ff_cold_wcs ss_hot_bcs
 CROSSING_BENCHES := startup headroom sp function
-crossings:
+crossings: layout
 	mkdir -p runs/crossings
 	for corner in $(CROSSINGS); do \
 	  echo "crossings: $$corner"; \

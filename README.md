@@ -40,33 +40,33 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 89b07f2, and every one is from the schematic. The pa_core schematic has had no estimated wire loads since the core was drawn, and the extracted core is not yet simulated in these rows (see Layout and `signoff/pending`). Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py` from that run's `values.csv`.
+Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 9f06319, which simulated the extracted pa_core with the driver and the bias as schematics. The figure in parentheses is the same row on the schematic of all three cells, from `signoff sim signoff/ikastack.toml function sp rf idle trim startup headroom --schematic` at the same design (run `build/s_full2`, not kept). On the schematic the `startup` run at tt and -20 C stopped with a time-step error in the bench's ramped copy, so that row has no schematic figures. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py --values VALUES --schematic VALUES` from the two runs' `values.csv`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 15.4 |  |  |  | yes | schematic |
-| function | at least 10 dBm | 15.4 | 13.2 | 14.6 | 16.7 | yes | schematic |
-| p1db | at least 10 dBm | 14.9 | 11.8 | 13.8 | 16.6 | yes | schematic |
-| pae | at least 20 % | 24.5 | 27.7 | 28.8 | 21.7 | yes | schematic |
-| gain | at least 18 dB | 22.7 | 22.2 | 23.3 | 23.2 | yes | schematic |
-| s11 | at most -10 dB | -27.6 | -20 | -20.5 | -26.2 | yes | schematic |
-| stability | at least 1 | 1.9 | 2.08 | 1.81 | 1.81 | yes | schematic |
-| lv_stress | at most 1.5 V | 1.18 | 1.11 | 1.21 | 1.41 | yes | schematic |
-| iq_trim | at most 6 % | 1.32 | 2.29 | 3.06 | 4.54 | yes | schematic |
-| quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | schematic |
-| startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | schematic |
+| function_tt | at least 10 dBm | 15.3 (15.3) |  |  |  | yes | extracted pa_core |
+| function | at least 10 dBm | 15.3 (15.3) | 13.1 (13.1) | 14.5 (14.6) | 16.7 (16.7) | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.9 (14.9) | 11.7 (11.7) | 13.8 (13.8) | 16.6 (16.5) | yes | extracted pa_core |
+| pae | at least 20 % | 24.7 (24.5) | 27.8 (27.6) | 28.9 (28.7) | 21.9 (21.7) | yes | extracted pa_core |
+| gain | at least 18 dB | 22.5 (22.7) | 21.8 (22.1) | 23 (23.2) | 23 (23.2) | yes | extracted pa_core |
+| s11 | at most -10 dB | -26.6 (-27.8) | -19.1 (-20) | -19.7 (-20.5) | -28.3 (-26.3) | yes | extracted pa_core |
+| stability | at least 1 | 1.59 (1.88) | 1.67 (2.1) | 1.66 (1.81) | 1.38 (1.77) | yes | extracted pa_core |
+| lv_stress | at most 1.5 V | 1.18 (1.18) | 1.11 (1.11) | 1.21 (1.21) | 1.4 (1.41) | yes | extracted pa_core |
+| iq_trim | at most 6 % | 0.679 (1.19) | 1.65 (2.1) | 3.27 (3.14) | 3.73 (3.83) | yes | extracted pa_core |
+| quiescent_power | at most 40 mW | 23.3 (23.3) |  |  |  | yes | extracted pa_core |
+| startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
 | imd3 | at most -30 dBc |  |  |  |  | not built | none |
 | model_p1db | at most 0.5 dB |  |  |  |  | not built | none |
-| h2 | at most -35 dBc | -27.1 | -27.2 | -27.7 | -27 | stretch, missed | schematic |
-| am_pm | at most 3 deg | 3.72 | 2.63 | 2.81 | 4.5 | stretch, missed | schematic |
-| feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | schematic |
-| stack_current | at least 45 mA |  |  | 104 |  | yes | schematic |
-| disabled_current | at most 1 uA | 0.0203 | 0.0136 | 0.00118 | 0.0254 | yes | schematic |
-| lv_disabled | at most 1.5 V | 0.0341 | 0.0379 | 0.0561 | 0.0314 | yes | schematic |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.4 | yes | schematic |
-| pae_hot | at least 20 % |  |  |  | 20.5 | yes | schematic |
+| h2 | at most -35 dBc | -26.5 (-27) | -26.4 (-26.9) | -26.8 (-27.3) | -26.7 (-27.1) | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 3 (3.34) | 2.16 (2.41) | 2.31 (2.51) | 3.91 (4.18) | stretch, missed | extracted pa_core |
+| feed_headroom | at least 0.3 V | 0.673 (0.673) |  | 0.486 (0.486) |  | yes | extracted pa_core |
+| stack_current | at least 45 mA |  |  | 104 (104) |  | yes | extracted pa_core |
+| disabled_current | at most 1 uA | 0.023 (0.0203) | 0.0172 (0.0136) | 0.00328 (0.00118) | 0.0271 (0.0254) | yes | extracted pa_core |
+| lv_disabled | at most 1.5 V | 0.129 (0.0231) | 0.0796 (0.0194) | 0.109 (0.0561) | 0.182 (0.0275) | yes | extracted pa_core |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.41 (1.4) | yes | extracted pa_core |
+| pae_hot | at least 20 % |  |  |  | 20.6 (20.5) | yes | extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. In the same run the largest sg13_hv gate-oxide voltage was 2.70 V and the largest hv drain voltage 4.53 V, both at ff_cold, against the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). The turn-on time was at most 0.69 us.
+The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. In the CI run the largest sg13_hv gate-oxide voltage was 2.53 V and the largest hv drain voltage 4.36 V, both at ff_cold, against the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). The turn-on time was at most 0.72 us (ss_cold). `lv_disabled` reads higher on the extracted core than on the schematic; its cause was not looked into, and it stays far under its limit.
 
 ## Layout
 
@@ -109,7 +109,7 @@ After the EN edge the output settles within 0.2 dB in under 1 us (the `function`
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (`startup` for the bias, `headroom` for the core, `sp` for the driver) and the whole-circuit `function` bench at the crossings of the specification's ranges: ff at 85 C and 1.8 V, ff at 85 C and 2.2 V, ss at -20 C and 2.2 V, and the passives against the transistors (wcs with ff, bcs with ss). Its corners are in `bench/crossings.toml`, and it records each crossing under `runs/crossings`, failures too. The row `pae_hot` keeps the crossing with the least PAE (ff, 2.2 V and 85 C) in the sign-off.
+`make crossings` runs the shortest bench of each block (`startup` for the bias, `headroom` for the core, `sp` for the driver) and the whole-circuit `function` bench at the crossings of the specification's ranges: ff at 85 C and 1.8 V, ff at 85 C and 2.2 V, ss at -20 C and 2.2 V, and the passives against the transistors (wcs with ff, bcs with ss). Its corners are in `bench/crossings.toml`, and it records each crossing under `runs/crossings`, failures too. The recorded crossings ran on the schematic, before the drawn core joined the sign-off; they have not been run on the extracted core. The row `pae_hot` keeps the crossing with the least PAE (ff, 2.2 V and 85 C) in the sign-off.
 
 ## Sign-off
 

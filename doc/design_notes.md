@@ -139,3 +139,6 @@ With the drain snubber added, `headroom` read 0.136 V at ss_cold on the extracte
 
 ## CI time on the extracted core
 The extracted core has 286 transistors against 38 in the core schematic, and one run of `rf` took about 1050 s and of `function` about 800 s (extracted, `signoff run` with six runs at a time). ngspice caps the time step at the print step, so the `function` run spent most of its points on the 2 us supply ramp at 50 ps. The ramp and the disabled hold are now their own run with a 1 ns step and RF off, and the enable edge and the output window a second run from the disabled state with the supplies up. At tt and ss_hot the output and the turn-on time were unchanged (15.316 and 13.145 dBm; 0.557 and 0.689 us), and the run took 150 s against 205 s (schematic). signoff starts the runs in the order of the rows, whatever the order of the benches, so the `rf` run at ff, 2.2 V and 85 C (rows `lv_stress_hot` and `pae_hot`, which come last) waited behind every short run and started 23 minutes into CI, which then took 45 minutes. `.ci/run` now gives signoff three runs a core, so that the long runs overlap.
+
+## Start-up run stopped on the schematic at tt and -20 C
+After the drain snubber was added, the `startup` bench on the schematic of all three cells stopped at tt and -20 C with "Timestep too small" at 491 us of the 1 ms ramp, at the node vdd_ramped of the bench's ramped copy (`signoff sim ... --schematic`, run `build/s_full2`). The other seven runs read a ratio of 1, and on the extracted core, which the sign-off simulates, all eight runs read 1. The cause is not found yet.
