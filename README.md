@@ -119,6 +119,8 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
+In a clean clone at commit 9f06319 it took 21.5 minutes on 8 cores, most of it the `rf` and `function` runs on the extracted core, whose ngspice analysis times it prints.
+
 You run the unit tests alone with:
 
     python3 -m pip install pytest && make test
