@@ -45,10 +45,10 @@ Xgate_bypass1 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF
 * Drain snubber
 * On the extracted core the drain node and the 1 nH VDDPA wire resonate near
 * 6 GHz, and the wiring's 231 fF from DRAIN to MID feeds that back to the
-* cascode source: K fell to 0.02 at ff_cold. A series RC damps the resonance and
-* takes about 0.7% of the output power at 915 MHz.
+* cascode source: K fell to 0.02 at ff_cold. A series RC damps the resonance; by
+* its conductance at 915 MHz it takes about 0.7% of the output power.
 Xsnubber_cap DRAIN SNUBBER cap_cmim w=11.6u l=11.6u ; 0.2 pF: 130 ohm at 6 GHz, 870 ohm at 915 MHz
-Xsnubber_res SNUBBER VSSPA VSSPA rsil w=2u l=26u ; 100 ohm, near the drain node's impedance at 6 GHz
+Xsnubber_res SNUBBER VSSPA VSSPA rsil w=2u l=26u ; 95 ohm, near the drain node's impedance at 6 GHz
 
 * Replica at 1/50
 * The replica has its own cascode on VCASO, so that its lv drain sits at the

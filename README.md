@@ -80,7 +80,7 @@ The core cell `pa_core` (output stack, replica and trim DAC) is drawn by one kla
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The cell is 290 by 202 um. The output stack is at the top: the lv array (two shorted dummy fingers at each end, halves of 24 and 26 fingers, and the replica finger between them) lies between two cascode rows, each one PCell of 50 fingers whose gate strap is cut into five devices, each fed through its own 35 ohm rsil stopper from a Metal2 VCASO bar. The two 58 um VCASO bypass pieces and the replica bypass sit at the top left on the VSSPA column, and the drain snubber (0.2 pF and 100 ohm, DRAIN to VSSPA) left of them, its capacitor on a TopMetal2 bus from the drain strips. The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two level-shift sources split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic.
+The cell is 290 by 202 um. The output stack is at the top: the lv array (two shorted dummy fingers at each end, halves of 24 and 26 fingers, and the replica finger between them) lies between two cascode rows, each one PCell of 50 fingers whose gate strap is cut into five devices, each fed through its own 35 ohm rsil stopper from a Metal2 VCASO bar. The two 58 um VCASO bypass pieces and the replica bypass sit at the top left on the VSSPA column, and the drain snubber (0.2 pF and 95 ohm, DRAIN to VSSPA) left of them, its capacitor on a TopMetal2 bus from the drain strips. The DAC is below: two rows of unit sources in common centroid, with the diode, the base source and the two level-shift sources split over both rows and a dummy at each end, then the switch row, each switch in its own well, then the logic.
 
 The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by the maximum current densities of the SG13G2 process specification (section 2.15). A shared MID strip of the lv array carries 1.6 mA at the peak, half through each end, so its Metal2 ends beyond the active are 0.45 um wide (0.9 mA).
 

@@ -132,7 +132,7 @@ The fix damps the drain node and leaves the cascode gate as it was. Trials on co
 | 0.2 pF in series with 100 ohm | 1.39 |
 | 0.15 pF in series with 150 ohm | 1.36 |
 
-A plain capacitor only moves the resonance, while a resistor in series damps it, and a small capacitor is enough: the 6 GHz loop has little gain to spare. The core now has a series snubber of 0.2 pF (cmim) and 100 ohm (rsil) from DRAIN to VSSPA, drawn left of the VCASO bypass, which takes about 0.7% of the output power at 915 MHz. With the snubber's two kit devices added to a copy of the extracted netlist, the `rf` trial read an lv peak of 1.39 V at ff_cold and 1.41 V at ff, 2.2 V and 85 C, PAE of 21.9% and 20.6% there, and P1dB of 11.8 dBm at ss_hot. The sign-off rows now simulate the extracted core.
+A plain capacitor only moves the resonance, while a resistor in series damps it, and a small capacitor is enough: the 6 GHz loop has little gain to spare. The core now has a series snubber of 0.2 pF (cmim) and 95 ohm (rsil) from DRAIN to VSSPA, drawn left of the VCASO bypass, whose conductance at 915 MHz takes about 0.7% of the output power (by hand from its impedance). With the snubber's two kit devices added to a copy of the extracted netlist, the `rf` trial read an lv peak of 1.39 V at ff_cold and 1.41 V at ff, 2.2 V and 85 C, PAE of 21.9% and 20.6% there, and P1dB of 11.8 dBm at ss_hot. The sign-off rows now simulate the extracted core.
 
 ## Feed headroom read 0.14 V at ss_cold
 With the drain snubber added, `headroom` read 0.136 V at ss_cold on the extracted core and 0.068 V on the schematic, against 0.49 V before. The circuit had not changed at DC. One point of a sweep had failed its 50 iterations and fallen back to a transient operating point, which left it 0.7% off (the IREF sweep's point at 50 mV, the one that sets the slope of the knee line). The bench now gives sweep points the same 1000 iterations as the operating point (`itl2`), no point falls back, and the figure reads 0.486 V at ss_cold on both netlists (`signoff sim` of `headroom`).
