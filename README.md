@@ -95,7 +95,7 @@ The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by th
 | stack_current, extracted, 0.8 V drain, lv gate at 1.2 V | 103.3 mA at ss_cold (at least 45 mA) |
 | Planted fault `tests/faults/replica_drain_to_mid.patch` | caught by LVS |
 
-The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` entry gives the layout), with the driver and the bias as schematics. The extraction simulates each cascode finger on its own, with the model's gate resistance on each, and adds 231 fF from DRAIN to MID, so the extracted core first read Rollett K of 0.02 at ff_cold. The drain snubber brought K to 1.38 or more; `doc/design_notes.md` gives the trials. signoff's reports say "on the schematic" for these rows, because two of the three cells are schematics. The extracted core has 286 transistors, and one `rf` run on it takes about 1050 s of ngspice analysis time against about 290 s on the schematic.
+The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` entry gives the layout), with the driver and the bias as schematics. The extraction simulates each cascode finger on its own, with the model's gate resistance on each, and adds 231 fF from DRAIN to MID, so the extracted core first read Rollett K of 0.02 at ff_cold. The drain snubber brought K to 1.38 or more; `doc/design_notes.md` gives the trials. signoff's reports say "on the schematic" for these rows, because two of the three cells are schematics. The extracted core has 277 transistors against 45 in its schematic, and one `rf` run on it takes about 1050 s of ngspice analysis time against about 290 s on the schematic.
 
 ## Trim
 
@@ -119,7 +119,7 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 9f06319 it took 21.5 minutes on 8 cores, most of it the `rf` and `function` runs on the extracted core, whose ngspice analysis times it prints.
+In a clean clone at commit e21d984 it took 23 minutes on 8 cores, most of it the `rf` and `function` runs on the extracted core, whose ngspice analysis times it prints.
 
 You run the unit tests alone with:
 
