@@ -138,7 +138,7 @@ A plain capacitor only moves the resonance, while a resistor in series damps it,
 With the drain snubber added, `headroom` read 0.136 V at ss_cold on the extracted core and 0.068 V on the schematic, against 0.49 V before. The circuit had not changed at DC. One point of a sweep had failed its 50 iterations and fallen back to a transient operating point, which left it 0.7% off (the IREF sweep's point at 50 mV, the one that sets the slope of the knee line). The bench now gives sweep points the same 1000 iterations as the operating point (`itl2`), no point falls back, and the figure reads 0.486 V at ss_cold on both netlists (`signoff sim` of `headroom`).
 
 ## CI time on the extracted core
-The extracted core has 277 transistors against 45 in the core schematic, and one run of `rf` took about 1050 s and of `function` about 800 s (extracted, `signoff run` with six runs at a time and two more runs of another job on the machine). ngspice caps the time step at the print step, so the `function` run took the 2 us supply ramp at 50 ps as well, about a quarter of its time. The ramp and the disabled hold are now their own run with a 1 ns step and RF off, and the enable edge and the output window a second run from the disabled state with the supplies up. At tt and ss_hot the output and the turn-on time were unchanged (15.316 and 13.145 dBm; 0.557 and 0.689 us), and the run took 150 s against 205 s (schematic). signoff starts the runs in the order of the rows, whatever the order of the benches, so the `rf` run at ff, 2.2 V and 85 C (rows `lv_stress_hot` and `pae_hot`, which come last) waited behind every short run and started 23 minutes into CI, which then took 44 minutes (five other ngspice runs of trials shared the machine for part of it). `.ci/run` now gives signoff three runs a core, so that the long runs overlap, and CI took 21.5 and 23 minutes in two clean clones (9f06319 and e21d984).
+The extracted core has 277 transistors against 45 in the core schematic, and one run of `rf` took about 1050 s and of `function` about 800 s (extracted, `signoff run` with six runs at a time and two more runs of another job on the machine). ngspice caps the time step at the print step, so the `function` run took the 2 us supply ramp at 50 ps as well, about a quarter of its time. The ramp and the disabled hold are now their own run with a 1 ns step and RF off, and the enable edge and the output window a second run from the disabled state with the supplies up. At tt and ss_hot the output and the turn-on time were unchanged (15.316 and 13.145 dBm; 0.557 and 0.689 us), and the run took 150 s against 205 s (schematic). signoff starts the runs in the order of the rows, whatever the order of the benches, so the `rf` run at ff, 2.2 V and 85 C (rows `lv_stress_hot` and `pae_hot`, which come last) waited behind every short run and started 23 minutes into CI, which then took 44 minutes (five other ngspice runs of trials shared the machine for part of it). A 40 ps cap on the `rf` time step instead of 27 ps cut its time by only about 12% and moved the small-signal gain by 0.07 dB and h2 by 4 dB (schematic, ff_cold), so the step stays at 27 ps. `.ci/run` now gives signoff three runs a core, so that the long runs overlap, and CI took 21.5 and 23 minutes in two clean clones (9f06319 and e21d984).
 
 ## Start-up run stopped on the schematic at tt and -20 C
 After the drain snubber was added, the `startup` bench on the schematic of all three cells stopped at tt and -20 C with "Timestep too small" at 491 us of the 1 ms ramp, at the node vdd_ramped of the bench's ramped copy (`signoff sim ... --schematic`, run `build/s_full2`). The other seven runs read a ratio of 1, and on the extracted core, which the sign-off simulates, all eight runs read 1. The cause is not found yet.
