@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim crossings layout clean
+.PHONY: all test signoff sim trim two_tone crossings layout clean
 
 all: test signoff
 
@@ -21,10 +21,16 @@ signoff: layout
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Production trim on the transistors, every corner unless one is given, for example: make trim CORNER=ss_cold
+# Production trim, every corner unless one is given, on the transistors or on the
+# envelope model, for example: make trim CORNER=ss_cold TARGET=model
 SAMPLES ?= 10
+TARGET ?= transistors
 trim:
-	$(PYTHON) -m trim.bench $(if $(filter file,$(origin CORNER)),,--corner $(CORNER)) --samples $(SAMPLES)
+	$(PYTHON) -m trim.bench --target $(TARGET) --jobs $(JOBS) $(if $(filter file,$(origin CORNER)),,--corner $(CORNER)) --samples $(SAMPLES)
+
+# Transistor two-tone run at tt beside the model's IMD3, recorded in runs/two_tone.md
+two_tone: layout
+	$(PYTHON) bench/two_tone_record.py --jobs $(JOBS)
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # recorded under runs/crossings with its verdict, failures too

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from model import simulators
 from trim import bench, procedure, transistors
+from trim import model as trim_model
 
 CASES = Path(__file__).parent / "cases"
 CODE_CASES = tomllib.loads((CASES / "trim_codes.toml").read_text())["case"]
@@ -173,3 +175,48 @@ def test_worst_by_corner(order):
 def test_worst_by_corner_fails(labels, errors):
     with pytest.raises(procedure.TrimError):
         bench.worst_by_corner(labels, errors)
+
+
+# trim through the model
+
+@pytest.fixture(scope="module")
+def model_testbenches(tmp_path_factory):
+    print("building the model's testbench in Verilator and Icarus")
+    return trim_model.ModelTestbenches(tmp_path_factory.mktemp("trim_model"))
+
+
+def model_part(testbenches, case, tmp_path):
+    """A part on the model whose trim and corner tables are both the case's."""
+    folder = CASES / f"model_trim_{case}"
+    return trim_model.ModelSample(None, None, tmp_path, f"case {case}", testbenches,
+                                  table_folders={"trim": folder, "corner": folder})
+
+
+@pytest.mark.parametrize("case", ["rising", "falling"])
+def test_model_trim_of_linear_dac(model_testbenches, case, tmp_path):
+    part = model_part(model_testbenches, case, tmp_path)
+    result = procedure.trim(lambda code: part.read(code, "trim"), 7.0)
+    assert result.code == 15
+    assert result.current == pytest.approx(7.0, abs=1e-6)
+    assert result.readings == {8: pytest.approx(5.6 if case == "rising" else 8.4),
+                               24: pytest.approx(8.8 if case == "rising" else 5.2)}
+    part.check(result.code, "corner", result.current)
+
+
+def test_model_trim_figures(model_testbenches, tmp_path):
+    figures = bench.run_sample(model_part(model_testbenches, "rising", tmp_path))
+    assert (figures["code"], figures["iq_error_pct"]) == (15, pytest.approx(0.0, abs=1e-6))
+    assert figures["untrimmed_error_pct"] == pytest.approx(100 * abs(4.0 + 0.2 * procedure.CODE_MID - 7.0) / 7.0)
+
+
+@pytest.mark.parametrize("case, message", [("equal", "equal"), ("missing_code", "missing")])
+def test_model_trim_fails(model_testbenches, case, message, tmp_path):
+    part = model_part(model_testbenches, case, tmp_path)
+    with pytest.raises(procedure.TrimError, match=message):
+        procedure.trim(lambda code: part.read(code, "trim"), 7.0)
+
+
+def test_model_check_refuses_a_disagreement(model_testbenches, tmp_path):
+    part = model_part(model_testbenches, "rising", tmp_path)
+    with pytest.raises(simulators.ModelError, match="icarus"):
+        part.check(15, "corner", 7.01)

@@ -1,11 +1,14 @@
-"""Trim bench on the transistors."""
+"""Trim bench on the transistors or the model."""
 
 import argparse
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
 
-from . import procedure, transistors
+from model import simulators, tables
+
+from . import model, procedure, transistors
 
 
 class Sample:
@@ -84,28 +87,49 @@ def worst_by_corner(labels, errors):
     return worst
 
 
+def model_samples(parts, netlist, folder, jobs):
+    """The parts on the model, their quiescent tables simulated a few at a time."""
+    testbenches = model.ModelTestbenches(Path(folder) / "testbench")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(model.ModelSample, part_folder / "header.spice", netlist, part_folder, label, testbenches)
+                   for label, part_folder in parts]
+        return [future.result() for future in futures]
+
+
 def by_hand(arguments):
     known = transistors.corners()
     names = chosen_corners(arguments.corner, known)
     seeds = list(range(1, arguments.samples + 1)) or [None]
-    netlist = Path(arguments.folder) / "cells.spice"
+    folder = Path(arguments.folder) / arguments.target
+    netlist = folder / "cells.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(transistors.netlist_text())
     before, after, corners_of = [], [], []
 
-    # Trim every part
+    # Parts
+    parts = []
     for name in names:
         for seed in seeds:
-            label = f"{name} seed {seed or 'none'}"
-            folder = Path(arguments.folder) / f"{name}_{seed or 'nominal'}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "header.spice").write_text(transistors.header_text(known[name], seed))
-            figures = run_sample(Sample(folder / "header.spice", netlist, folder, label))
-            print(f"{label}:", flush=True)
-            show(figures)
-            before.append(figures["signed_untrimmed_error_pct"])
-            after.append(figures["signed_error_pct"])
-            corners_of.append(name)
+            part_folder = folder / f"{name}_{seed or 'nominal'}"
+            part_folder.mkdir(parents=True, exist_ok=True)
+            (part_folder / "header.spice").write_text(transistors.header_text(known[name], seed))
+            parts.append((name, f"{name} seed {seed or 'none'}", part_folder))
+    if arguments.target == "model":
+        samples = model_samples([(label, part_folder) for _, label, part_folder in parts], netlist, folder,
+                                arguments.jobs)
+    else:
+        samples = [Sample(part_folder / "header.spice", netlist, part_folder, label) for _, label, part_folder in parts]
+
+    # Trim every part
+    for (name, label, _), sample in zip(parts, samples):
+        figures = run_sample(sample)
+        if arguments.target == "model":
+            sample.check(figures["code"], "corner", figures["iq_ma"])
+        print(f"{label}:", flush=True)
+        show(figures)
+        before.append(figures["signed_untrimmed_error_pct"])
+        after.append(figures["signed_error_pct"])
+        corners_of.append(name)
 
     # Report the spread
     for what, errors in (("untrimmed", before), ("trimmed", after)):
@@ -117,14 +141,19 @@ def by_hand(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m trim.bench", description="Production trim on the transistors.")
+    parser = argparse.ArgumentParser(prog="python3 -m trim.bench",
+                                     description="Production trim on the transistors or on the envelope model.")
+    parser.add_argument("--target", choices=("transistors", "model"), default="transistors",
+                        help="what the procedure reads: ngspice on the transistors, or the envelope model")
+    parser.add_argument("--jobs", type=int, default=1, help="block simulations at once for the model (default 1)")
     parser.add_argument("--corner", action="append", help="corner of the specification (every corner unless given; repeatable)")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each corner (0: none)")
     parser.add_argument("--folder", default=str(transistors.ROOT / "build" / "trim"), help="work folder")
     arguments = parser.parse_args(argv)
     try:
         under_signoff() if "SIGNOFF_HEADER" in os.environ else by_hand(arguments)
-    except (procedure.TrimError, transistors.SimulationError, OSError, KeyError) as error:
+    except (procedure.TrimError, transistors.SimulationError, simulators.ModelError, tables.TableError, OSError,
+            KeyError) as error:
         print(f"trim failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -1,0 +1,190 @@
+"""Model tables from the transistors."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from trim import transistors as trim_transistors
+
+ROOT = trim_transistors.ROOT
+FIXTURE = ROOT / "bench" / "pa_fixture.spice"
+TRIM_SEARCH = ROOT / "bench" / "trim_search.spice"
+LOAD_OHM = 50.0
+FREQUENCY = 915e6
+CODES = range(32)
+
+# Available input power of each sweep step, dBm
+# Dense where the gain bends (P1dB falls at -10 to -5 dBm of input over the
+# corners) and sparse in the small-signal range below -16 dBm.
+LEVELS_DBM = (-30, -26, -22, -19, -16, -14, -12, -10, -8.5, -7, -5.5, -4, -2.5, -1, 0)
+
+# Each step lasts more than five time constants of the output gate bias (36 ns)
+STEP_TIME = 0.2e-6
+RISE_TIME = 5e-9
+MEASURED_CYCLES = 10
+
+# Quiescent readings: the last window against the one before
+IQ_STOP = 1.5e-6
+IQ_WINDOW = 0.2e-6
+IQ_SETTLE_TOLERANCE = 0.01
+
+SWEEP_COLUMNS = ("pin_dbm", "pout_dbm", "vin_re", "vin_im", "gate_re", "gate_im", "out_re", "out_im",
+                 "vdd_ma", "vddpa_ma")
+IQ_COLUMNS = ("code", "vddpa_ma", "vdd_ma", "vddpa_before_ma", "vdd_before_ma")
+
+
+class TableError(RuntimeError):
+    """A transistor run that gave no usable table."""
+
+
+def power_points():
+    """PWL points of the available power in dBm against time, with a short rise between steps."""
+    points = [(0.0, LEVELS_DBM[0])]
+    for index, level in enumerate(LEVELS_DBM[1:], start=1):
+        start = index * STEP_TIME
+        points += [(start, LEVELS_DBM[index - 1]), (start + RISE_TIME, level)]
+    points.append((len(LEVELS_DBM) * STEP_TIME, LEVELS_DBM[-1]))
+    return points
+
+
+def fixture_text():
+    """The benches' fixture without its include of the cells, which the sign-off netlist replaces."""
+    lines = FIXTURE.read_text().splitlines()
+    kept = [line for line in lines if not re.match(r"(?i)^\s*\.include\s+pa_netlist\.spice", line)]
+    if len(kept) != len(lines) - 1:
+        raise TableError(f"{FIXTURE} no longer includes pa_netlist.spice once")
+    return "\n".join(kept[1:])
+
+
+def deck_text(header, netlist, root=None, sweep=True):
+    """Trim search, power sweep and quiescent currents at every code, in one ngspice run.
+
+    Without the sweep, the run reads the quiescent currents alone, as the trim on the model needs.
+    """
+    root = Path(root or ROOT)
+    pwl = ", ".join(f"{time:.6g}, {level:g}" for time, level in power_points())
+    stop = len(LEVELS_DBM) * STEP_TIME
+    omega = 2 * math.pi * FREQUENCY
+    lines = ["* Model tables", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{root / path}"' for path in trim_transistors.PARENTS]
+    lines += ["", fixture_text(), ""]
+    lines += [
+        "* Power steps",
+        "* rf_off takes the signal away for the quiescent readings, as trimming does",
+        ".param rf_off=0",
+        ".param rf_on={(1 - trimming)*(1 - rf_off)}",
+        f"Bsource rf_source 0 V = {{rf_on}}*sqrt(0.4*pwr(10, pwl(time, {pwl})/10))*sin({omega:.10g}*time)",
+        "Rsource rf_source rfin 50",
+        "Rload rfout 0 50",
+        "",
+        ".save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)",
+        ".save v(xapplication.xamplifier.gate)",
+        "",
+        "* Gear integration keeps the hard-driven steps from stalling the time step",
+        ".options klu method=gear",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    sweep_lines = [
+        f'.include "{root / "bench" / "trim_search.spice"}"',
+        'echo "code $trim_word" > model_trim.txt',
+        "",
+        "* Sweep at 40 points a cycle",
+        f"tran 27p {stop:.6g} 0 27p",
+        "",
+        "* Products for the fundamental",
+        f"let omega = {omega:.10g}",
+        f"let period = {1 / FREQUENCY:.10g}",
+        "let out_c = v(rfout)*cos(omega*time)",
+        "let out_s = v(rfout)*sin(omega*time)",
+        "let gate_c = v(xapplication.xamplifier.gate)*cos(omega*time)",
+        "let gate_s = v(xapplication.xamplifier.gate)*sin(omega*time)",
+        "let input_current = (v(rf_source) - v(rfin))/50",
+        "let in_vc = v(rfin)*cos(omega*time)",
+        "let in_vs = v(rfin)*sin(omega*time)",
+        "let in_ic = input_current*cos(omega*time)",
+        "let in_is = input_current*sin(omega*time)",
+        "let vdd_current = -i(vvdd)",
+        "let vddpa_current = -i(vvddpa)",
+        "",
+        "* One line a step",
+        f'echo "# {" ".join(SWEEP_COLUMNS)}" > model_sweep.txt',
+        "let step = 0",
+        f"while step < {len(LEVELS_DBM)}",
+        f"  let window_end = (step + 1)*{STEP_TIME:g}",
+        f"  let window_start = window_end - {MEASURED_CYCLES}*period",
+        "  meas tran out_c_integral integ out_c from=$&window_start to=$&window_end",
+        "  meas tran out_s_integral integ out_s from=$&window_start to=$&window_end",
+        "  meas tran gate_c_integral integ gate_c from=$&window_start to=$&window_end",
+        "  meas tran gate_s_integral integ gate_s from=$&window_start to=$&window_end",
+        "  meas tran in_vc_integral integ in_vc from=$&window_start to=$&window_end",
+        "  meas tran in_vs_integral integ in_vs from=$&window_start to=$&window_end",
+        "  meas tran in_ic_integral integ in_ic from=$&window_start to=$&window_end",
+        "  meas tran in_is_integral integ in_is from=$&window_start to=$&window_end",
+        "  meas tran vdd_mean avg vdd_current from=$&window_start to=$&window_end",
+        "  meas tran vddpa_mean avg vddpa_current from=$&window_start to=$&window_end",
+        f"  let scale = 2/({MEASURED_CYCLES}*period)",
+        "  let out1 = scale*(out_c_integral + j(out_s_integral))",
+        "  let gate1 = scale*(gate_c_integral + j(gate_s_integral))",
+        "  let vin = scale*(in_vc_integral + j(in_vs_integral))",
+        "  let iin = scale*(in_ic_integral + j(in_is_integral))",
+        "  let pin_dbm = 10*log10(0.5*real(vin*conj(iin))) + 30",
+        "  let pout_dbm = 10*log10(0.5*mag(out1)^2/50) + 30",
+        "  let vin_re = real(vin)",
+        "  let vin_im = imag(vin)",
+        "  let gate_re = real(gate1)",
+        "  let gate_im = imag(gate1)",
+        "  let out_re = real(out1)",
+        "  let out_im = imag(out1)",
+        "  let vdd_ma = 1000*vdd_mean",
+        "  let vddpa_ma = 1000*vddpa_mean",
+        '  echo "$&pin_dbm $&pout_dbm $&vin_re $&vin_im $&gate_re $&gate_im $&out_re $&out_im $&vdd_ma $&vddpa_ma"'
+        " >> model_sweep.txt",
+        "  let step = step + 1",
+        "end",
+        "",
+    ]
+    quiescent_lines = [
+        "* Quiescent currents at every code, RF off, at the corner",
+        "* Each reading starts from the operating point, as in the production trim.",
+        f'echo "# {" ".join(IQ_COLUMNS)}" > model_iq.txt',
+        "alterparam rf_off=1",
+        f"foreach code {' '.join(str(code) for code in CODES)}",
+        "  alterparam code=$code",
+        "  reset",
+        f"  tran 2n {IQ_STOP:g}",
+        "  let vdd_current = -i(vvdd)",
+        "  let vddpa_current = -i(vvddpa)",
+        f"  meas tran vddpa_last avg vddpa_current from={IQ_STOP - IQ_WINDOW:g} to={IQ_STOP:g}",
+        f"  meas tran vdd_last avg vdd_current from={IQ_STOP - IQ_WINDOW:g} to={IQ_STOP:g}",
+        f"  meas tran vddpa_before avg vddpa_current from={IQ_STOP - 2 * IQ_WINDOW:g} to={IQ_STOP - IQ_WINDOW:g}",
+        f"  meas tran vdd_before avg vdd_current from={IQ_STOP - 2 * IQ_WINDOW:g} to={IQ_STOP - IQ_WINDOW:g}",
+        "  let vddpa_ma = 1000*vddpa_last",
+        "  let vdd_ma = 1000*vdd_last",
+        "  let vddpa_before_ma = 1000*vddpa_before",
+        "  let vdd_before_ma = 1000*vdd_before",
+        '  echo "$code $&vddpa_ma $&vdd_ma $&vddpa_before_ma $&vdd_before_ma" >> model_iq.txt',
+        "end",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + (sweep_lines if sweep else []) + quiescent_lines) + "\n"
+
+
+def run(header, netlist, folder, environment, sweep=True, name="model_tables"):
+    """Write the deck into the folder, run ngspice there and return its log's text."""
+    folder = Path(folder)
+    deck = folder / f"{name}.spice"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), sweep=sweep))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise TableError(f"ngspice exited with {done.returncode}; see {log}")
+    if errors := [line.strip() for line in done.stdout.split("\n") if trim_transistors.ERRORS.search(line)]:
+        raise TableError(f"ngspice: {errors[0][:200]}; see {log}")
+    return done.stdout
