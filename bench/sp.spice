@@ -25,6 +25,13 @@ let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
 let k_min = vecmin(k)
 let delta_max = vecmax(mag(delta))
 print k_min delta_max
+
+* Curves for the datasheet's plots
+let s11_wide_db = db(s_1_1)
+let s21_wide_db = db(s_2_1)
+set wr_singlescale
+set wr_vecnames
+wrdata sp_sweep.txt s11_wide_db s21_wide_db k
 .endc
 
 .end

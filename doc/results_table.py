@@ -1,4 +1,4 @@
-"""Results table for the README"""
+"""Results tables for the README and the datasheet"""
 
 import argparse
 import csv
@@ -39,6 +39,35 @@ def netlist_source(path):
     return "extracted " + ", ".join(extracted) if extracted else "schematic"
 
 
+def row_source(row, sources):
+    """The model's rows come from the model, whose tables the run simulated."""
+    simulated = ", ".join(sorted(sources.get(row["name"], ()))) or "none"
+    if row["figure"].startswith("model.") and simulated != "none":
+        return f"model, tables from {simulated}"
+    return simulated
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    return (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {unit}".rstrip()
+
+
+def datasheet(table, sources):
+    """Least, typical and greatest value of each row over its corners and samples."""
+    print("| Figure | Conditions | Min | Typ | Max | Limit | Source |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows():
+        measured = table.get(row["name"], {})
+        if not measured:
+            continue
+        every = [value for values in measured.values() for value in values]
+        typical = measured.get("tt")
+        typ = f"{typical[0]:.3g}" if typical and len(typical) == 1 else ""
+        limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {row['name']} | {row['about']} | {min(every):.3g} | {typ} | {max(every):.3g} | {limit} | "
+              f"{row_source(row, sources)} |")
+
+
 def read(path):
     """Values by row and corner, and the netlists that each row was simulated on."""
     if not path.exists():
@@ -58,16 +87,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table for the README.")
     parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of the sign-off run")
     parser.add_argument("--schematic", type=Path, help="values.csv of a run on the schematic, shown in parentheses")
+    parser.add_argument("--datasheet", action="store_true", help="least, typical and greatest value of each row")
     arguments = parser.parse_args(argv)
     table, sources = read(arguments.values)
+    if arguments.datasheet:
+        datasheet(table, sources)
+        return
     schematic = read(arguments.schematic)[0] if arguments.schematic else {}
 
     print("| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |")
     print("|---|---|---|---|---|---|---|---|")
     for row in rows():
         name = row["name"]
-        unit = row.get("unit", "")
-        limit = (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {unit}".rstrip()
+        limit = limit_text(row)
         measured = table.get(name, {})
         cells, held = [], True
         for corner in CORNERS:
@@ -86,7 +118,7 @@ def main(argv=None):
             status = "stretch, " + ("met" if held else "missed")
         else:
             status = "yes" if held else "no"
-        source = ", ".join(sorted(sources.get(name, ()))) or "none"
+        source = row_source(row, sources)
         print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} | {source} |")
 
 

@@ -1,8 +1,8 @@
 """Model bench"""
 
-import math
 import os
 import sys
+import time
 from pathlib import Path
 
 from trim import transistors as trim_transistors
@@ -84,7 +84,9 @@ def under_signoff():
     temp, vdd, vddpa = trim_transistors.conditions(header.read_text())
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     progress(f"{corner}: trim search, power sweep and quiescent currents at {temp:g} C, vdd {vdd:g} V, vddpa {vddpa:g} V")
+    start = time.monotonic()
     transistors.run(header, os.environ["SIGNOFF_NETLIST"], folder, trim_transistors.environment(folder))
+    progress(f"the transistor run took {time.monotonic() - start:.0f} s")
 
     # Tables
     code = trim_code(folder / "model_trim.txt")
@@ -94,7 +96,9 @@ def under_signoff():
     progress(f"tables written to {table_folder}, trim code {code}")
 
     # Model in both simulators
+    start = time.monotonic()
     model = simulators.run_all(folder, tables=table_folder, vdd=vdd)
+    progress(f"the model runs took {time.monotonic() - start:.0f} s")
     transistor = transistor_figures(steps, vdd, vddpa)
     figures = figures_of(model, transistor)
     figures["trim_code"] = code

@@ -123,7 +123,7 @@ In a clean clone at commit e21d984 it took 23 minutes on 8 cores, most of it the
 
 You run the unit tests alone with:
 
-    python3 -m pip install pytest && make test
+    bash .ci/install && make test
 
 `make sim BENCH=rf CORNER=ss_hot` runs one bench at one corner while you design.
 

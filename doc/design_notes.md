@@ -142,3 +142,6 @@ The extracted core has 277 transistors against 45 in the core schematic, and one
 
 ## Start-up run stopped on the schematic at tt and -20 C
 After the drain snubber was added, the `startup` bench on the schematic of all three cells stopped at tt and -20 C with "Timestep too small" at 491 us of the 1 ms ramp, at the node vdd_ramped of the bench's ramped copy (`signoff sim ... --schematic`, run `build/s_full2`). The other seven runs read a ratio of 1, and on the extracted core, which the sign-off simulates, all eight runs read 1. The cause is not found yet.
+
+## Planted model fault not caught on the extracted core
+The first planted fault for the model drew the replica bypass at a tenth of its side (0.04 pF instead of 4 pF). A trial on the schematic at tt read an IMD3 of -28.1 dBc against -40.0 dBc for the clean design, but the `model` bench on the extracted core read -37.8 dBc, so the row would not have caught it. The extracted replica gate carries about 60 fF of wiring to VSSPA and ENB, which the schematic lacks, and that alone holds back most of the RF from the feed. The IMD3 at 4 dBm output also moved little under other slips in the driver and the bias (schematic trials at tt, the model's two-tone on the table of each run): the IDRV source at a quarter, -34.1 dBc; at half, -38.3; the driver replica at twice its width, -37.4; the IREF sink at half, -35.9; the replica feed at a tenth, -40.2; the cascode string's upper resistor at a tenth, -43.7. The planted fault is now the IREF sink at a quarter of its width, which leaves the DAC short of the target at code 31, so the stage idles near 3.4 mA: -25.9 dBc on the schematic and -25.9 dBc on the extracted core (`signoff sim` of `model` at tt on a patched copy).
