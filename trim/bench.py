@@ -54,7 +54,8 @@ def run_sample(sample, target=procedure.TARGET_MA):
 
 
 def show(figures):
-    for name in ("iq_error_pct", "code", "iq_ma", "untrimmed_error_pct", "iq_trim_ma"):
+    for name in ("iq_error_pct", "code", "iq_ma", "untrimmed_error_pct", "iq_trim_ma", "signed_error_pct",
+                 "signed_untrimmed_error_pct"):
         value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
 
