@@ -15,7 +15,7 @@ Bsource rf_source 0 V = {tone_amplitude}*min(1, time/5n)*(sin(5.749114556e9*time
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
-.save v(rf_source) v(rfin) v(rfout)
+.save v(rf_source) v(rfin) v(rfout) i(vvdd) i(vvddpa)
 
 * Gear integration, as in the rf sweep
 .options klu method=gear
