@@ -52,13 +52,21 @@ def limit_text(row):
     return (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {unit}".rstrip()
 
 
+def repeats(row, every_row):
+    """A row that holds another row's figure and limit at fewer corners."""
+    return "corners" in row and any(other is not row and "corners" not in other and other["figure"] == row["figure"]
+                                    and other.get("min") == row.get("min") and other.get("max") == row.get("max")
+                                    for other in every_row)
+
+
 def datasheet(table, sources):
     """Least, typical and greatest value of each row over its corners and samples."""
     print("| Figure | Conditions | Min | Typ | Max | Limit | Source |")
     print("|---|---|---|---|---|---|---|")
-    for row in rows():
+    every_row = rows()
+    for row in every_row:
         measured = table.get(row["name"], {})
-        if not measured:
+        if not measured or repeats(row, every_row):
             continue
         every = [value for values in measured.values() for value in values]
         typical = measured.get("tt")

@@ -85,13 +85,22 @@ def under_signoff():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     progress(f"{corner}: trim search, power sweep and quiescent currents at {temp:g} C, vdd {vdd:g} V, vddpa {vddpa:g} V")
     start = time.monotonic()
-    transistors.run(header, os.environ["SIGNOFF_NETLIST"], folder, trim_transistors.environment(folder))
-    progress(f"the transistor run took {time.monotonic() - start:.0f} s")
+    decks = {f"sweep{index}": (folder / f"sweep{index}", levels)
+             for index, levels in enumerate(transistors.SWEEP_PARTS, start=1)}
+    decks["quiescent"] = (folder / "quiescent", None)
+    transistors.run_all(header, os.environ["SIGNOFF_NETLIST"], decks, trim_transistors.environment(folder))
+    progress(f"the transistor runs took {time.monotonic() - start:.0f} s, {len(decks)} at once")
 
     # Tables
-    code = trim_code(folder / "model_trim.txt")
-    steps = tables.read_sweep(folder / "model_sweep.txt")
-    iq_rows = tables.read_iq(folder / "model_iq.txt")
+    codes = {trim_code(decks[name][0] / "model_trim.txt") for name in decks if name != "quiescent"}
+    if len(codes) != 1:
+        raise BenchError(f"the sweep parts' trim searches set different codes: {sorted(codes)}")
+    code = codes.pop()
+    steps = []
+    for index, levels in enumerate(transistors.SWEEP_PARTS, start=1):
+        steps += tables.read_sweep(folder / f"sweep{index}" / "model_sweep.txt", levels)
+    tables.check_rising(steps, "the joined sweep")
+    iq_rows = tables.read_iq(folder / "quiescent" / "model_iq.txt")
     table_folder = tables.write(folder / "tables", steps, iq_rows, vddpa, vdd, code, f"the transistors at {corner}")
     progress(f"tables written to {table_folder}, trim code {code}")
 

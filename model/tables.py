@@ -50,13 +50,17 @@ def read_sweep(path, levels=transistors.LEVELS_DBM):
     steps = _rows(path, transistors.SWEEP_COLUMNS)
     if len(steps) != len(levels):
         raise TableError(f"{path}: {len(steps)} sweep steps, expected {len(levels)}")
-    for before, after in zip(steps, steps[1:]):
-        if after["pin_dbm"] <= before["pin_dbm"]:
-            raise TableError(f"{path}: pin_dbm must rise strictly, but {after['pin_dbm']} follows {before['pin_dbm']}")
+    check_rising(steps, path)
     for step in steps:
         if step["vdd_ma"] <= 0 or step["vddpa_ma"] <= 0:
             raise TableError(f"{path}: supply currents must be positive, found {step['vdd_ma']} and {step['vddpa_ma']} mA")
     return steps
+
+
+def check_rising(steps, where):
+    for before, after in zip(steps, steps[1:]):
+        if after["pin_dbm"] <= before["pin_dbm"]:
+            raise TableError(f"{where}: pin_dbm must rise strictly, but {after['pin_dbm']} follows {before['pin_dbm']}")
 
 
 def read_iq(path):

@@ -19,6 +19,12 @@ CODES = range(32)
 # corners) and sparse in the small-signal range below -16 dBm.
 LEVELS_DBM = (-30, -26, -22, -19, -16, -14, -12, -10, -8.5, -7, -5.5, -4, -2.5, -1, 0)
 
+# The sweep runs as three ngspice runs at once, each from its own trim search,
+# so that a corner's tables take a third of the time.
+SWEEP_PARTS = (LEVELS_DBM[:5], LEVELS_DBM[5:10], LEVELS_DBM[10:])
+# Each part's signal rises from nothing to its first level
+OFF_DBM = -100
+
 # Each step lasts more than five time constants of the output gate bias (36 ns)
 STEP_TIME = 0.2e-6
 RISE_TIME = 5e-9
@@ -38,13 +44,12 @@ class TableError(RuntimeError):
     """A transistor run that gave no usable table."""
 
 
-def power_points():
-    """PWL points of the available power in dBm against time, with a short rise between steps."""
-    points = [(0.0, LEVELS_DBM[0])]
-    for index, level in enumerate(LEVELS_DBM[1:], start=1):
+def power_points(levels):
+    """PWL points of the available power in dBm against time, with a short rise before each step."""
+    points = [(0.0, OFF_DBM)]
+    for index, level in enumerate(levels):
         start = index * STEP_TIME
-        points += [(start, LEVELS_DBM[index - 1]), (start + RISE_TIME, level)]
-    points.append((len(LEVELS_DBM) * STEP_TIME, LEVELS_DBM[-1]))
+        points += [(start + RISE_TIME, level), ((index + 1) * STEP_TIME, level)]
     return points
 
 
@@ -57,14 +62,13 @@ def fixture_text():
     return "\n".join(kept[1:])
 
 
-def deck_text(header, netlist, root=None, sweep=True):
-    """Trim search, power sweep and quiescent currents at every code, in one ngspice run.
-
-    Without the sweep, the run reads the quiescent currents alone, as the trim on the model needs.
-    """
+def deck_text(header, netlist, root=None, levels=None):
+    """The trim search and a power sweep at the levels given, or else the quiescent currents at every code."""
     root = Path(root or ROOT)
-    pwl = ", ".join(f"{time:.6g}, {level:g}" for time, level in power_points())
-    stop = len(LEVELS_DBM) * STEP_TIME
+    sweep = levels is not None
+    levels = tuple(levels) if sweep else (OFF_DBM,)
+    pwl = ", ".join(f"{time:.6g}, {level:g}" for time, level in power_points(levels))
+    stop = len(levels) * STEP_TIME
     omega = 2 * math.pi * FREQUENCY
     lines = ["* Model tables", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{root / path}"' for path in trim_transistors.PARENTS]
@@ -112,7 +116,7 @@ def deck_text(header, netlist, root=None, sweep=True):
         "* One line a step",
         f'echo "# {" ".join(SWEEP_COLUMNS)}" > model_sweep.txt',
         "let step = 0",
-        f"while step < {len(LEVELS_DBM)}",
+        f"while step < {len(levels)}",
         f"  let window_end = (step + 1)*{STEP_TIME:g}",
         f"  let window_start = window_end - {MEASURED_CYCLES}*period",
         "  meas tran out_c_integral integ out_c from=$&window_start to=$&window_end",
@@ -171,20 +175,42 @@ def deck_text(header, netlist, root=None, sweep=True):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines + (sweep_lines if sweep else []) + quiescent_lines) + "\n"
+    ending = ["rusage time", ".endc", ".end"]
+    return "\n".join(lines + (sweep_lines + ending if sweep else quiescent_lines)) + "\n"
 
 
-def run(header, netlist, folder, environment, sweep=True, name="model_tables"):
-    """Write the deck into the folder, run ngspice there and return its log's text."""
-    folder = Path(folder)
-    deck = folder / f"{name}.spice"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), sweep=sweep))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise TableError(f"ngspice exited with {done.returncode}; see {log}")
-    if errors := [line.strip() for line in done.stdout.split("\n") if trim_transistors.ERRORS.search(line)]:
+def _check(done, log):
+    Path(log).write_text(done)
+    if errors := [line.strip() for line in done.split("\n") if trim_transistors.ERRORS.search(line)]:
         raise TableError(f"ngspice: {errors[0][:200]}; see {log}")
-    return done.stdout
+
+
+def run(header, netlist, folder, environment, levels=None, name="model_tables"):
+    """Write one deck into the folder, run ngspice there and return its log's text."""
+    return run_all(header, netlist, {name: (Path(folder), levels)}, environment)[name]
+
+
+def run_all(header, netlist, decks, environment):
+    """Run decks at once, {name: (folder, levels)}; returns each log's text, or raises if any run failed."""
+    started = {}
+    for name, (folder, levels) in decks.items():
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.spice"
+        deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), levels=levels))
+        started[name] = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    logs, failures = {}, []
+    for name, process in started.items():
+        text, _ = process.communicate()
+        log = decks[name][0] / f"{name}.log"
+        try:
+            if process.returncode != 0:
+                Path(log).write_text(text)
+                raise TableError(f"ngspice exited with {process.returncode}; see {log}")
+            _check(text, log)
+        except TableError as error:
+            failures.append(str(error))
+        logs[name] = text
+    if failures:
+        raise TableError("; ".join(failures))
+    return logs

@@ -65,7 +65,7 @@ class ModelSample:
             work = self.folder / phase
             work.mkdir(parents=True, exist_ok=True)
             (work / "header.spice").write_text(transistors.with_conditions(text, temp, vdd, vddpa))
-            model_transistors.run(work / "header.spice", netlist, work, environment, sweep=False, name="quiescent")
+            model_transistors.run(work / "header.spice", netlist, work, environment, name="quiescent")
             folders[phase] = quiescent_tables(work / "tables", work / "model_iq.txt", vddpa, vdd,
                                               f"the transistors, {self.label}, {phase} conditions")
         return folders

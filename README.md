@@ -40,33 +40,40 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 9f06319, which simulated the extracted pa_core with the driver and the bias as schematics. The figure in parentheses is the same row on the schematic of all three cells, from `signoff sim signoff/ikastack.toml function sp rf idle trim startup headroom --schematic` at the same design (run `build/s_full2`, not kept). On the schematic the `startup` run at tt and -20 C stopped with a time-step error in the bench's ramped copy, so that row has no schematic figures. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The table is written by `python3 doc/results_table.py --values VALUES --schematic VALUES` from the two runs' `values.csv`.
+Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit d1b96a5, which simulated the extracted pa_core with the driver and the bias as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values, with the plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 15.3 (15.3) |  |  |  | yes | extracted pa_core |
-| function | at least 10 dBm | 15.3 (15.3) | 13.1 (13.1) | 14.5 (14.6) | 16.7 (16.7) | yes | extracted pa_core |
-| p1db | at least 10 dBm | 14.9 (14.9) | 11.7 (11.7) | 13.8 (13.8) | 16.6 (16.5) | yes | extracted pa_core |
-| pae | at least 20 % | 24.7 (24.5) | 27.8 (27.6) | 28.9 (28.7) | 21.9 (21.7) | yes | extracted pa_core |
-| gain | at least 18 dB | 22.5 (22.7) | 21.8 (22.1) | 23 (23.2) | 23 (23.2) | yes | extracted pa_core |
-| s11 | at most -10 dB | -26.6 (-27.8) | -19.1 (-20) | -19.7 (-20.5) | -28.3 (-26.3) | yes | extracted pa_core |
-| stability | at least 1 | 1.59 (1.88) | 1.67 (2.1) | 1.66 (1.81) | 1.38 (1.77) | yes | extracted pa_core |
-| lv_stress | at most 1.5 V | 1.18 (1.18) | 1.11 (1.11) | 1.21 (1.21) | 1.4 (1.41) | yes | extracted pa_core |
-| iq_trim | at most 6 % | 0.679 (1.19) | 1.65 (2.1) | 3.27 (3.14) | 3.73 (3.83) | yes | extracted pa_core |
-| quiescent_power | at most 40 mW | 23.3 (23.3) |  |  |  | yes | extracted pa_core |
+| function_tt | at least 10 dBm | 15.3 |  |  |  | yes | extracted pa_core |
+| function | at least 10 dBm | 15.3 | 13.1 | 14.5 | 16.7 | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.9 | 11.7 | 13.8 | 16.6 | yes | extracted pa_core |
+| pae | at least 20 % | 24.7 | 27.8 | 28.9 | 21.9 | yes | extracted pa_core |
+| gain | at least 18 dB | 22.5 | 21.8 | 23 | 23 | yes | extracted pa_core |
+| s11 | at most -10 dB | -26.6 | -19.1 | -19.7 | -28.3 | yes | extracted pa_core |
+| stability | at least 1 | 1.59 | 1.67 | 1.66 | 1.38 | yes | extracted pa_core |
+| lv_stress | at most 1.5 V | 1.18 | 1.11 | 1.21 | 1.4 | yes | extracted pa_core |
+| iq_trim | at most 6 % | 0.679 | 1.65 | 3.27 | 3.73 | yes | extracted pa_core |
+| quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc |  |  |  |  | not built | none |
-| model_p1db | at most 0.5 dB |  |  |  |  | not built | none |
-| h2 | at most -35 dBc | -26.5 (-27) | -26.4 (-26.9) | -26.8 (-27.3) | -26.7 (-27.1) | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 3 (3.34) | 2.16 (2.41) | 2.31 (2.51) | 3.91 (4.18) | stretch, missed | extracted pa_core |
-| feed_headroom | at least 0.3 V | 0.673 (0.673) |  | 0.486 (0.486) |  | yes | extracted pa_core |
-| stack_current | at least 45 mA |  |  | 104 (104) |  | yes | extracted pa_core |
-| disabled_current | at most 1 uA | 0.023 (0.0203) | 0.0172 (0.0136) | 0.00328 (0.00118) | 0.0271 (0.0254) | yes | extracted pa_core |
-| lv_disabled | at most 1.5 V | 0.129 (0.0231) | 0.0796 (0.0194) | 0.109 (0.0561) | 0.182 (0.0275) | yes | extracted pa_core |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.41 (1.4) | yes | extracted pa_core |
-| pae_hot | at least 20 % |  |  |  | 20.6 (20.5) | yes | extracted pa_core |
+| imd3 | at most -30 dBc | -40 | -42.2 | -42.3 | -38.5 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0227 | 0.0305 | 0.0216 | 0.00721 | yes | model, tables from extracted pa_core |
+| h2 | at most -35 dBc | -26.5 | -26.4 | -26.8 | -26.7 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 3 | 2.16 | 2.31 | 3.91 | stretch, missed | extracted pa_core |
+| feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | extracted pa_core |
+| stack_current | at least 45 mA |  |  | 104 |  | yes | extracted pa_core |
+| disabled_current | at most 1 uA | 0.023 | 0.0172 | 0.00328 | 0.0271 | yes | extracted pa_core |
+| lv_disabled | at most 1.5 V | 0.129 | 0.0796 | 0.109 | 0.182 | yes | extracted pa_core |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.41 | yes | extracted pa_core |
+| pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
+| imd3_tt | at most -30 dBc | -40 |  |  |  | yes | model, tables from extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. The envelope model and its rows `imd3` and `model_p1db` are not built yet. In the CI run the largest sg13_hv gate-oxide voltage was 2.53 V and the largest hv drain voltage 4.36 V, both at ff_cold, against the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). The turn-on time was at most 0.72 us (ss_cold). `lv_disabled` reads higher on the extracted core than on the schematic; its cause was not looked into, and it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. The circuits have not changed since the schematic comparison of the previous README (commit 9f06319), which is not repeated here. `lv_disabled` reads higher on the extracted core than on the schematic; its cause was not looked into, and it stays far under its limit.
+
+## Envelope model
+
+`model/pa_envelope.sv` is a real-number SystemVerilog model: the complex input envelope goes through the driver's and the output stage's AM/AM and AM/PM tables, the quiescent currents follow the trim code, EN gates everything, VDDPA is an input and both supply currents are outputs. The `model` bench (`python3 -m model.bench`, a command bench of `signoff/ikastack.toml`) runs one transistor simulation a corner (the trim search, a power sweep read at the output gate and the output, and the quiescent currents at all 32 codes with RF off), writes the tables into its run folder, runs the same testbench in Icarus Verilog and Verilator, fails when they disagree, and prints `p1db_error_db` and `imd3_dbc`. The sweep runs as three ngspice runs at once beside the quiescent run, and at tt on the extracted core they took 297 s together and both simulators 46 s (`signoff sim` at tt, a machine with two other jobs). `make two_tone` runs a transistor two-tone transient at tt beside the model's IMD3 and records both in `runs/two_tone.md`. `doc/datasheet.md` describes the model's ports and tables.
+
+The planted fault `tests/faults/iref_sink_quarter.patch` draws the IREF sink at a quarter of its width, so the trim DAC runs out of range and the model's IMD3 at tt rises to -25.9 dBc; the row `imd3_tt`, which holds the typical corner alone so that the fault reruns one model run rather than four, catches it.
 
 ## Layout
 
@@ -99,7 +106,7 @@ The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` 
 
 ## Trim
 
-The production trim measures the VDDPA current with RF off at codes 8 and 24, at 27 C and 2.0 V, interpolates linearly to the 7.0 mA target, rounds and clamps the code, sets it and measures again. The code is then held, so the `iq_trim` figures show the drift of a shipped part at each corner's own temperature and supply. Run it on the transistors with `make trim`, which trims ten mismatch samples at every corner and prints the spread before and after trim and the worst part of each corner, or with `make trim CORNER=ss_cold` for one corner. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code. `bench/trim_drift.spice` (`make sim BENCH=trim_drift CORNER=ss_cold`) splits the drift of a held code between IREF, the DAC and the replica-to-stack ratio. Readings within 1% of each other stop the procedure with an error, because the DAC would not be steering the current.
+The production trim measures the VDDPA current with RF off at codes 8 and 24, at 27 C and 2.0 V, interpolates linearly to the 7.0 mA target, rounds and clamps the code, sets it and measures again. The code is then held, so the `iq_trim` figures show the drift of a shipped part at each corner's own temperature and supply. Run it on the transistors with `make trim`, which trims ten mismatch samples at every corner and prints the spread before and after trim and the worst part of each corner, or with `make trim CORNER=ss_cold` for one corner. `make trim TARGET=model` runs the same procedure on the envelope model, from quiescent-current tables that it simulates for each part with the `model` bench's block simulation; `runs/trim_model.txt` holds its output. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code. `bench/trim_drift.spice` (`make sim BENCH=trim_drift CORNER=ss_cold`) splits the drift of a held code between IREF, the DAC and the replica-to-stack ratio. Readings within 1% of each other stop the procedure with an error, because the DAC would not be steering the current.
 
 Every RF bench runs the same search in ngspice (`bench/trim_search.spice`) before it measures, so its figures are those of a trimmed part.
 
@@ -132,10 +139,11 @@ You run the unit tests alone with:
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
-| `bench/` | ngspice benches, the application circuit, the rf sweep's measurement script and the crossings configuration |
-| `trim/` | the production trim procedure |
+| `bench/` | ngspice benches, the application circuit, the measurement scripts of the rf sweep and the two-tone run, and the configurations of the crossings and the two-tone run |
+| `model/` | the envelope model and its testbench, and the `model` bench that makes its tables and runs it |
+| `trim/` | the production trim procedure, on the transistors or on the model |
 | `signoff/` | the sign-off configurations (`ikastack.toml` for the amplifier, `pa_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | unit tests of the trim procedure and of the rf measurement, with their cases, and the planted faults under `tests/faults` |
+| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf and two-tone measurements, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
-| `doc/` | the design review, the design notes, the results table's script and the layout picture with its script |
-| `runs/` | recorded runs outside CI: the settling checks and the crossings |
+| `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables' script and the layout picture with its script |
+| `runs/` | recorded runs outside CI: the settling checks, the crossings, the two-tone run and the trim on the model |

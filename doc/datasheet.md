@@ -1,0 +1,161 @@
+# ikastack datasheet
+
+ikastack is a 915 MHz class-AB power amplifier hard macro for the 902 to 928 MHz ISM band on IHP SG13G2. It delivers 10 dBm or more into 50 ohm with no output transformer, from one 1.8 to 2.2 V supply, and you trim its output-stage quiescent current in production through a five-bit word on pins.
+
+A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin (VDDPA), fed through an external choke, so that an envelope-tracking supply modulator can feed it in a later release.
+
+## Block diagram
+
+```
+ VDD pad                                         VDDPA supply
+    |                                                 |
+  RLOAD                                         choke (off die)
+    |                                                 |
+RFIN --+--Cin--+-- driver (lv CS + hv CG) --Cc--+-- output stack (lv CS + hv CG) --+-- VDDPA pad
+       |       |        |                       |        |                        |     |
+     Rshunt    +--Rf-Cf-+                    Rgate     VCASO (bypass to VSSPA)   Cout  H2 trap (off die)
+                        |                       |        |                        |
+EN --> enable --> flat reference --> IREF --> 5-bit DAC --> cascoded replica     RFOUT pad
+       |          constant-gm reference --> IDRV --> driver gate replica
+       |          flat copy --> rppd string over an hv diode --> VCASO, VCASD
+TRIM[4:0] ------------------------------------^
+```
+
+The IP holds no clocked logic. EN and TRIM0 to TRIM4 are static pins that drive transistor switches in the bias and the DAC, so no digital flow (synthesis, timing or place and route) applies to it.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | 50 ohm RF input, AC-coupled on chip |
+| RFOUT | output | 50 ohm RF output, AC-coupled on chip from the drain (40 pF) |
+| VDDPA | supply and RF | output-stage drain, fed through the external choke; no on-die bypass |
+| VDD | supply | 1.8 to 2.2 V for the driver, bias and DAC, with 50 pF on-die bypass |
+| VSS | ground | driver and bias ground, three pads |
+| VSSPA | ground | output stage, replica and trim DAC ground, four pads, joined to VSS on the board |
+| EN | input | high enables the amplifier, CMOS levels referred to VDD |
+| TRIM0 to TRIM4 | input | quiescent-current trim code, TRIM0 is the LSB, CMOS levels referred to VDD |
+
+With EN low every bias current is off, and the output gate and both cascode gates are pulled to VSS.
+
+## Application circuit
+
+You mount the die with a 1 nH bond wire on every pad: three on VSS, four on VSSPA and one on each other pin. The ground pads run VSS three times, then VSSPA four times. The VDDPA supply reaches the VDDPA wire through an RF choke, and a series L-C trap on the board side of the VDDPA wire shorts the second harmonic.
+
+| Part | Value | Place |
+|---|---|---|
+| RF choke | 15 nH, Q 30 at 915 MHz | from the VDDPA supply to the board end of the VDDPA wire |
+| H2 trap | 9 nH in series with 0.76 pF, Q 30, tuned with the 1 nH wire to 1.83 GHz | from the board end of the VDDPA wire to ground |
+| Bond wires | 1 nH and 0.1 ohm each, neighbouring ground wires coupled with k of 0.4 | every pad |
+| Supply source resistance | 0.2 ohm | VDD and VDDPA |
+| Source and load | 50 ohm | RFIN and RFOUT |
+
+Every figure below was simulated in exactly this circuit (`bench/pa_application.spice`), with EN and the trim pins driven from CMOS outputs through 1 kohm.
+
+## Absolute maximum ratings
+
+The design was simulated up to these values and no further. Stay inside them.
+
+| Quantity | Limit |
+|---|---|
+| VDD and VDDPA | 2.2 V |
+| Available RF input power | 0 dBm |
+| Temperature | -20 to 85 C |
+
+At 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays under 1.5 V, and the sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked.
+
+## Performance
+
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit d1b96a5, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
+
+| Corner | Devices | VDD and VDDPA | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 2.0 V | 27 C | typical |
+| ss_hot | slow | 1.8 V | 85 C | worst case |
+| ss_cold | slow | 1.8 V | -20 C | worst case |
+| ff_cold | fast | 2.2 V | -20 C | best case |
+
+Min and Max run over every corner, over ten fixed-seed mismatch samples at each corner for the trim and over -20 and 85 C at each corner for the start-up. Typ is the tt value, left empty where tt itself has several. `lv_stress_hot` and `pae_hot` are taken at ff and 2.2 V, but at 85 C. The rows `imd3` and `model_p1db` come from the envelope model, whose tables the same run made from the extracted core at each corner. The table is written by `python3 doc/results_table.py --values VALUES --datasheet` from the run's `values.csv`.
+
+| Figure | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.1 | 15.3 | 16.7 | at least 10 dBm | extracted pa_core |
+| p1db | Output P1dB at 915 MHz | 11.7 | 14.9 | 16.6 | at least 10 dBm | extracted pa_core |
+| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 28.9 | at least 20 % | extracted pa_core |
+| gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.5 | 23 | at least 18 dB | extracted pa_core |
+| s11 | Input return loss S11, greatest over 902 to 928 MHz | -28.3 | -26.6 | -19.1 | at most -10 dB | extracted pa_core |
+| stability | Rollett K, least over 10 MHz to 10 GHz | 1.38 | 1.59 | 1.67 | at least 1 | extracted pa_core |
+| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.11 | 1.18 | 1.4 | at most 1.5 V | extracted pa_core |
+| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0995 |  | 3.73 | at most 6 % | extracted pa_core |
+| quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
+| startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
+| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.3 | -40 | -38.5 | at most -30 dBc | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.00721 | 0.0227 | 0.0305 | at most 0.5 dB | model, tables from extracted pa_core |
+| h2 | Second harmonic at 10 dBm output | -26.8 | -26.5 | -26.4 | at most -35 dBc (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 2.16 | 3 | 3.91 | at most 3 deg (stretch) | extracted pa_core |
+| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.486 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
+| stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 104 |  | 104 | at least 45 mA | extracted pa_core |
+| disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00328 | 0.023 | 0.0271 | at most 1 uA | extracted pa_core |
+| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0796 | 0.129 | 0.182 | at most 1.5 V | extracted pa_core |
+
+`h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. Full output is 0 dBm of available input, the largest that this datasheet rates.
+
+Other figures of the same run:
+
+| Figure | Min | Max | Where |
+|---|---|---|---|
+| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.42 us (ff_cold) | 0.72 us (ss_cold) | `function` |
+| Largest sg13_hv gate-oxide voltage at full output | | 2.53 V (ff_cold) | `rf` |
+| Largest sg13_hv drain voltage at full output | | 4.36 V (ff_cold) | `rf` |
+| Model P1dB, transistors' P1dB | 11.6 dBm (ss_hot) | 16.6 dBm (ff_cold) | `model` |
+| Model PAE at 10 dBm, against the transistors of the same sweep | 22.0% against 22.0% (ff_cold) | 28.0% against 27.9% (ss_hot) | `model` |
+
+The output, gain and PAE against the input power of the `rf` runs:
+
+![Output power, gain and PAE against input power](rf_sweep.png)
+
+S11 and S21 of the `sp` runs, with the 902 to 928 MHz band shaded, and the Rollett K from 10 MHz to 10 GHz:
+
+![S11 and S21 against frequency](sparameters.png)
+
+![Rollett K against frequency](stability.png)
+
+## Trim procedure
+
+You trim each part once, at 27 C and 2.0 V on both supplies, with EN high and no RF:
+
+1. Set code 8, measure the VDDPA current.
+2. Set code 24, measure the VDDPA current.
+3. Interpolate linearly to the 7.0 mA target, round to the nearest code and clamp it to 0 to 31.
+4. Set that code and measure again to verify it.
+
+Readings within 1% of each other mean that the DAC does not steer the current, and the procedure stops with an error, as it does on a missing reading. The code is then held in the application. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code.
+
+In the CI run above, the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
+
+![Quiescent VDDPA current against trim code, before and after trim](trim.png)
+
+`make trim` runs the same procedure outside CI on ten fixed-seed mismatch samples at every corner, on the transistors (`TARGET=transistors`, the default) or on the envelope model (`TARGET=model`). On the model it first makes each part's quiescent-current table at the trim conditions and at the corner with the block simulation of the `model` bench, on the schematics, then reads the model in Verilator and reads the trimmed part again in Icarus Verilog, which must agree.
+
+## Envelope model
+
+`model/pa_envelope.sv` is a real-number SystemVerilog model of the whole amplifier that runs in Icarus Verilog and Verilator. It takes the complex input envelope through the driver's and then the output stage's AM/AM and AM/PM tables to the complex output envelope, gives the quiescent currents from a table against the trim code, and gives the VDD and VDDPA supply currents, so that you can compute PAE. EN low sets the output and both currents to zero. VDDPA is an input: the output stage's limit scales with VDDPA less a 0.6 V knee, an estimate that was not compared with the transistors at any VDDPA other than the corner's own.
+
+| Port | Type | Meaning |
+|---|---|---|
+| in_i, in_q | real input | complex input envelope, V peak of the 50 ohm wave that delivers the input power |
+| en | input | enable |
+| trim[4:0] | input | trim code |
+| vddpa | real input | output-stage supply, V |
+| out_i, out_q | real output | complex output envelope, V peak across the 50 ohm load |
+| i_vddpa, i_vdd | real output | supply currents, A |
+
+The model reads its tables at start from the folder given by the plusarg `+tables=FOLDER`: `driver.txt`, `stage.txt`, `iq.txt` and `conditions.txt`. The `model` bench writes them at each corner from transistor runs of the whole circuit in the application circuit: a power sweep from -30 to 0 dBm available in 15 steps of 0.2 us, read at the output gate and the output, at the code that the trim search sets, and the quiescent currents at every code with RF off. The sweep runs as three ngspice runs of five steps at once, each from its own trim search, beside the quiescent run. Between rows the tables are interpolated linearly; below the first row the gain is held, and above the last the output amplitude is held.
+The tables and the transistor P1dB that `model_p1db` compares come from the same sweep, so that row checks how the model is built (units, interpolation, the cascade of the two tables) and not a prediction away from its data. The model finds its P1dB on a 0.02 dB sweep of its own, and the transistors' P1dB is read from the 15 steps of the sweep as the `rf` bench reads its own. IMD3 is the model's: two equal tones 200 kHz apart, one 5 us period in 1000 samples, the tone level set by bisection to 4 dBm of total output, and the worse of the two third-order products against its own tone. A memoryless model gives both products the same level.
+
+The testbench checks itself on tables with known answers each time it runs: straight-line tables give no compression and an IMD3 under -200 dBc, a cubic table gives the IMD3 and P1dB that its coefficients predict within 0.05 dB, and half the supply headroom lowers the P1dB by 6.02 dB. Run it yourself with:
+
+    iverilog -g2012 -o pa_envelope_tb.vvp model/pa_envelope.sv model/pa_envelope_tb.sv
+    vvp -n pa_envelope_tb.vvp +line=tests/cases/model_line +cubic=tests/cases/model_cubic +tables=FOLDER
+
+where FOLDER holds the tables that a `model` run wrote (`build/signoff/ikastack/spec/model/CORNER/tables`). With `+read_code=N` it prints the quiescent currents at code N instead. A folder with `iq.txt` and `conditions.txt` alone gives the quiescent currents and refuses any RF input.
