@@ -13,8 +13,6 @@ ROOT = transistors.ROOT
 sys.path.insert(0, str(ROOT / "bench"))
 import rf_measure  # noqa: E402
 
-POUT_REFERENCE_DBM = rf_measure.POUT_REFERENCE_DBM
-
 
 class BenchError(RuntimeError):
     """A model bench run that can't give its figures."""

@@ -9,7 +9,6 @@ from trim import transistors as trim_transistors
 
 ROOT = trim_transistors.ROOT
 FIXTURE = ROOT / "bench" / "pa_fixture.spice"
-TRIM_SEARCH = ROOT / "bench" / "trim_search.spice"
 LOAD_OHM = 50.0
 FREQUENCY = 915e6
 CODES = range(32)

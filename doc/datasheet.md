@@ -66,7 +66,7 @@ At 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays und
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit d1b96a5, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 82732f2, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
 | imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.3 | -40 | -38.5 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.00721 | 0.0227 | 0.0305 | at most 0.5 dB | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.00611 | 0.022 | 0.0306 | at most 0.5 dB | model, tables from extracted pa_core |
 | h2 | Second harmonic at 10 dBm output | -26.8 | -26.5 | -26.4 | at most -35 dBc (stretch) | extracted pa_core |
 | am_pm | AM/PM, phase change from small signal up to P1dB | 2.16 | 3 | 3.91 | at most 3 deg (stretch) | extracted pa_core |
 | feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.486 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
@@ -107,8 +107,8 @@ Other figures of the same run:
 | Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.42 us (ff_cold) | 0.72 us (ss_cold) | `function` |
 | Largest sg13_hv gate-oxide voltage at full output | | 2.53 V (ff_cold) | `rf` |
 | Largest sg13_hv drain voltage at full output | | 4.36 V (ff_cold) | `rf` |
-| Model P1dB, transistors' P1dB | 11.6 dBm (ss_hot) | 16.6 dBm (ff_cold) | `model` |
-| Model PAE at 10 dBm, against the transistors of the same sweep | 22.0% against 22.0% (ff_cold) | 28.0% against 27.9% (ss_hot) | `model` |
+| P1dB of the model, against the transistors of the same sweep | 11.66 against 11.63 dBm (ss_hot) | 16.61 against 16.60 dBm (ff_cold) | `model` |
+| PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.0% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
 
 The output, gain and PAE against the input power of the `rf` runs:
 
@@ -137,6 +137,8 @@ In the CI run above, the `trim` bench trimmed ten mismatch samples at each corne
 
 `make trim` runs the same procedure outside CI on ten fixed-seed mismatch samples at every corner, on the transistors (`TARGET=transistors`, the default) or on the envelope model (`TARGET=model`). On the model it first makes each part's quiescent-current table at the trim conditions and at the corner with the block simulation of the `model` bench, on the schematics, then reads the model in Verilator and reads the trimmed part again in Icarus Verilog, which must agree.
 
+`make trim TARGET=model` at commit d6f2bfa (`runs/trim_model.txt`) gave, over the same forty parts with tables from the schematics: untrimmed -28.2% to +35.5% (63.6 points), trimmed -3.14% to +3.83% (7.0 points), and a worst trimmed part of 1.19%, 2.10%, 3.14% and 3.83% at tt, ss_hot, ss_cold and ff_cold.
+
 ## Envelope model
 
 `model/pa_envelope.sv` is a real-number SystemVerilog model of the whole amplifier that runs in Icarus Verilog and Verilator. It takes the complex input envelope through the driver's and then the output stage's AM/AM and AM/PM tables to the complex output envelope, gives the quiescent currents from a table against the trim code, and gives the VDD and VDDPA supply currents, so that you can compute PAE. EN low sets the output and both currents to zero. VDDPA is an input: the output stage's limit scales with VDDPA less a 0.6 V knee, an estimate that was not compared with the transistors at any VDDPA other than the corner's own.
@@ -159,3 +161,21 @@ The testbench checks itself on tables with known answers each time it runs: stra
     vvp -n pa_envelope_tb.vvp +line=tests/cases/model_line +cubic=tests/cases/model_cubic +tables=FOLDER
 
 where FOLDER holds the tables that a `model` run wrote (`build/signoff/ikastack/spec/model/CORNER/tables`). With `+read_code=N` it prints the quiescent currents at code N instead. A folder with `iq.txt` and `conditions.txt` alone gives the quiescent currents and refuses any RF input.
+
+`make two_tone` checks the model's IMD3 against a transistor two-tone transient of the whole circuit at tt (extracted core, driver and bias as schematics), at the input that gives the model 4 dBm of total output, read over one 5 us period (`runs/two_tone.md`, run at commit d6f2bfa):
+
+| Figure | Model | Transistors |
+|---|---|---|
+| Total output power | 4.00 dBm | 4.00 dBm |
+| IMD3, lower product | -39.98 dBc | -40.88 dBc |
+| IMD3, upper product | -39.98 dBc | -38.09 dBc |
+
+The worse product of the transistors is 1.9 dB above the model's, within 2 dB. The transistors' products differ by 2.8 dB, which a memoryless model can't show; the cause of that asymmetry was not looked into.
+
+## Limits of the figures
+
+- Every figure is from simulation in ngspice with the kit's models, and none from silicon.
+- The driver and the bias are simulated as schematics with estimated wire loads, and only the core (output stack, replica and DAC) as extracted from its layout, with capacitance only.
+- The shortest benches were run at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors) on the schematic only, before the drawn core joined the sign-off (`runs/crossings`).
+- The model's scaling with VDDPA was not compared with the transistors at any VDDPA but the corner's own, and the model has no memory, so it gives both third-order products the same level.
+- Noise was not simulated.
