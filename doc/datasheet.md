@@ -52,6 +52,12 @@ You mount the die with a 1 nH bond wire on every pad: three on VSS, four on VSSP
 
 Every figure below was simulated in exactly this circuit (`bench/pa_application.spice`), with EN and the trim pins driven from CMOS outputs through 1 kohm.
 
+## Layout
+
+The drawn core `pa_core` (output stack, replica and trim DAC) is 289.5 by 202.2 um. It passes the kit's KLayout DRC with no error and matches its schematic in netgen (`signoff run signoff/pa_core.toml`). Only the core is drawn: the driver, the bias, the DC blocks, the VDD bypass and the pads are schematics, so this release gives no outline of the whole macro. The picture is written by `doc/layout_plot.py`.
+
+![pa_core layout](pa_core_layout.png)
+
 ## Absolute maximum ratings
 
 The design was simulated up to these values and no further. Stay inside them.
@@ -153,6 +159,7 @@ In the CI run above, the `trim` bench trimmed ten mismatch samples at each corne
 | i_vddpa, i_vdd | real output | supply currents, A |
 
 The model reads its tables at start from the folder given by the plusarg `+tables=FOLDER`: `driver.txt`, `stage.txt`, `iq.txt` and `conditions.txt`. The `model` bench writes them at each corner from transistor runs of the whole circuit in the application circuit: a power sweep from -30 to 0 dBm available in 15 steps of 0.2 us, read at the output gate and the output, at the code that the trim search sets, and the quiescent currents at every code with RF off. The sweep runs as three ngspice runs of five steps at once, each from its own trim search, beside the quiescent run. Between rows the tables are interpolated linearly; below the first row the gain is held, and above the last the output amplitude is held.
+
 The tables and the transistor P1dB that `model_p1db` compares come from the same sweep, so that row checks how the model is built (units, interpolation, the cascade of the two tables) and not a prediction away from its data. The model finds its P1dB on a 0.02 dB sweep of its own, and the transistors' P1dB is read from the 15 steps of the sweep as the `rf` bench reads its own. IMD3 is the model's: two equal tones 200 kHz apart, one 5 us period in 1000 samples, the tone level set by bisection to 4 dBm of total output, and the worse of the two third-order products against its own tone. A memoryless model gives both products the same level.
 
 The testbench checks itself on tables with known answers each time it runs: straight-line tables give no compression and an IMD3 under -200 dBc, a cubic table gives the IMD3 and P1dB that its coefficients predict within 0.05 dB, and half the supply headroom lowers the P1dB by 6.02 dB. Run it yourself with:
