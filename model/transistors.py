@@ -19,9 +19,12 @@ CODES = range(32)
 LEVELS_DBM = (-30, -26, -22, -19, -16, -14, -12, -10, -8.5, -7, -5.5, -4, -2.5, -1, 0)
 
 # The sweep runs as three ngspice runs at once, each from its own trim search,
-# so that a corner's tables take a third of the time.
+# so that a corner's tables take about half the time.
 SWEEP_PARTS = (LEVELS_DBM[:5], LEVELS_DBM[5:10], LEVELS_DBM[10:])
-# Each part's signal rises from nothing to its first level
+# A later part first holds the level before it for one step, unmeasured, so
+# that each measured step follows the same 2 dB or smaller step as in one run.
+# Straight from RF off, its first step read 0.03 dB low and its VDDPA current
+# 0.45% low at tt (extracted), because the bias had not settled.
 OFF_DBM = -100
 
 # Each step lasts more than five time constants of the output gate bias (36 ns)
@@ -61,11 +64,18 @@ def fixture_text():
     return "\n".join(kept[1:])
 
 
+def lead_in(levels):
+    """The level held before a sweep part, or none for the first part."""
+    index = LEVELS_DBM.index(levels[0])
+    return (LEVELS_DBM[index - 1],) if index > 0 else ()
+
+
 def deck_text(header, netlist, root=None, levels=None):
     """The trim search and a power sweep at the levels given, or else the quiescent currents at every code."""
     root = Path(root or ROOT)
     sweep = levels is not None
-    levels = tuple(levels) if sweep else (OFF_DBM,)
+    skipped = lead_in(tuple(levels)) if sweep else ()
+    levels = skipped + tuple(levels) if sweep else (OFF_DBM,)
     pwl = ", ".join(f"{time:.6g}, {level:g}" for time, level in power_points(levels))
     stop = len(levels) * STEP_TIME
     omega = 2 * math.pi * FREQUENCY
@@ -114,7 +124,7 @@ def deck_text(header, netlist, root=None, levels=None):
         "",
         "* One line a step",
         f'echo "# {" ".join(SWEEP_COLUMNS)}" > model_sweep.txt',
-        "let step = 0",
+        f"let step = {len(skipped)}",
         f"while step < {len(levels)}",
         f"  let window_end = (step + 1)*{STEP_TIME:g}",
         f"  let window_start = window_end - {MEASURED_CYCLES}*period",

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from model import bench, simulators, tables
+from model import bench, simulators, tables, transistors
 
 CASES = Path(__file__).parent / "cases"
 
@@ -189,3 +189,20 @@ def test_simulators_disagree(first, second):
 def test_simulators_print_different_figures():
     with pytest.raises(simulators.ModelError, match="printed"):
         simulators.compare({"icarus": {"imd3_dbc": -40.0}, "verilator": {"imd3_dbc": -40.0, "p1db_dbm": 15.0}})
+
+
+# sweep decks
+
+def test_sweep_parts_cover_every_level_once():
+    assert sum(transistors.SWEEP_PARTS, ()) == transistors.LEVELS_DBM
+
+
+@pytest.mark.parametrize("part, held", [(0, ()), (1, (-16,)), (2, (-7,))])
+def test_later_parts_hold_the_level_before_them(part, held):
+    levels = transistors.SWEEP_PARTS[part]
+    deck = transistors.deck_text("header", "netlist", levels=levels)
+    assert transistors.lead_in(levels) == held
+    assert f"let step = {len(held)}" in deck
+    assert f"while step < {len(held) + len(levels)}" in deck
+    first = (held + levels)[0]
+    assert f"pwl(time, 0, {transistors.OFF_DBM}, 5e-09, {first:g}, " in deck

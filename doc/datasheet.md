@@ -158,7 +158,7 @@ In the CI run above, the `trim` bench trimmed ten mismatch samples at each corne
 | out_i, out_q | real output | complex output envelope, V peak across the 50 ohm load |
 | i_vddpa, i_vdd | real output | supply currents, A |
 
-The model reads its tables at start from the folder given by the plusarg `+tables=FOLDER`: `driver.txt`, `stage.txt`, `iq.txt` and `conditions.txt`. The `model` bench writes them at each corner from transistor runs of the whole circuit in the application circuit: a power sweep from -30 to 0 dBm available in 15 steps of 0.2 us, read at the output gate and the output, at the code that the trim search sets, and the quiescent currents at every code with RF off. The sweep runs as three ngspice runs of five steps at once, each from its own trim search, beside the quiescent run. Between rows the tables are interpolated linearly; below the first row the gain is held, and above the last the output amplitude is held.
+The model reads its tables at start from the folder given by the plusarg `+tables=FOLDER`: `driver.txt`, `stage.txt`, `iq.txt` and `conditions.txt`. The `model` bench writes them at each corner from transistor runs of the whole circuit in the application circuit: a power sweep from -30 to 0 dBm available in 15 steps of 0.2 us, read at the output gate and the output, at the code that the trim search sets, and the quiescent currents at every code with RF off. The sweep runs as three ngspice runs of five steps at once, each from its own trim search and each after the first holding the level before it for one unmeasured step, beside the quiescent run. Between rows the tables are interpolated linearly; below the first row the gain is held, and above the last the output amplitude is held.
 
 The tables and the transistor P1dB that `model_p1db` compares come from the same sweep, so that row checks how the model is built (units, interpolation, the cascade of the two tables) and not a prediction away from its data. The model finds its P1dB on a 0.02 dB sweep of its own, and the transistors' P1dB is read from the 15 steps of the sweep as the `rf` bench reads its own. IMD3 is the model's: two equal tones 200 kHz apart, one 5 us period in 1000 samples, the tone level set by bisection to 4 dBm of total output, and the worse of the two third-order products against its own tone. A memoryless model gives both products the same level.
 
