@@ -40,7 +40,7 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 82732f2, which simulated the extracted pa_core with the driver and the bias as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values, with the plots.
+Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 09a9305, which simulated the extracted pa_core with the driver and the bias as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values, with the plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run
 | iq_trim | at most 6 % | 0.679 | 1.65 | 3.27 | 3.73 | yes | extracted pa_core |
 | quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc | -40 | -41.9 | -42.3 | -38.5 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.022 | 0.0306 | 0.0215 | 0.00611 | yes | model, tables from extracted pa_core |
+| imd3 | at most -30 dBc | -40 | -42.2 | -42.3 | -38.5 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0226 | 0.0305 | 0.0216 | 0.00708 | yes | model, tables from extracted pa_core |
 | h2 | at most -35 dBc | -26.5 | -26.4 | -26.8 | -26.7 | stretch, missed | extracted pa_core |
 | am_pm | at most 3 deg | 3 | 2.16 | 2.31 | 3.91 | stretch, missed | extracted pa_core |
 | feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | extracted pa_core |
@@ -71,7 +71,7 @@ The stretch rows `h2` and `am_pm` gate nothing. The circuits have not changed si
 
 ## Envelope model
 
-`model/pa_envelope.sv` is a real-number SystemVerilog model: the complex input envelope goes through the driver's and the output stage's AM/AM and AM/PM tables, the quiescent currents follow the trim code, EN gates everything, VDDPA is an input and both supply currents are outputs. The `model` bench (`python3 -m model.bench`, a command bench of `signoff/ikastack.toml`) runs one transistor simulation a corner (the trim search, a power sweep read at the output gate and the output, and the quiescent currents at all 32 codes with RF off), writes the tables into its run folder, runs the same testbench in Icarus Verilog and Verilator, fails when they disagree, and prints `p1db_error_db` and `imd3_dbc`. The sweep runs as three ngspice runs at once beside the quiescent run, and at tt on the extracted core they took 297 s together and both simulators 46 s (`signoff sim` at tt, a machine with two other jobs). `make two_tone` runs a transistor two-tone transient at tt beside the model's IMD3 and records both in `runs/two_tone.md`. `doc/datasheet.md` describes the model's ports and tables.
+`model/pa_envelope.sv` is a real-number SystemVerilog model: the complex input envelope goes through the driver's and the output stage's AM/AM and AM/PM tables, the quiescent currents follow the trim code, EN gates everything, VDDPA is an input and both supply currents are outputs. The `model` bench (`python3 -m model.bench`, a command bench of `signoff/ikastack.toml`) simulates the transistors at each corner (a power sweep read at the output gate and the output at the code that the trim search sets, as three ngspice runs at once, and beside them the quiescent currents at all 32 codes with RF off), writes the tables into its run folder, runs the same testbench in Icarus Verilog and Verilator, fails when they disagree, and prints `p1db_error_db` and `imd3_dbc`. `make two_tone` runs a transistor two-tone transient at tt beside the model's IMD3 and records both in `runs/two_tone.md`. `doc/datasheet.md` describes the model's ports and tables.
 
 The planted fault `tests/faults/iref_sink_quarter.patch` draws the IREF sink at a quarter of its width, so the trim DAC runs out of range and the model's IMD3 at tt rises to -25.9 dBc; the row `imd3_tt`, which holds the typical corner alone so that the fault reruns one model run rather than four, catches it.
 
@@ -126,7 +126,7 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 82732f2 it took 35 minutes on 8 cores (205 CPU-minutes), over the 30 minutes that CI aims at. Most of it is the `rf` and `function` runs on the extracted core, whose ngspice analysis times it prints; the `model` bench adds about 60 CPU-minutes over the four corners, and the planted faults take 6 minutes after the rows. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
+In a clean clone at commit 09a9305 it took 35 minutes on 8 cores (197 CPU-minutes), over the 30 minutes that CI aims at. Most of it is the `rf` and `function` runs on the extracted core, whose ngspice analysis times it prints; the `model` bench adds about 60 CPU-minutes over the four corners, and the planted faults take 6 minutes after the rows. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 
 You run the unit tests alone with:
 

@@ -72,7 +72,7 @@ At 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays und
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 82732f2, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 09a9305, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
 | imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.3 | -40 | -38.5 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.00611 | 0.022 | 0.0306 | at most 0.5 dB | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.00708 | 0.0226 | 0.0305 | at most 0.5 dB | model, tables from extracted pa_core |
 | h2 | Second harmonic at 10 dBm output | -26.8 | -26.5 | -26.4 | at most -35 dBc (stretch) | extracted pa_core |
 | am_pm | AM/PM, phase change from small signal up to P1dB | 2.16 | 3 | 3.91 | at most 3 deg (stretch) | extracted pa_core |
 | feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.486 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
@@ -113,7 +113,7 @@ Other figures of the same run:
 | Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.42 us (ff_cold) | 0.72 us (ss_cold) | `function` |
 | Largest sg13_hv gate-oxide voltage at full output | | 2.53 V (ff_cold) | `rf` |
 | Largest sg13_hv drain voltage at full output | | 4.36 V (ff_cold) | `rf` |
-| P1dB of the model, against the transistors of the same sweep | 11.66 against 11.63 dBm (ss_hot) | 16.61 against 16.60 dBm (ff_cold) | `model` |
+| P1dB of the model, against the transistors of the same sweep | 11.66 against 11.63 dBm (ss_hot) | 16.63 against 16.62 dBm (ff_cold) | `model` |
 | PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.0% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
 
 The output, gain and PAE against the input power of the `rf` runs:

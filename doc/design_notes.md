@@ -147,4 +147,4 @@ After the drain snubber was added, the `startup` bench on the schematic of all t
 The first planted fault for the model drew the replica bypass at a tenth of its side (0.04 pF instead of 4 pF). A trial on the schematic at tt read an IMD3 of -28.1 dBc against -40.0 dBc for the clean design, but the `model` bench on the extracted core read -37.8 dBc, so the row would not have caught it. The extracted replica gate carries about 60 fF of wiring to VSSPA and ENB, which the schematic lacks, and that alone holds back most of the RF from the feed. The IMD3 at 4 dBm output also moved little under other slips in the driver and the bias (schematic trials at tt, the model's two-tone on the table of each run): the IDRV source at a quarter, -34.1 dBc; at half, -38.3; the driver replica at twice its width, -37.4; the IREF sink at half, -35.9; the replica feed at a tenth, -40.2; the cascode string's upper resistor at a tenth, -43.7. The planted fault is now the IREF sink at a quarter of its width, which leaves the DAC short of the target at code 31, so the stage idles near 3.4 mA: -25.9 dBc on the schematic and -25.9 dBc on the extracted core (`signoff sim` of `model` at tt on a patched copy).
 
 ## CI time with the model bench
-The first clean CI run with the `model` bench took 42 minutes 52 s (commit d1b96a5, with a transistor two-tone run and the trim on the model sharing the machine). Its faults check alone took 790 s after the rows, because the planted model fault reruns one `model` run of about 11 minutes, which ran its trim search, 15 sweep steps and the quiescent currents in one ngspice run. The sweep now runs as three ngspice runs of five steps at once, each from its own trim search, beside the quiescent run: at tt the ngspice runs of one `model` run took 297 s, against about 630 s before (extracted, `signoff sim`, wall time with other jobs on the machine), and its figures moved by under 0.02 dB (imd3_dbc -40.00 against -39.98 dBc). Read step by step, though, the first step of the second and third parts, taken straight from RF off, read 0.019 and 0.028 dB less gain and 0.2% and 0.45% less VDDPA current than in one run, because the bias had not settled from so large a step; every other step agreed within 0.003 dB. A later part now first holds the level before it for one unmeasured step. The next clean CI run took 35 minutes 8 s with the faults check at 375 s (commit 82732f2), still over the 30 minutes that CI aims at.
+The first clean CI run with the `model` bench took 42 minutes 52 s (commit d1b96a5, with a transistor two-tone run and the trim on the model sharing the machine). Its faults check alone took 790 s after the rows, because the planted model fault reruns one `model` run of about 11 minutes, which ran its trim search, 15 sweep steps and the quiescent currents in one ngspice run. The sweep now runs as three ngspice runs of five steps at once, each from its own trim search, beside the quiescent run: at tt the ngspice runs of one `model` run took 297 s, against about 630 s before (extracted, `signoff sim`, wall time with other jobs on the machine), and its figures moved by under 0.02 dB (imd3_dbc -40.00 against -39.98 dBc). Read step by step, though, the first step of the second and third parts, taken straight from RF off, read 0.019 and 0.028 dB less gain and 0.2% and 0.45% less VDDPA current than in one run, because the bias had not settled from so large a step; every other step agreed within 0.003 dB. A later part now first holds the level before it for one unmeasured step, and every step then agreed with the single run within 0.004 dB of gain and 0.2% of VDDPA current (tt, extracted, clean CI run at 09a9305), which also took 35 minutes 28 s. The next clean CI run took 35 minutes 8 s with the faults check at 375 s (commit 82732f2), still over the 30 minutes that CI aims at.
