@@ -148,3 +148,9 @@ The first planted fault for the model drew the replica bypass at a tenth of its 
 
 ## CI time with the model bench
 The first clean CI run with the `model` bench took 42 minutes 52 s (commit d1b96a5, with a transistor two-tone run and the trim on the model sharing the machine). Its faults check alone took 790 s after the rows, because the planted model fault reruns one `model` run of about 11 minutes, which ran its trim search, 15 sweep steps and the quiescent currents in one ngspice run. The sweep now runs as three ngspice runs of five steps at once, each from its own trim search, beside the quiescent run: at tt the ngspice runs of one `model` run took 297 s, against about 630 s before (extracted, `signoff sim`, wall time with other jobs on the machine), and its figures moved by under 0.02 dB (imd3_dbc -40.00 against -39.98 dBc). Read step by step, though, the first step of the second and third parts, taken straight from RF off, read 0.019 and 0.028 dB less gain and 0.2% and 0.45% less VDDPA current than in one run, because the bias had not settled from so large a step; every other step agreed within 0.003 dB. A later part now first holds the level before it for one unmeasured step, and every step then agreed with the single run within 0.004 dB of gain and 0.2% of VDDPA current (tt, extracted, clean CI run at 09a9305), which also took 35 minutes 28 s. The next clean CI run took 35 minutes 8 s with the faults check at 375 s (commit 82732f2), still over the 30 minutes that CI aims at.
+
+## Two-tone run stopped at its trim search
+The first `make two_tone` run stopped before its transient with "no such vector as 'i(vvddpa)'", because `bench/two_tone.spice` saved only the RF nodes and the trim search reads the VDDPA supply current. The failed record was committed as `runs/two_tone.md` at c842aea. The deck now saves both supply currents, and the second run read an IMD3 of -38.09 dBc at tt, with the window 0.5 us earlier within 0.001 dB.
+
+## Model tables unreadable in Debian's Icarus Verilog
+With Debian's Icarus Verilog 12 the testbench stopped at start with "$fgets's first argument must be a reg", because Icarus 12 reads a line only into a vector, not into a string (Icarus 13 takes both). The model now reads every table line into a 512-character vector and turns it into a string, and stops on a longer line. The model's tests pass with Icarus 12 and Verilator 5.032 from Debian, as with Icarus 13 and Verilator 5.046.
