@@ -19,7 +19,12 @@ Rload rfout 0 50
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 
-.options klu method=gear
+* Trapezoidal integration at 30 points a cycle
+* At 50 ps, Gear's rule read the output 0.12 dB low; at 36 ps the trapezoidal
+* rule reads it within 0.003 dB of a run at 13.5 ps (tt, extracted).
+.param time_step=36p
+.csparam run_time_step={time_step}
+.options klu method=trap
 
 .control
 set num_threads=1
@@ -57,25 +62,29 @@ alterparam ramp=50n
 alterparam enable_at=0.1u
 alterparam rf_on=1
 reset
-tran 50p 2.1u
+tran $&run_time_step 1.5u 0 $&run_time_step
 let supply_current = -i(vvdd) - i(vvddpa)
 
-* Output power over the last 0.2 us
+* Output power over the last 20 cycles
 let omega = 2*pi*915e6
+let window = 20/915e6
+let window_start = 1.5u - window
 let out_c1 = v(rfout)*cos(omega*time)
 let out_s1 = v(rfout)*sin(omega*time)
-meas tran out_c1_integral integ out_c1 from=1.9u to=2.1u
-meas tran out_s1_integral integ out_s1 from=1.9u to=2.1u
-let amplitude = 2/0.2u*sqrt(out_c1_integral^2 + out_s1_integral^2)
+meas tran out_c1_integral integ out_c1 from=$&window_start to=1.5u
+meas tran out_s1_integral integ out_s1 from=$&window_start to=1.5u
+let amplitude = 2/window*sqrt(out_c1_integral^2 + out_s1_integral^2)
 let pout_dbm = 10*log10(0.5*amplitude^2/50) + 30
-meas tran enabled_current avg supply_current from=1.9u to=2.1u
+meas tran enabled_current avg supply_current from=$&window_start to=1.5u
 let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
 
 * Same window 0.5 us earlier, to show that the output had settled
-meas tran early_c1_integral integ out_c1 from=1.4u to=1.6u
-meas tran early_s1_integral integ out_s1 from=1.4u to=1.6u
-let early_amplitude = 2/0.2u*sqrt(early_c1_integral^2 + early_s1_integral^2)
+let early_start = window_start - 0.5u
+let early_end = 1.0u
+meas tran early_c1_integral integ out_c1 from=$&early_start to=$&early_end
+meas tran early_s1_integral integ out_s1 from=$&early_start to=$&early_end
+let early_amplitude = 2/window*sqrt(early_c1_integral^2 + early_s1_integral^2)
 let pout_early_dbm = 10*log10(0.5*early_amplitude^2/50) + 30
 print pout_early_dbm
 
@@ -85,7 +94,7 @@ print pout_early_dbm
 let window = 10/915e6
 let window_start = 0.1u
 let outside_until = 0.1u
-while window_start + window <= 2.1u
+while window_start + window <= 1.5u
   let window_end = window_start + window
   meas tran window_c1 integ out_c1 from=$&window_start to=$&window_end
   meas tran window_s1 integ out_s1 from=$&window_start to=$&window_end

@@ -3,15 +3,18 @@
 .include pa_fixture.spice
 
 * Power steps
-* Available power rises from -19 dBm to 0 dBm, the largest input that the
-* datasheet rates, in 1 dB steps of 0.2 us. The slowest bias node that a
-* step moves, the output gate, settles with 36 ns, so a step lasts more than
-* five of them. The last 10 cycles of each step are measured. Each rise takes
+* Available power steps from -19 dBm to 0 dBm, the largest input that the
+* datasheet rates, 3 dB a step above the small-signal level. rf_measure.py
+* interpolates between steps with a monotone cubic. Each step lasts 0.2 us
+* and its last 10 cycles are measured, so the window starts more than five
+* time constants (36 ns, the output gate) after the step. Each rise takes
 * 5 ns, because a sudden step in amplitude stalls the time step at full drive.
-.param step_time=0.2u first_dbm=-19 steps=20
+.param step_time=0.2u rise=5n time_step=27p
 .param rf_on={1 - trimming}
-.csparam sweep_step_time={step_time} sweep_steps={steps}
-Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, ({first_dbm} + min({steps - 1}, floor(time/{step_time}) - 1 + min(1, (time - {step_time}*floor(time/{step_time}))/5n)))/10))*sin(5.749114556e9*time)
+.csparam sweep_step_time={step_time} sweep_steps=7 sweep_time_step={time_step}
+Vlevel level 0 pwl(0 -19 {step_time} -19 {step_time + rise} -15 {2*step_time} -15 {2*step_time + rise} -12 {3*step_time} -12 {3*step_time + rise} -9 {4*step_time} -9 {4*step_time + rise} -6 {5*step_time} -6 {5*step_time + rise} -3 {6*step_time} -3 {6*step_time + rise} 0 {7*step_time} 0)
+Rlevel level 0 1meg
+Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, v(level)/10))*sin(5.749114556e9*time)
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
@@ -20,8 +23,11 @@ Rload rfout 0 50
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 
-* Gear integration keeps the hard-driven steps from stalling the time step
-.options klu method=gear
+* Trapezoidal integration
+* Gear's numerical damping read the output 0.05 dB low and the second
+* harmonic 6 dB high at this step; the trapezoidal rule moves each by under
+* 0.01 dB and 0.4 dB when the step is halved.
+.options klu method=trap
 
 .control
 set num_threads=1
@@ -29,7 +35,7 @@ set num_threads=1
 
 * Sweep at 40 points a cycle
 let sweep_stop = sweep_steps*sweep_step_time
-tran 27p $&sweep_stop 0 27p
+tran $&sweep_time_step $&sweep_stop 0 $&sweep_time_step
 
 * Products for the fundamental and second harmonic
 let omega = 2*pi*915e6

@@ -81,38 +81,99 @@ def unwrap_degrees(phases):
     return unwrapped
 
 
-def interpolate(low, high, fraction):
-    return low + fraction * (high - low)
+class Curve:
+    """Monotone cubic (Fritsch-Carlson) through the points, so it neither overshoots nor rings between steps."""
+
+    def __init__(self, x, y):
+        if len(x) != len(y) or len(x) < 2:
+            raise SweepError(f"a curve needs two or more points of x and y, got {len(x)} and {len(y)}")
+        if any(right <= left for left, right in zip(x, x[1:])):
+            raise SweepError("a curve's x must rise strictly")
+        self.x, self.y = list(x), list(y)
+        self.slopes = self._slopes()
+
+    def _slopes(self):
+        x, y = self.x, self.y
+        widths = [right - left for left, right in zip(x, x[1:])]
+        secants = [(y[index + 1] - y[index]) / width for index, width in enumerate(widths)]
+        if len(secants) == 1:
+            return secants * 2
+        slopes = [0.0] * len(x)
+        for index in range(1, len(x) - 1):
+            left, right = secants[index - 1], secants[index]
+            if left * right > 0:
+                before = 2 * widths[index] + widths[index - 1]
+                after = widths[index] + 2 * widths[index - 1]
+                slopes[index] = (before + after) / (before / left + after / right)
+        slopes[0] = self._end_slope(widths[0], widths[1], secants[0], secants[1])
+        slopes[-1] = self._end_slope(widths[-1], widths[-2], secants[-1], secants[-2])
+        return slopes
+
+    @staticmethod
+    def _end_slope(width, next_width, secant, next_secant):
+        slope = ((2 * width + next_width) * secant - width * next_secant) / (width + next_width)
+        if slope * secant <= 0:
+            return 0.0
+        if secant * next_secant <= 0 and abs(slope) > abs(3 * secant):
+            return 3 * secant
+        return slope
+
+    def _on(self, index, point):
+        width = self.x[index + 1] - self.x[index]
+        share = (point - self.x[index]) / width
+        return ((2 * share ** 3 - 3 * share ** 2 + 1) * self.y[index]
+                + (share ** 3 - 2 * share ** 2 + share) * width * self.slopes[index]
+                + (-2 * share ** 3 + 3 * share ** 2) * self.y[index + 1]
+                + (share ** 3 - share ** 2) * width * self.slopes[index + 1])
+
+    def value(self, point):
+        if not self.x[0] <= point <= self.x[-1]:
+            raise SweepError(f"{point:g} lies outside the curve, {self.x[0]:g} to {self.x[-1]:g}")
+        for index in range(len(self.x) - 1):
+            if point <= self.x[index + 1]:
+                return self._on(index, point)
+        return self.y[-1]
+
+    def first_reaching(self, target, falling):
+        """The least x at which the curve first reaches the target from its start; None if it never does."""
+        def reached(value):
+            return value <= target if falling else value >= target
+        if reached(self.y[0]):
+            return self.x[0]
+        for index in range(len(self.x) - 1):
+            if reached(self.y[index + 1]):
+                # The cubic is monotone between two points, so bisection finds its one crossing.
+                low, high = self.x[index], self.x[index + 1]
+                for _ in range(60):
+                    middle = (low + high) / 2
+                    if reached(self._on(index, middle)):
+                        high = middle
+                    else:
+                        low = middle
+                return high
+        return None
 
 
-def compression_point(gain):
-    """(index, fraction) of the first 1 dB compression, between steps index-1 and index; None if never reached."""
-    target = gain[0] - COMPRESSION_DB
-    for index in range(1, len(gain)):
-        if gain[index] <= target:
-            fraction = (target - gain[index - 1]) / (gain[index] - gain[index - 1])
-            return index, fraction
-    return None
+def compression_input(pin, gain):
+    """Input power of the first 1 dB compression from the first step's gain; None if never reached."""
+    if len(pin) < 2:
+        return None
+    point = Curve(pin, gain).first_reaching(gain[0] - COMPRESSION_DB, falling=True)
+    return None if point == pin[0] else point
 
 
-def reference_point(pout):
-    """(index, fraction) where pout first reaches the reference power; a string saying why if it doesn't."""
+def reference_input(pin, pout):
+    """Input power where pout first reaches the reference power; a string saying why if it doesn't."""
     if pout[0] > POUT_REFERENCE_DBM:
         return f"the sweep starts above {POUT_REFERENCE_DBM:g} dBm output ({pout[0]:g} dBm), so nothing brackets it"
-    if pout[0] == POUT_REFERENCE_DBM:
-        return 0, 0.0
-    for index in range(1, len(pout)):
-        if pout[index] >= POUT_REFERENCE_DBM:
-            fraction = (POUT_REFERENCE_DBM - pout[index - 1]) / (pout[index] - pout[index - 1])
-            return index, fraction
-    return f"the output never reaches {POUT_REFERENCE_DBM:g} dBm (largest {max(pout):g} dBm)"
+    point = Curve(pin, pout).first_reaching(POUT_REFERENCE_DBM, falling=False)
+    if point is None:
+        return f"the output never reaches {POUT_REFERENCE_DBM:g} dBm (largest {max(pout):g} dBm)"
+    return point
 
 
-def at_point(values, point):
-    index, fraction = point
-    if index == 0:
-        return values[0]
-    return interpolate(values[index - 1], values[index], fraction)
+def at_input(pin, values, point):
+    return Curve(pin, values).value(point)
 
 
 def measure(steps):
@@ -127,7 +188,7 @@ def measure(steps):
     figures["gain_ss_db"] = gain[0]
 
     # Compression and AM/PM
-    compression = compression_point(gain)
+    compression = compression_input(pin, gain)
     if compression is None:
         figures["p1db_dbm"] = math.nan
         figures["ampm_deg"] = math.nan
@@ -135,22 +196,23 @@ def measure(steps):
                      f"of {COMPRESSION_DB:g} dB, up to {pin[-1]:g} dBm input)")
         notes.append("ampm_deg is nan: it runs up to P1dB, which the sweep did not reach")
     else:
-        index, fraction = compression
-        figures["p1db_dbm"] = at_point(pout, compression)
-        deviations = [value - phase[0] for value in phase[:index]] + [at_point(phase, compression) - phase[0]]
+        figures["p1db_dbm"] = at_input(pin, pout, compression)
+        deviations = [value - phase[0] for power_in, value in zip(pin, phase) if power_in < compression]
+        deviations.append(at_input(pin, phase, compression) - phase[0])
         figures["ampm_deg"] = max(abs(deviation) for deviation in deviations)
 
     # PAE and H2 at the reference output
-    reference = reference_point(pout)
+    reference = reference_input(pin, pout)
     if isinstance(reference, str):
         figures["pae_pct"] = math.nan
         figures["h2_dbc"] = math.nan
         notes.append(f"pae_pct is nan: {reference}")
         notes.append(f"h2_dbc is nan: {reference}")
     else:
-        pae = [100.0 * (10 ** (step["pout_dbm"] / 10) - 10 ** (step["pin_dbm"] / 10)) / step["pdc_mw"] for step in steps]
-        figures["pae_pct"] = at_point(pae, reference)
-        figures["h2_dbc"] = at_point([step["h2_dbc"] for step in steps], reference)
+        output_mw = 10 ** (at_input(pin, pout, reference) / 10)
+        supply_mw = at_input(pin, [step["pdc_mw"] for step in steps], reference)
+        figures["pae_pct"] = 100.0 * (output_mw - 10 ** (reference / 10)) / supply_mw
+        figures["h2_dbc"] = at_input(pin, [step["h2_dbc"] for step in steps], reference)
 
     # Stress and largest output
     figures["lv_vmax_v"] = max(step["lv_vmax_v"] for step in steps)

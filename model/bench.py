@@ -45,16 +45,16 @@ def transistor_figures(steps, vdd, vddpa):
     pout = [step["pout_dbm"] for step in steps]
     gain = [power_out - power_in for power_in, power_out in zip(pin, pout)]
     figures = {"transistor_gain_ss_db": gain[0]}
-    compression = rf_measure.compression_point(gain)
+    compression = rf_measure.compression_input(pin, gain)
     if compression is None:
         raise BenchError(f"the transistors did not compress by 1 dB up to {pin[-1]:g} dBm input")
-    figures["transistor_p1db_dbm"] = rf_measure.at_point(pout, compression)
-    reference = rf_measure.reference_point(pout)
+    figures["transistor_p1db_dbm"] = rf_measure.at_input(pin, pout, compression)
+    reference = rf_measure.reference_input(pin, pout)
     if isinstance(reference, str):
         raise BenchError(f"no transistor PAE: {reference}")
-    pae = [100.0 * (10 ** (step["pout_dbm"] / 10) - 10 ** (step["pin_dbm"] / 10))
-           / (vdd * step["vdd_ma"] + vddpa * step["vddpa_ma"]) for step in steps]
-    figures["transistor_pae_pct"] = rf_measure.at_point(pae, reference)
+    supply_mw = rf_measure.at_input(pin, [vdd * step["vdd_ma"] + vddpa * step["vddpa_ma"] for step in steps], reference)
+    output_mw = 10 ** (rf_measure.at_input(pin, pout, reference) / 10)
+    figures["transistor_pae_pct"] = 100.0 * (output_mw - 10 ** (reference / 10)) / supply_mw
     return figures
 
 
@@ -83,21 +83,13 @@ def under_signoff():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     progress(f"{corner}: trim search, power sweep and quiescent currents at {temp:g} C, vdd {vdd:g} V, vddpa {vddpa:g} V")
     start = time.monotonic()
-    decks = {f"sweep{index}": (folder / f"sweep{index}", levels)
-             for index, levels in enumerate(transistors.SWEEP_PARTS, start=1)}
-    decks["quiescent"] = (folder / "quiescent", None)
+    decks = {"sweep": (folder / "sweep", transistors.LEVELS_DBM), "quiescent": (folder / "quiescent", None)}
     transistors.run_all(header, os.environ["SIGNOFF_NETLIST"], decks, trim_transistors.environment(folder))
     progress(f"the transistor runs took {time.monotonic() - start:.0f} s, {len(decks)} at once")
 
     # Tables
-    codes = {trim_code(decks[name][0] / "model_trim.txt") for name in decks if name != "quiescent"}
-    if len(codes) != 1:
-        raise BenchError(f"the sweep parts' trim searches set different codes: {sorted(codes)}")
-    code = codes.pop()
-    steps = []
-    for index, levels in enumerate(transistors.SWEEP_PARTS, start=1):
-        steps += tables.read_sweep(folder / f"sweep{index}" / "model_sweep.txt", levels)
-    tables.check_rising(steps, "the joined sweep")
+    code = trim_code(folder / "sweep" / "model_trim.txt")
+    steps = tables.read_sweep(folder / "sweep" / "model_sweep.txt")
     iq_rows = tables.read_iq(folder / "quiescent" / "model_iq.txt")
     table_folder = tables.write(folder / "tables", steps, iq_rows, vddpa, vdd, code, f"the transistors at {corner}")
     progress(f"tables written to {table_folder}, trim code {code}")

@@ -14,17 +14,9 @@ FREQUENCY = 915e6
 CODES = range(32)
 
 # Available input power of each sweep step, dBm
-# Dense where the gain bends (P1dB falls at -10 to -5 dBm of input over the
-# corners) and sparse in the small-signal range below -16 dBm.
-LEVELS_DBM = (-30, -26, -22, -19, -16, -14, -12, -10, -8.5, -7, -5.5, -4, -2.5, -1, 0)
-
-# The sweep runs as three ngspice runs at once, each from its own trim search,
-# so that a corner's tables take about half the time.
-SWEEP_PARTS = (LEVELS_DBM[:5], LEVELS_DBM[5:10], LEVELS_DBM[10:])
-# A later part first holds the level before it for one step, unmeasured, so
-# that each measured step follows the same 2 dB or smaller step as in one run.
-# Straight from RF off, its first step read 0.03 dB low and its VDDPA current
-# 0.45% low at tt (extracted), because the bias had not settled.
+# From small signal up to the rated 0 dBm, 3 dB a step where the gain bends
+# (P1dB falls at -10 to -5 dBm of input over the corners).
+LEVELS_DBM = (-30, -20, -15, -12, -9, -6, -3, 0)
 OFF_DBM = -100
 
 # Each step lasts more than five time constants of the output gate bias (36 ns)
@@ -32,9 +24,15 @@ STEP_TIME = 0.2e-6
 RISE_TIME = 5e-9
 MEASURED_CYCLES = 10
 
-# Quiescent readings: the last window against the one before
-IQ_STOP = 1.5e-6
-IQ_WINDOW = 0.2e-6
+# The tables need the fundamental alone, which the trapezoidal rule resolves
+# at 36 ps: halving the step moved the output by under 0.003 dB (tt, extracted).
+TIME_STEP = 36e-12
+
+# Quiescent readings
+# The code pins step through every code in one run, as a tester sets them on a
+# powered part; each code's last window is read against the one before.
+CODE_TIME = 0.3e-6
+IQ_WINDOW = 0.05e-6
 IQ_SETTLE_TOLERANCE = 0.01
 
 SWEEP_COLUMNS = ("pin_dbm", "pout_dbm", "vin_re", "vin_im", "gate_re", "gate_im", "out_re", "out_im",
@@ -55,33 +53,46 @@ def power_points(levels):
     return points
 
 
-def fixture_text():
+def code_pins(supply="{supply}"):
+    """The fixture's five trim sources, stepping through every code for CODE_TIME each with 1 ns edges."""
+    lines = []
+    for bit in range(5):
+        points = []
+        for code in CODES:
+            level = f"{supply}" if code >> bit & 1 else "0"
+            start = code * CODE_TIME
+            points.append(f"{start + 1e-9 if code else 0:.6g} {level}")
+            points.append(f"{(code + 1) * CODE_TIME:.6g} {level}")
+        lines.append(f"Vtrim{bit} trim{bit}_source 0 pwl({' '.join(points)})")
+    return lines
+
+
+def fixture_text(stepped_codes=False):
     """The benches' fixture without its include of the cells, which the sign-off netlist replaces."""
     lines = FIXTURE.read_text().splitlines()
     kept = [line for line in lines if not re.match(r"(?i)^\s*\.include\s+pa_netlist\.spice", line)]
     if len(kept) != len(lines) - 1:
         raise TableError(f"{FIXTURE} no longer includes pa_netlist.spice once")
+    if stepped_codes:
+        sources = [index for index, line in enumerate(kept) if re.match(r"(?i)^Vtrim[0-4]\s", line)]
+        if len(sources) != 5:
+            raise TableError(f"{FIXTURE} has {len(sources)} trim sources, not five")
+        for index, line in zip(sources, code_pins()):
+            kept[index] = line
     return "\n".join(kept[1:])
-
-
-def lead_in(levels):
-    """The level held before a sweep part, or none for the first part."""
-    index = LEVELS_DBM.index(levels[0])
-    return (LEVELS_DBM[index - 1],) if index > 0 else ()
 
 
 def deck_text(header, netlist, root=None, levels=None):
     """The trim search and a power sweep at the levels given, or else the quiescent currents at every code."""
     root = Path(root or ROOT)
     sweep = levels is not None
-    skipped = lead_in(tuple(levels)) if sweep else ()
-    levels = skipped + tuple(levels) if sweep else (OFF_DBM,)
+    levels = tuple(levels) if sweep else (OFF_DBM,)
     pwl = ", ".join(f"{time:.6g}, {level:g}" for time, level in power_points(levels))
     stop = len(levels) * STEP_TIME
     omega = 2 * math.pi * FREQUENCY
     lines = ["* Model tables", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{root / path}"' for path in trim_transistors.PARENTS]
-    lines += ["", fixture_text(), ""]
+    lines += ["", fixture_text(stepped_codes=not sweep), ""]
     lines += [
         "* Power steps",
         "* rf_off takes the signal away for the quiescent readings, as trimming does",
@@ -94,8 +105,8 @@ def deck_text(header, netlist, root=None, levels=None):
         ".save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)",
         ".save v(xapplication.xamplifier.gate)",
         "",
-        "* Gear integration keeps the hard-driven steps from stalling the time step",
-        ".options klu method=gear",
+        "* Trapezoidal integration, which has no numerical damping of the carrier",
+        ".options klu method=trap",
         "",
         ".control",
         "set num_threads=1",
@@ -104,8 +115,8 @@ def deck_text(header, netlist, root=None, levels=None):
         f'.include "{root / "bench" / "trim_search.spice"}"',
         'echo "code $trim_word" > model_trim.txt',
         "",
-        "* Sweep at 40 points a cycle",
-        f"tran 27p {stop:.6g} 0 27p",
+        "* Sweep at 30 points a cycle",
+        f"tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}",
         "",
         "* Products for the fundamental",
         f"let omega = {omega:.10g}",
@@ -124,7 +135,7 @@ def deck_text(header, netlist, root=None, levels=None):
         "",
         "* One line a step",
         f'echo "# {" ".join(SWEEP_COLUMNS)}" > model_sweep.txt',
-        f"let step = {len(skipped)}",
+        "let step = 0",
         f"while step < {len(levels)}",
         f"  let window_end = (step + 1)*{STEP_TIME:g}",
         f"  let window_start = window_end - {MEASURED_CYCLES}*period",
@@ -161,29 +172,27 @@ def deck_text(header, netlist, root=None, levels=None):
     ]
     quiescent_lines = [
         "* Quiescent currents at every code, RF off, at the corner",
-        "* Each reading starts from the operating point, as in the production trim.",
         f'echo "# {" ".join(IQ_COLUMNS)}" > model_iq.txt',
         "alterparam rf_off=1",
-        f"foreach code {' '.join(str(code) for code in CODES)}",
-        "  alterparam code=$code",
-        "  reset",
-        f"  tran 2n {IQ_STOP:g}",
-        "  let vdd_current = -i(vvdd)",
-        "  let vddpa_current = -i(vvddpa)",
-        f"  meas tran vddpa_last avg vddpa_current from={IQ_STOP - IQ_WINDOW:g} to={IQ_STOP:g}",
-        f"  meas tran vdd_last avg vdd_current from={IQ_STOP - IQ_WINDOW:g} to={IQ_STOP:g}",
-        f"  meas tran vddpa_before avg vddpa_current from={IQ_STOP - 2 * IQ_WINDOW:g} to={IQ_STOP - IQ_WINDOW:g}",
-        f"  meas tran vdd_before avg vdd_current from={IQ_STOP - 2 * IQ_WINDOW:g} to={IQ_STOP - IQ_WINDOW:g}",
-        "  let vddpa_ma = 1000*vddpa_last",
-        "  let vdd_ma = 1000*vdd_last",
-        "  let vddpa_before_ma = 1000*vddpa_before",
-        "  let vdd_before_ma = 1000*vdd_before",
-        '  echo "$code $&vddpa_ma $&vdd_ma $&vddpa_before_ma $&vdd_before_ma" >> model_iq.txt',
-        "end",
-        "rusage time",
-        ".endc",
-        ".end",
+        "reset",
+        f"tran 2n {len(CODES) * CODE_TIME:g}",
+        "let vdd_current = -i(vvdd)",
+        "let vddpa_current = -i(vvddpa)",
     ]
+    for code in CODES:
+        end = (code + 1) * CODE_TIME
+        quiescent_lines += [
+            f"meas tran vddpa_last avg vddpa_current from={end - IQ_WINDOW:g} to={end:g}",
+            f"meas tran vdd_last avg vdd_current from={end - IQ_WINDOW:g} to={end:g}",
+            f"meas tran vddpa_before avg vddpa_current from={end - 2 * IQ_WINDOW:g} to={end - IQ_WINDOW:g}",
+            f"meas tran vdd_before avg vdd_current from={end - 2 * IQ_WINDOW:g} to={end - IQ_WINDOW:g}",
+            "let vddpa_ma = 1000*vddpa_last",
+            "let vdd_ma = 1000*vdd_last",
+            "let vddpa_before_ma = 1000*vddpa_before",
+            "let vdd_before_ma = 1000*vdd_before",
+            f'echo "{code} $&vddpa_ma $&vdd_ma $&vddpa_before_ma $&vdd_before_ma" >> model_iq.txt',
+        ]
+    quiescent_lines += ["rusage time", ".endc", ".end"]
     ending = ["rusage time", ".endc", ".end"]
     return "\n".join(lines + (sweep_lines + ending if sweep else quiescent_lines)) + "\n"
 

@@ -1,6 +1,8 @@
 """Model bench tests"""
 
+import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -10,8 +12,18 @@ from model import bench, simulators, tables, transistors
 CASES = Path(__file__).parent / "cases"
 
 
+def case_levels():
+    specification = importlib.util.spec_from_file_location("make_model_bench_cases", CASES / "make_model_bench_cases.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module.LEVELS
+
+
+LEVELS = case_levels()
+
+
 def known_sweep():
-    return tables.read_sweep(CASES / "model_sweep_known.txt")
+    return tables.read_sweep(CASES / "model_sweep_known.txt", LEVELS)
 
 
 # sweep and quiescent files
@@ -19,7 +31,7 @@ def known_sweep():
 def test_sweep_reads_every_step():
     steps = known_sweep()
     assert len(steps) == 15
-    assert steps[0]["pin_dbm"] == -30 and steps[-1]["pout_dbm"] == pytest.approx(15.0)
+    assert steps[0]["pin_dbm"] == -30 and steps[-1]["pout_dbm"] == pytest.approx(14.0)
 
 
 @pytest.mark.parametrize("name, message", [("short", "14 sweep steps, expected 15"), ("falling", "rise strictly"),
@@ -27,7 +39,7 @@ def test_sweep_reads_every_step():
 def test_bad_sweep_fails(name, message):
     print(f"sweep case {name}")
     with pytest.raises(tables.TableError, match=message):
-        tables.read_sweep(CASES / f"model_sweep_{name}.txt")
+        tables.read_sweep(CASES / f"model_sweep_{name}.txt", LEVELS)
 
 
 def test_quiescent_table_reads_every_code():
@@ -62,7 +74,7 @@ def test_block_rows_of_known_sweep():
     assert 20 * math.log10(first_stage[1] * 3) == pytest.approx(20.0)
     # The stage's phase is +200 degrees, past the wrap, on every row
     assert [row[2] for row in stage] == pytest.approx([-160.0] * 15)
-    assert stage[-1][3] == pytest.approx(30.0)
+    assert stage[-1][3] == pytest.approx(32.0)
 
 
 def test_block_rows_unwrap_a_phase_that_crosses_180():
@@ -96,8 +108,8 @@ def test_tables_are_written(tmp_path):
 def test_transistor_figures_of_known_sweep():
     figures = bench.transistor_figures(known_sweep(), 2.0, 2.0)
     assert figures["transistor_gain_ss_db"] == pytest.approx(20.0)
-    assert figures["transistor_p1db_dbm"] == pytest.approx(11.0)
-    assert figures["transistor_pae_pct"] == pytest.approx(100 * (10 - 0.1) / 50)
+    assert figures["transistor_p1db_dbm"] == pytest.approx(9.0)
+    assert figures["transistor_pae_pct"] == pytest.approx(100 * (10 - 10 ** -0.8) / 58)
 
 
 def test_transistor_figures_need_compression():
@@ -193,16 +205,31 @@ def test_simulators_print_different_figures():
 
 # sweep decks
 
-def test_sweep_parts_cover_every_level_once():
-    assert sum(transistors.SWEEP_PARTS, ()) == transistors.LEVELS_DBM
+def test_sweep_deck_steps_through_every_level_once():
+    deck = transistors.deck_text("header", "netlist", levels=transistors.LEVELS_DBM)
+    source = next(line for line in deck.splitlines() if line.startswith("Bsource rf_source"))
+    points = [float(value) for value in re.search(r"pwl\(time, ([^)]*)\)", source)[1].split(",")]
+    held = [points[index + 1] for index in range(2, len(points), 4)]
+    assert points[:2] == [0.0, transistors.OFF_DBM]
+    assert held == list(transistors.LEVELS_DBM)
+    assert "let step = 0" in deck
+    assert f"while step < {len(transistors.LEVELS_DBM)}" in deck
 
 
-@pytest.mark.parametrize("part, held", [(0, ()), (1, (-16,)), (2, (-7,))])
-def test_later_parts_hold_the_level_before_them(part, held):
-    levels = transistors.SWEEP_PARTS[part]
-    deck = transistors.deck_text("header", "netlist", levels=levels)
-    assert transistors.lead_in(levels) == held
-    assert f"let step = {len(held)}" in deck
-    assert f"while step < {len(held) + len(levels)}" in deck
-    first = (held + levels)[0]
-    assert f"pwl(time, 0, {transistors.OFF_DBM}, 5e-09, {first:g}, " in deck
+def pin_level(line, time):
+    """Level of a PWL source line at a time between its points."""
+    values = re.search(r"pwl\(([^)]*)\)", line)[1].split()
+    points = list(zip(map(float, values[0::2]), values[1::2]))
+    return [level for start, level in points if start <= time][-1]
+
+
+@pytest.mark.parametrize("code", [0, 5, 16, 26, 31])
+def test_quiescent_deck_sets_each_code_in_turn(code):
+    deck = transistors.deck_text("header", "netlist")
+    sources = [line for line in deck.splitlines() if re.match(r"Vtrim[0-4] ", line)]
+    assert len(sources) == 5
+    middle = (code + 0.5) * transistors.CODE_TIME
+    bits = [pin_level(line, middle) != "0" for line in sources]
+    assert sum(bit << index for index, bit in enumerate(bits)) == code
+    end = (code + 1) * transistors.CODE_TIME
+    assert f"meas tran vddpa_last avg vddpa_current from={end - transistors.IQ_WINDOW:g} to={end:g}" in deck

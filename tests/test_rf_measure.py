@@ -94,18 +94,66 @@ def test_limiter():
     assert close(figures["pout_max_dbm"], 14.9784, 1e-3)
 
 
+def test_limiter_coarse():
+    """Steps of 3 dB, as the bench takes them above small signal."""
+    figures, known = measure("limiter_coarse"), limiter_answers()
+    assert close(figures["gain_ss_db"], known["gain_ss_db"], 1e-4)
+    assert close(figures["p1db_dbm"], known["p1db_dbm"], 0.05)
+
+
+# Monotone cubic between steps
+def curve_module():
+    specification = importlib.util.spec_from_file_location("rf_measure", SCRIPT)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def test_curve_straight_line():
+    curve = curve_module().Curve([0.0, 1.0, 2.0, 3.0], [1.0, 3.0, 5.0, 7.0])
+    assert close(curve.value(1.25), 3.5, 1e-12)
+    assert close(curve.first_reaching(6.0, falling=False), 2.5, 1e-12)
+    assert curve.first_reaching(8.0, falling=False) is None
+
+
+def test_curve_closer_than_straight_lines():
+    """x squared: a straight line between 2 and 3 gives 6.5 at 2.5, the cubic 6.25 within 0.05."""
+    curve = curve_module().Curve([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [0.0, 1.0, 4.0, 9.0, 16.0, 25.0])
+    assert close(curve.value(2.5), 6.25, 0.05)
+
+
+def test_curve_does_not_overshoot():
+    curve = curve_module().Curve([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [0.0, 0.0, 0.0, 1.0, 1.0, 1.0])
+    values = [curve.value(index / 100) for index in range(501)]
+    assert min(values) >= 0.0 and max(values) <= 1.0
+
+
+@pytest.mark.parametrize("x, y", [([0.0, 1.0, 1.0], [0.0, 1.0, 2.0]), ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0]), ([0.0], [1.0]),
+                                  ([0.0, 1.0], [1.0])], ids=["repeated", "falling", "one_point", "lengths"])
+def test_curve_refuses_bad_points(x, y):
+    module = curve_module()
+    with pytest.raises(module.SweepError):
+        module.Curve(x, y)
+
+
+def test_curve_refuses_outside():
+    module = curve_module()
+    with pytest.raises(module.SweepError, match="outside"):
+        module.Curve([0.0, 1.0, 2.0], [0.0, 1.0, 2.0]).value(2.5)
+
+
 # PAE and H2 at 10 dBm
 def test_pae_on_step():
     figures = measure("pae_on_step")
     assert close(figures["pae_pct"], 100 * (10 - 10 ** 0.4) / 36, 1e-3)
     assert close(figures["h2_dbc"], -48.0, 1e-3)
     assert close(figures["gain_ss_db"], 6.0, 1e-6)
-    assert close(figures["p1db_dbm"], 11.5 + 0.625 * 0.2, 1e-4)
+    assert close(figures["p1db_dbm"], 6 + 2 / 3 + 5.0, 1e-4)
 
 
 def test_pae_between():
     figures = measure("pae_between")
-    assert close(figures["pae_pct"], 20.0, 1e-3)
+    assert close(figures["pae_pct"], 100 * (10 - 10 ** 0.4) / 41, 1e-3)
     assert close(figures["h2_dbc"], -40.0, 1e-3)
     assert close(figures["pout_max_dbm"], 13.5, 1e-6)
 
@@ -115,8 +163,8 @@ def test_low_power():
     figures = figures_of(done)
     assert math.isnan(figures["pae_pct"]) and math.isnan(figures["h2_dbc"])
     assert "never reaches 10 dBm" in done.stdout
-    assert close(figures["p1db_dbm"], 6.6 + 0.3 * 6 / 7, 1e-4)
-    assert close(figures["pout_max_dbm"], 7.2, 1e-6)
+    assert close(figures["p1db_dbm"], -5 + 3 / 7 + 11.0, 1e-4)
+    assert close(figures["pout_max_dbm"], 6.9, 1e-6)
 
 
 def test_starts_above():
@@ -146,7 +194,7 @@ def test_edge_compression():
 def test_expansion():
     figures = measure("expansion")
     assert close(figures["gain_ss_db"], 18.0, 1e-6)
-    assert close(figures["p1db_dbm"], 11.5 - 0.3 * 0.5 / 1.3, 1e-4)
+    assert close(figures["p1db_dbm"], -5.5 + 17.0, 1e-4)
     assert close(figures["pout_max_dbm"], 11.5, 1e-6)
 
 

@@ -20,27 +20,31 @@ def text_of(title, header, rows):
     return "\n".join(lines) + "\n"
 
 
+# Levels of the known sweep, 1.5 to 4 dB apart, apart from the bench's own
+LEVELS = (-30, -26, -22, -19, -16, -14, -12, -10, -8.5, -7, -5.5, -4, -2.5, -1, 0)
+
+
 def gain_of(pin):
-    """20 dB up to -10 dBm of input, then 0.5 dB less for each dB more."""
-    return 20.0 if pin <= -10 else 20.0 - 0.5 * (pin + 10)
+    """20 dB up to -12 dBm of input, then 0.5 dB less for each dB more."""
+    return 20.0 if pin <= -12 else 20.0 - 0.5 * (pin + 12)
 
 
 def sweep_rows():
-    """A sweep whose P1dB (11 dBm) and PAE at 10 dBm (19.8%) follow by hand.
+    """A sweep whose P1dB (9 dBm, on the step at -10 dBm) and PAE at 10 dBm (17.1%) follow by hand.
 
     The input wave is 1 V peak at 10 dBm, the driver has a gain of 3 at -90
     degrees and the output stage the rest at +200 degrees, so the output
     stage's phase wraps past 180 degrees.
     """
     rows = []
-    for pin in transistors.LEVELS_DBM:
+    for pin in LEVELS:
         amplitude = math.sqrt(100 * 10 ** ((pin - 30) / 10))
         pout = pin + gain_of(pin)
         vin = amplitude * cmath.exp(1j * math.radians(10))
         gate = 3 * vin * cmath.exp(-1j * math.radians(90))
         out = math.sqrt(100 * 10 ** ((pout - 30) / 10)) * gate / abs(gate) * cmath.exp(1j * math.radians(200))
         vdd_ma = 5.0
-        vddpa_ma = 20.0 if pin <= -10 else 20.0 + (pin + 10)
+        vddpa_ma = 20.0 if pin <= -12 else 20.0 + (pin + 12)
         rows.append((pin, pout, vin.real, vin.imag, gate.real, gate.imag, out.real, out.imag, vdd_ma, vddpa_ma))
     return rows
 
@@ -54,7 +58,7 @@ def main():
     folder = Path(__file__).parent
     sweep = sweep_rows()
     cases = {
-        "model_sweep_known.txt": ("known P1dB of 11 dBm and PAE of 19.8% at 10 dBm", SWEEP_HEADER, sweep),
+        "model_sweep_known.txt": ("known P1dB of 9 dBm and PAE of 17.1% at 10 dBm", SWEEP_HEADER, sweep),
         "model_sweep_short.txt": ("one step missing", SWEEP_HEADER, sweep[:-1]),
         "model_sweep_falling.txt": ("input power falls between two steps", SWEEP_HEADER,
                                     sweep[:5] + [sweep[6], sweep[5]] + sweep[7:]),

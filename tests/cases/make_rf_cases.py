@@ -28,11 +28,11 @@ def from_gains(pins, gains, deviations, phase_start, pdcs, h2s, lvs):
             for pin, gain, deviation, pdc, h2, lv in zip(pins, gains, deviations, pdcs, h2s, lvs, strict=True)]
 
 
-def limiter():
+def limiter(step=1):
     """Rapp soft limiter in power: pout = G pin / (1 + (G pin / Psat)^p)^(1/p)."""
     gain_db, saturation_dbm, smoothness, ampm_per_psat = 20.0, 15.0, 2.0, 6.0
     rows = []
-    for pin in range(-30, 6):
+    for pin in range(-30, 6, step):
         linear = milliwatts(pin + gain_db)
         pout = 10 * math.log10(linear / (1 + (linear / milliwatts(saturation_dbm)) ** smoothness) ** (1 / smoothness))
         # AM/PM in proportion to output power; the phase wraps past +180
@@ -41,40 +41,38 @@ def limiter():
         h2 = -60.0 + 1.5 * (pout + 10.0)
         lv = 0.4 + 0.02 * milliwatts(pout)
         rows.append((pin, pout, phase, pdc, h2, lv))
-    return text_of("Rapp soft limiter, G 20 dB, Psat 15 dBm, p 2, phase 177.5 + 6 deg x Pout/Psat", rows)
+    return text_of(f"Rapp soft limiter, G 20 dB, Psat 15 dBm, p 2, phase 177.5 + 6 deg x Pout/Psat, steps of {step} dB", rows)
 
 
 def pae_on_step():
     """6 dB gain, pout exactly 10 dBm at pin 4 dBm, pdc 36 mW there."""
     pins = [float(pin) for pin in range(-4, 9)]
-    gains = [6.0] * 10 + [5.5, 4.7, 4.0]
+    gains = [6.0] * 10 + [5.4, 4.8, 4.2]
     pdcs = [20.0 + 2.0 * index for index in range(13)]
     h2s = [-60.0 + 1.5 * index for index in range(13)]
     lvs = [0.3 + 0.05 * index for index in range(13)]
     rows = from_gains(pins, gains, [0.0] * 13, 45.0, pdcs, h2s, lvs)
-    return text_of("6 dB gain, pout 10 dBm on the step at pin 4 dBm with pdc 36 mW and h2 -48 dBc", rows)
+    return text_of("6 dB gain, pout 10 dBm on the step at pin 4 dBm with pdc 36 mW and h2 -48 dBc, "
+                   "gain falling 0.6 dB a step from pin 5 dBm", rows)
 
 
 def pae_between():
-    """6 dB gain, pout 9.5 and 10.5 dBm bracket 10 dBm; PAE 18 and 22 %, h2 -41.5 and -38.5 dBc there."""
+    """6 dB gain, pout 9.5 and 10.5 dBm bracket 10 dBm; pdc and h2 straight in pin, 41 mW and -40 dBc at 10 dBm."""
     pins = [pin + 0.5 for pin in range(-5, 8)]
     gains = [6.0] * 13
-    pdcs = [40.0] * 13
-    h2s = [-70.0] * 8 + [-41.5, -38.5] + [-20.0] * 3
-    for index, pae in ((8, 18.0), (9, 22.0)):
-        pout = pins[index] + gains[index]
-        pdcs[index] = 100.0 * (milliwatts(pout) - milliwatts(pins[index])) / pae
+    pdcs = [40.0 + 2.0 * (index - 8) for index in range(13)]
+    h2s = [-41.5 + 3.0 * (index - 8) for index in range(13)]
     lvs = [0.5] * 13
     rows = from_gains(pins, gains, [0.0] * 13, -90.0, pdcs, h2s, lvs)
-    return text_of("6 dB gain, PAE 18 % at 9.5 dBm and 22 % at 10.5 dBm output, h2 -41.5 and -38.5 dBc", rows)
+    return text_of("6 dB gain, pout 9.5 and 10.5 dBm bracket 10 dBm, pdc 41 mW and h2 -40 dBc there", rows)
 
 
 def low_power():
     """Compresses below 10 dBm output and never reaches it."""
     pins = [float(pin) for pin in range(-20, -2)]
-    gains = [12.0] * 15 + [11.6, 10.9, 10.2]
+    gains = [12.0] * 15 + [11.3, 10.6, 9.9]
     rows = from_gains(pins, gains, [0.0] * 18, 10.0, [25.0] * 18, [-50.0] * 18, [0.8] * 18)
-    return text_of("12 dB gain, P1dB between pout 6.6 and 6.9 dBm, largest pout 7.2 dBm", rows)
+    return text_of("12 dB gain falling 0.7 dB a step, P1dB between pout 6.3 and 6.6 dBm, largest pout 6.9 dBm", rows)
 
 
 def starts_above():
@@ -101,14 +99,14 @@ def edge_compression():
 
 def expansion():
     pins = [float(pin) for pin in range(-12, -3)]
-    gains = [18.0, 18.0, 18.1, 18.3, 18.6, 18.4, 17.5, 16.2, 15.0]
+    gains = [18.0, 18.0, 18.1, 18.3, 18.6, 18.5, 17.5, 16.5, 15.5]
     rows = from_gains(pins, gains, [0.0] * 9, 0.0, [50.0] * 9, [-45.0] * 9, [1.0] * 9)
     return text_of("class AB gain expansion to 18.6 dB from 18 dB, then compression", rows)
 
 
 def first_crossing():
     pins = [float(pin) for pin in range(-10, -2)]
-    gains = [16.0, 16.0, 15.8, 15.2, 14.8, 15.3, 14.0, 13.0]
+    gains = [16.0, 16.0, 15.6, 15.2, 14.8, 14.4, 15.3, 13.0]
     rows = from_gains(pins, gains, [0.0] * 8, 0.0, [50.0] * 8, [-45.0] * 8, [1.0] * 8)
     return text_of("gain crosses the 1 dB line, recovers above it and crosses again", rows)
 
@@ -124,7 +122,7 @@ def ampm_positive():
 
 def ampm_negative():
     pins = [float(pin) for pin in range(-8, 5)]
-    gains = [14.0] * 6 + [13.9, 13.7, 13.5, 13.4, 12.9, 12.0, 11.5]
+    gains = [14.0] * 6 + [14.0, 13.95, 13.9, 13.4, 12.9, 12.4, 11.5]
     deviations = [0.0, -0.5, -1.4, 1.9, -1.0, -3.1, -2.0, -0.3, 0.6, -1.2, 2.0, -30.0, 40.0]
     lvs = [1.05 + 0.04 * index for index in range(12)] + [1.62]
     rows = from_gains(pins, gains, deviations, -178.0, [70.0] * 13, [-45.0] * 13, lvs)
@@ -153,7 +151,7 @@ def garbled():
 def cases():
     """{file name: text} of every case."""
     made = {
-        "limiter": limiter(), "pae_on_step": pae_on_step(), "pae_between": pae_between(), "low_power": low_power(),
+        "limiter": limiter(), "limiter_coarse": limiter(step=3), "pae_on_step": pae_on_step(), "pae_between": pae_between(), "low_power": low_power(),
         "starts_above": starts_above(), "no_compression": no_compression(), "edge_compression": edge_compression(),
         "expansion": expansion(), "first_crossing": first_crossing(), "ampm_positive": ampm_positive(),
         "ampm_negative": ampm_negative(), **garbled(),
