@@ -109,7 +109,7 @@ let turn_on_us = 1e6*(outside_until - 0.1u)
 print turn_on_us
 
 * CPU time of the whole run, for the record
-rusage time
+rusage all
 .endc
 
 .end

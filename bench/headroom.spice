@@ -102,6 +102,9 @@ end
 
 let feed_headroom_min_v = $feed_min
 print feed_headroom_min_v
+
+* CPU time of the whole run, for the record
+rusage all
 .endc
 
 .end

@@ -20,6 +20,9 @@ meas tran vddpa_current avg i(vvddpa) from=1.5u to=2u
 let power_mw = 1000*supply_power_mean
 let iq_ma = -1000*vddpa_current
 print power_mw iq_ma
+
+* CPU time of the whole run, for the record
+rusage all
 .endc
 
 .end

@@ -140,7 +140,7 @@ echo "hv_gate_vmax_v = $&hv_gate_high"
 echo "hv_drain_vmax_v = $&hv_drain_high"
 
 * CPU time of the whole run, for the record
-rusage time
+rusage all
 .endc
 
 .end

@@ -32,6 +32,9 @@ let s21_wide_db = db(s_2_1)
 set wr_singlescale
 set wr_vecnames
 wrdata sp_sweep.txt s11_wide_db s21_wide_db k
+
+* CPU time of the whole run, for the record
+rusage all
 .endc
 
 .end

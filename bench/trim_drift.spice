@@ -82,6 +82,9 @@ let held_drain_gap_v = held_stack_drain_v - held_replica_drain_v
 print trim_iref_ua held_iref_ua trim_replica_ua held_replica_ua trim_stack_ma held_stack_ma
 print trim_replica_drain_v held_replica_drain_v trim_stack_drain_v held_stack_drain_v trim_dac_v held_dac_v
 print iref_drift_pct dac_drift_pct stack_drift_pct total_drift_pct trim_drain_gap_v held_drain_gap_v
+
+* CPU time of the whole run, for the record
+rusage all
 .endc
 
 .end

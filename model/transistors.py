@@ -31,7 +31,7 @@ TIME_STEP = 36e-12
 # Quiescent readings
 # The code pins step through every code in one run, as a tester sets them on a
 # powered part; each code's last window is read against the one before.
-CODE_TIME = 0.3e-6
+CODE_TIME = 0.2e-6
 IQ_WINDOW = 0.05e-6
 IQ_SETTLE_TOLERANCE = 0.01
 
@@ -192,8 +192,8 @@ def deck_text(header, netlist, root=None, levels=None):
             "let vdd_before_ma = 1000*vdd_before",
             f'echo "{code} $&vddpa_ma $&vdd_ma $&vddpa_before_ma $&vdd_before_ma" >> model_iq.txt',
         ]
-    quiescent_lines += ["rusage time", ".endc", ".end"]
-    ending = ["rusage time", ".endc", ".end"]
+    quiescent_lines += ["rusage all", ".endc", ".end"]
+    ending = ["rusage all", ".endc", ".end"]
     return "\n".join(lines + (sweep_lines + ending if sweep else quiescent_lines)) + "\n"
 
 

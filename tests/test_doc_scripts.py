@@ -1,0 +1,98 @@
+"""Budget table and run comparison tests"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    specification = importlib.util.spec_from_file_location(name, ROOT / "doc" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+budget = load("budget_table")
+values = load("compare_values")
+
+
+def write_log(path, seconds, points=None):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["Circuit: * run", "Total analysis time (seconds) = 1.5", "Transient timepoints = 300"]
+    lines += [f"Total analysis time (seconds) = {seconds}"]
+    if points is not None:
+        lines.append(f"Transient timepoints = {points}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# budget table
+
+def test_deck_run_is_priced_from_its_last_figures(tmp_path):
+    write_log(tmp_path / "spec" / "rf" / "tt" / "run.log", 100.0, 20000)
+    write_log(tmp_path / "spec" / "rf" / "ss_hot" / "run.log", 300.0, 40000)
+    text = budget.table(tmp_path)
+    assert "| rf | 2 | 30,000 | 200 s | 6.7 ms | 6.7 min |" in text
+    assert "| all | 2 |" in text
+
+
+def test_command_run_adds_its_logs(tmp_path):
+    write_log(tmp_path / "spec" / "model" / "tt" / "sweep" / "sweep.log", 200.0, 40000)
+    write_log(tmp_path / "spec" / "model" / "tt" / "quiescent" / "quiescent.log", 40.0, 3200)
+    (tmp_path / "spec" / "model" / "tt" / "icarus" / "run.log").parent.mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "tt" / "icarus" / "run.log").write_text("no ngspice here\n")
+    seconds, points = budget.run_cost(tmp_path / "spec" / "model" / "tt")
+    assert seconds == pytest.approx(240.0) and points == 43200
+
+
+def test_run_without_analysis_time_fails(tmp_path):
+    (tmp_path / "spec" / "sp" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "sp" / "tt" / "run.log").write_text("Circuit: * run\n")
+    with pytest.raises(budget.BudgetError, match="analysis time"):
+        budget.table(tmp_path)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="not a folder"):
+        budget.table(tmp_path / "absent")
+
+
+# run comparison
+
+def write_values(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},dB,schematic\n"
+                                                            for row, where, value in rows))
+    return path
+
+
+@pytest.mark.parametrize("before, after, within", [(15.30, 15.36, False), (15.36, 15.30, False), (15.30, 15.34, True)],
+                         ids=["rose_past", "fell_past", "inside"])
+def test_output_power_tolerance_both_ways(tmp_path, before, after, within):
+    found = values.compare(values.read_values(write_values(tmp_path / "a.csv", [("p1db", "tt", before)])),
+                           values.read_values(write_values(tmp_path / "b.csv", [("p1db", "tt", after)])))
+    assert found == [("p1db", "tt", before, after, pytest.approx(after - before), 0.05, within)]
+
+
+def test_row_in_one_run_only(tmp_path):
+    found = values.compare(values.read_values(write_values(tmp_path / "a.csv", [("h2", "tt", -26.5)])),
+                           values.read_values(write_values(tmp_path / "b.csv", [("pae", "tt", 24.7)])))
+    assert [(row, math.isnan(old), math.isnan(new)) for row, _, old, new, *_ in found] == [
+        ("h2", False, True), ("pae", True, False)]
+
+
+@pytest.mark.parametrize("text, message", [("row,where,value\np1db,tt,abc\n", "not a number"),
+                                           ("name,value\np1db,1\n", "no row, where and value"),
+                                           ("row,where,value\np1db,tt,1\np1db,tt,2\n", "twice")],
+                         ids=["garbled", "columns", "repeated"])
+def test_bad_values_fail(tmp_path, text, message):
+    (tmp_path / "bad.csv").write_text(text)
+    with pytest.raises(values.CompareError, match=message):
+        values.read_values(tmp_path / "bad.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(values.CompareError, match="can't read"):
+        values.read_values(tmp_path / "absent.csv")
