@@ -12,13 +12,20 @@
 .param step_time=0.2u rise=5n time_step=27p
 .param rf_on={1 - trimming}
 .csparam sweep_step_time={step_time} sweep_steps=7 sweep_time_step={time_step}
-Vlevel level 0 pwl(0 -19 {step_time} -19 {step_time + rise} -15 {2*step_time} -15 {2*step_time + rise} -12 {3*step_time} -12 {3*step_time + rise} -9 {4*step_time} -9 {4*step_time + rise} -6 {5*step_time} -6 {5*step_time + rise} -3 {6*step_time} -3 {6*step_time + rise} 0 {7*step_time} 0)
+
+* Held level
+* With holding, the source stays at hold_dbm, for the second harmonic's own
+* run at the 10 dBm output point.
+.param holding=0 hold_dbm=-19 h2_time_step=13.5p h2_time=0.2u
+.csparam h2_step={h2_time_step} h2_stop={h2_time}
+.func held(level) {holding ? hold_dbm : level}
+Vlevel level 0 pwl(0 {held(-19)} {step_time} {held(-19)} {step_time + rise} {held(-15)} {2*step_time} {held(-15)} {2*step_time + rise} {held(-12)} {3*step_time} {held(-12)} {3*step_time + rise} {held(-9)} {4*step_time} {held(-9)} {4*step_time + rise} {held(-6)} {5*step_time} {held(-6)} {5*step_time + rise} {held(-3)} {6*step_time} {held(-3)} {6*step_time + rise} {held(0)} {7*step_time} {held(0)})
 Rlevel level 0 1meg
 Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, v(level)/10))*sin(5.749114556e9*time)
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
-.save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
+.save v(level) v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
@@ -61,6 +68,8 @@ let driver_gs = v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad
 
 * One line a step
 echo "# pin_dbm pout_dbm phase_deg pdc_mw h2_dbc lv_vmax_v" > rf_sweep.txt
+let sweep_level = vector(sweep_steps)
+let sweep_pout = vector(sweep_steps)
 let step = 0
 while step < sweep_steps
   let window_end = (step + 1)*sweep_step_time
@@ -84,6 +93,7 @@ while step < sweep_steps
   meas tran driver_gd_max min driver_dg from=$&window_start to=$&window_end
   meas tran driver_gs_max max driver_gs from=$&window_start to=$&window_end
   meas tran driver_gs_min min driver_gs from=$&window_start to=$&window_end
+  meas tran level_dbm find v(level) at=$&window_end
 
   * Fourier coefficients over 10 cycles
   let scale = 2/(10*period)
@@ -109,6 +119,8 @@ while step < sweep_steps
   end
 
   echo "$&pin_dbm $&pout_dbm $&phase_deg $&pdc_mw $&h2_dbc $&lv_vmax" >> rf_sweep.txt
+  let sweep_level[$&step] = level_dbm
+  let sweep_pout[$&step] = pout_dbm
   let step = step + 1
 end
 
@@ -138,6 +150,56 @@ foreach pair hv_output_db hv_driver_ds
 end
 echo "hv_gate_vmax_v = $&hv_gate_high"
 echo "hv_drain_vmax_v = $&hv_drain_high"
+
+* Available power for 10 dBm output, between the two steps that bracket it
+let hold_level = 1000
+let step = 1
+while step < sweep_steps
+  let before = step - 1
+  if hold_level > 999 & sweep_pout[$&step] >= 10 & sweep_pout[$&before] < 10
+    let hold_level = sweep_level[$&before] + (10 - sweep_pout[$&before])*(sweep_level[$&step] - sweep_level[$&before])/(sweep_pout[$&step] - sweep_pout[$&before])
+  end
+  let step = step + 1
+end
+
+* Second harmonic at 10 dBm output
+* Its own run from the operating point at the held level, at half the sweep's
+* step, because the trapezoidal rule still moved it by 0.4 dB from 27 ps to
+* 13.5 ps. The window starts 0.19 us in, after five time constants of the
+* output gate; the window 20 cycles earlier is printed beside it.
+if hold_level > 999
+  echo "Error: the sweep never brackets 10 dBm output, so there is no level for the second harmonic"
+else
+  echo "h2_available_dbm = $&hold_level"
+  alterparam holding=1
+  alterparam hold_dbm=$&hold_level
+  reset
+  tran $&h2_step $&h2_stop 0 $&h2_step
+  let omega = 2*pi*915e6
+  let period = 1/915e6
+  let out_c1 = v(rfout)*cos(omega*time)
+  let out_s1 = v(rfout)*sin(omega*time)
+  let out_c2 = v(rfout)*cos(2*omega*time)
+  let out_s2 = v(rfout)*sin(2*omega*time)
+  let window_end = h2_stop
+  let window_start = window_end - 10*period
+  meas tran c1_integral integ out_c1 from=$&window_start to=$&window_end
+  meas tran s1_integral integ out_s1 from=$&window_start to=$&window_end
+  meas tran c2_integral integ out_c2 from=$&window_start to=$&window_end
+  meas tran s2_integral integ out_s2 from=$&window_start to=$&window_end
+  let h2_dbc = 20*log10(sqrt(c2_integral^2 + s2_integral^2)/sqrt(c1_integral^2 + s1_integral^2))
+  let h2_output_dbm = 10*log10(0.5*(2/(10*period))^2*(c1_integral^2 + s1_integral^2)/50) + 30
+  let window_end = h2_stop - 20*period
+  let window_start = window_end - 10*period
+  meas tran early_c1_integral integ out_c1 from=$&window_start to=$&window_end
+  meas tran early_s1_integral integ out_s1 from=$&window_start to=$&window_end
+  meas tran early_c2_integral integ out_c2 from=$&window_start to=$&window_end
+  meas tran early_s2_integral integ out_s2 from=$&window_start to=$&window_end
+  let h2_early_dbc = 20*log10(sqrt(early_c2_integral^2 + early_s2_integral^2)/sqrt(early_c1_integral^2 + early_s1_integral^2))
+  echo "h2_output_dbm = $&h2_output_dbm"
+  echo "h2_early_dbc = $&h2_early_dbc"
+  echo "h2_dbc = $&h2_dbc"
+end
 
 * CPU time of the whole run, for the record
 rusage all

@@ -205,14 +205,14 @@ def measure(steps):
     reference = reference_input(pin, pout)
     if isinstance(reference, str):
         figures["pae_pct"] = math.nan
-        figures["h2_dbc"] = math.nan
+        figures["h2_sweep_dbc"] = math.nan
         notes.append(f"pae_pct is nan: {reference}")
-        notes.append(f"h2_dbc is nan: {reference}")
+        notes.append(f"h2_sweep_dbc is nan: {reference}")
     else:
         output_mw = 10 ** (at_input(pin, pout, reference) / 10)
         supply_mw = at_input(pin, [step["pdc_mw"] for step in steps], reference)
         figures["pae_pct"] = 100.0 * (output_mw - 10 ** (reference / 10)) / supply_mw
-        figures["h2_dbc"] = at_input(pin, [step["h2_dbc"] for step in steps], reference)
+        figures["h2_sweep_dbc"] = at_input(pin, [step["h2_dbc"] for step in steps], reference)
 
     # Stress and largest output
     figures["lv_vmax_v"] = max(step["lv_vmax_v"] for step in steps)
@@ -233,7 +233,7 @@ def main(arguments):
     figures, notes = measure(steps)
     for text in notes:
         note(text)
-    for name in ("gain_ss_db", "p1db_dbm", "pae_pct", "h2_dbc", "ampm_deg", "lv_vmax_v", "pout_max_dbm"):
+    for name in ("gain_ss_db", "p1db_dbm", "pae_pct", "h2_sweep_dbc", "ampm_deg", "lv_vmax_v", "pout_max_dbm"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 
