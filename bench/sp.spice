@@ -10,6 +10,11 @@ Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 .include trim_search.spice
 
+* Operating point to 0.01%
+* At the default 0.1% the iteration may stop 0.5 mV from the settled bias,
+* which moved the gain by 0.02 dB at ff_cold.
+option reltol=1e-4
+
 * Band figures
 sp lin 27 902meg 928meg
 let gain_db = db(s_2_1)

@@ -154,3 +154,6 @@ The first `make two_tone` run stopped before its transient with "no such vector 
 
 ## Model tables unreadable in Debian's Icarus Verilog
 With Debian's Icarus Verilog 12 the testbench stopped at start with "$fgets's first argument must be a reg", because Icarus 12 reads a line only into a vector, not into a string (Icarus 13 takes both). The model now reads every table line into a 512-character vector and turns it into a string, and stops on a longer line. The model's tests pass with Icarus 12 and Verilator 5.032 from Debian, as with Icarus 13 and Verilator 5.046.
+
+## Operating point by transient fallback
+signoff noted that the operating point of the `rf` bench converged only by ngspice's transient fallback. Copies of the `idle` and `rf` decks that run only the three operating points of the trim search and the held code (`signoff sim` decks, extracted and schematic, at the four corners) showed that Newton's iteration from all nodes at zero converged at no corner: the matrix went singular and the node voltages to NaN. gmin stepping carried every operating point, and on the held code at ss_cold it stopped near 3.7e-7 S (extracted in `rf`, schematic in `idle`), and source stepping failed too. With 2.6 Mohm from every node to ground (ngspice's `rshunt`, about that gmin) the flat reference held a second state, flat_ngate at 0.54 V instead of 0.87 V, because its kick load passes about 0.2 uA and lifts the kick gate only 0.07 V above the core's gate; with 10 Mohm that state was gone. The circuit itself has one bias state, and the fallback reached it (within 1 uV of the schematic's gmin stepping), except for a floating metal piece of the extracted core that the transient left at 0.2 V instead of 0 V. The fixture now gives `.nodeset` hints at the settled bias of tt, in volts from VSS or from VDD, or at the unpowered or disabled state when the supplies or EN start low. Every operating point then converges by direct iteration, at the four corners, the five crossings and ff at 85 C, on both netlists, and still does with every hint 10% higher; 10% lower, the held code at ss_cold falls back to gmin stepping, which completes. The operating point matches the end of a 1.5 us transient with RF off, started from it or from a supply ramp, within 0.5 mV at VCASO, VCASD, the output gate, IREF and IDRV. `idle`, `headroom` and `sp` read as before at the four corners; `sp` now takes its operating point at a reltol of 1e-4, because the direct iteration had stopped 0.5 mV short of the bias at ff_cold and moved the gain by 0.02 dB. The `rf` and `function` benches were not run in full; a copy of `rf` with a 20 ns sweep converged directly at every corner, and the two operating points of `function` (supplies at zero, then EN low) read as before within 1 uV.
