@@ -67,7 +67,7 @@ Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
 | imd3_tt | at most -30 dBc | -40 |  |  |  | yes | model, tables from extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. The circuits have not changed since the schematic comparison of the previous README (commit 9f06319), which is not repeated here. `lv_disabled` reads higher on the extracted core than on the schematic; its cause was not looked into, and it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. The circuits have not changed since the schematic comparison of the previous README (commit 9f06319), which is not repeated here. `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
 ## Envelope model
 

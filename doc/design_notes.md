@@ -157,3 +157,6 @@ With Debian's Icarus Verilog 12 the testbench stopped at start with "$fgets's fi
 
 ## Operating point by transient fallback
 signoff noted that the operating point of the `rf` bench converged only by ngspice's transient fallback. Copies of the `idle` and `rf` decks that run only the three operating points of the trim search and the held code (`signoff sim` decks, extracted and schematic, at the four corners) showed that Newton's iteration from all nodes at zero converged at no corner: the matrix went singular and the node voltages to NaN. gmin stepping carried every operating point, and on the held code at ss_cold it stopped near 3.7e-7 S (extracted in `rf`, schematic in `idle`), and source stepping failed too. With 2.6 Mohm from every node to ground (ngspice's `rshunt`, about that gmin) the flat reference held a second state, flat_ngate at 0.54 V instead of 0.87 V, because its kick load passes about 0.2 uA and lifts the kick gate only 0.07 V above the core's gate; with 10 Mohm that state was gone. The circuit itself has one bias state, and the fallback reached it (within 1 uV of the schematic's gmin stepping), except for a floating metal piece of the extracted core that the transient left at 0.2 V instead of 0 V. The fixture now gives `.nodeset` hints at the settled bias of tt, in volts from VSS or from VDD, or at the unpowered or disabled state when the supplies or EN start low. Every operating point then converges by direct iteration, at the four corners, the five crossings and ff at 85 C, on both netlists, and still does with every hint 10% higher; 10% lower, the held code at ss_cold falls back to gmin stepping, which completes. The operating point matches the end of a 1.5 us transient with RF off, started from it or from a supply ramp, within 0.5 mV at VCASO, VCASD, the output gate, IREF and IDRV. `idle`, `headroom` and `sp` read as before at the four corners; `sp` now takes its operating point at a reltol of 1e-4, because the direct iteration had stopped 0.5 mV short of the bias at ff_cold and moved the gain by 0.02 dB. The `rf` and `function` benches were not run in full; a copy of `rf` with a 20 ns sweep converged directly at every corner, and the two operating points of `function` (supplies at zero, then EN low) read as before within 1 uV.
+
+## lv drain rise with EN low on the extracted core
+`lv_disabled_max_v` read 0.182 V at ff_cold on the extracted core against 0.028 V on the schematic. The decks of `signoff sim signoff/ikastack.toml function --corner ff_cold`, extracted and with `--schematic`, were copied, cut after the first transient (the 2 us ramp to 2.2 V with EN low, RF off) and run with every node saved. The pair is the output lv device's drain to source: output_ds reads 0.182 V at 2.00 us, the end of the ramp, and output_dg 0.178 V at 2.14 us, once the output gate has reached VSS. Until VDD passes about 0.95 V, 0.87 us into the ramp, ENB is too low to hold the output gate, which follows the supply to 0.42 V and keeps MID at VSSPA. Then the gate falls, both output devices are off and MID floats. On the extracted core it follows the drain at 0.16 V per volt, through the 231 fF of wiring from DRAIN to MID (the ratio puts about 1.4 pF on MID in all), stands at 0.18 V when the ramp ends and then sinks by leakage (0.173 V at 3.5 us). On the schematic MID stays 18 to 25 mV below VSSPA, and the largest pair is the driver's drain to source at 0.028 V. With the DRAIN to MID capacitor taken out of a copy of the extracted netlist, output_ds read 0.026 V, as on the schematic. The rise grows with the part of the ramp after ENB takes hold, so it is largest at 2.2 V and cold, where leakage takes least back. Nothing needs mending: by the same ratio, a step of the whole 2.2 V on VDDPA with EN low would lift MID by about 0.35 V (an estimate, not run), far under the 1.5 V limit.
