@@ -42,8 +42,11 @@ def with_parameter(deck, name, value):
     return pattern.sub(lambda match: match[1] + value, deck)
 
 
-def base_run(bench, corner, folder):
+def base_run(bench, corner, folder, reuse=False):
     """The bench's own deck at the corner, written and run by signoff sim; its run folder."""
+    run = folder / "spec" / bench / corner
+    if reuse and (run / "run.log").is_file():
+        return run
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)], cwd=ROOT,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder.parent / f"{folder.name}.log").write_text(done.stdout)
@@ -74,10 +77,12 @@ def base_figures(bench, base):
     return figures_of(text), float(cpu[-1]) if cpu else float("nan"), 0.0
 
 
-def run_variant(bench, base, name, value, folder):
+def run_variant(bench, base, name, value, folder, reuse=False):
     """One copy of the base run with the parameter changed; its figures and CPU seconds."""
     if value == current_value((base / "run.sp").read_text(), name):
         return base_figures(bench, base)
+    if reuse and (folder / "run.log").is_file():
+        return base_figures(bench, folder)
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "*.txt"))
@@ -108,7 +113,7 @@ def table(bench, corner, name, values, results, figures):
              "|---" * (len(figures) + 2) + "|"]
     for value in values:
         found, cpu, _ = results[value]
-        cells = [f"{found[figure]:.4g}" if figure in found else "none" for figure in figures]
+        cells = [f"{found[figure]:.6g}" if figure in found else "none" for figure in figures]
         lines.append(f"| {value} | " + " | ".join(cells) + f" | {cpu:.0f} s |")
     return "\n".join(lines)
 
@@ -123,18 +128,27 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--record", help="markdown file to write")
     parser.add_argument("--title", default="")
+    parser.add_argument("--reuse", action="store_true", help="take the runs already in build/variants, run no new one")
     options = parser.parse_args(arguments)
     values = options.values.split(",")
     figures = options.figures.split(",")
     folder = ROOT / "build" / "variants" / f"{options.bench}_{options.corner}_{options.parameter}"
     folder.mkdir(parents=True, exist_ok=True)
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    stamp = folder / "commit.txt"
+    if options.reuse and stamp.is_file():
+        commit, dirty = stamp.read_text().split()[0], "dirty" in stamp.read_text()
+    else:
+        stamp.write_text(f"{commit}{' dirty' if dirty else ''}\n")
     progress(f"{options.bench} at {options.corner}: signoff sim writes the deck")
-    base = base_run(options.bench, options.corner, folder / "base")
+    base = base_run(options.bench, options.corner, folder / "base", options.reuse)
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = {value: pool.submit(run_variant, options.bench, base, options.parameter, value,
-                                      folder / f"{options.parameter}_{value}") for value in values}
+                                      folder / f"{options.parameter}_{value}", options.reuse) for value in values}
         for value, future in futures.items():
             try:
                 results[value] = future.result()
@@ -144,9 +158,6 @@ def main(arguments=None):
                 results[value] = ({}, float("nan"), 0.0)
                 progress(f"{options.parameter}={value}: failed: {error}")
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
     text = table(options.bench, options.corner, options.parameter, values, results, figures)
     print(text)
     if options.record:

@@ -160,3 +160,18 @@ signoff noted that the operating point of the `rf` bench converged only by ngspi
 
 ## lv drain rise with EN low on the extracted core
 `lv_disabled_max_v` read 0.182 V at ff_cold on the extracted core against 0.028 V on the schematic. The decks of `signoff sim signoff/ikastack.toml function --corner ff_cold`, extracted and with `--schematic`, were copied, cut after the first transient (the 2 us ramp to 2.2 V with EN low, RF off) and run with every node saved. The pair is the output lv device's drain to source: output_ds reads 0.182 V at 2.00 us, the end of the ramp, and output_dg 0.178 V at 2.14 us, once the output gate has reached VSS. Until VDD passes about 0.95 V, 0.87 us into the ramp, ENB is too low to hold the output gate, which follows the supply to 0.42 V and keeps MID at VSSPA. Then the gate falls, both output devices are off and MID floats. On the extracted core it follows the drain at 0.16 V per volt, through the 231 fF of wiring from DRAIN to MID (the ratio puts about 1.4 pF on MID in all), stands at 0.18 V when the ramp ends and then sinks by leakage (0.173 V at 3.5 us). On the schematic MID stays 18 to 25 mV below VSSPA, and the largest pair is the driver's drain to source at 0.028 V. With the DRAIN to MID capacitor taken out of a copy of the extracted netlist, output_ds read 0.026 V, as on the schematic. The rise grows with the part of the ramp after ENB takes hold, so it is largest at 2.2 V and cold, where leakage takes least back. Nothing needs mending: by the same ratio, a step of the whole 2.2 V on VDDPA with EN low would lift MID by about 0.35 V (an estimate, not run), far under the 1.5 V limit.
+
+## Output power and second harmonic under-resolved at 27 ps
+The `rf` sweep ran Gear's rule at 27 ps. Short runs from copies of its deck at ff_cold (extracted, one level held for 0.2 us, read over the last 10 cycles) gave, at 27, 13.5, 6.75 and 3.4 ps: at -13 dBm available, output 10.611, 10.662, 10.686 and 10.814 dBm and h2 -26.3, -31.9, -32.6 and -32.6 dBc; at 0 dBm, h2 -32.6, -36.5, -37.2 and -37.2 dBc. Halving the step moved the output by 0.05 dB and h2 by 5.6 dB, so neither held at 27 ps; the hv gate peak moved by 0.007 V and the lv peak by 0.002 V. Gear's rule damps the carrier and, more, the high-Q trap at the second harmonic. With the trapezoidal rule the same runs read 10.666, 10.672 and 10.694 dBm and -32.3, -32.7 and -32.6 dBc at 27, 13.5 and 6.75 ps, and the lv and hv peaks moved by under 0.004 V. The `rf`, `function` and `model` benches now use the trapezoidal rule; h2 is read in a run of its own at 13.5 ps. At 3.4 ps Gear's rule read the output 0.13 dB above 6.75 ps while the settling windows before it agreed, a drift of the rectified bias over the 59,000 points of the run that was not looked into further.
+
+## Function output read 0.12 dB low
+The `function` bench ran Gear's rule at 50 ps. At tt and -5 dBm available a held level read 15.239 dBm against 15.363 dBm with the trapezoidal rule at 27 ps and 13.5 ps (copies of the `rf` deck, extracted). The bench now runs the trapezoidal rule at 36 ps, where the output reads within 0.004 dB of 18 ps (`runs/time_step_function_tt.md`).
+
+## Trapezoidal rule too coarse at 45 and 54 ps
+At 45 and 54 ps the trapezoidal rule read the lv peak at 0 dBm and ff_cold as 1.466 and 1.432 V against 1.397 V at 27 ps, and h2 0.5 to 4 dB off, while the output moved by under 0.05 dB (copies of the `rf` deck, extracted). The sweep stays at 27 ps, and only the `function` and `model` runs, which read the fundamental alone, take 36 ps.
+
+## Power steps settle with about 40 ns
+Read in windows of 10 cycles, each 1 dB step of the first `rf` sweep reached its final output within 0.02 dB only after 120 to 150 ns, and its gain dipped by up to 0.28 dB right after the step (tt, extracted, 0.2 us steps). The dip decays with 35 to 47 ns, the output gate's bias pumping up with the drive. Shorter steps would read the output low, so the sweep keeps 0.2 us a step and takes fewer levels instead: 3 dB apart above the small-signal level, read between steps on a monotone cubic. On the 1 dB sweep, taking every third level moved P1dB by 0.01 dB and PAE by 0.04 points against the cubic through all 20 levels, where straight lines had moved them by 0.08 dB and 0.2 points.
+
+## Held level in the rf source
+ngspice refused `pwl(time, ...)` in the `rf` source with parameter expressions as its points, and a source expression of the form `{holding*hold_dbm} + {1 - holding}*v(level)` read a constant 1 dBm whatever the level. The level now comes from a PWL voltage source whose points are `{held(level)}`, a function that returns `hold_dbm` while `holding` is set.
