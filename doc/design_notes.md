@@ -171,7 +171,7 @@ The `function` bench ran Gear's rule at 50 ps. At tt and -5 dBm available a held
 At 45 and 54 ps the trapezoidal rule read the lv peak at 0 dBm and ff_cold as 1.466 and 1.432 V against 1.397 V at 27 ps, and h2 0.5 to 4 dB off, while the output moved by under 0.05 dB (copies of the `rf` deck, extracted). The sweep stays at 27 ps, and only the `function` and `model` runs, which read the fundamental alone, take 36 ps.
 
 ## Power steps settle with about 40 ns
-Read in windows of 10 cycles, each 1 dB step of the first `rf` sweep reached its final output within 0.02 dB only after 120 to 150 ns, and its gain dipped by up to 0.28 dB right after the step (tt, extracted, 0.2 us steps). The dip decays with 35 to 47 ns, the output gate's bias pumping up with the drive. Shorter steps would read the output low, so the sweep keeps 0.2 us a step and takes fewer levels instead: 3 dB apart above the small-signal level, read between steps on a monotone cubic. On the 1 dB sweep, taking every third level moved P1dB by 0.01 dB and PAE by 0.04 points against the cubic through all 20 levels, where straight lines had moved them by 0.08 dB and 0.2 points.
+Read in windows of 10 cycles, each 1 dB step of the first `rf` sweep reached its final output within 0.02 dB only after 120 to 150 ns, and its gain dipped by up to 0.28 dB right after the step (tt, extracted, 0.2 us steps). The dip decays with 35 to 47 ns, the output gate's bias pumping up with the drive. Shorter steps would read the output low, so the sweep keeps 0.2 us a step and takes fewer levels instead: 3 dB apart above the small-signal level, read between steps on a monotone cubic. On the 1 dB sweep (Gear's rule), the levels -19, -15, -12, -9, -6, -3 and 0 dBm alone moved P1dB by 0.010 dB and PAE by 0.005 points against the cubic through all 20 levels, where straight lines between levels 2 dB apart had moved them by 0.08 dB and 0.2 points.
 
 ## Held level in the rf source
 ngspice refused `pwl(time, ...)` in the `rf` source with parameter expressions as its points, and a source expression of the form `{holding*hold_dbm} + {1 - holding}*v(level)` read a constant 1 dBm whatever the level. The level now comes from a PWL voltage source whose points are `{held(level)}`, a function that returns `hold_dbm` while `holding` is set.
