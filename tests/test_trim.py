@@ -112,8 +112,9 @@ def test_current_from_settled_log():
 
 
 @pytest.mark.parametrize("name, message", [("unsettled", "not settled"), ("swapped_sign", "not a positive"),
-                                           ("cut_window", "covered"), ("missing", "iq_last printed 0"),
-                                           ("timestep", "ngspice"), ("garbled", "iq_last printed 0")])
+                                           ("cut_window", "covered"), ("long_run", "covered"),
+                                           ("missing", "iq_last printed 0"), ("timestep", "ngspice"),
+                                           ("garbled", "iq_last printed 0")])
 def test_current_from_bad_log(name, message):
     print(f"log {name}")
     with pytest.raises(transistors.SimulationError, match=message):
@@ -143,7 +144,8 @@ def test_deck_sets_code_bits():
     assert levels == ["0", "board_vdd", "board_vdd", "0", "board_vdd"]
     assert "Renable board_vdd en 1k" in deck
     assert deck.index('.include "header.spice"') < deck.index('.include "cells.spice"')
-    assert "from=1.3e-06 to=1.5e-06" in deck
+    assert "tran 2n 4e-07" in deck
+    assert "from=2e-07 to=4e-07" in deck and "from=0 to=2e-07" in deck
 
 
 def test_header_of_corner_has_its_models():
