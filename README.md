@@ -146,4 +146,4 @@ You run the unit tests alone with:
 | `tests/` | unit tests of the trim procedure, the model, the model bench and the rf and two-tone measurements, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
 | `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables' script and the layout picture with its script |
-| `runs/` | recorded runs outside CI: the settling checks, the crossings, the two-tone run and the trim on the model |
+| `runs/` | recorded runs outside CI: the settling checks, the crossings, the two-tone run, the trim on the model and the trim bench's cost |

@@ -21,7 +21,7 @@ The first `rf` sweep ran at about 370 timepoints a second, so a 5.6 us sweep at 
 With the cascode gates on a divider of VDD (VCASO at 0.82 VDD), a part trimmed at 27 C and 2.0 V read about 9% low at 1.8 V and 9% high at 2.2 V, because the output lv drain followed VCASO while the replica drain stayed near 0.58 V. A longer lv device did not help enough: L of 0.25 um still moved the current 4% for 0.1 V of drain. The cascode gates now come from an rppd string fed by a copy of the temperature-flat reference, over an hv diode at the cascode's quiescent density. After that change, the `trim` bench holds every corner and sample inside the 6% row.
 
 ## Trim readings had not settled
-The first trim readings ramped the supply in 2 us and read the current at 3 us. The bias network had not settled at the ss corners (2% in 0.2 us), and the reading was refused. Each reading now starts from the operating point, as a part that has been powered for a while, and reads the current from 1.3 to 1.5 us of the transient.
+The first trim readings ramped the supply in 2 us and read the current at 3 us. The bias network had not settled at the ss corners (2% in 0.2 us), and the reading was refused. Each reading now starts from the operating point, as a part that has been powered for a while, and read the current from 1.3 to 1.5 us of the transient (now from 0.2 to 0.4 us, see "Trim readings waited at the operating point").
 
 ## Start-up slowed by the string source
 The first cascode string source, a 400 um PMOS, hung its 5 pF gate on the flat reference's own PMOS gate. Its start-up current of about 0.5 uA then took microseconds to charge that node, and the `function` bench read 5.8 dBm at ss_hot 1.3 us after the enable edge. The string source now has its own PMOS diode, fed by an NMOS copy of the reference.
@@ -154,3 +154,6 @@ The first `make two_tone` run stopped before its transient with "no such vector 
 
 ## Model tables unreadable in Debian's Icarus Verilog
 With Debian's Icarus Verilog 12 the testbench stopped at start with "$fgets's first argument must be a reg", because Icarus 12 reads a line only into a vector, not into a string (Icarus 13 takes both). The model now reads every table line into a 512-character vector and turns it into a string, and stops on a longer line. The model's tests pass with Icarus 12 and Verilator 5.032 from Debian, as with Icarus 13 and Verilator 5.046.
+
+## Trim readings waited at the operating point
+The `trim` bench took 199 CPU-seconds at tt and 272 at ss_cold for ten samples (extracted, `signoff sim` of `trim`, `-j 2`), and about 70% of a reading's CPU time went into the time points of its 1.5 us transient (2.35 of 3.33 s at tt, code 8). A reading starts from the operating point, and a probe run at each corner (one sample, codes 0, 13 and 31, extracted) showed that the VDDPA current stays at its operating-point value: to the seven printed digits in eleven runs, and within 0.01% at ss_cold, code 0. The settle check's two 0.2 us windows now run from 0 to 0.2 and 0.2 to 0.4 us, with the same 1% tolerance. At tt and ss_cold every reading, code and figure stayed the same to the last printed digit, and the bench took 81 and 160 CPU-seconds (`runs/trim_cost.md`). All readings of a sample in one ngspice run were tried as well and dropped: a transient after `alter` without `reset` does not start from its own operating point (its initial solution split the current unevenly over the parallel ground wires, and the same code read 6.010 mA at 20 ns against 5.974 mA, ss_cold sample 7, extracted), and `reset` costs 0.5 CPU-seconds against 0.73 for a new ngspice run. What is left of a reading is the start of ngspice (about 0.7 s), the operating point and 200 time points; at ss_cold the operating point sometimes needs a transient operating point after gmin and source stepping fail, and such a reading takes about 10 to 13 s.
