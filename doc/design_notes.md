@@ -175,5 +175,6 @@ Read in windows of 10 cycles, each 1 dB step of the first `rf` sweep reached its
 
 ## Held level in the rf source
 ngspice refused `pwl(time, ...)` in the `rf` source with parameter expressions as its points, and a source expression of the form `{holding*hold_dbm} + {1 - holding}*v(level)` read a constant 1 dBm whatever the level. The level now comes from a PWL voltage source whose points are `{held(level)}`, a function that returns `hold_dbm` while `holding` is set.
+
 ## Trim readings waited at the operating point
 The `trim` bench took 199 CPU-seconds at tt and 272 at ss_cold for ten samples (extracted, `signoff sim` of `trim`, `-j 2`), and about 70% of a reading's CPU time went into the time points of its 1.5 us transient (2.35 of 3.33 s at tt, code 8). A reading starts from the operating point, and a probe run at each corner (one sample, codes 0, 13 and 31, extracted) showed that the VDDPA current stays at its operating-point value: to the seven printed digits in eleven runs, and within 0.01% at ss_cold, code 0. The settle check's two 0.2 us windows now run from 0 to 0.2 and 0.2 to 0.4 us, with the same 1% tolerance. At tt and ss_cold every reading, code and figure stayed the same to the last printed digit, and the bench took 81 and 160 CPU-seconds (`runs/trim_cost.md`). All readings of a sample in one ngspice run were tried as well and dropped: a transient after `alter` without `reset` does not start from its own operating point (its initial solution split the current unevenly over the parallel ground wires, and the same code read 6.010 mA at 20 ns against 5.974 mA, ss_cold sample 7, extracted), and `reset` costs 0.5 CPU-seconds against 0.73 for a new ngspice run. What is left of a reading is the start of ngspice (about 0.7 s), the operating point and 200 time points; at ss_cold the operating point sometimes needs a transient operating point after gmin and source stepping fail, and such a reading takes about 10 to 13 s.
