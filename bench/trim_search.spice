@@ -1,18 +1,21 @@
 * Trim search
 
 * Readings at codes 8 and 24, at 27 C and 2.0 V, RF off
+* Each run starts from the settled bias, which the fixture's hints give the
+* operating point, so 0.4 us is enough; the trim bench's readings at 0.4 us
+* equal those at 1.5 us (runs/trim_cost.md).
 alterparam trimming=1
 alterparam code=8
 reset
 option temp=27
-tran 1n 1.5u 0 10n
-meas tran trim_reading_low avg i(vvddpa) from=1.2u to=1.5u
+tran 1n 0.4u 0 10n
+meas tran trim_reading_low avg i(vvddpa) from=0.1u to=0.4u
 set trim_low = "$&trim_reading_low"
 alterparam code=24
 reset
 option temp=27
-tran 1n 1.5u 0 10n
-meas tran trim_reading_high avg i(vvddpa) from=1.2u to=1.5u
+tran 1n 0.4u 0 10n
+meas tran trim_reading_high avg i(vvddpa) from=0.1u to=0.4u
 set trim_high = "$&trim_reading_high"
 
 * Interpolation to the 7.0 mA target
