@@ -93,7 +93,7 @@ while step < sweep_steps
   meas tran driver_gd_max min driver_dg from=$&window_start to=$&window_end
   meas tran driver_gs_max max driver_gs from=$&window_start to=$&window_end
   meas tran driver_gs_min min driver_gs from=$&window_start to=$&window_end
-  meas tran level_dbm find v(level) at=$&window_end
+  meas tran level_dbm find v(level) at=$&window_start
 
   * Fourier coefficients over 10 cycles
   let scale = 2/(10*period)
