@@ -23,7 +23,7 @@ XflatOut IREF flat_ngate VSS VSS sg13_hv_nmos w=19.2u l=2u ng=2 ; 1.2 times Xfla
 * Flat reference start-up and disable
 XflatKickLoad flat_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled
 XflatKickSense flat_kick flat_ngate VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; outsinks the load once running
-XflatKick flat_pgate flat_kick flat_ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; injects until the core runs
+XflatKick flat_pgate flat_kick VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; source on VSS, so it fires once VDD passes one threshold
 XflatKickOff flat_kick ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the kick off when disabled
 XflatOffN flat_ngate ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; gate to VSS when disabled
 XflatOffP flat_pgate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
@@ -41,7 +41,7 @@ XgmOut IDRV gm_pgate VDD VDD sg13_hv_pmos w=160u l=2u ng=16 ; four times XgmP2 s
 * Constant-gm start-up and disable
 XgmKickLoad gm_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled
 XgmKickSense gm_kick gm_ngate VSS VSS sg13_hv_nmos w=4u l=2u ng=1 ; outsinks the load once running
-XgmKick gm_pgate gm_kick gm_ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; injects until the core runs
+XgmKick gm_pgate gm_kick VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; source on VSS, as the flat kick
 XgmKickOff gm_kick ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the kick off when disabled
 XgmOffN gm_ngate ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; gate to VSS when disabled
 XgmOffP gm_pgate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
