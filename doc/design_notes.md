@@ -141,7 +141,11 @@ With the drain snubber added, `headroom` read 0.136 V at ss_cold on the extracte
 The extracted core has 277 transistors against 45 in the core schematic, and one run of `rf` took about 1050 s and of `function` about 800 s (extracted, `signoff run` with six runs at a time and two more runs of another job on the machine). ngspice caps the time step at the print step, so the `function` run took the 2 us supply ramp at 50 ps as well, about a quarter of its time. The ramp and the disabled hold are now their own run with a 1 ns step and RF off, and the enable edge and the output window a second run from the disabled state with the supplies up. At tt and ss_hot the output and the turn-on time were unchanged (15.316 and 13.145 dBm; 0.557 and 0.689 us), and the run took 150 s against 205 s (schematic). signoff starts the runs in the order of the rows, whatever the order of the benches, so the `rf` run at ff, 2.2 V and 85 C (rows `lv_stress_hot` and `pae_hot`, which come last) waited behind every short run and started 23 minutes into CI, which then took 44 minutes (five other ngspice runs of trials shared the machine for part of it). A 40 ps cap on the `rf` time step instead of 27 ps cut its time by only about 12% and moved the small-signal gain by 0.07 dB and h2 by 4 dB (schematic, ff_cold), so the step stays at 27 ps. `.ci/run` now gives signoff three runs a core, so that the long runs overlap, and CI took 21.5 and 23 minutes in two clean clones (9f06319 and e21d984).
 
 ## Start-up run stopped on the schematic at tt and -20 C
-After the drain snubber was added, the `startup` bench on the schematic of all three cells stopped at tt and -20 C with "Timestep too small" at 491 us of the 1 ms ramp, at the node vdd_ramped of the bench's ramped copy (`signoff sim ... --schematic`, run `build/s_full2`). The other seven runs read a ratio of 1, and on the extracted core, which the sign-off simulates, all eight runs read 1. The cause is not found yet.
+After the drain snubber was added, the `startup` bench on the schematic of all three cells stopped at tt and -20 C with "Timestep too small" at 491 us of the 1 ms ramp, at the node vdd_ramped of the bench's ramped copy (`signoff sim ... --schematic`, run `build/s_full2`). The other seven runs read a ratio of 1, and on the extracted core, which the sign-off simulates, all eight runs read 1.
+
+The cause was in the start-up kicks of both references, not in a node of the schematic: the schematic and the extracted core have the same nets, and the extracted core stopped in the same way at 492.1 us with reltol=1e-3. Each kick ran from the PMOS gate to the NMOS diode's gate, so its gate drive was VDD less that diode's Vgs, and it fired only once VDD passed about two thresholds. At tt and -20 C the flat reference stayed at a few nanoamperes up to 0.98 V of supply, and the constant-gm reference up to 1.10 V. Once running, both hold on a falling supply down to about 0.65 V: a copy of the bench with the supply falling from 2.0 to 0.6 V read IREF of 11.7 uA at 0.98 V and 0.45 uA at 0.70 V, against 3.7 nA at 0.98 V on the rising ramp. The ramp thus crossed a range with two states, and each reference jumped from off to its running current. Before the jump, the flat reference's current grew with a time constant that fell from 10 us at 480 us to 0.36 us at 492 us (a copy with the step held to 20 ns), and the stops fell near where it passed the bench's 0.5 us step. The stop then hung on the solver's path, not on a circuit node: of twelve copies of the tt, -20 C deck (step held to 0.25, 0.45, 0.5, 0.55, 0.6 or 1 us, gear or trapezoidal), two stopped at reltol=1e-4 and five at reltol=1e-3, all between 491.3 and 492.7 us, and a 1 fF capacitor on a node of the disabled copy let the stopped run finish. The earlier stops near 1 V at -20 C, in the two notes above on start-up stalls, fell at the same point of the ramp.
+
+Each kick's source is now on VSS, so that the kick pulls the PMOS gates down once VDD passes one threshold. At tt and -20 C both references now start at 0.63 V, and the flat reference then follows its running current up the ramp (0.45 uA at 0.70 V and 6.8 uA at 0.90 V, as on the falling supply). All twenty-four copies above finish with a ratio of 1, and so do four extracted copies at reltol=1e-3 with the step held to 0.45 to 0.6 us, of which the unchanged design stopped in one. Once the core runs, the kick's gate sits near 10 mV at tt and -20 C, and IREF, IDRV, VCASO and VCASD after the ramp read as before at every corner. `signoff sim signoff/ikastack.toml startup --corner C --schematic`, and without `--schematic` for the extracted core, for C of tt, ss_hot, ss_cold and ff_cold, each at -20 and 85 C: all sixteen runs read an iref_ratio of 1 (ss_hot and ss_cold are the same runs, at the row's temperatures). `startup` at the five crossings of `bench/crossings.toml` also reads 1 (schematic). `function`, `idle` and `headroom` at tt and ss_cold read the same rows as before (schematic), and the turn-on time fell from 0.557 to 0.503 us at tt and from 0.710 to 0.557 us at ss_cold. The planted start-up fault's patch now carries the new kick line as its context. On a patched copy, `startup` reads 2.8e-8 at tt, -5.0e-9 at ss_hot and 2.7e-7 at ff_cold at -20 C on the schematic, and 5.8e-8, 2.5e-8 and 2.6e-7 on the extracted core; at 85 C it reads 1, as the reference starts there by leakage.
 
 ## Planted model fault not caught on the extracted core
 The first planted fault for the model drew the replica bypass at a tenth of its side (0.04 pF instead of 4 pF). A trial on the schematic at tt read an IMD3 of -28.1 dBc against -40.0 dBc for the clean design, but the `model` bench on the extracted core read -37.8 dBc, so the row would not have caught it. The extracted replica gate carries about 60 fF of wiring to VSSPA and ENB, which the schematic lacks, and that alone holds back most of the RF from the feed. The IMD3 at 4 dBm output also moved little under other slips in the driver and the bias (schematic trials at tt, the model's two-tone on the table of each run): the IDRV source at a quarter, -34.1 dBc; at half, -38.3; the driver replica at twice its width, -37.4; the IREF sink at half, -35.9; the replica feed at a tenth, -40.2; the cascode string's upper resistor at a tenth, -43.7. The planted fault is now the IREF sink at a quarter of its width, which leaves the DAC short of the target at code 31, so the stage idles near 3.4 mA: -25.9 dBc on the schematic and -25.9 dBc on the extracted core (`signoff sim` of `model` at tt on a patched copy).
