@@ -50,9 +50,9 @@ Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 .control
 set num_threads=1
 save vref_ramped#branch vref_forced#branch vdrv_ramped#branch vpin_ramped#branch vpin_disabled#branch vcaso_ramped vcasd_ramped
-* The step is held to 0.5 us, because longer ones stalled the run at tt and
-* -20 C as the ramp passed 1 V, where the replica cascode turns on, and at ff
-* and 85 C near 0.6 V when the flat reference failed to start.
+* The step is held to 0.5 us, because longer ones stalled the run where a
+* reference jumps on (near 1 V at -20 C, before its kick took its source from
+* VSS) and at ff and 85 C near 0.6 V under the planted start-up fault.
 tran 1u 1.2m 0 0.5u
 
 * Average over the settled tail
@@ -90,5 +90,8 @@ echo "vcaso_v = $&measured_vcaso_ramped"
 echo "vcasd_v = $&measured_vcasd_ramped"
 echo "idd_ua = $&idd_ua"
 echo "idd_off_ua = $&idd_off_ua"
+
+* CPU time of the whole run, for the record
+rusage all
 .endc
 .end
