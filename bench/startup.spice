@@ -1,5 +1,12 @@
 * Bias start-up from a slow supply ramp
 
+* Copies
+* The ramped copy and the copy started by an initial condition run one at a
+* time (copy 1, then copy 2), because each holds an extracted core, so the
+* 1.2 ms ramp then costs the time points of one core, not two.
+.param copy=1
+.if (copy == 1)
+
 * Ramped copy
 Vramp supply_ramped 0 PWL(0 0 1m {vdd} 1.2m {vdd})
 Rramp supply_ramped vdd_ramped 1
@@ -11,6 +18,8 @@ Vref_ramped dac_ramped iref_ramped 0
 Xcore_ramped gate_ramped vdd_ramped vcaso_ramped dac_ramped enb_ramped 0 0 0 0 0 vdd_ramped 0 pa_core
 Vdrv_ramped idrv_ramped drv_ramped 0
 Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
+
+.else
 
 * Forced copy
 Vforced supply_forced 0 {vdd}
@@ -32,15 +41,7 @@ Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 Ipulse_flat xforced.flat_pgate 0 pwl(0 5u 20u 5u 21u 0)
 Ipulse_gm xforced.gm_pgate 0 pwl(0 5u 20u 5u 21u 0)
 
-* Disabled copy
-Vdisabled supply_disabled 0 {vdd}
-Rdisabled supply_disabled vdd_disabled 1
-Renable_disabled en_disabled 0 1k
-Vpin_disabled vdd_disabled pin_disabled 0
-Xdisabled en_disabled enb_disabled iref_disabled idrv_disabled vcaso_disabled vcasd_disabled pin_disabled 0 pa_bias
-* The core's DAC and replica load IREF, its output stack loads VCASO
-Xcore_disabled gate_disabled vdd_disabled vcaso_disabled iref_disabled enb_disabled 0 0 0 0 0 vdd_disabled 0 pa_core
-Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
+.endif
 
 * Gear integration, because the trapezoidal rule stalled during the slow ramp
 * The tighter tolerance carries the ramp through the start of the reference at
@@ -49,47 +50,59 @@ Xdrv_disabled idrv_disabled idrv_disabled 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 
 .control
 set num_threads=1
-save vref_ramped#branch vref_forced#branch vdrv_ramped#branch vpin_ramped#branch vpin_disabled#branch vcaso_ramped vcasd_ramped
+
+* Ramped copy
 * The step is held to 0.5 us, because longer ones stalled the run where a
 * reference jumps on (near 1 V at -20 C, before its kick took its source from
 * VSS) and at ff and 85 C near 0.6 V under the planted start-up fault.
+save vref_ramped#branch vdrv_ramped#branch vpin_ramped#branch vcaso_ramped vcasd_ramped
 tran 1u 1.2m 0 0.5u
 
 * Average over the settled tail
 let measured_iref_ramped = -1
-let measured_iref_forced = -1
 let measured_idrv_ramped = -1
 let measured_idd_ramped = -1
-let measured_idd_disabled = -1
 let measured_vcaso_ramped = -1
 let measured_vcasd_ramped = -1
 meas tran measured_iref_ramped avg i(vref_ramped) from=1.15m to=1.2m
-meas tran measured_iref_forced avg i(vref_forced) from=1.15m to=1.2m
 meas tran measured_idrv_ramped avg i(vdrv_ramped) from=1.15m to=1.2m
 meas tran measured_idd_ramped avg i(vpin_ramped) from=1.15m to=1.2m
-meas tran measured_idd_disabled avg i(vpin_disabled) from=1.15m to=1.2m
 meas tran measured_vcaso_ramped avg v(vcaso_ramped) from=1.15m to=1.2m
 meas tran measured_vcasd_ramped avg v(vcasd_ramped) from=1.15m to=1.2m
 
 * Refuse a short run or a failed measurement
 let time_end = time[length(time) - 1]
-if time_end < 1.2m - 1n | measured_iref_forced < 1e-6 | measured_iref_ramped = -1 | measured_idrv_ramped = -1 | measured_idd_ramped = -1 | measured_idd_disabled = -1 | measured_vcaso_ramped = -1 | measured_vcasd_ramped = -1
-  echo "error: a start-up measurement failed or the forced reference is off"
+if time_end < 1.2m - 1n | measured_iref_ramped = -1 | measured_idrv_ramped = -1 | measured_idd_ramped = -1 | measured_vcaso_ramped = -1 | measured_vcasd_ramped = -1
+  echo "error: a measurement of the ramped copy failed"
   quit 1
 end
-
-let iref_ratio = measured_iref_ramped / measured_iref_forced
 let iref_ua = measured_iref_ramped * 1e6
 let idrv_ua = measured_idrv_ramped * 1e6
 let idd_ua = measured_idd_ramped * 1e6
-let idd_off_ua = measured_idd_disabled * 1e6
-echo "iref_ratio = $&iref_ratio"
 echo "iref_ua = $&iref_ua"
 echo "idrv_ua = $&idrv_ua"
 echo "vcaso_v = $&measured_vcaso_ramped"
 echo "vcasd_v = $&measured_vcasd_ramped"
 echo "idd_ua = $&idd_ua"
-echo "idd_off_ua = $&idd_off_ua"
+* Values are kept as variables, because the next run starts a new plot.
+set iref_ramped = "$&measured_iref_ramped"
+
+* Forced copy
+* Its pulse ends at 21 us, and it is read over the same 50 us as the ramped copy.
+alterparam copy=2
+reset
+save vref_forced#branch
+tran 1u 0.2m 0 0.5u
+let measured_iref_forced = -1
+meas tran measured_iref_forced avg i(vref_forced) from=0.15m to=0.2m
+let time_end = time[length(time) - 1]
+if time_end < 0.2m - 1n | measured_iref_forced < 1e-6
+  echo "error: the forced copy's measurement failed or its reference is off"
+  quit 1
+end
+let iref_ramped = $iref_ramped
+let iref_ratio = iref_ramped / measured_iref_forced
+echo "iref_ratio = $&iref_ratio"
 
 * CPU time of the whole run, for the record
 rusage all

@@ -195,3 +195,76 @@ divider was replaced by an rppd string that a copy of the temperature-flat
 reference feeds, over an hv diode at the cascode's quiescent density (see
 ``doc/design_notes.md``). EN low still turns the string off and pulls both
 gates to VSS. The review of the first cut above read this change and found it sound.
+
+Review of the drawn release
+---------------------------
+
+The drawn release was read and run in a fresh clone: its sign-off passed, but
+over the time that CI aims at. The plan of the second release was then read
+by a reviewer who worked cases through it by hand (P1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``.ci/run`` took 35 minutes and 193 CPU-minutes on 8 cores, so a
+       2-core machine would need about 100 of the 120 minutes that a CI run
+       may take. The ``model`` bench's three sweeps, the ``rf`` sweep of 20
+       steps and the 2 us of RF in ``function`` took most of it.
+     - serious
+     - The sweeps take 7 (``rf``) and 8 (``model``) levels 3 dB apart,
+       read between levels on a monotone cubic, each step 0.2 us as its
+       measured settling needs. The ``model`` bench runs one sweep and steps
+       the trim codes in one run. ``function`` reads its output 1.4 us after
+       the enable edge. The trim readings end 0.4 us after the settled
+       operating point. The unit tests and the drawn core's sign-off run
+       beside the amplifier's.
+     - CI_BUDGET
+   * - E2
+     - h2 moved from -26.6 to -32.1 dBc and the hv gate peak from 2.69 to
+       2.76 V when the ``rf`` step was halved (ff_cold, schematic).
+     - serious
+     - The benches use the trapezoidal rule, which has no numerical damping
+       of the carrier or the trap. h2 is read in a run of its own at the
+       10 dBm output point at 13.5 ps.
+     - ``runs/time_step_rf_ff_cold.md`` (the sweep's figures at 27, 13.5
+       and 6.75 ps), ``runs/time_step_h2_ff_cold.md`` (h2 at 13.5, 6.75 and
+       3.4 ps), ``runs/time_step_function_tt.md``, stretch row ``h2``.
+   * - E3
+     - The crossings were recorded on the schematic, before the drain
+       snubber and the extracted core joined the sign-off.
+     - major
+     - ``make crossings`` ran again on the extracted core.
+     - ``runs/crossings/``.
+   * - E4
+     - ``startup`` stopped at tt and -20 C on the schematic with
+       "timestep too small" at 491 us.
+     - major
+     - Each reference's kick took its source from its NMOS gate, so it
+       fired only near 1 V at -20 C, above the 0.65 V at which a running
+       reference holds, and the reference jumped on from nanoamperes. The
+       kicks now take their source from VSS and fire at 0.63 V.
+     - ``startup`` at every corner and temperature, schematic and extracted
+       (``doc/design_notes.md``), and the CI run.
+   * - E5
+     - The ``rf`` bench's operating point converged only by ngspice's
+       transient fallback.
+     - minor
+     - Under gmin stepping's shunts the flat reference holds a second state,
+       so the stepping stalled. The fixture gives ``.nodeset`` hints at the
+       settled bias, and every operating point converges directly.
+     - The CI log, which holds no fallback note.
+   * - P1
+     - Sixteen 1 us mismatch runs at 13.5 ps and an h2 run at 3.4 ps would
+       not fit the budget.
+     - serious
+     - The budget is a table of time points and cost a point for every
+       bench, printed by ``.ci/run``; step sweeps are make targets
+       (``bench/variants.py``) recorded in ``runs/``.
+     - The README's budget table, ``runs/``.

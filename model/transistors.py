@@ -73,6 +73,10 @@ def fixture_text(stepped_codes=False):
     kept = [line for line in lines if not re.match(r"(?i)^\s*\.include\s+pa_netlist\.spice", line)]
     if len(kept) != len(lines) - 1:
         raise TableError(f"{FIXTURE} no longer includes pa_netlist.spice once")
+    hints = [index for index, line in enumerate(kept) if re.match(r"(?i)^\s*\.include\s+pa_hints\.spice", line)]
+    if len(hints) != 1:
+        raise TableError(f"{FIXTURE} no longer includes pa_hints.spice once")
+    kept[hints[0]] = f'.include "{FIXTURE.parent / "pa_hints.spice"}"'
     if stepped_codes:
         sources = [index for index, line in enumerate(kept) if re.match(r"(?i)^Vtrim[0-4]\s", line)]
         if len(sources) != 5:

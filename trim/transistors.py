@@ -133,6 +133,8 @@ def deck_text(header, netlist, code, root=None):
         lines.append(f"Rtrim{bit} {level} trim{bit} 1k")
     lines += ["", "* ports", "Rsource rfin 0 50", "Rload rfout 0 50", "",
               "Xapplication rfin rfout board_vdd board_vddpa en trim0 trim1 trim2 trim3 trim4 pa_application", ""]
+    lines += ["* operating point hints of the benches, supplies up and EN high",
+              ".param supply={vdd} start=1 held_low=0 biased=1", f'.include "{root / "bench" / "pa_hints.spice"}"', ""]
     lines += [".control", "set num_threads=1", "save vsupply_pa#branch", f"tran 2n {STOP:g}",
               f"meas tran iq_last avg i(vsupply_pa) from={STOP - WINDOW:g} to={STOP:g}",
               f"meas tran iq_before avg i(vsupply_pa) from={STOP - 2 * WINDOW:g} to={STOP - WINDOW:g}",
