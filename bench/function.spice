@@ -34,6 +34,7 @@ set num_threads=1
 * ngspice caps the time step at the print step, so the ramp runs on its own
 * with a 1 ns step; at 50 ps it took a quarter of the run's time.
 tran 1n 3.5u
+rusage tranpoints
 
 * Disabled state, RF off
 let supply_current = -i(vvdd) - i(vvddpa)
@@ -109,7 +110,8 @@ let turn_on_us = 1e6*(outside_until - 0.1u)
 print turn_on_us
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

@@ -104,7 +104,8 @@ let feed_headroom_min_v = $feed_min
 print feed_headroom_min_v
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

@@ -22,7 +22,8 @@ let iq_ma = -1000*vddpa_current
 print power_mw iq_ma
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

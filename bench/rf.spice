@@ -43,6 +43,7 @@ set num_threads=1
 * Sweep at 40 points a cycle
 let sweep_stop = sweep_steps*sweep_step_time
 tran $&sweep_time_step $&sweep_stop 0 $&sweep_time_step
+rusage tranpoints
 
 * Products for the fundamental and second harmonic
 let omega = 2*pi*915e6
@@ -202,7 +203,8 @@ else
 end
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

@@ -39,7 +39,8 @@ set wr_vecnames
 wrdata sp_sweep.txt s11_wide_db s21_wide_db k
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

@@ -57,6 +57,7 @@ set num_threads=1
 * VSS) and at ff and 85 C near 0.6 V under the planted start-up fault.
 save vref_ramped#branch vdrv_ramped#branch vpin_ramped#branch vcaso_ramped vcasd_ramped
 tran 1u 1.2m 0 0.5u
+rusage tranpoints
 
 * Average over the settled tail
 let measured_iref_ramped = -1
@@ -105,6 +106,7 @@ let iref_ratio = iref_ramped / measured_iref_forced
 echo "iref_ratio = $&iref_ratio"
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 .end

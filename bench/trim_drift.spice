@@ -84,7 +84,8 @@ print trim_replica_drain_v held_replica_drain_v trim_stack_drain_v held_stack_dr
 print iref_drift_pct dac_drift_pct stack_drift_pct total_drift_pct trim_drain_gap_v held_drain_gap_v
 
 * CPU time of the whole run, for the record
-rusage all
+rusage tranpoints
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

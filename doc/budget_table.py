@@ -6,7 +6,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$", re.M)
+# bench/cpu_time.sh prints each ngspice run's CPU time; ngspice's own analysis
+# time is wall time, which grows with the load of the machine.
+CPU = re.compile(r"^ngspice_cpu_s = ([-+0-9.eE]+)\s*$", re.M)
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
 
 
@@ -19,23 +21,22 @@ def run_logs(folder):
     deck_log = folder / "run.log"
     if deck_log.is_file():
         return [deck_log]
-    return sorted(path for path in folder.rglob("*.log") if ANALYSIS.search(path.read_text(errors="replace")))
+    return sorted(path for path in folder.rglob("*.log") if CPU.search(path.read_text(errors="replace")))
 
 
 def run_cost(folder):
-    """(ngspice analysis seconds, time points of each log's last transient) of one run, summed over its logs."""
+    """(ngspice CPU seconds, transient time points) of one run, summed over its logs."""
     seconds, points, priced = 0.0, 0, 0
     for log in run_logs(folder):
         text = log.read_text(errors="replace")
-        times = ANALYSIS.findall(text)
-        if not times:
-            continue
-        seconds += float(times[-1])
-        counts = POINTS.findall(text)
-        points += int(counts[-1]) if counts else 0
+        times = CPU.findall(text)
+        if len(times) != 1:
+            raise BudgetError(f"{log}: {len(times)} CPU times printed, not one")
+        seconds += float(times[0])
+        points += sum(int(count) for count in POINTS.findall(text))
         priced += 1
     if not priced:
-        raise BudgetError(f"{folder}: no ngspice log printed its analysis time")
+        raise BudgetError(f"{folder}: no ngspice log printed its CPU time")
     return seconds, points
 
 
@@ -50,7 +51,7 @@ def table(out):
             benches[bench.name].append(run_cost(run))
     if not benches:
         raise BudgetError(f"{spec} holds no bench runs")
-    lines = ["| Bench | Runs | Time points a run | Analysis time a run | Cost a point | Analysis time in all |",
+    lines = ["| Bench | Runs | Time points a run | CPU time a run | CPU time a point | CPU time in all |",
              "|---|---|---|---|---|---|"]
     total = 0.0
     for name, runs in benches.items():

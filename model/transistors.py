@@ -196,8 +196,8 @@ def deck_text(header, netlist, root=None, levels=None):
             "let vdd_before_ma = 1000*vdd_before",
             f'echo "{code} $&vddpa_ma $&vdd_ma $&vddpa_before_ma $&vdd_before_ma" >> model_iq.txt',
         ]
-    quiescent_lines += ["rusage all", ".endc", ".end"]
-    ending = ["rusage all", ".endc", ".end"]
+    quiescent_lines += ["rusage tranpoints", f"shell sh {root / 'bench' / 'cpu_time.sh'}", ".endc", ".end"]
+    ending = ["rusage tranpoints", f"shell sh {root / 'bench' / 'cpu_time.sh'}", ".endc", ".end"]
     return "\n".join(lines + (sweep_lines + ending if sweep else quiescent_lines)) + "\n"
 
 

@@ -21,11 +21,12 @@ values = load("compare_values")
 
 
 def write_log(path, seconds, points=None):
+    """A log of two transients, the first of 300 points, and the run's CPU time."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["Circuit: * run", "Total analysis time (seconds) = 1.5", "Transient timepoints = 300"]
-    lines += [f"Total analysis time (seconds) = {seconds}"]
+    lines = ["Circuit: * run", "Total analysis time (seconds) = 999", "Transient timepoints = 300"]
     if points is not None:
-        lines.append(f"Transient timepoints = {points}")
+        lines.append(f"Transient timepoints = {points - 300}")
+    lines += [f"ngspice_cpu_s = {seconds}"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -50,8 +51,15 @@ def test_command_run_adds_its_logs(tmp_path):
 
 def test_run_without_analysis_time_fails(tmp_path):
     (tmp_path / "spec" / "sp" / "tt").mkdir(parents=True)
-    (tmp_path / "spec" / "sp" / "tt" / "run.log").write_text("Circuit: * run\n")
-    with pytest.raises(budget.BudgetError, match="analysis time"):
+    (tmp_path / "spec" / "sp" / "tt" / "run.log").write_text("Circuit: * run\nTotal analysis time (seconds) = 3\n")
+    with pytest.raises(budget.BudgetError, match="0 CPU times"):
+        budget.table(tmp_path)
+
+
+def test_command_run_without_cpu_time_fails(tmp_path):
+    (tmp_path / "spec" / "model" / "tt" / "sweep").mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "tt" / "sweep" / "sweep.log").write_text("Circuit: * run\n")
+    with pytest.raises(budget.BudgetError, match="no ngspice log"):
         budget.table(tmp_path)
 
 

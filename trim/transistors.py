@@ -138,7 +138,7 @@ def deck_text(header, netlist, code, root=None):
     lines += [".control", "set num_threads=1", "save vsupply_pa#branch", f"tran 2n {STOP:g}",
               f"meas tran iq_last avg i(vsupply_pa) from={STOP - WINDOW:g} to={STOP:g}",
               f"meas tran iq_before avg i(vsupply_pa) from={STOP - 2 * WINDOW:g} to={STOP - WINDOW:g}",
-              "rusage time", ".endc", ".end"]
+              "rusage tranpoints", f"shell sh {root / 'bench' / 'cpu_time.sh'}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
