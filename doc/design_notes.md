@@ -183,8 +183,8 @@ ngspice refused `pwl(time, ...)` in the `rf` source with parameter expressions a
 ## Trim readings waited at the operating point
 The `trim` bench took 199 CPU-seconds at tt and 272 at ss_cold for ten samples (extracted, `signoff sim` of `trim`, `-j 2`), and about 70% of a reading's CPU time went into the time points of its 1.5 us transient (2.35 of 3.33 s at tt, code 8). A reading starts from the operating point, and a probe run at each corner (one sample, codes 0, 13 and 31, extracted) showed that the VDDPA current stays at its operating-point value: to the seven printed digits in eleven runs, and within 0.01% at ss_cold, code 0. The settle check's two 0.2 us windows now run from 0 to 0.2 and 0.2 to 0.4 us, with the same 1% tolerance. At tt and ss_cold every reading, code and figure stayed the same to the last printed digit, and the bench took 81 and 160 CPU-seconds (`runs/trim_cost.md`). All readings of a sample in one ngspice run were tried as well and dropped: a transient after `alter` without `reset` does not start from its own operating point (its initial solution split the current unevenly over the parallel ground wires, and the same code read 6.010 mA at 20 ns against 5.974 mA, ss_cold sample 7, extracted), and `reset` costs 0.5 CPU-seconds against 0.73 for a new ngspice run. What is left of a reading is the start of ngspice (about 0.7 s), the operating point and 200 time points; at ss_cold the operating point sometimes needs a transient operating point after gmin and source stepping fail, and such a reading takes about 10 to 13 s.
 
-## Start-up bench costs a third of CI
-In the first CI run with the shorter sweeps, the eight `startup` runs took about a quarter of the ngspice time, because each held three copies of the bias with an extracted core apiece (ramped, started by an initial condition, and disabled) through the whole 1.2 ms ramp at 0.5 us. The disabled copy, which no row read, is gone, and the other two run one after the other in the same deck (`.if` on a parameter, then `alterparam` and `reset`), the started copy for 0.2 us only. At tt each run now takes about 12 s of wall time on a quiet machine, and reads an iref_ratio of 1 at -20 and 85 C; the planted start-up fault still reads 3.9e-8 at -20 C (`signoff sim` of `startup` at tt, extracted).
+## Start-up bench took a quarter of the ngspice time
+In the first CI run with the shorter sweeps, the eight `startup` runs took about a quarter of the ngspice time, because each held three copies of the bias with an extracted core apiece (ramped, started by an initial condition, and disabled) through the whole 1.2 ms ramp at 0.5 us. The disabled copy, which no row read, is gone, and the other two run one after the other in the same deck (`.if` on a parameter, then `alterparam` and `reset`), the started copy for 0.2 ms only. At tt each run now takes about 12 s of wall time on a quiet machine, and reads an iref_ratio of 1 at -20 and 85 C; the planted start-up fault still reads 3.9e-8 at -20 C (`signoff sim` of `startup` at tt, extracted).
 
 ## ngspice's analysis time is wall time
 ngspice's `rusage` analysis time grew about twofold when sixteen copies of one deck ran at once on the eight cores, while their user time grew by under a fifth. It is wall time, so it measures the load of the machine as much as the run. The benches now print each ngspice run's own user and system time from `/proc` (`bench/cpu_time.sh`), and the budget table reads that.
