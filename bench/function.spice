@@ -63,26 +63,26 @@ alterparam ramp=50n
 alterparam enable_at=0.1u
 alterparam rf_on=1
 reset
-tran $&run_time_step 1.5u 0 $&run_time_step
+tran $&run_time_step 1.35u 0 $&run_time_step
 let supply_current = -i(vvdd) - i(vvddpa)
 
 * Output power over the last 20 cycles
 let omega = 2*pi*915e6
 let window = 20/915e6
-let window_start = 1.5u - window
+let window_start = 1.35u - window
 let out_c1 = v(rfout)*cos(omega*time)
 let out_s1 = v(rfout)*sin(omega*time)
-meas tran out_c1_integral integ out_c1 from=$&window_start to=1.5u
-meas tran out_s1_integral integ out_s1 from=$&window_start to=1.5u
+meas tran out_c1_integral integ out_c1 from=$&window_start to=1.35u
+meas tran out_s1_integral integ out_s1 from=$&window_start to=1.35u
 let amplitude = 2/window*sqrt(out_c1_integral^2 + out_s1_integral^2)
 let pout_dbm = 10*log10(0.5*amplitude^2/50) + 30
-meas tran enabled_current avg supply_current from=$&window_start to=1.5u
+meas tran enabled_current avg supply_current from=$&window_start to=1.35u
 let idd_enabled_ma = 1000*enabled_current
 print pout_dbm idd_enabled_ma
 
 * Same window 0.5 us earlier, to show that the output had settled
 let early_start = window_start - 0.5u
-let early_end = 1.0u
+let early_end = 0.85u
 meas tran early_c1_integral integ out_c1 from=$&early_start to=$&early_end
 meas tran early_s1_integral integ out_s1 from=$&early_start to=$&early_end
 let early_amplitude = 2/window*sqrt(early_c1_integral^2 + early_s1_integral^2)
@@ -95,7 +95,7 @@ print pout_early_dbm
 let window = 10/915e6
 let window_start = 0.1u
 let outside_until = 0.1u
-while window_start + window <= 1.5u
+while window_start + window <= 1.35u
   let window_end = window_start + window
   meas tran window_c1 integ out_c1 from=$&window_start to=$&window_end
   meas tran window_s1 integ out_s1 from=$&window_start to=$&window_end

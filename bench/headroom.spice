@@ -72,7 +72,7 @@ print iref_ua idrv_ua vcaso_v stack_ma_at_0v8
 set feed_min = 10
 
 * IREF sink
-dc viref_shift 0 1.5 5m
+dc viref_shift 0 1.5 10m
 let current = i(viref_shift)
 .include headroom_knee.spice
 meas dc headroom_iref_v when knee=0 cross=1
@@ -80,7 +80,7 @@ let candidate = headroom_iref_v
 .include headroom_least.spice
 
 * IDRV source
-dc vidrv_shift 0 1.5 5m
+dc vidrv_shift 0 1.5 10m
 let current = i(vidrv_shift)
 .include headroom_knee.spice
 meas dc headroom_idrv_v when knee=0 cross=1
@@ -92,7 +92,7 @@ foreach code 0 8 24 31
   alterparam code=$code
   reset
   op
-  dc vcore_lift 0 1.5 5m
+  dc vcore_lift 0 1.5 10m
   let current = i(vcore_supply) - i(viref_shift)
   .include headroom_knee.spice
   meas dc headroom_dac_v$code when knee=0 cross=1

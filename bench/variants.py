@@ -90,7 +90,7 @@ def run_variant(bench, base, name, value, folder, reuse=False):
     deck.write_text(with_parameter(deck.read_text(), name, value))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder))
     started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(done.stdout)
     if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted",

@@ -8,7 +8,7 @@ from pathlib import Path
 
 # bench/cpu_time.sh prints each ngspice run's CPU time; ngspice's own analysis
 # time is wall time, which grows with the load of the machine.
-CPU = re.compile(r"^ngspice_cpu_s = ([-+0-9.eE]+)\s*$", re.M)
+CPU = re.compile(r"ngspice_cpu_s = ([-+0-9.eE]+)\s*$", re.M)
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
 
 

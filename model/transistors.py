@@ -15,8 +15,9 @@ CODES = range(32)
 
 # Available input power of each sweep step, dBm
 # From small signal up to the rated 0 dBm, 3 dB a step where the gain bends
-# (P1dB falls at -10 to -5 dBm of input over the corners).
-LEVELS_DBM = (-30, -20, -15, -12, -9, -6, -3, 0)
+# (P1dB falls at -10 to -5 dBm of input over the corners). The gain moves
+# by about 0.25 dB from -30 to -15 dBm (tt), so no level lies between them.
+LEVELS_DBM = (-30, -15, -12, -9, -6, -3, 0)
 OFF_DBM = -100
 
 # Each step lasts more than five time constants of the output gate bias (36 ns)
@@ -219,7 +220,8 @@ def run_all(header, netlist, decks, environment):
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.spice"
         deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), levels=levels))
-        started[name] = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+        # Line buffering keeps the line that bench/cpu_time.sh prints whole in the log.
+        started[name] = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment,
                                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     logs, failures = {}, []
     for name, process in started.items():

@@ -185,7 +185,8 @@ def reading(code, header, netlist, folder, environment, name):
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
     deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), code))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+    # Line buffering keeps the line that bench/cpu_time.sh prints whole in the log.
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
     if done.returncode != 0:
