@@ -223,9 +223,12 @@ by a reviewer who worked cases through it by hand (P1).
        measured settling needs. The ``model`` bench runs one sweep and steps
        the trim codes in one run. ``function`` reads its output 1.4 us after
        the enable edge. The trim readings end 0.4 us after the settled
-       operating point. The unit tests and the drawn core's sign-off run
-       beside the amplifier's.
-     - CI_BUDGET
+       operating point, and the start-up bench runs its copies one at a
+       time. The unit tests and the drawn core's sign-off run beside the
+       amplifier's. Not met yet: ``.ci/run`` at 56689fd took 20 min 10 s
+       and 114.5 CPU-minutes against the budget of 20 minutes and 100.
+     - The CPU and wall time that ``.ci/run`` prints, the README's budget
+       table, ``runs/budget_comparison.md``.
    * - E2
      - h2 moved from -26.6 to -32.1 dBc and the hv gate peak from 2.69 to
        2.76 V when the ``rf`` step was halved (ff_cold, schematic).
@@ -240,8 +243,8 @@ by a reviewer who worked cases through it by hand (P1).
      - The crossings were recorded on the schematic, before the drain
        snubber and the extracted core joined the sign-off.
      - major
-     - ``make crossings`` ran again on the extracted core.
-     - ``runs/crossings/``.
+     - ``make crossings`` runs on the extracted core.
+     - ``runs/crossings/``, as far as each crossing was run (see there).
    * - E4
      - ``startup`` stopped at tt and -20 C on the schematic with
        "timestep too small" at 491 us.
@@ -258,8 +261,10 @@ by a reviewer who worked cases through it by hand (P1).
      - minor
      - Under gmin stepping's shunts the flat reference holds a second state,
        so the stepping stalled. The fixture gives ``.nodeset`` hints at the
-       settled bias, and every operating point converges directly.
-     - The CI log, which holds no fallback note.
+       settled bias, and every operating point of the benches and the trim
+       readings converges directly.
+     - The CI log at 56689fd, which holds no fallback note and no gmin
+       stepping in the ``rf`` runs.
    * - P1
      - Sixteen 1 us mismatch runs at 13.5 ps and an h2 run at 3.4 ps would
        not fit the budget.

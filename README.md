@@ -40,38 +40,38 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 09a9305, which simulated the extracted pa_core with the driver and the bias as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values, with the plots.
+Each figure below comes from `.ci/run` in a clean clone at commit 56689fd, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver and the bias as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 15.3 |  |  |  | yes | extracted pa_core |
-| function | at least 10 dBm | 15.3 | 13.1 | 14.5 | 16.7 | yes | extracted pa_core |
-| p1db | at least 10 dBm | 14.9 | 11.7 | 13.8 | 16.6 | yes | extracted pa_core |
-| pae | at least 20 % | 24.7 | 27.8 | 28.9 | 21.9 | yes | extracted pa_core |
+| function_tt | at least 10 dBm | 15.4 |  |  |  | yes | extracted pa_core |
+| function | at least 10 dBm | 15.4 | 13.2 | 14.6 | 16.8 | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.9 | 11.8 | 13.9 | 16.6 | yes | extracted pa_core |
+| pae | at least 20 % | 24.7 | 27.8 | 29 | 21.9 | yes | extracted pa_core |
 | gain | at least 18 dB | 22.5 | 21.8 | 23 | 23 | yes | extracted pa_core |
 | s11 | at most -10 dB | -26.6 | -19.1 | -19.7 | -28.3 | yes | extracted pa_core |
 | stability | at least 1 | 1.59 | 1.67 | 1.66 | 1.38 | yes | extracted pa_core |
 | lv_stress | at most 1.5 V | 1.18 | 1.11 | 1.21 | 1.4 | yes | extracted pa_core |
-| iq_trim | at most 6 % | 0.679 | 1.65 | 3.27 | 3.73 | yes | extracted pa_core |
+| iq_trim | at most 6 % | 0.678 | 1.65 | 3.27 | 3.73 | yes | extracted pa_core |
 | quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc | -40 | -42.2 | -42.3 | -38.5 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.0226 | 0.0305 | 0.0216 | 0.00708 | yes | model, tables from extracted pa_core |
-| h2 | at most -35 dBc | -26.5 | -26.4 | -26.8 | -26.7 | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 3 | 2.16 | 2.31 | 3.91 | stretch, missed | extracted pa_core |
-| feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | extracted pa_core |
+| imd3 | at most -30 dBc | -41 | -43.2 | -42.5 | -39.2 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0763 | 0.0249 | 0.102 | 0.0117 | yes | model, tables from extracted pa_core |
+| h2 | at most -35 dBc | -32.9 | -32.8 | -33.1 | -32.9 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 3.09 | 2.13 | 2.16 | 3.98 | stretch, missed | extracted pa_core |
+| feed_headroom | at least 0.3 V | 0.681 |  | 0.494 |  | yes | extracted pa_core |
 | stack_current | at least 45 mA |  |  | 104 |  | yes | extracted pa_core |
 | disabled_current | at most 1 uA | 0.023 | 0.0172 | 0.00328 | 0.0271 | yes | extracted pa_core |
 | lv_disabled | at most 1.5 V | 0.129 | 0.0796 | 0.109 | 0.182 | yes | extracted pa_core |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.41 | yes | extracted pa_core |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.42 | yes | extracted pa_core |
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
-| imd3_tt | at most -30 dBc | -40 |  |  |  | yes | model, tables from extracted pa_core |
+| imd3_tt | at most -30 dBc | -41 |  |  |  | yes | model, tables from extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. The circuits have not changed since the schematic comparison of the previous README (commit 9f06319), which is not repeated here. `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed only in the start-up kicks of `pa_bias`, which are off once the references run. `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
 ## Envelope model
 
-`model/pa_envelope.sv` is a real-number SystemVerilog model: the complex input envelope goes through the driver's and the output stage's AM/AM and AM/PM tables, the quiescent currents follow the trim code, EN gates everything, VDDPA is an input and both supply currents are outputs. The `model` bench (`python3 -m model.bench`, a command bench of `signoff/ikastack.toml`) simulates the transistors at each corner (a power sweep read at the output gate and the output at the code that the trim search sets, as three ngspice runs at once, and beside them the quiescent currents at all 32 codes with RF off), writes the tables into its run folder, runs the same testbench in Icarus Verilog and Verilator, fails when they disagree, and prints `p1db_error_db` and `imd3_dbc`. `make two_tone` runs a transistor two-tone transient at tt beside the model's IMD3 and records both in `runs/two_tone.md`. `doc/datasheet.md` describes the model's ports and tables.
+`model/pa_envelope.sv` is a real-number SystemVerilog model: the complex input envelope goes through the driver's and the output stage's AM/AM and AM/PM tables, the quiescent currents follow the trim code, EN gates everything, VDDPA is an input and both supply currents are outputs. The `model` bench (`python3 -m model.bench`, a command bench of `signoff/ikastack.toml`) simulates the transistors at each corner (a power sweep at seven levels from -30 to 0 dBm available, read at the output gate and the output at the code that the trim search sets, and beside it one run with RF off that steps the trim pins through all 32 codes), writes the tables into its run folder, runs the same testbench in Icarus Verilog and Verilator, fails when they disagree, and prints `p1db_error_db` and `imd3_dbc`. `make two_tone` runs a transistor two-tone transient at tt beside the model's IMD3 and records both in `runs/two_tone.md`. `doc/datasheet.md` describes the model's ports and tables.
 
 The planted fault `tests/faults/iref_sink_quarter.patch` draws the IREF sink at a quarter of its width, so the trim DAC runs out of range and the model's IMD3 at tt rises to -25.9 dBc; the row `imd3_tt`, which holds the typical corner alone so that the fault reruns one model run rather than four, catches it.
 
@@ -102,7 +102,7 @@ The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by th
 | stack_current, extracted, 0.8 V drain, lv gate at 1.2 V | 103.3 mA at ss_cold (at least 45 mA) |
 | Planted fault `tests/faults/replica_drain_to_mid.patch` | caught by LVS |
 
-The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` entry gives the layout), with the driver and the bias as schematics. The extraction simulates each cascode finger on its own, with the model's gate resistance on each, and adds 231 fF from DRAIN to MID, so the extracted core first read Rollett K of 0.02 at ff_cold. The drain snubber brought K to 1.38 or more; `doc/design_notes.md` gives the trials. signoff's reports say "on the schematic" for these rows, because two of the three cells are schematics. The extracted core has 277 transistors against 45 in its schematic, and one `rf` run on it takes about 1050 s of ngspice analysis time against about 290 s on the schematic.
+The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` entry gives the layout), with the driver and the bias as schematics. The extraction simulates each cascode finger on its own, with the model's gate resistance on each, and adds 231 fF from DRAIN to MID, so the extracted core first read Rollett K of 0.02 at ff_cold. The drain snubber brought K to 1.38 or more; `doc/design_notes.md` gives the trials. signoff's reports say "on the schematic" for these rows, because two of the three cells are schematics. The extracted core has 277 transistors against 45 in its schematic, and a transient time point of the whole circuit costs about 7 ms of CPU time on it (the budget table below).
 
 ## Trim
 
@@ -112,11 +112,24 @@ Every RF bench runs the same search in ngspice (`bench/trim_search.spice`) befor
 
 ## Turn-on and settling
 
-After the EN edge the output settles within 0.2 dB in under 1 us (the `function` bench prints this as turn_on_us at every corner). The slowest bias node, the cascode gate string, settles with 90 ns, and after a step of input power the gate bias settles with under 40 ns. `runs/settling.md` records the checks that the measured windows of `function` and `rf` start after the bias has settled.
+After the EN edge the output settles within 0.2 dB in 0.36 to 0.63 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench reads its output over 20 cycles that end 1.25 us after the edge, and again 0.5 us earlier: in the CI run the two agreed within 0.012 dB at tt, ss_cold and ff_cold, but the earlier reading at ss_hot was 0.046 dB low, so the window is short of settled by about that much there (with the window 0.15 us later, in the run before, the two agreed within 0.006 dB at every corner). The `rf` sweep steps 3 dB at a time and reads the last 10 cycles of each 0.2 us step, more than five time constants of the output gate bias (36 ns) after the step; with the steps doubled, P1dB moved by 0.020 dB and PAE by 0.012 points at ss_hot (`runs/step_time_rf_ss_hot.md`). `runs/settling.md` holds the earlier checks.
+
+## Time steps
+
+The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear's rule damped the carrier and the trap enough that halving the step moved the output by 0.05 dB and h2 by 5.6 dB. `make variants` runs each bench again with its time step or its step length changed, from the deck that `signoff sim` writes, and records the figures under `runs/`:
+
+| Record | What it shows |
+|---|---|
+| `runs/time_step_rf_ff_cold.md` | the sweep at 27, 13.5 and 6.75 ps: P1dB within 0.015 dB, PAE 0.016 points, the lv peak 0.004 V and both hv peaks 0.002 V, h2 of the sweep 0.42 dB |
+| `runs/time_step_h2_ff_cold.md` | h2 in its own run at 13.5, 6.75 and 3.4 ps |
+| `runs/time_step_function_tt.md` | the `function` output at 36 and 18 ps, 0.004 dB apart |
+| `runs/step_time_rf_ss_hot.md` | the sweep with 0.2 and 0.4 us steps |
+
+h2 is read in a run of its own at the available power that the sweep gives for 10 dBm output, at 13.5 ps, from the operating point; the deck prints its output power beside it (9.98 to 10.05 dBm in the CI run).
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (`startup` for the bias, `headroom` for the core, `sp` for the driver) and the whole-circuit `function` bench at the crossings of the specification's ranges: ff at 85 C and 1.8 V, ff at 85 C and 2.2 V, ss at -20 C and 2.2 V, and the passives against the transistors (wcs with ff, bcs with ss). Its corners are in `bench/crossings.toml`, and it records each crossing under `runs/crossings`, failures too. The recorded crossings ran on the schematic, before the drawn core joined the sign-off; they have not been run on the extracted core. The row `pae_hot` keeps the crossing with the least PAE (ff, 2.2 V and 85 C) in the sign-off.
+`make crossings` runs the shortest bench of each block (`startup` for the bias, `headroom` for the core, `sp` for the driver) and the whole-circuit `function` bench at the crossings of the specification's ranges: ff at 85 C and 1.8 V, ff at 85 C and 2.2 V, ss at -20 C and 2.2 V, and the passives against the transistors (wcs with ff, bcs with ss). Its corners are in `bench/crossings.toml`, and it records each crossing under `runs/crossings`, failures too, on the extracted core. The row `pae_hot` keeps the crossing with the least PAE (ff, 2.2 V and 85 C) in the sign-off.
 
 ## Sign-off
 
@@ -126,7 +139,21 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 09a9305 it took 35 minutes on 8 cores (197 CPU-minutes), over the 30 minutes that CI aims at. Most of it is the `rf` and `function` runs on the extracted core, whose ngspice analysis times it prints; the `model` bench adds about 60 CPU-minutes over the four corners, and the planted faults take 6 minutes after the rows. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
+In a clean clone at commit 56689fd with an empty HOME it took 20 min 10 s on 8 cores and 114.5 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release. That is over the budget of 100 CPU-minutes and 20 minutes; the budget is not met yet. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`):
+
+| Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
+|---|---|---|---|---|---|---|
+| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,597 | 308 s | 7.1 ms | 20.5 min |
+| headroom | 2 | DC sweeps | | 138 s | | 4.6 min |
+| idle | 1 | 2 us at 1 ns | 239 | 4 s | 18.5 ms | 0.1 min |
+| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 2 ns | 48,321 | 346 s | 7.2 ms | 23.1 min |
+| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,592 | 472 s | 7.0 ms | 39.3 min |
+| sp | 4 | AC | | 5 s | | 0.3 min |
+| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,957 | 19 s | 6.5 ms | 2.6 min |
+| trim | 40 | four readings of 0.4 us at 2 ns | 1,060 | 10 s | 9.0 ms | 6.4 min |
+| all | 68 | | | | | 96.9 min |
+
+The rest of the CPU time is the planted faults (about 5 minutes, one `model` run and eight `startup` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times about 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 
 You run the unit tests alone with:
 
@@ -139,11 +166,11 @@ You run the unit tests alone with:
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
-| `bench/` | ngspice benches, the application circuit, the measurement scripts of the rf sweep and the two-tone run, and the configurations of the crossings and the two-tone run |
+| `bench/` | ngspice benches, the application circuit and its operating point hints, the measurement scripts of the rf sweep and the two-tone run, the variants script, the CPU-time probe, and the configurations of the crossings and the two-tone run |
 | `model/` | the envelope model and its testbench, and the `model` bench that makes its tables and runs it |
 | `trim/` | the production trim procedure, on the transistors or on the model |
 | `signoff/` | the sign-off configurations (`ikastack.toml` for the amplifier, `pa_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | unit tests of the trim procedure, the model, the model bench and the rf and two-tone measurements, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
-| `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables' script and the layout picture with its script |
-| `runs/` | recorded runs outside CI: the settling checks, the crossings, the two-tone run, the trim on the model and the trim bench's cost |
+| `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables', budget table's and run comparison's scripts, and the layout picture with its script |
+| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the trim on the model, the trim bench's cost and the comparison of the sign-off figures before and after the budget changes |

@@ -72,7 +72,7 @@ At 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays und
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 09a9305, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 56689fd, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -85,21 +85,21 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 
 | Figure | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.1 | 15.3 | 16.7 | at least 10 dBm | extracted pa_core |
-| p1db | Output P1dB at 915 MHz | 11.7 | 14.9 | 16.6 | at least 10 dBm | extracted pa_core |
-| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 28.9 | at least 20 % | extracted pa_core |
+| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.2 | 15.4 | 16.8 | at least 10 dBm | extracted pa_core |
+| p1db | Output P1dB at 915 MHz | 11.8 | 14.9 | 16.6 | at least 10 dBm | extracted pa_core |
+| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 29 | at least 20 % | extracted pa_core |
 | gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.5 | 23 | at least 18 dB | extracted pa_core |
 | s11 | Input return loss S11, greatest over 902 to 928 MHz | -28.3 | -26.6 | -19.1 | at most -10 dB | extracted pa_core |
 | stability | Rollett K, least over 10 MHz to 10 GHz | 1.38 | 1.59 | 1.67 | at least 1 | extracted pa_core |
 | lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.11 | 1.18 | 1.4 | at most 1.5 V | extracted pa_core |
-| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0995 |  | 3.73 | at most 6 % | extracted pa_core |
+| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0988 |  | 3.73 | at most 6 % | extracted pa_core |
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
-| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.3 | -40 | -38.5 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.00708 | 0.0226 | 0.0305 | at most 0.5 dB | model, tables from extracted pa_core |
-| h2 | Second harmonic at 10 dBm output | -26.8 | -26.5 | -26.4 | at most -35 dBc (stretch) | extracted pa_core |
-| am_pm | AM/PM, phase change from small signal up to P1dB | 2.16 | 3 | 3.91 | at most 3 deg (stretch) | extracted pa_core |
-| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.486 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
+| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -43.2 | -41 | -39.2 | at most -30 dBc | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.0117 | 0.0763 | 0.102 | at most 0.5 dB | model, tables from extracted pa_core |
+| h2 | Second harmonic at 10 dBm output | -33.1 | -32.9 | -32.8 | at most -35 dBc (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 2.13 | 3.09 | 3.98 | at most 3 deg (stretch) | extracted pa_core |
+| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.494 | 0.681 | 0.681 | at least 0.3 V | extracted pa_core |
 | stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 104 |  | 104 | at least 45 mA | extracted pa_core |
 | disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00328 | 0.023 | 0.0271 | at most 1 uA | extracted pa_core |
 | lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0796 | 0.129 | 0.182 | at most 1.5 V | extracted pa_core |
@@ -110,13 +110,13 @@ Other figures of the same run:
 
 | Figure | Min | Max | Where |
 |---|---|---|---|
-| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.42 us (ff_cold) | 0.72 us (ss_cold) | `function` |
-| Largest sg13_hv gate-oxide voltage at full output | | 2.53 V (ff_cold) | `rf` |
-| Largest sg13_hv drain voltage at full output | | 4.36 V (ff_cold) | `rf` |
-| P1dB of the model, against the transistors of the same sweep | 11.66 against 11.63 dBm (ss_hot) | 16.63 against 16.62 dBm (ff_cold) | `model` |
-| PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.0% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
+| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.36 us (ff_cold) | 0.63 us (ss_hot) | `function` |
+| Largest sg13_hv gate-oxide voltage at full output | | 2.55 V (ff_cold), 0.002 V from its value at 13.5 and 6.75 ps | `rf` |
+| Largest sg13_hv drain voltage at full output | | 4.38 V (ff_cold), 0.001 V from its value at 13.5 and 6.75 ps | `rf` |
+| P1dB of the model, against the transistors of the same sweep | 11.74 against 11.76 dBm (ss_hot) | 16.66 against 16.67 dBm (ff_cold) | `model` |
+| PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.1% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
 
-The output, gain and PAE against the input power of the `rf` runs:
+The plots below come from the CI run at 09a9305 of the first release and were not drawn again for this run, because the machine of this run lacks matplotlib. The output, gain and PAE against the input power of the `rf` runs:
 
 ![Output power, gain and PAE against input power](rf_sweep.png)
 
@@ -137,7 +137,7 @@ You trim each part once, at 27 C and 2.0 V on both supplies, with EN high and no
 
 Readings within 1% of each other mean that the DAC does not steer the current, and the procedure stops with an error, as it does on a missing reading. The code is then held in the application. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code.
 
-In the CI run above, the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
+In the CI run at 09a9305, whose worst trimmed error at each corner the run above repeats within 0.005 points, the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
 
 ![Quiescent VDDPA current against trim code, before and after trim](trim.png)
 
@@ -158,9 +158,9 @@ In the CI run above, the `trim` bench trimmed ten mismatch samples at each corne
 | out_i, out_q | real output | complex output envelope, V peak across the 50 ohm load |
 | i_vddpa, i_vdd | real output | supply currents, A |
 
-The model reads its tables at start from the folder given by the plusarg `+tables=FOLDER`: `driver.txt`, `stage.txt`, `iq.txt` and `conditions.txt`. The `model` bench writes them at each corner from transistor runs of the whole circuit in the application circuit: a power sweep from -30 to 0 dBm available in 15 steps of 0.2 us, read at the output gate and the output, at the code that the trim search sets, and the quiescent currents at every code with RF off. The sweep runs as three ngspice runs of five steps at once, each from its own trim search and each after the first holding the level before it for one unmeasured step, beside the quiescent run. Between rows the tables are interpolated linearly; below the first row the gain is held, and above the last the output amplitude is held.
+The model reads its tables at start from the folder given by the plusarg `+tables=FOLDER`: `driver.txt`, `stage.txt`, `iq.txt` and `conditions.txt`. The `model` bench writes them at each corner from transistor runs of the whole circuit in the application circuit: a power sweep at -30, -15, -12, -9, -6, -3 and 0 dBm available, 0.2 us a step, read at the output gate and the output at the code that the trim search sets, and beside it a run with RF off that steps the trim pins through every code, 0.2 us a code. Both use the trapezoidal rule, the sweep at 36 ps. Between rows the tables are interpolated linearly; below the first row the gain is held, and above the last the output amplitude is held.
 
-The tables and the transistor P1dB that `model_p1db` compares come from the same sweep, so that row checks how the model is built (units, interpolation, the cascade of the two tables) and not a prediction away from its data. The model finds its P1dB on a 0.02 dB sweep of its own, and the transistors' P1dB is read from the 15 steps of the sweep as the `rf` bench reads its own. IMD3 is the model's: two equal tones 200 kHz apart, one 5 us period in 1000 samples, the tone level set by bisection to 4 dBm of total output, and the worse of the two third-order products against its own tone. A memoryless model gives both products the same level.
+The tables and the transistor P1dB that `model_p1db` compares come from the same sweep, so that row checks how the model is built (units, interpolation, the cascade of the two tables) and not a prediction away from its data. The model finds its P1dB on a 0.02 dB sweep of its own, and the transistors' P1dB is read from the seven steps of the sweep on a monotone cubic, as the `rf` bench reads its own. IMD3 is the model's: two equal tones 200 kHz apart, one 5 us period in 1000 samples, the tone level set by bisection to 4 dBm of total output, and the worse of the two third-order products against its own tone. A memoryless model gives both products the same level.
 
 The testbench checks itself on tables with known answers each time it runs: straight-line tables give no compression and an IMD3 under -200 dBc, a cubic table gives the IMD3 and P1dB that its coefficients predict within 0.05 dB, and half the supply headroom lowers the P1dB by 6.02 dB. Run it yourself with:
 
@@ -183,6 +183,6 @@ The worse product of the transistors is 1.9 dB above the model's, within 2 dB. T
 
 - Every figure is from simulation in ngspice with the kit's models, and none from silicon.
 - The driver and the bias are simulated as schematics with estimated wire loads, and only the core (output stack, replica and DAC) as extracted from its layout, with capacitance only.
-- The shortest benches were run at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors) on the schematic only, before the drawn core joined the sign-off (`runs/crossings`).
+- The shortest benches were run at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors); `runs/crossings` says for each crossing whether it ran on the extracted core or, in the older records, on the schematic.
 - The model's scaling with VDDPA was not compared with the transistors at any VDDPA but the corner's own, and the model has no memory, so it gives both third-order products the same level.
 - Noise was not simulated.
