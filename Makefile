@@ -43,7 +43,7 @@ crossings: layout
 	  if signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
 	  then verdict="every bench ran"; else verdict="a bench failed to run, see the log"; fi; \
 	  { echo "# Crossing $$corner"; echo; \
-	    echo "Written by \`make crossings\` from \`signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner\` ($$verdict), at commit $$(git rev-parse --short HEAD)."; echo; \
+	    echo "Written by \`make crossings\` from \`signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner\` ($$verdict), at commit $$(git rev-parse --short HEAD). The runs simulated the extracted pa_core with the driver and the bias as schematics; signoff says \"on the schematic\" because two of the three cells are schematics."; echo; \
 	    cat build/crossings/$$corner/spec/table.md 2>/dev/null || echo "No table was written."; echo; \
 	    grep -h '^row ' build/crossings.$$corner.log || true; } > runs/crossings/$$corner.md; \
 	done
