@@ -66,7 +66,7 @@ def current_value(deck, name):
 def base_figures(bench, base):
     """Figures and CPU seconds of signoff's own run of the deck."""
     text = (base / "run.log").read_text(errors="replace")
-    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
+    cpu = re.findall(r"ngspice_cpu_s = (\S+)", text) or re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
     if bench in POST:
         environment = dict(os.environ, SIGNOFF_DIR=str(base))
         measured = subprocess.run(POST[bench], cwd=ROOT, env=environment, stdout=subprocess.PIPE,
@@ -104,12 +104,12 @@ def run_variant(bench, base, name, value, folder, reuse=False):
         if measured.returncode != 0:
             raise VariantError(f"{name}={value}: the measurement failed; see {folder / 'post.log'}")
         text += "\n" + measured.stdout
-    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", done.stdout)
+    cpu = re.findall(r"ngspice_cpu_s = (\S+)", done.stdout)
     return figures_of(text), float(cpu[-1]) if cpu else float("nan"), time.monotonic() - started
 
 
 def table(bench, corner, name, values, results, figures):
-    lines = [f"| {name} | " + " | ".join(figures) + " | ngspice analysis time |",
+    lines = [f"| {name} | " + " | ".join(figures) + " | ngspice time (CPU where the run printed it, else wall) |",
              "|---" * (len(figures) + 2) + "|"]
     for value in values:
         found, cpu, _ = results[value]

@@ -121,7 +121,7 @@ The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear'
 | Record | What it shows |
 |---|---|
 | `runs/time_step_rf_ff_cold.md` | the sweep at 27, 13.5 and 6.75 ps: P1dB within 0.015 dB, PAE 0.016 points, the lv peak 0.004 V and both hv peaks 0.002 V, h2 of the sweep 0.42 dB |
-| `runs/time_step_h2_ff_cold.md` | h2 in its own run at 13.5, 6.75 and 3.4 ps |
+| `runs/time_step_h2_ff_cold.md` | h2 in its own run at 13.5, 6.75 and 3.4 ps: -32.92, -32.85 and -32.88 dBc |
 | `runs/time_step_function_tt.md` | the `function` output at 36 and 18 ps, 0.004 dB apart |
 | `runs/step_time_rf_ss_hot.md` | the sweep with 0.2 and 0.4 us steps |
 
