@@ -244,7 +244,7 @@ by a reviewer who worked cases through it by hand (P1).
        snubber and the extracted core joined the sign-off.
      - major
      - ``make crossings`` runs on the extracted core.
-     - ``runs/crossings/``, as far as each crossing was run (see there).
+     - ``runs/crossings/``: every row met at the five crossings, extracted.
    * - E4
      - ``startup`` stopped at tt and -20 C on the schematic with
        "timestep too small" at 491 us.

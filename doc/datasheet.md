@@ -183,6 +183,6 @@ The worse product of the transistors is 1.9 dB above the model's, within 2 dB. T
 
 - Every figure is from simulation in ngspice with the kit's models, and none from silicon.
 - The driver and the bias are simulated as schematics with estimated wire loads, and only the core (output stack, replica and DAC) as extracted from its layout, with capacitance only.
-- The shortest benches were run at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors); `runs/crossings` says for each crossing whether it ran on the extracted core or, in the older records, on the schematic.
+- The shortest benches were run once at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors), on the extracted core, and met every row there (`runs/crossings`).
 - The model's scaling with VDDPA was not compared with the transistors at any VDDPA but the corner's own, and the model has no memory, so it gives both third-order products the same level.
 - Noise was not simulated.
