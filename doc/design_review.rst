@@ -225,8 +225,9 @@ by a reviewer who worked cases through it by hand (P1).
        the enable edge. The trim readings end 0.4 us after the settled
        operating point, and the start-up bench runs its copies one at a
        time. The unit tests and the drawn core's sign-off run beside the
-       amplifier's. Not met yet: ``.ci/run`` at 56689fd took 20 min 10 s
-       and 114.5 CPU-minutes against the budget of 20 minutes and 100.
+       amplifier's. ``.ci/run`` took 14 min 43 s and 87.1 CPU-minutes at
+       8f02549, but 20 min 10 s and 114.5 at 56689fd, so the budget of 20
+       minutes and 100 is not yet shown to hold with margin.
      - The CPU and wall time that ``.ci/run`` prints, the README's budget
        table, ``runs/budget_comparison.md``.
    * - E2

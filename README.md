@@ -139,21 +139,21 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 56689fd with an empty HOME it took 20 min 10 s on 8 cores and 114.5 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release. That is over the budget of 100 CPU-minutes and 20 minutes; the budget is not met yet. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`):
+In a clean clone at commit 8f02549 with an empty HOME it took 14 min 43 s on 8 cores and 87.1 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes. The same benches are not that steady: the run at 56689fd, with two sign-off runs a core instead of three, took 20 min 10 s and 114.5 CPU-minutes, so the budget is not yet shown to hold with margin, and the aim of about 70 CPU-minutes is not reached (`signoff/pending`). `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 8f02549:
 
 | Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|---|
-| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,597 | 308 s | 7.1 ms | 20.5 min |
-| headroom | 2 | DC sweeps | | 138 s | | 4.6 min |
-| idle | 1 | 2 us at 1 ns | 239 | 4 s | 18.5 ms | 0.1 min |
-| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 2 ns | 48,321 | 346 s | 7.2 ms | 23.1 min |
-| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,592 | 472 s | 7.0 ms | 39.3 min |
-| sp | 4 | AC | | 5 s | | 0.3 min |
-| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,957 | 19 s | 6.5 ms | 2.6 min |
-| trim | 40 | four readings of 0.4 us at 2 ns | 1,060 | 10 s | 9.0 ms | 6.4 min |
-| all | 68 | | | | | 96.9 min |
+| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,597 | 249 s | 5.7 ms | 16.6 min |
+| headroom | 2 | DC sweeps | | 109 s | | 3.6 min |
+| idle | 1 | 2 us at 1 ns | 239 | 4 s | 16.9 ms | 0.1 min |
+| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 2 ns | 48,321 | 266 s | 5.5 ms | 17.7 min |
+| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,592 | 343 s | 5.1 ms | 28.6 min |
+| sp | 4 | AC | | 4 s | | 0.3 min |
+| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,957 | 15 s | 5.0 ms | 2.0 min |
+| trim | 40 | four readings of 0.4 us at 2 ns | 1,060 | 9 s | 8.2 ms | 5.8 min |
+| all | 68 | | | | | 74.6 min |
 
-The rest of the CPU time is the planted faults (about 5 minutes, one `model` run and eight `startup` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times about 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
+The rest of the CPU time is the planted faults (about 5 minutes, one `model` run and eight `startup` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 
 You run the unit tests alone with:
 
