@@ -112,7 +112,7 @@ Every RF bench runs the same search in ngspice (`bench/trim_search.spice`) befor
 
 ## Turn-on and settling
 
-After the EN edge the output settles within 0.2 dB in 0.36 to 0.63 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench reads its output over 20 cycles that end 1.25 us after the edge, and again 0.5 us earlier: in the CI run the two agreed within 0.012 dB at tt, ss_cold and ff_cold, but the earlier reading at ss_hot was 0.046 dB low, so the window is short of settled by about that much there (with the window 0.15 us later, in the run before, the two agreed within 0.006 dB at every corner). The `rf` sweep steps 3 dB at a time and reads the last 10 cycles of each 0.2 us step, more than five time constants of the output gate bias (36 ns) after the step; with the steps doubled, P1dB moved by 0.020 dB and PAE by 0.012 points at ss_hot (`runs/step_time_rf_ss_hot.md`). `runs/settling.md` holds the earlier checks.
+After the EN edge the output settles within 0.2 dB in 0.36 to 0.63 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench reads its output over 20 cycles that end 1.25 us after the edge, and again 0.5 us earlier: in the CI run at 8f02549 the two agreed within 0.012 dB at tt, ss_cold and ff_cold, but at ss_hot the earlier reading, 0.75 us after the edge and just after the 0.63 us turn-on, was 0.046 dB low. The row's own window is settled: it agrees within 0.0013 dB at every corner with the window 0.15 us later of the CI run at f6eb1c4, where the two readings agreed within 0.006 dB. The `rf` sweep steps 3 dB at a time and reads the last 10 cycles of each 0.2 us step, more than five time constants of the output gate bias (36 ns) after the step; with the steps doubled, P1dB moved by 0.020 dB and PAE by 0.012 points at ss_hot (`runs/step_time_rf_ss_hot.md`). `runs/settling.md` holds the earlier checks.
 
 ## Time steps
 

@@ -192,3 +192,6 @@ ngspice's `rusage` analysis time grew about twofold when sixteen copies of one d
 ## CI still over its budget
 With seven `rf` levels, seven `model` levels and 1.35 us of RF in `function`, `.ci/run` took 114.5 CPU-minutes and 20 min 10 s at 56689fd, against 193 and 35 for the first release and a budget of 100 and 20. The run before it, with eight `model` levels, 1.5 us of RF and three sign-off runs a core, took about 104 CPU-minutes and 18 min 8 s, so the CPU time of the same benches varies by about a tenth between runs on this machine. The RF benches take about 85 of the 97 ngspice minutes: each sweep step must last 0.2 us for the output gate bias to follow it, and a time point of the extracted core costs 4 to 7 ms of CPU time, more when every core is busy. The `rf` bench's own h2 run at 13.5 ps is about a fifth of it.
 The next run, at 8f02549 with three sign-off runs a core again and no other change to the benches, took 87.1 CPU-minutes and 14 min 43 s, with every bench's CPU time about a fifth lower than at 56689fd (README, budget table). The cause of that spread between runs on the same machine was not found.
+
+## Sweep level read past the end of the run
+A variant of the `rf` deck stopped with "measure level_dbm find(AT): out of interval", because it read each step's level at the end of its window, and the last window's end, computed from the step time, fell just beyond the run's last point. The deck now reads the level at the start of the window, which every run reaches.
