@@ -13,6 +13,12 @@
 * knee of 0.07 V; itl2 gives sweep points as many iterations as the op.
 .option itl1=1000 itl2=1000
 
+* Sweep step
+* The knee is read between points, so 25 mV steps do; each point costs about
+* 0.2 s on the extracted core, because the knee needs many iterations.
+.param sweep_step=25m
+.csparam knee_step={sweep_step}
+
 * Supplies
 Vsupply vdd 0 {vdd}
 Vdrain drain 0 {vddpa}
@@ -72,7 +78,7 @@ print iref_ua idrv_ua vcaso_v stack_ma_at_0v8
 set feed_min = 10
 
 * IREF sink
-dc viref_shift 0 1.5 10m
+dc viref_shift 0 1.5 $&knee_step
 let current = i(viref_shift)
 .include headroom_knee.spice
 meas dc headroom_iref_v when knee=0 cross=1
@@ -80,7 +86,7 @@ let candidate = headroom_iref_v
 .include headroom_least.spice
 
 * IDRV source
-dc vidrv_shift 0 1.5 10m
+dc vidrv_shift 0 1.5 $&knee_step
 let current = i(vidrv_shift)
 .include headroom_knee.spice
 meas dc headroom_idrv_v when knee=0 cross=1
@@ -92,7 +98,7 @@ foreach code 0 8 24 31
   alterparam code=$code
   reset
   op
-  dc vcore_lift 0 1.5 10m
+  dc vcore_lift 0 1.5 $&knee_step
   let current = i(vcore_supply) - i(viref_shift)
   .include headroom_knee.spice
   meas dc headroom_dac_v$code when knee=0 cross=1

@@ -15,6 +15,11 @@ CONFIG = "signoff/ikastack.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 POST = {"rf": ["python3", str(ROOT / "bench" / "rf_measure.py")]}
 
+# The model bench is a command, not a deck: each of its variants is a whole
+# signoff sim run, with the parameter in the environment.
+COMMANDS = {"model": {"time_step": "MODEL_TIME_STEP"}}
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
 
 class VariantError(RuntimeError):
     """A variant that gave no figures."""
@@ -75,6 +80,35 @@ def base_figures(bench, base):
             raise VariantError(f"the measurement of signoff's own run failed: {measured.stdout.strip()[-200:]}")
         text += "\n" + measured.stdout
     return figures_of(text), float(cpu[-1]) if cpu else float("nan"), 0.0
+
+
+def seconds(value):
+    """A SPICE value such as 54p as a number; raises on anything else."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", value.strip())
+    if not match:
+        raise VariantError(f"{value!r} is not a number with an optional f, p, n, u or m")
+    return float(match[1]) * UNITS[match[2]]
+
+
+def run_command_variant(bench, corner, name, value, folder, reuse=False):
+    """A whole signoff sim run of a command bench with the parameter set in its environment."""
+    run = folder / "spec" / bench / corner
+    if not (reuse and (run / "command.log").is_file()):
+        if folder.exists():
+            shutil.rmtree(folder)
+        environment = dict(os.environ, **{COMMANDS[bench][name]: repr(seconds(value))})
+        started = time.monotonic()
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)], cwd=ROOT,
+                              env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (folder.parent / f"{folder.name}.log").write_text(done.stdout)
+        if not (run / "command.log").is_file():
+            raise VariantError(f"{name}={value}: signoff sim ran no {bench} bench; see {folder.parent / folder.name}.log")
+    text = (run / "command.log").read_text(errors="replace")
+    if "bench failed" in text:
+        raise VariantError(f"{name}={value}: the {bench} bench failed; see {run / 'command.log'}")
+    cpu = [float(found) for log in sorted(run.rglob("*.log")) if log.name != "command.log"
+           for found in re.findall(r"ngspice_cpu_s = (\S+)", log.read_text(errors="replace"))]
+    return figures_of(text), sum(cpu) if cpu else float("nan"), 0.0
 
 
 def run_variant(bench, base, name, value, folder, reuse=False):
@@ -143,12 +177,20 @@ def main(arguments=None):
         commit, dirty = stamp.read_text().split()[0], "dirty" in stamp.read_text()
     else:
         stamp.write_text(f"{commit}{' dirty' if dirty else ''}\n")
-    progress(f"{options.bench} at {options.corner}: signoff sim writes the deck")
-    base = base_run(options.bench, options.corner, folder / "base", options.reuse)
     results, failures = {}, []
+    command = options.bench in COMMANDS
+    if command and options.parameter not in COMMANDS[options.bench]:
+        parser.error(f"the {options.bench} bench takes only {', '.join(COMMANDS[options.bench])}")
+    if not command:
+        progress(f"{options.bench} at {options.corner}: signoff sim writes the deck")
+        base = base_run(options.bench, options.corner, folder / "base", options.reuse)
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {value: pool.submit(run_variant, options.bench, base, options.parameter, value,
-                                      folder / f"{options.parameter}_{value}", options.reuse) for value in values}
+        if command:
+            futures = {value: pool.submit(run_command_variant, options.bench, options.corner, options.parameter, value,
+                                          folder / f"{options.parameter}_{value}", options.reuse) for value in values}
+        else:
+            futures = {value: pool.submit(run_variant, options.bench, base, options.parameter, value,
+                                          folder / f"{options.parameter}_{value}", options.reuse) for value in values}
         for value, future in futures.items():
             try:
                 results[value] = future.result()
@@ -162,11 +204,15 @@ def main(arguments=None):
     print(text)
     if options.record:
         source = "extracted pa_core, driver and bias as schematics"
+        if command:
+            how = (f"each value a whole `signoff sim` run of the `{options.bench}` bench at {options.corner} ({source}) "
+                   f"with {COMMANDS[options.bench][options.parameter]} set to it; the CPU time is that of its ngspice runs.")
+        else:
+            how = (f"from the `{options.bench}` deck that `signoff sim` wrote at {options.corner} ({source}), each value "
+                   f"a copy of it with `{options.parameter}` changed.")
         lines = [f"# {options.title or options.bench + ' against ' + options.parameter}", "",
                  f"Written by `python3 bench/variants.py {' '.join(sys.argv[1:] if arguments is None else arguments)}` "
-                 f"at commit {commit}{' with uncommitted changes' if dirty else ''}, from the `{options.bench}` deck that "
-                 f"`signoff sim` wrote at {options.corner} ({source}), each value a copy of it with `{options.parameter}` "
-                 "changed.", "", text, ""]
+                 f"at commit {commit}{' with uncommitted changes' if dirty else ''}, {how}", "", text, ""]
         if failures:
             lines += ["Failed variants:", ""] + [f"- {failure}" for failure in failures] + [""]
         path = ROOT / options.record

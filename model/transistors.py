@@ -1,6 +1,7 @@
 """Model tables from the transistors."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -26,13 +27,17 @@ RISE_TIME = 5e-9
 MEASURED_CYCLES = 10
 
 # The tables need the fundamental alone, which the trapezoidal rule resolves
-# at 36 ps: halving the step moved the output by under 0.003 dB (tt, extracted).
-TIME_STEP = 36e-12
+# at 36 ps: halving the step moved the output by under 0.003 dB (tt,
+# extracted). A longer step saves little, because the step control then takes
+# shorter steps than the limit (runs/time_step_model_ff_cold.md).
+# MODEL_TIME_STEP, in seconds, is set only by bench/variants.py.
+TIME_STEP = float(os.environ.get("MODEL_TIME_STEP", "36e-12"))
 
 # Quiescent readings
 # The code pins step through every code in one run, as a tester sets them on a
 # powered part; each code's last window is read against the one before.
 CODE_TIME = 0.2e-6
+CODE_STEP = 10e-9
 IQ_WINDOW = 0.05e-6
 IQ_SETTLE_TOLERANCE = 0.01
 
@@ -110,8 +115,11 @@ def deck_text(header, netlist, root=None, levels=None):
         ".save v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)",
         ".save v(xapplication.xamplifier.gate)",
         "",
-        "* Trapezoidal integration, which has no numerical damping of the carrier",
-        ".options klu method=trap",
+        *(["* Trapezoidal integration, which has no numerical damping of the carrier",
+           ".options klu method=trap"] if sweep else
+          ["* Gear's rule, since the quiescent run has no carrier and the code edges",
+           "* would leave the trapezoidal rule ringing at a long step",
+           ".options klu method=gear"]),
         "",
         ".control",
         "set num_threads=1",
@@ -180,7 +188,7 @@ def deck_text(header, netlist, root=None, levels=None):
         f'echo "# {" ".join(IQ_COLUMNS)}" > model_iq.txt',
         "alterparam rf_off=1",
         "reset",
-        f"tran 2n {len(CODES) * CODE_TIME:g}",
+        f"tran {CODE_STEP:g} {len(CODES) * CODE_TIME:g}",
         "let vdd_current = -i(vvdd)",
         "let vddpa_current = -i(vvddpa)",
     ]

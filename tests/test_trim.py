@@ -144,7 +144,7 @@ def test_deck_sets_code_bits():
     assert levels == ["0", "board_vdd", "board_vdd", "0", "board_vdd"]
     assert "Renable board_vdd en 1k" in deck
     assert deck.index('.include "header.spice"') < deck.index('.include "cells.spice"')
-    assert "tran 2n 4e-07" in deck
+    assert "tran 1e-08 4e-07" in deck
     assert "from=2e-07 to=4e-07" in deck and "from=0 to=2e-07" in deck
 
 

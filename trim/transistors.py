@@ -19,8 +19,10 @@ TRIM_SUPPLY = 2.0
 # A reading starts from the operating point. From there the supply current
 # stayed within 0.01% of its final value from the first time step in probe
 # runs at the four corners, so the two windows of the settle check start at once.
+# Nothing switches during a reading, so a point every 10 ns is enough.
 STOP = 0.4e-6
 WINDOW = 0.2e-6
+READING_STEP = 10e-9
 
 # The last window and the one before it must agree this closely, or the
 # reading was taken before the bias network settled.
@@ -135,7 +137,7 @@ def deck_text(header, netlist, code, root=None):
               "Xapplication rfin rfout board_vdd board_vddpa en trim0 trim1 trim2 trim3 trim4 pa_application", ""]
     lines += ["* operating point hints of the benches, supplies up and EN high",
               ".param supply={vdd} start=1 held_low=0 biased=1", f'.include "{root / "bench" / "pa_hints.spice"}"', ""]
-    lines += [".control", "set num_threads=1", "save vsupply_pa#branch", f"tran 2n {STOP:g}",
+    lines += [".control", "set num_threads=1", "save vsupply_pa#branch", f"tran {READING_STEP:g} {STOP:g}",
               f"meas tran iq_last avg i(vsupply_pa) from={STOP - WINDOW:g} to={STOP:g}",
               f"meas tran iq_before avg i(vsupply_pa) from={STOP - 2 * WINDOW:g} to={STOP - WINDOW:g}",
               "rusage tranpoints", f"shell sh {root / 'bench' / 'cpu_time.sh'}", ".endc", ".end"]

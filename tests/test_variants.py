@@ -1,0 +1,74 @@
+"""Bench variant tests"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+specification = importlib.util.spec_from_file_location("variants", ROOT / "bench" / "variants.py")
+variants = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(variants)
+
+
+# values
+
+@pytest.mark.parametrize("text, expected", [("54p", 54e-12), ("27p", 27e-12), ("0.2u", 0.2e-6), ("2.7e-11", 2.7e-11),
+                                            ("25m", 25e-3), ("10n", 10e-9)])
+def test_seconds_of_spice_values(text, expected):
+    assert math.isclose(variants.seconds(text), expected, rel_tol=1e-12)
+
+
+@pytest.mark.parametrize("text", ["54ps", "", "p", "fast", "5 4p"])
+def test_garbled_value_fails(text):
+    with pytest.raises(variants.VariantError):
+        variants.seconds(text)
+
+
+# figures
+
+def test_figures_take_the_last_value_of_a_name():
+    text = "pout_dbm = 15.2\nnoise\npout_dbm = -3.5e-1\nh2_dbc = -32.9\nlv_vmax_v = 1.4 V\n"
+    assert variants.figures_of(text) == {"pout_dbm": -0.35, "h2_dbc": -32.9}
+
+
+def test_no_figures_in_a_garbled_log():
+    assert variants.figures_of("Error: no such vector\npout_dbm = nan\n") == {}
+
+
+# parameters
+
+def test_parameter_changed_once():
+    deck = ".param step_time=0.2u rise=5n time_step=27p\n.param holding=0\n"
+    changed = variants.with_parameter(deck, "time_step", "13.5p")
+    assert "time_step=13.5p" in changed and "step_time=0.2u" in changed
+    assert variants.current_value(changed, "time_step") == "13.5p"
+
+
+@pytest.mark.parametrize("deck", [".param other=1\n", ".param time_step=27p\n.param time_step=36p\n"])
+def test_parameter_not_assigned_once_fails(deck):
+    with pytest.raises(variants.VariantError):
+        variants.with_parameter(deck, "time_step", "13.5p")
+
+
+# command benches
+
+def test_command_variant_reads_its_figures_and_cpu_time(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    (run / "sweep").mkdir(parents=True)
+    (run / "quiescent").mkdir()
+    (run / "command.log").write_text("model: tables written\np1db_error_db = 0.0763\nimd3_dbc = -40.95\n")
+    (run / "sweep" / "sweep.log").write_text("Transient timepoints = 41579\nngspice_cpu_s = 300.5\n")
+    (run / "quiescent" / "quiescent.log").write_text("ngspice_cpu_s = 34.5\n")
+    found, cpu, _ = variants.run_command_variant("model", "tt", "time_step", "36p", tmp_path, reuse=True)
+    assert found == {"p1db_error_db": 0.0763, "imd3_dbc": -40.95}
+    assert math.isclose(cpu, 335.0)
+
+
+def test_failed_command_variant_fails(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("model bench failed: the transistors did not compress\n")
+    with pytest.raises(variants.VariantError):
+        variants.run_command_variant("model", "tt", "time_step", "36p", tmp_path, reuse=True)

@@ -195,3 +195,15 @@ The next run, at 8f02549 with three sign-off runs a core again and no other chan
 
 ## Sweep level read past the end of the run
 A variant of the `rf` deck stopped with "measure level_dbm find(AT): out of interval", because it read each step's level at the end of its window, and the last window's end, computed from the step time, fell just beyond the run's last point. The deck now reads the level at the start of the window, which every run reaches.
+
+## CI took twice the CPU time on another machine
+In a clean clone at db5519d with an empty HOME, `.ci/run` took 195.9 CPU-minutes and 32 min 22 s on the machine of a later session, against 87.1 and 14 min 43 s at 8f02549, whose benches are the same. Every bench's CPU time a point was about 2.2 times as large (rf 11.7 ms against 5.1 ms). On that machine the `function` deck at tt took 342.6 CPU-seconds alone (`signoff sim`, nothing else running) and 546 s a run in CI, and a CPU-bound Python loop took 7.6 s alone and 10.3 to 11.3 s with eight or sixteen copies at once: the machine's cores slow each other down when all are busy, by about 40% for the loop and 60% for ngspice, although it reports one thread a core. CPU-minutes from different machines, or from different loads, can't be compared; the budget table gives the CPU time a point of each bench, so that you price a run on the machine at hand.
+
+## Longer steps saved no CPU time
+At 54 ps the `function` run at ff_cold took 407 CPU-seconds against 406 s at 36 ps and 545 s at 27 ps, and read the output 0.010 dB above 27 ps (`runs/time_step_function_ff_cold.md`). The step control took shorter steps than the limit (34,770 points against 40,245 at 36 ps), and each point needed more iterations. The `model` sweep at 54 ps read P1dB 0.034 dB above 27 ps (`runs/time_step_model_ff_cold.md`). Both benches stay at 36 ps.
+
+## Headroom knee line spanned 100 mV
+`bench/headroom_knee.spice` drew the line of a feed's output conductance through the sweep's first point and its eleventh, and took the sweep step as 5 mV. When the sweeps went to 10 mV steps the line spanned 100 mV instead of 50 mV. The include now reads the step from the deck and draws the line through the point at 50 mV. At 25 mV steps the least headroom at ss_cold reads 0.4857 V against 0.4862 V at 10 mV and 0.4863 V at 5 mV (`runs/sweep_step_headroom_ss_cold.md`), and each point costs about 0.2 CPU-seconds, because the knee needs many iterations.
+
+## Quiescent runs at a 2 ns step
+The trim readings and the `model` bench's run through the 32 codes took a point every 2 ns, where nothing changes but at the code edges. The readings now take 10 ns, and the code run 10 ns with Gear's rule, since the trapezoidal rule would ring after each 1 ns edge at that step. At tt the ten trim samples kept their codes, and their errors moved by under 0.0001 points, in 72 CPU-seconds of ngspice against 126 s (`signoff sim` of `trim`, extracted core, against the CI run at db5519d); the code run's currents moved by under 0.001%, every `model` figure stayed the same to the printed digit, and the run took 4,705 points and 34.5 s against 7,194 points and 74.9 s. The CI run had every core busy and the new runs about half of them, so part of each saving is the load (previous note).
