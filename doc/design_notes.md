@@ -207,3 +207,30 @@ At 54 ps the `function` run at ff_cold took 407 CPU-seconds against 406 s at 36 
 
 ## Quiescent runs at a 2 ns step
 The trim readings and the `model` bench's run through the 32 codes took a point every 2 ns, where nothing changes but at the code edges. The readings now take 10 ns, and the code run 10 ns with Gear's rule, since the trapezoidal rule would ring after each 1 ns edge at that step. At tt the ten trim samples kept their codes, and their errors moved by under 0.0001 points, in 72 CPU-seconds of ngspice against 126 s (`signoff sim` of `trim`, extracted core, against the CI run at db5519d); the code run's currents moved by under 0.001%, every `model` figure stayed the same to the printed digit, and the run took 4,705 points and 34.5 s against 7,194 points and 74.9 s. The CI run had every core busy and the new runs about half of them, so part of each saving is the load (previous note).
+
+## A cascode gate that follows the drain trades hv for lv stress
+Into a 3:1 load the stiff cascode gate leaves the whole drain swing across the hv gate oxide. Copies of the `function` deck at ff_cold (extracted core, driver and bias as schematics; 0 dBm available from the settled bias for 0.5 us at 27 ps, read over the last 10 cycles and again 0.15 us earlier, which agreed within 0.002 V) took a MIM capacitor from DRAIN to VCASO beside the 10 pF bypass, so that VCASO follows part of the drain swing:
+
+| DRAIN to VCASO | Load | lv pair, largest | hv gate-drain | hv drain-source | Drain peak | Output against none |
+|---|---|---|---|---|---|---|
+| none | 30+j40 ohm | 1.615 V | 4.43 V | 4.92 V | 6.06 V | |
+| 16 um square, about 0.4 pF | 30+j40 ohm | 1.450 V | 3.64 V | 4.24 V | 5.39 V | -0.56 dB |
+| 29 um square, about 1.3 pF | 30+j40 ohm | 1.513 V | 2.93 V | 3.62 V | 4.82 V | -1.21 dB |
+| 46 um square, about 3.2 pF | 30+j40 ohm | 1.649 V | 2.29 V | 3.05 V | 4.39 V | -2.11 dB |
+| none | 50 ohm | 1.400 V | 2.55 V | 3.13 V | 4.34 V | |
+| 16 um square | 50 ohm | 1.441 V | 2.39 V | 2.98 V | 4.24 V | -0.15 dB |
+| 29 um square | 50 ohm | 1.523 V | 2.14 V | 2.77 V | 4.10 V | -0.59 dB |
+| 46 um square | 50 ohm | 1.544 V | 1.78 V | 2.57 V | 3.85 V | -2.2 dB |
+| none | 150 ohm | 1.640 V | 3.08 V | 3.50 V | 4.85 V | |
+| 16 um square | 150 ohm | 1.653 V | 2.86 V | 3.34 V | 4.71 V | -0.18 dB |
+
+With VCASO about 0.1 V lower as well (the string's upper resistor at 6.3 um instead of 10.1 um of length), the same runs read:
+
+| DRAIN to VCASO | Load | lv pair, largest | hv gate-drain | hv drain-source | Drain peak | Output against the present design |
+|---|---|---|---|---|---|---|
+| 16 um square | 50 ohm | 1.332 V | 2.47 V | 3.05 V | 4.20 V | -0.36 dB |
+| 29 um square | 50 ohm | 1.411 V | 2.18 V | 2.80 V | 4.01 V | -1.01 dB |
+| 29 um square | 30+j40 ohm | 1.414 V | 2.96 V | 3.65 V | 4.74 V | -1.51 dB |
+| 29 um square | 150 ohm | 1.579 V | 2.67 V | 3.23 V | 4.55 V | -0.63 dB |
+
+The output is the rms of RFOUT, harmonics included. The capacitor bounds the hv gate-drain voltage cycle by cycle, but it lifts the lv device's drain with VCASO and costs output: into 50 ohm the lv pair passes 1.5 V from about 1.3 pF, and into 150 ohm, where the lv drain-gate pair is the worst, it does not help. With VCASO lower (the stack reads 104 mA at 0.8 V drain against 45 mA at ss_cold, so it has room to come down) about 1.3 pF holds every stress into 30+j40 ohm inside the settled limits cycle by cycle, for about 1 dB of output at 0 dBm into 50 ohm; into 150 ohm the lv drain-gate pair still needs the protection loop to take drive away. None of these is in the product yet: they were run at ff_cold and 0 dBm only, and P1dB and PAE at ss_hot, where P1dB has the least margin, were not run.
