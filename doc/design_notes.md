@@ -209,7 +209,7 @@ At 54 ps the `function` run at ff_cold took 407 CPU-seconds against 406 s at 36 
 The trim readings and the `model` bench's run through the 32 codes took a point every 2 ns, where nothing changes but at the code edges. The readings now take 10 ns, and the code run 10 ns with Gear's rule, since the trapezoidal rule would ring after each 1 ns edge at that step. At tt the ten trim samples kept their codes, and their errors moved by under 0.0001 points, in 72 CPU-seconds of ngspice against 126 s (`signoff sim` of `trim`, extracted core, against the CI run at db5519d); the code run's currents moved by under 0.001%, every `model` figure stayed the same to the printed digit, and the run took 4,705 points and 34.5 s against 7,194 points and 74.9 s. The CI run had every core busy and the new runs about half of them, so part of each saving is the load (previous note).
 
 ## A cascode gate that follows the drain trades hv for lv stress
-Into a 3:1 load the stiff cascode gate leaves the whole drain swing across the hv gate oxide. Copies of the `function` deck at ff_cold (extracted core, driver and bias as schematics; 0 dBm available from the settled bias for 0.5 us at 27 ps, read over the last 10 cycles and again 0.15 us earlier, which agreed within 0.002 V) took a MIM capacitor from DRAIN to VCASO beside the 10 pF bypass, so that VCASO follows part of the drain swing:
+Into a 3:1 load the stiff cascode gate leaves the whole drain swing across the hv gate oxide. Copies of the `function` deck at ff_cold (extracted core, driver and bias as schematics; 0 dBm available from the settled bias for 0.5 us at 27 ps, read over the last 10 cycles and again 0.15 us earlier, which agreed within 0.007 V and 0.002 dB) took a MIM capacitor from DRAIN to VCASO beside the 10 pF bypass, so that VCASO follows part of the drain swing:
 
 | DRAIN to VCASO | Load | lv pair, largest | hv gate-drain | hv drain-source | Drain peak | Output against none |
 |---|---|---|---|---|---|---|
