@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim two_tone crossings variants layout clean
+.PHONY: all test signoff sim trim two_tone mismatch crossings variants layout clean
 
 all: test signoff
 
@@ -31,6 +31,11 @@ trim:
 # Transistor two-tone run at tt beside the model's IMD3, recorded in runs/two_tone.md
 two_tone: layout
 	$(PYTHON) bench/two_tone_record.py --jobs $(JOBS)
+
+# The top of the power sweep into a 3:1 VSWR at eight phases, at ff_cold,
+# ff_hot_high and tt, on the extracted core, recorded in runs/mismatch.md
+mismatch: layout
+	$(PYTHON) bench/mismatch_record.py --jobs $(JOBS)
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # recorded under runs/crossings with its verdict, failures too

@@ -1,0 +1,307 @@
+"""Load mismatch record"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch_measure as measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "runs" / "mismatch.md"
+CONFIG = "bench/mismatch.toml"
+BENCH = "mismatch"
+CORNERS = ("ff_cold", "ff_hot_high", "tt")
+PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
+REFLECTION = 0.5
+# The 50 ohm reference at the corner with the least lv margin into 50 ohm
+REFERENCE_CORNERS = ("ff_cold",)
+# The deck's own load, which signoff's run of each corner simulates
+DECK_PHASE = 90
+# Settled limits of the second release
+LIMITS = {"lv_vmax_v": 1.5, "hv_gate_vmax_v": 3.3, "hv_drain_vmax_v": 4.2}
+FAILED = re.compile(r"(?m)^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class RecordError(RuntimeError):
+    """A case that gave no figures."""
+
+
+def progress(text):
+    print(f"mismatch_record: {text}", flush=True)
+
+
+class Case:
+    def __init__(self, corner, phase):
+        self.corner = corner
+        self.phase = phase  # None for the 50 ohm reference
+        self.reflection = 0.0 if phase is None else REFLECTION
+        self.impedance = measure.load_impedance(self.reflection, 0.0 if phase is None else phase)
+
+    @property
+    def name(self):
+        return f"{self.corner}_reference" if self.phase is None else f"{self.corner}_phase_{self.phase}"
+
+    @property
+    def load(self):
+        return "50 ohm" if self.phase is None else f"3:1 at {self.phase} deg"
+
+    @property
+    def is_base(self):
+        return self.phase == DECK_PHASE
+
+
+def impedance_text(impedance):
+    sign = "+" if impedance.imag >= 0 else "-"
+    return f"{impedance.real:.1f} {sign} j{abs(impedance.imag):.1f}"
+
+
+def figures_in(text):
+    found = {}
+    for line in text.splitlines():
+        if match := FIGURE.match(line):
+            found[match[1]] = float(match[2])
+    return found
+
+
+def with_parameter(deck, name, value):
+    """The deck with its one .param assignment of name set to value."""
+    pattern = re.compile(rf"(?im)^(\.param\b.*?\b{re.escape(name)}\s*=\s*)(\S+)")
+    if len(pattern.findall(deck)) != 1:
+        raise RecordError(f"the deck assigns {name} {len(pattern.findall(deck))} times, not once")
+    return pattern.sub(lambda match: match[1] + value, deck)
+
+
+def base_run(corner, folder):
+    """signoff sim at the corner, which writes the deck and runs its own load; the run folder."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
+    progress(" ".join(command))
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder.parent / f"{folder.name}.log").write_text(done.stdout)
+    runs = sorted((folder / "spec" / BENCH).glob(f"{corner}*"))
+    if len(runs) != 1 or not (runs[0] / "run.sp").is_file():
+        raise RecordError(f"signoff sim wrote no deck at {corner} (exit {done.returncode}); see {folder.parent / folder.name}.log")
+    return runs[0], done.returncode
+
+
+def copy_run(base, case, folder):
+    """A copy of the corner's deck with the case's load, run by ngspice as signoff runs it."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "post.log", "*.txt"))
+    deck = folder / "run.sp"
+    text = with_parameter(deck.read_text(), "phase_deg", str(0 if case.phase is None else case.phase))
+    deck.write_text(with_parameter(text, "reflection", f"{case.reflection:g}"))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
+                       ROOT=str(ROOT))
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise RecordError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+
+
+def measure_run(folder, case):
+    """Figures of one finished run, with the deck's load checked against the case's."""
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError:
+        raise RecordError(f"no run.log in {folder}") from None
+    if FAILED.search(log):
+        raise RecordError(f"ngspice reported an error; see {folder / 'run.log'}")
+    printed = figures_in(log)
+    for name, expected in (("load_resistance_ohm", case.impedance.real), ("load_reactance_ohm", case.impedance.imag)):
+        if name not in printed:
+            raise RecordError(f"the run printed no {name}")
+        if abs(printed[name] - expected) > 1e-3 * max(1.0, abs(expected)):
+            raise RecordError(f"the deck's load has {name} {printed[name]:.4g}, not {expected:.4g}")
+    try:
+        rows = measure.read_sweep(folder / "mismatch_sweep.txt")
+        times, values = measure.read_output(folder / "mismatch_output.txt")
+        result = measure.figures_of(rows, times, values)
+    except measure.MeasureError as error:
+        raise RecordError(str(error)) from None
+    cpu = printed.get("ngspice_cpu_s", math.nan)
+    return result, cpu
+
+
+def run_case(case, bases, folder):
+    try:
+        base = bases[case.corner]
+        if isinstance(base, RecordError):
+            raise base
+        if case.is_base:
+            run = base
+        else:
+            run = folder / case.name
+            progress(f"{case.name}: ngspice")
+            copy_run(base, case, run)
+        result = measure_run(run, case)
+        progress(f"{case.name}: done")
+        return result
+    except RecordError as error:
+        progress(f"{case.name}: failed: {error}")
+        return error
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True)
+    return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
+
+
+def over(figures):
+    names = {"lv_vmax_v": "lv", "hv_gate_vmax_v": "hv gate", "hv_drain_vmax_v": "hv drain"}
+    return ", ".join(names[name] for name, limit in LIMITS.items() if figures[name] > limit) or "none"
+
+
+def tables(cases, results):
+    full = ["| Corner | Load | Z (ohm) | Pout (dBm) | lv (V) | hv gate (V) | hv drain (V) | Drain peak (V) | "
+            "Largest spur | Over a settled limit | CPU (s) |", "|---" * 11 + "|"]
+    lower = ["| Corner | Load | Level (dBm) | Pout (dBm) | lv (V) | hv gate (V) | hv drain (V) | Drain peak (V) |",
+             "|---" * 8 + "|"]
+    settling = ["| Corner | Load | Level (dBm) | Pout (dB) | lv (V) | hv gate (V) | hv drain (V) |", "|---" * 7 + "|"]
+    for case in cases:
+        result = results[case.name]
+        head = f"| {case.corner} | {case.load} | {impedance_text(case.impedance)} |"
+        if isinstance(result, RecordError):
+            full.append(f"{head} failed: {result} |" + " |" * 8)
+            continue
+        levels, cpu = result
+        top = max(levels)
+        figures = levels[top]["measured"]
+        spur = levels[top]["spur"]
+        full.append(f"{head} {figures['pout_dbm']:.2f} | {figures['lv_vmax_v']:.3f} | {figures['hv_gate_vmax_v']:.3f} | "
+                    f"{figures['hv_drain_vmax_v']:.3f} | {figures['drain_peak_v']:.3f} | "
+                    f"{spur['spur_dbc']:.1f} dBc at {spur['spur_mhz']:.0f} MHz | {over(figures)} | {cpu:.0f} |")
+        for level in sorted(levels):
+            measured, early = levels[level]["measured"], levels[level]["early"]
+            if level != top:
+                lower.append(f"| {case.corner} | {case.load} | {level:g} | {measured['pout_dbm']:.2f} | "
+                             f"{measured['lv_vmax_v']:.3f} | {measured['hv_gate_vmax_v']:.3f} | "
+                             f"{measured['hv_drain_vmax_v']:.3f} | {measured['drain_peak_v']:.3f} |")
+            settling.append(f"| {case.corner} | {case.load} | {level:g} | "
+                            f"{measured['pout_dbm'] - early['pout_dbm']:+.3f} | "
+                            f"{measured['lv_vmax_v'] - early['lv_vmax_v']:+.3f} | "
+                            f"{measured['hv_gate_vmax_v'] - early['hv_gate_vmax_v']:+.3f} | "
+                            f"{measured['hv_drain_vmax_v'] - early['hv_drain_vmax_v']:+.3f} |")
+    return full, lower, settling
+
+
+def worst_table(cases, results):
+    lines = ["| Corner | lv (V) | hv gate (V) | hv drain (V) | Largest spur (dBc) | Cases measured |", "|---" * 6 + "|"]
+    for corner in CORNERS:
+        mismatched = [case for case in cases if case.corner == corner and case.phase is not None]
+        done = [case for case in mismatched if not isinstance(results[case.name], RecordError)]
+        cells = []
+        for figure in ("lv_vmax_v", "hv_gate_vmax_v", "hv_drain_vmax_v", "spur_dbc"):
+            values = {}
+            for case in done:
+                levels = results[case.name][0]
+                top = levels[max(levels)]
+                values[case.load] = top["spur"][figure] if figure == "spur_dbc" else top["measured"][figure]
+            try:
+                load, value = measure.worst(values)
+                cells.append(f"{value:.{1 if figure == 'spur_dbc' else 3}f} ({load})")
+            except measure.MeasureError:
+                cells.append("none measured")
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {len(done)} of {len(mismatched)} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 bench/mismatch_record.py",
+                                     description="The top of the power sweep into a 3:1 VSWR at eight phases.")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="this corner only (repeatable)")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    folder = Path(arguments.folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    corners = arguments.corner or list(CORNERS)
+    stamp = commit()
+    cases = [Case(corner, phase) for corner in corners
+             for phase in ((None,) if corner in REFERENCE_CORNERS else ()) + PHASES]
+
+    # signoff writes each corner's deck and runs its own load, then copies run the others
+    bases = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {corner: pool.submit(base_run, corner, folder / corner / "base") for corner in corners}
+        for corner, future in futures.items():
+            try:
+                bases[corner], code = future.result()
+                if code != 0:
+                    progress(f"{corner}: signoff sim exited with {code}; its run is measured as a case")
+            except RecordError as error:
+                progress(f"{corner}: failed: {error}")
+                bases[corner] = error
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {case.name: pool.submit(run_case, case, bases, folder / case.corner) for case in cases}
+        results = {name: future.result() for name, future in futures.items()}
+
+    full, lower, settling = tables(cases, results)
+    failures = [case.name for case in cases if isinstance(results[case.name], RecordError)]
+    cpu = sum(results[case.name][1] for case in cases if case.name not in failures)
+    lines = [
+        "# Load mismatch",
+        "",
+        f"Written by `make mismatch` (`bench/mismatch_record.py`) at commit {stamp}. Each corner's deck comes from "
+        f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the driver and "
+        f"the bias as schematics and runs the deck's own load (3:1 at {DECK_PHASE} deg); every other load is a copy of "
+        "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design is the one "
+        "without load protection.",
+        "",
+        "The source steps through -6, -3 and 0 dBm available (0 dBm is full output), 0.2 us a step at 27 ps. Each "
+        "level is measured over its last 10 cycles, and 0 dBm, which lasts 0.1 us longer, over its last 91 cycles. "
+        "The load is a resistor in series with an inductor or a capacitor that gives Z = 50(1 + Gamma)/(1 - Gamma) "
+        "at 915 MHz. Pout is 0.5 Re(V conj(I)) of the load's own voltage and current at 915 MHz. lv is the largest "
+        "terminal-pair voltage of a signal-path sg13_lv device, hv gate the largest sg13_hv gate-to-terminal voltage, "
+        "hv drain the largest sg13_hv drain-source or drain-body voltage, and the drain peak that of the VDDPA pad, "
+        "each over the measured window. The largest spur is the largest line of the load voltage's spectrum over the "
+        "0 dBm window that is neither DC nor a harmonic of 915 MHz; the window (Blackman-Harris, 10 MHz bins) "
+        "hides lines within 50 MHz of a harmonic, and it reads up to 10 GHz.",
+        "",
+        f"Settled limits: lv {LIMITS['lv_vmax_v']} V, hv gate {LIMITS['hv_gate_vmax_v']} V, hv drain-source "
+        f"{LIMITS['hv_drain_vmax_v']} V.",
+        "",
+        "## Worst 3:1 phase at full output",
+        "",
+        *worst_table(cases, results),
+        "",
+        "## Full output, 0 dBm available",
+        "",
+        *full,
+        "",
+        "## Lower levels",
+        "",
+        *lower,
+        "",
+        "## Settling",
+        "",
+        "Each figure of the measured window minus the same figure of the 10 cycles before it.",
+        "",
+        *settling,
+        "",
+        f"Cases run: {len(cases) - len(failures)} of {len(cases)} measured, ngspice CPU {cpu / 60:.0f} min in all"
+        + (f"; failed: {', '.join(failures)}." if failures else "."),
+    ]
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text("\n".join(lines) + "\n")
+    progress(f"wrote {RECORD.relative_to(ROOT)}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
