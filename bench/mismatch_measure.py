@@ -13,6 +13,9 @@ FUNDAMENTAL_HZ = 915e6
 SWEEP_COLUMNS = ("level_dbm", "measured", "start_s", "end_s", "v_re", "v_im", "i_re", "i_im", "lv_vmax_v",
                  "hv_gate_vmax_v", "hv_drain_vmax_v", "drain_peak_v")
 STRESSES = ("lv_vmax_v", "hv_gate_vmax_v", "hv_drain_vmax_v", "drain_peak_v")
+# Drain-source pairs of the hv devices alone, from the deck's meas lines in its log,
+# one a window in the sweep file's order
+DRAIN_SOURCE_MEASURES = ("hv_output_ds_max", "hv_driver_ds_max")
 # Spur search
 # The window's main lobe (4-term Blackman-Harris) spans 4 bins each side, so a
 # spur closer than 5 bins to a harmonic or to DC is not told apart from it.
@@ -60,8 +63,9 @@ def blackman_harris(count):
     return 0.35875 - 0.48829 * numpy.cos(phase) + 0.14128 * numpy.cos(2 * phase) - 0.01168 * numpy.cos(3 * phase)
 
 
-def largest_spur(times, values, start, end, fundamental=FUNDAMENTAL_HZ, limit=SEARCH_LIMIT_HZ):
-    """(dBc, Hz) of the largest spectral line between start and end that is neither DC nor a harmonic.
+def largest_spur(times, values, start, end, fundamental=FUNDAMENTAL_HZ, limit=SEARCH_LIMIT_HZ, skip=()):
+    """(dBc, Hz) of the largest spectral line between start and end that is neither DC nor a harmonic,
+    nor within the guard of a frequency in skip.
 
     The samples may be unevenly spaced, as a transient writes them; they are
     interpolated onto an even grid at their median step."""
@@ -99,12 +103,50 @@ def largest_spur(times, values, start, end, fundamental=FUNDAMENTAL_HZ, limit=SE
         raise MeasureError("the window holds no fundamental")
     harmonic = numpy.rint(frequencies / fundamental)
     allowed = (numpy.abs(frequencies - harmonic * fundamental) >= guard) & (frequencies <= limit)
+    for frequency in skip:
+        allowed &= numpy.abs(frequencies - frequency) >= guard
     if not numpy.any(allowed):
         raise MeasureError("no frequency is left between the harmonics")
     index = int(numpy.argmax(numpy.where(allowed, spectrum, -1.0)))
     if spectrum[index] <= 0:
         return -math.inf, float(frequencies[index])
     return 20 * math.log10(spectrum[index] / carrier), float(frequencies[index])
+
+
+def folds(step, fundamental=FUNDAMENTAL_HZ, limit=SEARCH_LIMIT_HZ):
+    """{frequency: harmonic} where a harmonic above half the sampling rate 1/step folds to under limit."""
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"no sampling step: {step}")
+    rate = 1 / step
+    found = {}
+    for harmonic in range(int(rate / 2 / fundamental) + 1, int(1.5 * rate / fundamental) + 1):
+        folded = abs(harmonic * fundamental - round(harmonic * fundamental / rate) * rate)
+        if folded <= limit:
+            found[folded] = harmonic
+    return found
+
+
+def fold_of(frequency, step, guard, fundamental=FUNDAMENTAL_HZ):
+    """The harmonic that the sampling step folds to within guard of frequency, or None."""
+    near = [(abs(folded - frequency), harmonic) for folded, harmonic in folds(step, fundamental).items()
+            if abs(folded - frequency) < guard]
+    return min(near)[1] if near else None
+
+
+def logged_measures(text, names):
+    """{name: [values]} of ngspice's 'name = value' meas lines in a log, in their order."""
+    found = {name: [] for name in names}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if len(fields) >= 3 and fields[0] in found and fields[1] == "=":
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise MeasureError(f"log line {number}: not a number in {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"log line {number}: not a finite number in {line.strip()!r}")
+            found[fields[0]].append(value)
+    return found
 
 
 def worst(values):
@@ -196,17 +238,40 @@ def window_figures(row):
     return {"pout_dbm": power, **{name: row[name] for name in STRESSES}}
 
 
-def figures_of(rows, times, values):
-    """Every level's figures from its measured and early windows, and the spur of the top level's measured window."""
+def figures_of(rows, times, values, log):
+    """Every level's figures from its measured and early windows, and the spur of the top level's measured window.
+
+    log is the run's ngspice output, whose meas lines give the hv drain-source
+    pairs alone, one a window in the order of rows."""
     levels = levels_of(rows)
+    logged = logged_measures(log, DRAIN_SOURCE_MEASURES)
+    for name, found in logged.items():
+        if len(found) != len(rows):
+            raise MeasureError(f"the log holds {len(found)} values of {name}, not one for each of the {len(rows)} windows")
+    drain_source = {id(row): max(logged[name][index] for name in DRAIN_SOURCE_MEASURES)
+                    for index, row in enumerate(rows)}
     result = {}
     for level, windows in sorted(levels.items()):
-        result[level] = {"measured": window_figures(windows["measured"]), "early": window_figures(windows["early"])}
+        result[level] = {}
+        for kind in ("measured", "early"):
+            figures = window_figures(windows[kind])
+            figures["hv_ds_vmax_v"] = drain_source[id(windows[kind])]
+            if figures["hv_ds_vmax_v"] > figures["hv_drain_vmax_v"] + 1e-6:
+                raise MeasureError(f"the hv drain-source peak {figures['hv_ds_vmax_v']} V at {level:g} dBm exceeds "
+                                   f"the hv drain peak {figures['hv_drain_vmax_v']} V that contains it")
+            result[level][kind] = figures
     top = max(levels)
     measured = levels[top]["measured"]
     spur_dbc, spur_hz = largest_spur(times, values, measured["start_s"], measured["end_s"])
-    result[top]["spur"] = {"spur_dbc": spur_dbc, "spur_mhz": spur_hz / 1e6,
-                           "spur_window_ns": (measured["end_s"] - measured["start_s"]) * 1e9}
+    duration = measured["end_s"] - measured["start_s"]
+    inside = (times >= measured["start_s"]) & (times <= measured["end_s"])
+    step = float(numpy.median(numpy.diff(times[inside])))
+    fold = fold_of(spur_hz, step, GUARD_BINS / duration)
+    # The step folds harmonics above half its rate onto lines that no circuit makes
+    unfolded_dbc, unfolded_hz = largest_spur(times, values, measured["start_s"], measured["end_s"], skip=folds(step))
+    result[top]["spur"] = {"spur_dbc": spur_dbc, "spur_mhz": spur_hz / 1e6, "spur_window_ns": duration * 1e9,
+                           "spur_fold_harmonic": fold or 0, "sampling_step_ps": step * 1e12,
+                           "spur_unfolded_dbc": unfolded_dbc, "spur_unfolded_mhz": unfolded_hz / 1e6}
     return result
 
 
@@ -227,7 +292,11 @@ def main(arguments):
         progress(f"reading {folder}")
         rows = read_sweep(folder / "mismatch_sweep.txt")
         times, values = read_output(folder / "mismatch_output.txt")
-        result = figures_of(rows, times, values)
+        try:
+            log = (folder / "run.log").read_text(errors="replace")
+        except OSError as error:
+            raise MeasureError(f"can't read {folder / 'run.log'}: {error.strerror or error}") from None
+        result = figures_of(rows, times, values, log)
     except MeasureError as error:
         print(f"mismatch_measure: {error}", file=sys.stderr)
         return 1

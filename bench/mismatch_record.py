@@ -24,8 +24,10 @@ REFLECTION = 0.5
 REFERENCE_CORNERS = ("ff_cold",)
 # The deck's own load, which signoff's run of each corner simulates
 DECK_PHASE = 90
-# Settled limits of the second release
-LIMITS = {"lv_vmax_v": 1.5, "hv_gate_vmax_v": 3.3, "hv_drain_vmax_v": 4.2}
+# Settled and instantaneous limits of the second release
+LIMITS = {"lv_vmax_v": 1.5, "hv_gate_vmax_v": 3.3, "hv_ds_vmax_v": 4.2}
+BREAKDOWN = {"lv_vmax_v": 2.0, "hv_gate_vmax_v": 3.3, "hv_ds_vmax_v": 5.3}
+LIMIT_NAMES = {"lv_vmax_v": "lv", "hv_gate_vmax_v": "hv gate", "hv_ds_vmax_v": "hv drain-source"}
 FAILED = re.compile(r"(?m)^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -125,15 +127,20 @@ def measure_run(folder, case):
     try:
         rows = measure.read_sweep(folder / "mismatch_sweep.txt")
         times, values = measure.read_output(folder / "mismatch_output.txt")
-        result = measure.figures_of(rows, times, values)
+        result = measure.figures_of(rows, times, values, log)
     except measure.MeasureError as error:
         raise RecordError(str(error)) from None
     cpu = printed.get("ngspice_cpu_s", math.nan)
     return result, cpu
 
 
-def run_case(case, bases, folder):
+def run_case(case, bases, folder, reuse=False):
     try:
+        if reuse:
+            run = bases[case.corner] if case.is_base else folder / case.name
+            result = measure_run(run, case)
+            progress(f"{case.name}: measured")
+            return result
         base = bases[case.corner]
         if isinstance(base, RecordError):
             raise base
@@ -158,59 +165,70 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
-def over(figures):
-    names = {"lv_vmax_v": "lv", "hv_gate_vmax_v": "hv gate", "hv_drain_vmax_v": "hv drain"}
-    return ", ".join(names[name] for name, limit in LIMITS.items() if figures[name] > limit) or "none"
+def over(figures, limits):
+    return ", ".join(LIMIT_NAMES[name] for name, limit in limits.items() if figures[name] > limit) or "none"
+
+
+def spur_text(spur):
+    text = f"{spur['spur_dbc']:.1f} dBc at {spur['spur_mhz']:.0f} MHz"
+    if spur["spur_fold_harmonic"]:
+        text += (f" (harmonic {spur['spur_fold_harmonic']:.0f} folded by the {spur['sampling_step_ps']:.0f} ps step); "
+                 f"{spur['spur_unfolded_dbc']:.1f} dBc at {spur['spur_unfolded_mhz']:.0f} MHz")
+    return text
 
 
 def tables(cases, results):
-    full = ["| Corner | Load | Z (ohm) | Pout (dBm) | lv (V) | hv gate (V) | hv drain (V) | Drain peak (V) | "
-            "Largest spur | Over a settled limit | CPU (s) |", "|---" * 11 + "|"]
-    lower = ["| Corner | Load | Level (dBm) | Pout (dBm) | lv (V) | hv gate (V) | hv drain (V) | Drain peak (V) |",
-             "|---" * 8 + "|"]
-    settling = ["| Corner | Load | Level (dBm) | Pout (dB) | lv (V) | hv gate (V) | hv drain (V) |", "|---" * 7 + "|"]
+    full = ["| Corner | Load | Z (ohm) | Pout (dBm) | lv (V) | hv gate (V) | hv drain-source (V) | hv drain, rf's (V) | "
+            "Drain peak (V) | Largest spur | Over a settled limit | Over an instantaneous limit | CPU (s) |",
+            "|---" * 13 + "|"]
+    lower = ["| Corner | Load | Level (dBm) | Pout (dBm) | lv (V) | hv gate (V) | hv drain-source (V) | "
+             "hv drain, rf's (V) | Drain peak (V) |", "|---" * 9 + "|"]
+    settling = ["| Corner | Load | Level (dBm) | Pout (dB) | lv (V) | hv gate (V) | hv drain-source (V) |",
+                "|---" * 7 + "|"]
     for case in cases:
         result = results[case.name]
         head = f"| {case.corner} | {case.load} | {impedance_text(case.impedance)} |"
         if isinstance(result, RecordError):
-            full.append(f"{head} failed: {result} |" + " |" * 8)
+            full.append(f"{head} failed: {result} |" + " |" * 9)
             continue
         levels, cpu = result
         top = max(levels)
         figures = levels[top]["measured"]
         spur = levels[top]["spur"]
         full.append(f"{head} {figures['pout_dbm']:.2f} | {figures['lv_vmax_v']:.3f} | {figures['hv_gate_vmax_v']:.3f} | "
-                    f"{figures['hv_drain_vmax_v']:.3f} | {figures['drain_peak_v']:.3f} | "
-                    f"{spur['spur_dbc']:.1f} dBc at {spur['spur_mhz']:.0f} MHz | {over(figures)} | {cpu:.0f} |")
+                    f"{figures['hv_ds_vmax_v']:.3f} | {figures['hv_drain_vmax_v']:.3f} | {figures['drain_peak_v']:.3f} | "
+                    f"{spur_text(spur)} | {over(figures, LIMITS)} | {over(figures, BREAKDOWN)} | {cpu:.0f} |")
         for level in sorted(levels):
             measured, early = levels[level]["measured"], levels[level]["early"]
             if level != top:
                 lower.append(f"| {case.corner} | {case.load} | {level:g} | {measured['pout_dbm']:.2f} | "
                              f"{measured['lv_vmax_v']:.3f} | {measured['hv_gate_vmax_v']:.3f} | "
-                             f"{measured['hv_drain_vmax_v']:.3f} | {measured['drain_peak_v']:.3f} |")
+                             f"{measured['hv_ds_vmax_v']:.3f} | {measured['hv_drain_vmax_v']:.3f} | "
+                             f"{measured['drain_peak_v']:.3f} |")
             settling.append(f"| {case.corner} | {case.load} | {level:g} | "
                             f"{measured['pout_dbm'] - early['pout_dbm']:+.3f} | "
                             f"{measured['lv_vmax_v'] - early['lv_vmax_v']:+.3f} | "
                             f"{measured['hv_gate_vmax_v'] - early['hv_gate_vmax_v']:+.3f} | "
-                            f"{measured['hv_drain_vmax_v'] - early['hv_drain_vmax_v']:+.3f} |")
+                            f"{measured['hv_ds_vmax_v'] - early['hv_ds_vmax_v']:+.3f} |")
     return full, lower, settling
 
 
 def worst_table(cases, results):
-    lines = ["| Corner | lv (V) | hv gate (V) | hv drain (V) | Largest spur (dBc) | Cases measured |", "|---" * 6 + "|"]
+    lines = ["| Corner | lv (V) | hv gate (V) | hv drain-source (V) | Largest line that is no fold (dBc) | Cases measured |",
+             "|---" * 6 + "|"]
     for corner in CORNERS:
         mismatched = [case for case in cases if case.corner == corner and case.phase is not None]
         done = [case for case in mismatched if not isinstance(results[case.name], RecordError)]
         cells = []
-        for figure in ("lv_vmax_v", "hv_gate_vmax_v", "hv_drain_vmax_v", "spur_dbc"):
+        for figure in ("lv_vmax_v", "hv_gate_vmax_v", "hv_ds_vmax_v", "spur_unfolded_dbc"):
             values = {}
             for case in done:
                 levels = results[case.name][0]
                 top = levels[max(levels)]
-                values[case.load] = top["spur"][figure] if figure == "spur_dbc" else top["measured"][figure]
+                values[case.load] = top["spur"][figure] if figure.startswith("spur") else top["measured"][figure]
             try:
                 load, value = measure.worst(values)
-                cells.append(f"{value:.{1 if figure == 'spur_dbc' else 3}f} ({load})")
+                cells.append(f"{value:.{1 if figure.startswith('spur') else 3}f} ({load})")
             except measure.MeasureError:
                 cells.append("none measured")
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {len(done)} of {len(mismatched)} |")
@@ -223,22 +241,37 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
     parser.add_argument("--corner", action="append", choices=CORNERS, help="this corner only (repeatable)")
+    parser.add_argument("--reuse", action="store_true", help="measure the runs already in the folder, run none")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     folder = Path(arguments.folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     corners = arguments.corner or list(CORNERS)
-    stamp = commit()
+    stamp_file = folder / "commit.txt"
+    if arguments.reuse:
+        if not stamp_file.is_file():
+            parser.error(f"--reuse needs the runs' {stamp_file}")
+        stamp = stamp_file.read_text().strip()
+        made = f"The runs were made at commit {stamp} and measured at commit {commit()}"
+    else:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        stamp = commit()
+        stamp_file.write_text(stamp + "\n")
+        made = f"Written at commit {stamp}"
     cases = [Case(corner, phase) for corner in corners
              for phase in ((None,) if corner in REFERENCE_CORNERS else ()) + PHASES]
 
     # signoff writes each corner's deck and runs its own load, then copies run the others
     bases = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {corner: pool.submit(base_run, corner, folder / corner / "base") for corner in corners}
+    if arguments.reuse:
+        for corner in corners:
+            runs = sorted((folder / corner / "base" / "spec" / BENCH).glob(f"{corner}*"))
+            bases[corner] = runs[0] if len(runs) == 1 else RecordError(f"no signoff run at {corner} in {folder}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1 if arguments.reuse else arguments.jobs) as pool:
+        futures = {} if arguments.reuse else {corner: pool.submit(base_run, corner, folder / corner / "base")
+                                               for corner in corners}
         for corner, future in futures.items():
             try:
                 bases[corner], code = future.result()
@@ -248,7 +281,8 @@ def main(argv=None):
                 progress(f"{corner}: failed: {error}")
                 bases[corner] = error
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {case.name: pool.submit(run_case, case, bases, folder / case.corner) for case in cases}
+        futures = {case.name: pool.submit(run_case, case, bases, folder / case.corner, arguments.reuse)
+                   for case in cases}
         results = {name: future.result() for name, future in futures.items()}
 
     full, lower, settling = tables(cases, results)
@@ -257,7 +291,7 @@ def main(argv=None):
     lines = [
         "# Load mismatch",
         "",
-        f"Written by `make mismatch` (`bench/mismatch_record.py`) at commit {stamp}. Each corner's deck comes from "
+        f"Written by `make mismatch` (`bench/mismatch_record.py`). {made}. Each corner's deck comes from "
         f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the driver and "
         f"the bias as schematics and runs the deck's own load (3:1 at {DECK_PHASE} deg); every other load is a copy of "
         "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design is the one "
@@ -268,13 +302,18 @@ def main(argv=None):
         "The load is a resistor in series with an inductor or a capacitor that gives Z = 50(1 + Gamma)/(1 - Gamma) "
         "at 915 MHz. Pout is 0.5 Re(V conj(I)) of the load's own voltage and current at 915 MHz. lv is the largest "
         "terminal-pair voltage of a signal-path sg13_lv device, hv gate the largest sg13_hv gate-to-terminal voltage, "
-        "hv drain the largest sg13_hv drain-source or drain-body voltage, and the drain peak that of the VDDPA pad, "
-        "each over the measured window. The largest spur is the largest line of the load voltage's spectrum over the "
-        "0 dBm window that is neither DC nor a harmonic of 915 MHz; the window (Blackman-Harris, 10 MHz bins) "
-        "hides lines within 50 MHz of a harmonic, and it reads up to 10 GHz.",
+        "hv drain-source the largest sg13_hv drain-source voltage, hv drain, rf's the figure hv_drain_vmax_v as the "
+        "`rf` bench computes it (drain-source or the output device's drain to VSSPA, its body), and the drain peak "
+        "that of the VDDPA pad, each over the measured window. The largest spur is the largest line of the load "
+        "voltage's spectrum over the 0 dBm window that is neither DC nor a harmonic of 915 MHz (Blackman-Harris, "
+        "10 MHz bins, up to 10 GHz; a line within 50 MHz of a harmonic is hidden). Where a harmonic above half the "
+        "rate of the 27 ps step folds onto that line, the table names it and gives the largest line that no "
+        "harmonic folds onto beside it.",
         "",
-        f"Settled limits: lv {LIMITS['lv_vmax_v']} V, hv gate {LIMITS['hv_gate_vmax_v']} V, hv drain-source "
-        f"{LIMITS['hv_drain_vmax_v']} V.",
+        "| Limit | lv | hv gate | hv drain-source |",
+        "|---|---|---|---|",
+        f"| Settled | {LIMITS['lv_vmax_v']} V | {LIMITS['hv_gate_vmax_v']} V | {LIMITS['hv_ds_vmax_v']} V |",
+        f"| Instantaneous | {BREAKDOWN['lv_vmax_v']} V | {BREAKDOWN['hv_gate_vmax_v']} V | {BREAKDOWN['hv_ds_vmax_v']} V |",
         "",
         "## Worst 3:1 phase at full output",
         "",
@@ -290,7 +329,9 @@ def main(argv=None):
         "",
         "## Settling",
         "",
-        "Each figure of the measured window minus the same figure of the 10 cycles before it.",
+        "Each figure of the measured window minus the same figure of the 10 cycles before it. At 0 dBm the "
+        "measured window holds 91 cycles against the early window's 10, so a peak that varies from cycle to cycle "
+        "also reads higher there.",
         "",
         *settling,
         "",
