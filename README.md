@@ -131,6 +131,29 @@ h2 is read in a run of its own at the available power that the sweep gives for 1
 
 `make crossings` runs the shortest bench of each block (`startup` for the bias, `headroom` for the core, `sp` for the driver) and the whole-circuit `function` bench at the crossings of the specification's ranges: ff at 85 C and 1.8 V, ff at 85 C and 2.2 V, ss at -20 C and 2.2 V, and the passives against the transistors (wcs with ff, bcs with ss). Its corners are in `bench/crossings.toml`, and it records each crossing under `runs/crossings`, failures too, on the extracted core. The records at 56689fd, 84d31c5 and 0e7749a name the commit checked out when each crossing ended; the circuits and benches of all three are those of 56689fd. Every crossing met every row that it ran. The row `pae_hot` keeps the crossing with the least PAE (ff, 2.2 V and 85 C) in the sign-off.
 
+## Load mismatch
+
+`make mismatch JOBS=4` drives the amplifier, extracted core with the driver and the bias as schematics, at the top of its power sweep into a 3:1 VSWR load at eight phases, and writes `runs/mismatch.md`: every figure at every level for every case, the worst phase of each corner, the settling check and each run's CPU time, failures as rows. It runs `make layout` first, holds `JOBS` ngspice runs at once, and took 135 CPU-minutes for its 25 runs.
+
+| Item | Setting |
+|---|---|
+| Loads | \|Gamma\| = 0.5 at 0 to 315 degrees in steps of 45, Z = 50(1 + Gamma)/(1 - Gamma) as a resistor in series with an inductor or a capacitor at 915 MHz; 50 ohm at ff_cold for reference |
+| Corners | ff_cold, tt, and ff_hot_high (ff, 2.2 V, 85 C) from `bench/mismatch.toml` |
+| Drive | -6, -3 and 0 dBm available (full output), 0.2 us a level at 27 ps, each read over its last 10 cycles; 0 dBm lasts 0.1 us longer and is read over its last 91 cycles |
+| Figures | output power into the load, 0.5 Re(V conj(I)) at 915 MHz; the largest lv terminal-pair voltage; the largest hv gate-to-terminal and drain-source voltages; the `rf` bench's hv_drain_vmax_v; the drain peak; the largest line of the output spectrum that is not a harmonic |
+
+`bench/mismatch.spice` sets the load by `.param phase_deg=90 reflection=0.5`. `signoff sim bench/mismatch.toml mismatch --corner ff_cold --out build/NAME` runs that load; `--at phase_deg=45` does not reach it, because ngspice keeps the deck's own later definition. For another load, `bench/mismatch_record.py` copies the deck that signoff wrote with the two parameters changed, and checks the load that each run prints. `bench/mismatch_measure.py` holds the measurement, and `tests/test_mismatch_measure.py` tests it.
+
+The design as it is, without load protection, at 0 dBm available (run at 2c093eb):
+
+| Corner | lv, worst phase | hv gate, worst phase | hv drain-source, worst phase |
+|---|---|---|---|
+| ff_cold | 1.715 V at 135 degrees | 4.653 V at 135 degrees | 5.329 V at 135 degrees |
+| ff_hot_high | 1.621 V at 315 degrees | 3.994 V at 90 degrees | 4.609 V at 90 degrees |
+| tt | 1.342 V at 270 degrees | 3.589 V at 90 degrees | 4.253 V at 90 degrees |
+
+An lv pair passes 1.5 V at six phases at ff_cold and four at ff_hot_high, and the hv gate passes 3.3 V at 45, 90 and 135 degrees at both ff corners and at 90 and 135 degrees at tt. At ff_cold and 135 degrees (19.2 + j18.1 ohm) the hv drain-source passes its 5.3 V breakdown. Into 50 ohm at ff_cold the lv peak is 1.400 V. The largest line of the output spectrum that is neither a harmonic nor folded from one by the 27 ps step is -52.1 dBc.
+
 ## Sign-off
 
 The project needs the command `signoff` on the machine; it judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed, with its reason and best figure, in `signoff/pending`.
@@ -166,11 +189,11 @@ You run the unit tests alone with:
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
-| `bench/` | ngspice benches, the application circuit and its operating point hints, the measurement scripts of the rf sweep and the two-tone run, the variants script, the CPU-time probe, and the configurations of the crossings and the two-tone run |
+| `bench/` | ngspice benches, the application circuit and its operating point hints, the measurement scripts of the rf sweep, the two-tone run and the load mismatch sweep, the variants script, the CPU-time probe, and the configurations of the crossings, the two-tone run and the mismatch sweep |
 | `model/` | the envelope model and its testbench, and the `model` bench that makes its tables and runs it |
 | `trim/` | the production trim procedure, on the transistors or on the model |
 | `signoff/` | the sign-off configurations (`ikastack.toml` for the amplifier, `pa_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf and two-tone measurements, with their cases, and the planted faults under `tests/faults` |
+| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf, two-tone and mismatch measurements, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
 | `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables', budget table's and run comparison's scripts, and the layout picture with its script |
-| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the trim on the model, the trim bench's cost and the comparison of the sign-off figures before and after the budget changes |
+| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the load mismatch sweep, the trim on the model, the trim bench's cost and the comparison of the sign-off figures before and after the budget changes |

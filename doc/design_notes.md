@@ -195,3 +195,18 @@ The next run, at 8f02549 with three sign-off runs a core again and no other chan
 
 ## Sweep level read past the end of the run
 A variant of the `rf` deck stopped with "measure level_dbm find(AT): out of interval", because it read each step's level at the end of its window, and the last window's end, computed from the step time, fell just beyond the run's last point. The deck now reads the level at the start of the window, which every run reaches.
+
+## Mismatch sweep ran untrimmed
+The first run of `bench/mismatch.spice` (ff_cold, 3:1 at 90 degrees) saved only the nodes that it measures, and not the VDDPA current, so the trim search's `meas` found no `i(vvddpa)`, `alterparam code=` got an empty word, and ngspice went on to sweep at the fixture's code 16: the lv peak read 1.636 V at 0 dBm. The deck now saves `i(vvddpa)`, and the record counts any error line of a run's log as a failed case.
+
+## Mismatch load left the output without a DC path
+With a capacitive load, or the 1 uF that stands for no capacitor, the output pad sat between two DC blocks, and the operating point stopped on a singular matrix at the RFOUT pad and went to ngspice's transient fallback. 1 Mohm across the load's capacitor gives it the DC path that the 50 ohm load gave; it adds under 0.002 ohm at 915 MHz.
+
+## Load phase given by signoff was overridden
+`signoff sim ... --at phase_deg=45` writes `.param phase_deg=45.0` at the head of the run's deck, and the deck's own `.param phase_deg=90` further down wins, because ngspice keeps the last definition of a parameter, so every such run would have simulated 90 degrees while naming 45. The record therefore runs `signoff sim` once a corner, on the deck's own load, and copies that deck with `phase_deg` and `reflection` changed, and it checks the load resistance and reactance that each run prints against the one it asked for.
+
+## Load reactance chosen by a parameter
+ngspice's `.if` can't read `.param` values, and its parameter expressions know no `pi`, so the deck can't pick an inductor or a capacitor by the sign of the reactance. Both are always in place: the unused one is 1 fH or 1 uF, under 0.001 ohm from 915 MHz up, and the phase is turned to radians by a number.
+
+## Mismatch stresses read above the review's
+Into 30 + j40 ohm at ff_cold and 0 dBm, `make mismatch` read the lv peak at 1.615 V, the hv gate at 4.433 V, the hv drain-source at 4.931 V and the drain at 6.063 V, against 1.58, 4.36, 4.89 and 5.98 V in the design review (E7). Into 50 ohm it read the `rf` bench's figures (lv 1.400 V, hv gate 2.547 V, rf's hv drain 4.377 V). A copy of the same run with Gear's rule, which the `rf` bench used when the review ran, read 1.585, 4.355, 4.873 and 5.962 V, the review's figures within 0.02 V, so the difference is the integration rule: Gear's rule damps the harmonics that a reactive load lets build up at the drain. The record keeps the trapezoidal rule of the other RF benches. Whether its figures hold at half the step under mismatch has not been run.
