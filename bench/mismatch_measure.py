@@ -209,7 +209,7 @@ def levels_of(rows):
 
 
 def read_output(path):
-    """(times, values) of a wrdata file of one vector: a time column, then the vector's."""
+    """(times, values) of a wrdata file of one vector: a time column, then the vector's; '#' starts a comment."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -217,7 +217,7 @@ def read_output(path):
     times, values = [], []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 2:
             raise MeasureError(f"{path}:{number}: expected a time and a value, found {len(fields)} fields")

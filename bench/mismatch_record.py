@@ -252,14 +252,15 @@ def main(argv=None):
         if not stamp_file.is_file():
             parser.error(f"--reuse needs the runs' {stamp_file}")
         stamp = stamp_file.read_text().strip()
-        made = f"The runs were made at commit {stamp} and measured at commit {commit()}"
+        made = (f"The runs were made by `make mismatch` at commit {stamp}, and `python3 bench/mismatch_record.py "
+                f"--reuse` measured them again at commit {commit()}")
     else:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         stamp = commit()
         stamp_file.write_text(stamp + "\n")
-        made = f"Written at commit {stamp}"
+        made = f"`make mismatch` ran it at commit {stamp}"
     cases = [Case(corner, phase) for corner in corners
              for phase in ((None,) if corner in REFERENCE_CORNERS else ()) + PHASES]
 
@@ -291,7 +292,7 @@ def main(argv=None):
     lines = [
         "# Load mismatch",
         "",
-        f"Written by `make mismatch` (`bench/mismatch_record.py`). {made}. Each corner's deck comes from "
+        f"Written by `bench/mismatch_record.py`. {made}. Each corner's deck comes from "
         f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the driver and "
         f"the bias as schematics and runs the deck's own load (3:1 at {DECK_PHASE} deg); every other load is a copy of "
         "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design is the one "

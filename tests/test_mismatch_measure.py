@@ -170,7 +170,7 @@ def test_known_files():
 
 
 @pytest.mark.parametrize("name", ["mismatch_short_output", "mismatch_no_output", "mismatch_garbled",
-                                  "mismatch_no_early", "mismatch_reversed_current", "mismatch_no_log",
+                                  "mismatch_no_early", "mismatch_reversed_current", "mismatch_no_log", "mismatch_garbled_output",
                                   "mismatch_short_log", "mismatch_missing_folder"])
 def test_bad_files_fail(name):
     done, figures = run(name)
