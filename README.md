@@ -142,6 +142,16 @@ h2 is read in a run of its own at the available power that the sweep gives for 1
 | Drive | -6, -3 and 0 dBm available (full output), 0.2 us a level at 27 ps, each read over its last 10 cycles; 0 dBm lasts 0.1 us longer and is read over its last 91 cycles |
 | Figures | output power into the load, 0.5 Re(V conj(I)) at 915 MHz; the largest lv terminal-pair voltage; the largest hv gate-to-terminal and drain-source voltages; the `rf` bench's hv_drain_vmax_v; the drain peak; the largest line of the output spectrum that is not a harmonic |
 
+The record at 2c093eb (extracted core, no protection yet) gives the worst phase of each corner at full output; every corner breaks a settled limit, and ff_cold also the hv drain-source breakdown:
+
+| Corner | lv, limit 1.5 V settled, 2.0 V at any instant | hv gate, limit 3.3 V | hv drain-source, limit 4.2 V settled, 5.3 V at any instant |
+|---|---|---|---|
+| ff_cold | 1.715 V at 135 deg | 4.653 V at 135 deg | 5.329 V at 135 deg |
+| ff_hot_high | 1.621 V at 315 deg | 3.994 V at 90 deg | 4.609 V at 90 deg |
+| tt | 1.342 V at 270 deg | 3.589 V at 90 deg | 4.253 V at 90 deg |
+
+These are 27 ps readings; whether they hold at half the step under mismatch has not been run.
+
 `bench/mismatch.spice` sets the load by `.param phase_deg=90 reflection=0.5`. `signoff sim bench/mismatch.toml mismatch --corner ff_cold --out build/NAME` runs that load; `--at phase_deg=45` does not reach it, because ngspice keeps the deck's own later definition. For another load, `bench/mismatch_record.py` copies the deck that signoff wrote with the two parameters changed, and checks the load that each run prints. `bench/mismatch_measure.py` holds the measurement, and `tests/test_mismatch_measure.py` tests it.
 
 The design as it is, without load protection, at 0 dBm available (run at 2c093eb):
