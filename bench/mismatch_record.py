@@ -41,23 +41,26 @@ def progress(text):
 
 
 class Case:
-    def __init__(self, corner, phase):
+    def __init__(self, corner, phase, time_step=None):
         self.corner = corner
         self.phase = phase  # None for the 50 ohm reference
+        self.time_step = time_step  # None for the deck's own
         self.reflection = 0.0 if phase is None else REFLECTION
         self.impedance = measure.load_impedance(self.reflection, 0.0 if phase is None else phase)
 
     @property
     def name(self):
-        return f"{self.corner}_reference" if self.phase is None else f"{self.corner}_phase_{self.phase}"
+        name = f"{self.corner}_reference" if self.phase is None else f"{self.corner}_phase_{self.phase}"
+        return name if self.time_step is None else f"{name}_step_{self.time_step}"
 
     @property
     def load(self):
-        return "50 ohm" if self.phase is None else f"3:1 at {self.phase} deg"
+        load = "50 ohm" if self.phase is None else f"3:1 at {self.phase} deg"
+        return load if self.time_step is None else f"{load}, {self.time_step}"
 
     @property
     def is_base(self):
-        return self.phase == DECK_PHASE
+        return self.phase == DECK_PHASE and self.time_step is None
 
 
 def impedance_text(impedance):
@@ -100,7 +103,10 @@ def copy_run(base, case, folder):
     shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "post.log", "*.txt"))
     deck = folder / "run.sp"
     text = with_parameter(deck.read_text(), "phase_deg", str(0 if case.phase is None else case.phase))
-    deck.write_text(with_parameter(text, "reflection", f"{case.reflection:g}"))
+    text = with_parameter(text, "reflection", f"{case.reflection:g}")
+    if case.time_step is not None:
+        text = with_parameter(text, "time_step", case.time_step)
+    deck.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
                        ROOT=str(ROOT))
     done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
@@ -242,6 +248,11 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
     parser.add_argument("--corner", action="append", choices=CORNERS, help="this corner only (repeatable)")
     parser.add_argument("--reuse", action="store_true", help="measure the runs already in the folder, run none")
+    parser.add_argument("--phase", action="append", type=int, choices=PHASES,
+                        help="this phase only (repeatable); leaves out the 50 ohm reference")
+    parser.add_argument("--time-step", action="append",
+                        help="run every case as a copy with this time_step, such as 13.5p (repeatable)")
+    parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)), help="the record to write")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -261,8 +272,11 @@ def main(argv=None):
         stamp = commit()
         stamp_file.write_text(stamp + "\n")
         made = f"`make mismatch` ran it at commit {stamp}"
-    cases = [Case(corner, phase) for corner in corners
-             for phase in ((None,) if corner in REFERENCE_CORNERS else ()) + PHASES]
+    phases = tuple(arguments.phase) if arguments.phase else PHASES
+    steps = arguments.time_step or [None]
+    cases = [Case(corner, phase, step) for corner in corners
+             for phase in ((None,) if corner in REFERENCE_CORNERS and not arguments.phase else ()) + phases
+             for step in steps]
 
     # signoff writes each corner's deck and runs its own load, then copies run the others
     bases = {}
@@ -298,6 +312,8 @@ def main(argv=None):
         "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design is the one "
         "without load protection.",
         "",
+        *([f"Every case is a copy with `time_step` set to {', '.join(steps)}, against the deck's own 27 ps "
+           "of the main record.", ""] if arguments.time_step else []),
         "The source steps through -6, -3 and 0 dBm available (0 dBm is full output), 0.2 us a step at 27 ps. Each "
         "level is measured over its last 10 cycles, and 0 dBm, which lasts 0.1 us longer, over its last 91 cycles. "
         "The load is a resistor in series with an inductor or a capacitor that gives Z = 50(1 + Gamma)/(1 - Gamma) "
@@ -339,9 +355,10 @@ def main(argv=None):
         f"Cases run: {len(cases) - len(failures)} of {len(cases)} measured, ngspice CPU {cpu / 60:.0f} min in all"
         + (f"; failed: {', '.join(failures)}." if failures else "."),
     ]
-    RECORD.parent.mkdir(parents=True, exist_ok=True)
-    RECORD.write_text("\n".join(lines) + "\n")
-    progress(f"wrote {RECORD.relative_to(ROOT)}")
+    record = ROOT / arguments.record
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
+    progress(f"wrote {record.relative_to(ROOT)}")
     return 1 if failures else 0
 
 

@@ -274,3 +274,13 @@ by a reviewer who worked cases through it by hand (P1).
        bench, printed by ``.ci/run``; step sweeps are make targets
        (``bench/variants.py``) recorded in ``runs/``.
      - The README's budget table, ``runs/``.
+   * - E7
+     - Into a 3:1 load at full output the stack breaks its stress limits
+       (ff_cold, 19.2+j18.1 ohm: lv 1.715 V, hv gate 4.653 V, hv
+       drain-source 5.329 V, extracted core, 27 ps).
+     - serious
+     - Open. ``make mismatch`` records eight phases at ff_cold, ff at 2.2 V
+       and 85 C, and tt. A cascode gate that follows part of the drain
+       swing was tried on copies of a bench, not in the product
+       (``doc/design_notes.md``); ``pa_protect`` is not built.
+     - ``runs/mismatch.md``; the open rows in ``signoff/pending``.

@@ -124,6 +124,9 @@ The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear'
 | `runs/time_step_h2_ff_cold.md` | h2 in its own run at 13.5, 6.75 and 3.4 ps: -32.92, -32.85 and -32.88 dBc |
 | `runs/time_step_function_tt.md` | the `function` output at 36 and 18 ps, 0.004 dB apart |
 | `runs/step_time_rf_ss_hot.md` | the sweep with 0.2 and 0.4 us steps |
+| `runs/time_step_function_ff_cold.md` | the `function` output at 36, 54 and 27 ps, within 0.011 dB, and that 54 ps saves no CPU time |
+| `runs/time_step_model_ff_cold.md` | the `model` figures at 54 and 27 ps: P1dB 0.034 dB apart, the model's P1dB error 0.002 dB |
+| `runs/sweep_step_headroom_ss_cold.md` | the `headroom` knees at 25, 10 and 5 mV steps, the least within 0.7 mV |
 
 h2 is read in a run of its own at the available power that the sweep gives for 10 dBm output, at 13.5 ps, from the operating point; the deck prints its output power beside it (9.98 to 10.05 dBm in the CI run).
 
@@ -203,7 +206,7 @@ You run the unit tests alone with:
 | `model/` | the envelope model and its testbench, and the `model` bench that makes its tables and runs it |
 | `trim/` | the production trim procedure, on the transistors or on the model |
 | `signoff/` | the sign-off configurations (`ikastack.toml` for the amplifier, `pa_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf, two-tone and mismatch measurements, with their cases, and the planted faults under `tests/faults` |
+| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf, two-tone and mismatch measurements, the variants script and the doc scripts, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
 | `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables', budget table's and run comparison's scripts, and the layout picture with its script |
-| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the load mismatch sweep, the trim on the model, the trim bench's cost and the comparison of the sign-off figures before and after the budget changes |
+| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the load mismatch sweep, the trim on the model, the trim bench's cost and the comparisons of the sign-off figures before and after the budget changes |
