@@ -256,7 +256,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
-    folder = Path(arguments.folder)
+    # absolute, because each copy runs ngspice from its own folder
+    folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
     stamp_file = folder / "commit.txt"
     if arguments.reuse:
