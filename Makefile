@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim two_tone mismatch crossings variants layout clean
+.PHONY: all test signoff sim trim two_tone mismatch protect crossings variants layout clean
 
 all: test signoff
 
@@ -36,6 +36,11 @@ two_tone: layout
 # ff_hot_high and tt, on the extracted core, recorded in runs/mismatch.md
 mismatch: layout
 	$(PYTHON) bench/mismatch_record.py --jobs $(JOBS)
+
+# Load protection loop: source step, load step and enable into 3:1 at 135 deg,
+# at ff_cold and ss_hot, on the extracted core, recorded in runs/protect.md
+protect: layout
+	$(PYTHON) bench/protect_record.py --jobs $(JOBS)
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # recorded under runs/crossings with its verdict, failures too

@@ -8,7 +8,7 @@ Vsupply vdd 0 {vdd}
 Vcascode vcaso 0 1.6
 Vgate gate 0 1.2
 Vdrain drain 0 0.8
-Xcore gate drain vcaso vdd vdd 0 0 0 0 0 vdd 0 pa_core
+Xcore gate drain vcaso vdd vdd 0 0 0 0 0 vdd 0 mid pa_core
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Rsource rf_source rfin 50
 Rload rfout 0 50
 
 .save v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
-.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
+.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 
 * Trapezoidal integration at 30 points a cycle
@@ -40,8 +40,8 @@ rusage tranpoints
 let supply_current = -i(vvdd) - i(vvddpa)
 meas tran disabled_current avg supply_current from=3.2u to=3.4u
 let idd_disabled_ua = 1e6*disabled_current
-let output_ds = v(xapplication.xamplifier.xcore.mid) - v(xapplication.vsspa_pad)
-let output_dg = v(xapplication.xamplifier.xcore.mid) - v(xapplication.xamplifier.gate)
+let output_ds = v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad)
+let output_dg = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate)
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
 meas tran output_ds_disabled max output_ds from=0 to=3.5u

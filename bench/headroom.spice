@@ -42,11 +42,12 @@ Rtrim4 trim4_source trim4 1k
 * current has fallen 1% below the line of its own output conductance.
 * The DAC output is inside the core, so its feed is taken by lifting the
 * core's ground instead, and its current is the core's VDD current less IREF.
-Xbias en enb iref_sink idrv_source vcaso vcasd vdd 0 pa_bias
+Xbias en enb iref_sink idrv_source vcaso vcasd iprot vdd 0 pa_bias
+Xprotect_diode iprot iprot 0 0 sg13_hv_nmos w=2u l=2u ng=1 ; the protection's bias diode
 Viref_shift iref_dac iref_sink 0
 Vcore_supply vdd vdd_core 0
 Vcore_lift core_ground 0 0
-Xcore gate drain vcaso iref_dac enb trim0 trim1 trim2 trim3 trim4 vdd_core core_ground pa_core
+Xcore gate drain vcaso iref_dac enb trim0 trim1 trim2 trim3 trim4 vdd_core core_ground mid pa_core
 
 * Driver gate replica as the IDRV load
 Vidrv_shift idrv_source idrv_diode 0
@@ -56,7 +57,7 @@ Xidrv_load idrv_diode idrv_diode 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1 ; as the d
 * A second core with its DAC disabled, so that the source alone sets the gate
 Vknee_gate knee_gate 0 1.2
 Vknee_drain knee_drain 0 0.8
-Xknee knee_gate knee_drain vcaso vdd vdd 0 0 0 0 0 vdd 0 pa_core
+Xknee knee_gate knee_drain vcaso vdd vdd 0 0 0 0 0 vdd 0 knee_mid pa_core
 
 .control
 set num_threads=1

@@ -9,7 +9,9 @@
 * 0.1 us longer, and its last 91 cycles are measured, for the spur search.
 * The source rises over 5 ns at the start and between steps, because a sudden
 * step in amplitude stalls the time step at full drive.
-.param step_time=0.2u spur_time=0.1u rise=5n time_step=27p
+* At 27 ps the hv gate peak read 0.12 V under a run at 13.5 ps at ff_cold and
+* 135 deg (runs/time_step_mismatch_ff_cold.md at 7a2536d's design).
+.param step_time=0.2u spur_time=0.1u rise=5n time_step=13.5p
 .param rf_on={1 - trimming}
 .csparam sweep_step_time={step_time} sweep_spur_time={spur_time} sweep_steps=3 sweep_time_step={time_step}
 Vlevel level 0 pwl(0 -6 {step_time} -6 {step_time + rise} -3 {2*step_time} -3 {2*step_time + rise} 0 {3*step_time + spur_time} 0)
@@ -41,7 +43,7 @@ Cload load_bottom 0 {load_capacitance}
 Rload_dc load_bottom 0 1meg
 
 .save v(level) v(rfout) i(vload_sense) i(vvddpa)
-.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
+.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 
@@ -52,7 +54,7 @@ Rload_dc load_bottom 0 1meg
 set num_threads=1
 .include trim_search.spice
 
-* Sweep at 40 points a cycle
+* Sweep at 80 points a cycle
 let sweep_stop = sweep_steps*sweep_step_time + sweep_spur_time
 tran $&sweep_time_step $&sweep_stop 0 $&sweep_time_step
 rusage tranpoints
@@ -69,8 +71,8 @@ let load_is = i(vload_sense)*sin(omega*time)
 
 * Terminal pairs of the signal-path lv devices
 * As in the rf sweep: drain-source one way, the other pairs both ways
-let output_ds = v(xapplication.xamplifier.xcore.mid) - v(xapplication.vsspa_pad)
-let output_dg = abs(v(xapplication.xamplifier.xcore.mid) - v(xapplication.xamplifier.gate))
+let output_ds = v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad)
+let output_dg = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate))
 let output_gs = abs(v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad))
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate))
@@ -80,10 +82,10 @@ let driver_gs = abs(v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss
 * The gate oxide is rated 3.3 V; drain-source and drain-body are kept apart,
 * because their limits are the breakdown voltages.
 let hv_output_dg = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.vcaso))
-let hv_output_gs = abs(v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.xcore.mid))
+let hv_output_gs = abs(v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.mid))
 let hv_driver_dg = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.vcasd))
 let hv_driver_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xdriver.mid))
-let hv_output_ds = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.xcore.mid))
+let hv_output_ds = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.mid))
 let hv_output_db = abs(v(xapplication.vddpa_pad) - v(xapplication.vsspa_pad))
 let hv_driver_ds = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.xdriver.mid))
 let drain = v(xapplication.vddpa_pad)

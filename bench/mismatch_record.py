@@ -29,6 +29,7 @@ LIMITS = {"lv_vmax_v": 1.5, "hv_gate_vmax_v": 3.3, "hv_ds_vmax_v": 4.2}
 BREAKDOWN = {"lv_vmax_v": 2.0, "hv_gate_vmax_v": 3.3, "hv_ds_vmax_v": 5.3}
 LIMIT_NAMES = {"lv_vmax_v": "lv", "hv_gate_vmax_v": "hv gate", "hv_ds_vmax_v": "hv drain-source"}
 FAILED = re.compile(r"(?m)^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted")
+DECK = ROOT / "bench" / "mismatch.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -164,6 +165,14 @@ def run_case(case, bases, folder, reuse=False):
         return error
 
 
+def deck_time_step():
+    """The deck's own time_step, such as 13.5p."""
+    found = re.findall(r"(?m)^\.param\b.*\btime_step=(\S+)", DECK.read_text())
+    if len(found) != 1:
+        raise RecordError(f"{DECK.name} sets time_step {len(found)} times, not once")
+    return found[0]
+
+
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
@@ -178,7 +187,7 @@ def over(figures, limits):
 def spur_text(spur):
     text = f"{spur['spur_dbc']:.1f} dBc at {spur['spur_mhz']:.0f} MHz"
     if spur["spur_fold_harmonic"]:
-        text += (f" (harmonic {spur['spur_fold_harmonic']:.0f} folded by the {spur['sampling_step_ps']:.0f} ps step); "
+        text += (f" (harmonic {spur['spur_fold_harmonic']:.0f} folded by the {spur['sampling_step_ps']:g} ps step); "
                  f"{spur['spur_unfolded_dbc']:.1f} dBc at {spur['spur_unfolded_mhz']:.0f} MHz")
     return text
 
@@ -304,18 +313,19 @@ def main(argv=None):
     full, lower, settling = tables(cases, results)
     failures = [case.name for case in cases if isinstance(results[case.name], RecordError)]
     cpu = sum(results[case.name][1] for case in cases if case.name not in failures)
+    deck_step = deck_time_step()
     lines = [
         "# Load mismatch",
         "",
         f"Written by `bench/mismatch_record.py`. {made}. Each corner's deck comes from "
         f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the driver and "
         f"the bias as schematics and runs the deck's own load (3:1 at {DECK_PHASE} deg); every other load is a copy of "
-        "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design is the one "
-        "without load protection.",
+        "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design has the "
+        "load protection `pa_protect`.",
         "",
-        *([f"Every case is a copy with `time_step` set to {', '.join(steps)}, against the deck's own 27 ps "
+        *([f"Every case is a copy with `time_step` set to {', '.join(steps)}, against the deck's own {deck_step} "
            "of the main record.", ""] if arguments.time_step else []),
-        "The source steps through -6, -3 and 0 dBm available (0 dBm is full output), 0.2 us a step at 27 ps. Each "
+        f"The source steps through -6, -3 and 0 dBm available (0 dBm is full output), 0.2 us a step at {deck_step}. Each "
         "level is measured over its last 10 cycles, and 0 dBm, which lasts 0.1 us longer, over its last 91 cycles. "
         "The load is a resistor in series with an inductor or a capacitor that gives Z = 50(1 + Gamma)/(1 - Gamma) "
         "at 915 MHz. Pout is 0.5 Re(V conj(I)) of the load's own voltage and current at 915 MHz. lv is the largest "
@@ -325,7 +335,7 @@ def main(argv=None):
         "that of the VDDPA pad, each over the measured window. The largest spur is the largest line of the load "
         "voltage's spectrum over the 0 dBm window that is neither DC nor a harmonic of 915 MHz (Blackman-Harris, "
         "10 MHz bins, up to 10 GHz; a line within 50 MHz of a harmonic is hidden). Where a harmonic above half the "
-        "rate of the 27 ps step folds onto that line, the table names it and gives the largest line that no "
+        "rate of the time step folds onto that line, the table names it and gives the largest line that no "
         "harmonic folds onto beside it.",
         "",
         "| Limit | lv | hv gate | hv drain-source |",

@@ -31,4 +31,4 @@
 + v(xapplication.xamplifier.xcore.replica_top)={0.88*biased}
 + v(xapplication.xamplifier.xcore.replica_mid)={0.66*biased}
 + v(xapplication.xamplifier.xcore.shift_gate)={0.84*biased}
-+ v(xapplication.xamplifier.xcore.mid)={0.7*biased}
++ v(xapplication.xamplifier.mid)={0.7*biased}

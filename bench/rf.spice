@@ -26,7 +26,7 @@ Rsource rf_source rfin 50
 Rload rfout 0 50
 
 .save v(level) v(rf_source) v(rfin) v(rfout) v(vdd_board) v(vddpa_board) i(vvdd) i(vvddpa)
-.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.xcore.mid) v(xapplication.vsspa_pad)
+.save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 
@@ -60,8 +60,8 @@ let in_is = input_current*sin(omega*time)
 let supply_power = -v(vdd_board)*i(vvdd) - v(vddpa_board)*i(vvddpa)
 
 * Terminal pairs of the signal-path lv devices
-let output_ds = v(xapplication.xamplifier.xcore.mid) - v(xapplication.vsspa_pad)
-let output_dg = v(xapplication.xamplifier.xcore.mid) - v(xapplication.xamplifier.gate)
+let output_ds = v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad)
+let output_dg = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate)
 let output_gs = v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad)
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
@@ -129,8 +129,8 @@ end
 * The gate oxide is rated 3.3 V. The drain-source and drain-body pairs are
 * printed apart, because their limits are the breakdown voltages.
 let hv_output_dg = v(xapplication.vddpa_pad) - v(xapplication.xamplifier.vcaso)
-let hv_output_gs = v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.xcore.mid)
-let hv_output_ds = v(xapplication.vddpa_pad) - v(xapplication.xamplifier.xcore.mid)
+let hv_output_gs = v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.mid)
+let hv_output_ds = v(xapplication.vddpa_pad) - v(xapplication.xamplifier.mid)
 let hv_output_db = v(xapplication.vddpa_pad) - v(xapplication.vsspa_pad)
 let hv_driver_dg = v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.vcasd)
 let hv_driver_gs = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xdriver.mid)

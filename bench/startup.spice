@@ -12,12 +12,14 @@ Vramp supply_ramped 0 PWL(0 0 1m {vdd} 1.2m {vdd})
 Rramp supply_ramped vdd_ramped 1
 Renable_ramped vdd_ramped en_ramped 1k
 Vpin_ramped vdd_ramped pin_ramped 0
-Xramped en_ramped enb_ramped iref_ramped idrv_ramped vcaso_ramped vcasd_ramped pin_ramped 0 pa_bias
+Xramped en_ramped enb_ramped iref_ramped idrv_ramped vcaso_ramped vcasd_ramped iprot_ramped pin_ramped 0 pa_bias
 Vref_ramped dac_ramped iref_ramped 0
 * The core's DAC and replica load IREF, its output stack loads VCASO
-Xcore_ramped gate_ramped vdd_ramped vcaso_ramped dac_ramped enb_ramped 0 0 0 0 0 vdd_ramped 0 pa_core
+Xcore_ramped gate_ramped vdd_ramped vcaso_ramped dac_ramped enb_ramped 0 0 0 0 0 vdd_ramped 0 mid_ramped pa_core
 Vdrv_ramped idrv_ramped drv_ramped 0
 Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
+* The protection's bias diode loads IPROT
+Xprotect_ramped iprot_ramped iprot_ramped 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 .else
 
@@ -25,12 +27,14 @@ Xdrv_ramped drv_ramped drv_ramped 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
 Vforced supply_forced 0 {vdd}
 Rforced supply_forced vdd_forced 1
 Renable_forced vdd_forced en_forced 1k
-Xforced en_forced enb_forced iref_forced idrv_forced vcaso_forced vcasd_forced vdd_forced 0 pa_bias
+Xforced en_forced enb_forced iref_forced idrv_forced vcaso_forced vcasd_forced iprot_forced vdd_forced 0 pa_bias
 Vref_forced dac_forced iref_forced 0
 * The core's DAC and replica load IREF, its output stack loads VCASO
-Xcore_forced gate_forced vdd_forced vcaso_forced dac_forced enb_forced 0 0 0 0 0 vdd_forced 0 pa_core
+Xcore_forced gate_forced vdd_forced vcaso_forced dac_forced enb_forced 0 0 0 0 0 vdd_forced 0 mid_forced pa_core
 Vdrv_forced idrv_forced drv_forced 0
 Xdrv_forced drv_forced drv_forced 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1
+* The protection's bias diode loads IPROT
+Xprotect_forced iprot_forced iprot_forced 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * Start both references with current flowing
 * The initial condition alone let the flat core fall back to zero at -20 C

@@ -26,8 +26,9 @@ Rtrim3 trim3_source trim3 1k
 Rtrim4 trim4_source trim4 1k
 
 * Bias and core
-Xbias en enb iref idrv vcaso vcasd vdd 0 pa_bias
-Xcore gate drain vcaso iref enb trim0 trim1 trim2 trim3 trim4 vdd 0 pa_core
+Xbias en enb iref idrv vcaso vcasd iprot vdd 0 pa_bias
+Xprotect_diode iprot iprot 0 0 sg13_hv_nmos w=2u l=2u ng=1 ; the protection's bias diode
+Xcore gate drain vcaso iref enb trim0 trim1 trim2 trim3 trim4 vdd 0 mid pa_core
 
 * Driver gate replica as the IDRV load
 Xidrv_load idrv idrv 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1 ; as the driver's replica
@@ -42,7 +43,7 @@ let held_iref_ua = @n.xcore.xdac_diode.nsg13_hv_pmos[ids]*1e6
 let held_replica_ua = @n.xcore.xreplica.nsg13_lv_nmos[ids]*1e6
 let held_stack_ma = @n.xcore.xoutput_common_source.nsg13_lv_nmos[ids]*1e3
 let held_replica_drain_v = v(xcore.replica_mid)
-let held_stack_drain_v = v(xcore.mid)
+let held_stack_drain_v = v(mid)
 let held_dac_v = v(xcore.replica_top)
 set held_iref_ua = "$&held_iref_ua"
 set held_replica_ua = "$&held_replica_ua"
@@ -61,7 +62,7 @@ let trim_iref_ua = @n.xcore.xdac_diode.nsg13_hv_pmos[ids]*1e6
 let trim_replica_ua = @n.xcore.xreplica.nsg13_lv_nmos[ids]*1e6
 let trim_stack_ma = @n.xcore.xoutput_common_source.nsg13_lv_nmos[ids]*1e3
 let trim_replica_drain_v = v(xcore.replica_mid)
-let trim_stack_drain_v = v(xcore.mid)
+let trim_stack_drain_v = v(mid)
 let trim_dac_v = v(xcore.replica_top)
 let held_iref_ua = $held_iref_ua
 let held_replica_ua = $held_replica_ua

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt pa_bias EN ENB IREF IDRV VCASO VCASD VDD VSS
+.subckt pa_bias EN ENB IREF IDRV VCASO VCASD IPROT VDD VSS
 
 * Enable buffer
 XinvN1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; hv because VDD reaches 2.2 V
@@ -27,6 +27,9 @@ XflatKick flat_pgate flat_kick VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; source on V
 XflatKickOff flat_kick ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the kick off when disabled
 XflatOffN flat_ngate ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; gate to VSS when disabled
 XflatOffP flat_pgate enable VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; gate to VDD when disabled
+
+* Protection bias
+XflatProtect IPROT flat_pgate VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; a quarter of XflatP2, 5 uA
 
 * Constant-gm reference core
 XgmP1 gm_ngate gm_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; 25 uA a branch
@@ -68,6 +71,7 @@ XpullDriver VCASD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges 10 pF 
 * Wire loads
 XwireIref IREF VSS cparasitic c=10f ; route to the trim DAC mirror
 XwireIdrv IDRV VSS cparasitic c=10f ; route to the driver replica
+XwireIprot IPROT VSS cparasitic c=5f ; route to the protection
 XwireVcaso VCASO VSS cparasitic c=10f ; route to the output hv gate
 XwireVcasd VCASD VSS cparasitic c=10f ; route to the driver hv gate
 XwireEnb ENB VSS cparasitic c=8f ; route to the DAC switches

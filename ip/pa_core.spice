@@ -1,6 +1,6 @@
 * Output core
 
-.subckt pa_core GATE DRAIN VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA
+.subckt pa_core GATE DRAIN VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA MID
 
 * Output common-source device
 * Fingers of 8.96 um, the replica's, so that the replica sits in the same array

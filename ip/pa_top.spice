@@ -3,13 +3,16 @@
 .subckt pa_top RFIN RFOUT VDDPA VDD VSS VSSPA EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * Bias and trim
-Xbias EN ENB IREF IDRV VCASO VCASD VDD VSS pa_bias
+Xbias EN ENB IREF IDRV VCASO VCASD IPROT VDD VSS pa_bias
 
 * Signal path
 Xdriver RFIN GATE VCASD IDRV VDD VSS pa_driver
 
 * Output stack, replica and trim DAC
-Xcore GATE VDDPA VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA pa_core
+Xcore GATE VDDPA VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA MID pa_core
+
+* Load mismatch protection
+Xprotect RFIN MID VDDPA VCASO IPROT ENB VDD VSS VSSPA pa_protect
 
 * Output DC block
 Xoutput_block VDDPA RFOUT cap_cmim w=163u l=163u ; 40 pF: under 5 ohm at 915 MHz, so the loadline stays 50 ohm

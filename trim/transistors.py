@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("pa_driver", "pa_bias", "pa_core")
+CELLS = ("pa_driver", "pa_bias", "pa_protect", "pa_core")
 PARENTS = ("ip/pa_top.spice", "ip/pa_choke.spice", "ip/pa_trap.spice", "bench/pa_application.spice")
 LIMITS = ROOT / "signoff" / "ikastack.limits.toml"
 

@@ -1,0 +1,183 @@
+"""Load protection loop record"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch_record as mismatch  # noqa: E402
+import protect_measure as measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "runs" / "protect.md"
+CONFIG = "bench/protect.toml"
+BENCH = "protect"
+CORNERS = ("ff_cold", "ss_hot")
+CASES = {1: "source step", 2: "load step", 3: "enable"}
+
+
+def progress(text):
+    print(f"protect_record: {text}", flush=True)
+
+
+def base_run(corner, folder):
+    """signoff sim at the corner, which writes the deck and runs its own case (the source step)."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
+    progress(" ".join(command))
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder.parent / f"{folder.name}.log").write_text(done.stdout)
+    runs = sorted((folder / "spec" / BENCH).glob(f"{corner}*"))
+    if len(runs) != 1 or not (runs[0] / "run.sp").is_file():
+        raise mismatch.RecordError(f"signoff sim wrote no deck at {corner}; see {folder.parent / folder.name}.log")
+    return runs[0]
+
+
+def copy_run(base, folder, parameters):
+    """A copy of the corner's deck with parameters changed, run by ngspice as signoff runs it."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "post.log*", "*.txt"))
+    text = (folder / "run.sp").read_text()
+    for name, value in parameters.items():
+        text = mismatch.with_parameter(text, name, value)
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
+                       ROOT=str(ROOT))
+    progress(f"ngspice in {folder}")
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise mismatch.RecordError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+
+
+def measure_run(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    if mismatch.FAILED.search(log):
+        raise mismatch.RecordError(f"ngspice reported an error; see {folder / 'run.log'}")
+    try:
+        times, waves = measure.read_wave(folder / "protect_wave.txt")
+        figures = measure.figures_of(times, waves, measure.case_parameters(log))
+    except measure.MeasureError as error:
+        raise mismatch.RecordError(str(error)) from None
+    return figures, mismatch.figures_in(log).get("ngspice_cpu_s", math.nan)
+
+
+def run_case(base, folder, parameters):
+    try:
+        if isinstance(base, Exception):
+            raise base
+        copy_run(base, folder, parameters)
+        return measure_run(folder)
+    except (mismatch.RecordError, OSError) as error:
+        progress(f"{folder.name}: failed: {error}")
+        return mismatch.RecordError(str(error))
+
+
+def number(figures, name, digits=3):
+    if isinstance(figures, Exception):
+        return "failed"
+    value = figures[0].get(name)
+    return "none" if value is None else f"{value:.{digits}f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "protect"))
+    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--phase", type=int, default=135, help="the 3:1 load's phase in degrees")
+    parser.add_argument("--time-step", default="54p")
+    parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)))
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder).resolve()
+    corners = arguments.corner or list(CORNERS)
+    stamp = mismatch.commit()
+    bases = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {corner: pool.submit(base_run, corner, folder / corner / "base") for corner in corners}
+        for corner, future in futures.items():
+            try:
+                bases[corner] = future.result()
+            except mismatch.RecordError as error:
+                progress(f"{corner}: failed: {error}")
+                bases[corner] = error
+    runs = [(corner, case) for corner in corners for case in CASES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {(corner, case): pool.submit(run_case, bases[corner], folder / corner / f"case_{case}",
+                                               {"case": str(case), "phase_deg": str(arguments.phase),
+                                                "time_step": arguments.time_step})
+                   for corner, case in runs}
+        results = {key: future.result() for key, future in futures.items()}
+    failures = [f"{corner} case {case}" for (corner, case), result in results.items() if isinstance(result, Exception)]
+    cpu = sum(result[1] for result in results.values() if not isinstance(result, Exception))
+    lines = [
+        "# Load protection loop",
+        "",
+        f"Written by `bench/protect_record.py` (`make protect`) at commit {stamp}. Each corner's deck comes from "
+        f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the other blocks "
+        f"as schematics; each case is a copy of that deck with `case`, `phase_deg` ({arguments.phase}) and `time_step` "
+        f"({arguments.time_step}) set, run by ngspice as signoff runs it. The load is 3:1 at {arguments.phase} deg "
+        "and the source 0 dBm available (full output) unless a case says otherwise. Windows are 10 cycles long; "
+        "figures come from `bench/protect_measure.py`.",
+        "",
+        "- Source step: the 3:1 load from the start; -1 dBm from 1.2 us, 0 dBm again from 1.8 us. Settled stresses "
+        "in the window that ends at 1.2 us, early ones 0.5 us before. The overshoot is the largest envelope after "
+        "the 1 dB rise at 1.8 us over its mean of the last 0.1 us; the settling time is until the envelope stays "
+        "within 2% of that mean; the ripple is its spread over the last 0.1 us.",
+        "- Load step: 50 ohm, the 3:1 load from 0.6 to 1.8 us, then 50 ohm to 3.0 us. Acting is the time from "
+        "the change until every stress stays under its settled limit (lv 1.5 V, hv gate 3.3 V, hv drain-source "
+        "4.2 V); the release error is the output power at the end against that before the load step.",
+        "- Enable: EN rises at 0.3 us into the 3:1 load with the RF on.",
+        "",
+        "## Source step",
+        "",
+        "| Corner | lv (V) | hv gate (V) | hv drain-source (V) | Early lv, hv gate, hv ds (V) | Pout (dBm) | "
+        "Overshoot (%) | Settling (us) | Ripple (%) | Largest lv, hv gate, hv ds at any instant (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        result = results[(corner, 1)]
+        lines.append(f"| {corner} | {number(result, 'settled_lv_v')} | {number(result, 'settled_hv_gate_v')} | "
+                     f"{number(result, 'settled_hv_ds_v')} | {number(result, 'early_lv_v')}, "
+                     f"{number(result, 'early_hv_gate_v')}, {number(result, 'early_hv_ds_v')} | "
+                     f"{number(result, 'pout_protected_dbm', 2)} | {number(result, 'overshoot_pct', 1)} | "
+                     f"{number(result, 'settling_us', 2)} | {number(result, 'ripple_pct', 2)} | "
+                     f"{number(result, 'lv_peak_v')}, {number(result, 'hv_gate_peak_v')}, {number(result, 'hv_ds_peak_v')} |")
+    lines += ["", "## Load step", "",
+              "| Corner | Acting (us) | lv, hv gate, hv ds 1 us after (V) | Pout 50 ohm before (dBm) | Pout protected (dBm) | "
+              "Pout released (dBm) | Release error (dB) | Largest lv, hv gate, hv ds at any instant (V) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        result = results[(corner, 2)]
+        lines.append(f"| {corner} | {number(result, 'act_us', 2)} | {number(result, 'settled_lv_v')}, "
+                     f"{number(result, 'settled_hv_gate_v')}, {number(result, 'settled_hv_ds_v')} | "
+                     f"{number(result, 'pout_matched_dbm', 2)} | {number(result, 'pout_protected_dbm', 2)} | "
+                     f"{number(result, 'pout_released_dbm', 2)} | {number(result, 'release_error_db', 3)} | "
+                     f"{number(result, 'lv_peak_v')}, {number(result, 'hv_gate_peak_v')}, {number(result, 'hv_ds_peak_v')} |")
+    lines += ["", "## Enable into the 3:1 load", "",
+              "| Corner | Acting (us) | lv, hv gate, hv ds 1 us after (V) | Pout protected (dBm) | "
+              "Largest lv, hv gate, hv ds at any instant (V) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        result = results[(corner, 3)]
+        lines.append(f"| {corner} | {number(result, 'act_us', 2)} | {number(result, 'settled_lv_v')}, "
+                     f"{number(result, 'settled_hv_gate_v')}, {number(result, 'settled_hv_ds_v')} | "
+                     f"{number(result, 'pout_protected_dbm', 2)} | "
+                     f"{number(result, 'lv_peak_v')}, {number(result, 'hv_gate_peak_v')}, {number(result, 'hv_ds_peak_v')} |")
+    lines += ["", "An acting time of -1.00 means that some stress was still over its settled limit in the last window.",
+              "", f"Cases run: {len(runs) - len(failures)} of {len(runs)} measured, ngspice CPU {cpu / 60:.0f} min in all"
+              + (f"; failed: {', '.join(failures)}." if failures else ".")]
+    record = ROOT / arguments.record
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
+    progress(f"wrote {record.relative_to(ROOT)}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
