@@ -10,7 +10,7 @@
 * The source rises over 5 ns at the start and between steps, because a sudden
 * step in amplitude stalls the time step at full drive.
 * At 27 ps the hv gate peak read 0.12 V under a run at 13.5 ps at ff_cold and
-* 135 deg (runs/time_step_mismatch_ff_cold.md at 7a2536d's design).
+* 135 deg, without protection (runs/time_step_mismatch_ff_cold.md in d3ff252).
 .param step_time=0.2u spur_time=0.1u rise=5n time_step=13.5p
 .param rf_on={1 - trimming}
 .csparam sweep_step_time={step_time} sweep_spur_time={spur_time} sweep_steps=3 sweep_time_step={time_step}

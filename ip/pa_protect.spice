@@ -1,13 +1,13 @@
 * Load mismatch protection
 
-.subckt pa_protect RFIN MID DRAIN VCASO IPROT ENB VDD VSS VSSPA
+.subckt pa_protect RFIN MID DRAIN VCASO VCASD IPROT ENB VDD VSS VSSPA
 
 * How it works
 * Two source followers charge one hold node to the larger of the output lv
 * drain peak (MID) and a capacitive tap of the drain peak, each less a
-* follower Vgs. A matched follower on VCASO gives the reference, so the Vgs
-* cancels and the trip follows the cascode gate. Above the trip a pair steers
-* current into CTRL, which turns on a shunt across the amplifier input.
+* follower Vgs. An hv follower on VCASO, matched to the tap's, gives the
+* reference, so the tap's trip follows the cascode gate. Above the trip a pair
+* steers current into CTRL, which turns on a shunt across the amplifier input.
 * CTRL integrates, so the loop settles with the hold node at the trip.
 
 * Bias
@@ -19,13 +19,15 @@ Xtail TAIL IPROT VSSPA VSSPA sg13_hv_nmos w=2u l=2u ng=1 ; 5 uA
 Xrelease CTRL IPROT VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; about 1.2 uA: releases the shunt in about 1 us
 
 * Peak followers
-* hv devices: the tap swings about 1.3 V either side of REFERENCE when unprotected
-Xdetect_mid VDD MID HOLD VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; 6 fF on MID; charges the hold node within about 0.1 us
-Xdetect_tap VDD TAP HOLD VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; as the MID follower
+* The MID follower is lv, so that its lower Vgs puts the MID trip near 1.4 V;
+* an hv one tripped only at 1.74 V. Its drain is on VCASD, because from VDD its
+* gate-drain pair would reach 2.2 V when MID is low.
+Xdetect_mid VCASD MID HOLD VSSPA sg13_lv_nmos w=4u l=0.13u ng=1 ; MID trip 1.39 V at ff_cold; 8 um gave 1.34 V, 2 um 1.46 V
+Xdetect_tap VDD TAP HOLD VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; hv: the tap swings about 1.3 V either side of REFERENCE when unprotected
 Xhold HOLD VSSPA cap_cmim w=18u l=18u ; 0.48 pF: 6 mV of droop a carrier cycle
 
 * Reference follower
-Xreference VDD VCASO REFERENCE VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; matches the peak followers
+Xreference VDD VCASO REFERENCE VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; matches the tap follower
 Xreference_cap REFERENCE VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the hold node, against the VCASO ripple
 
 * Drain tap

@@ -12,7 +12,7 @@ Xdriver RFIN GATE VCASD IDRV VDD VSS pa_driver
 Xcore GATE VDDPA VCASO IREF ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSSPA MID pa_core
 
 * Load mismatch protection
-Xprotect RFIN MID VDDPA VCASO IPROT ENB VDD VSS VSSPA pa_protect
+Xprotect RFIN MID VDDPA VCASO VCASD IPROT ENB VDD VSS VSSPA pa_protect
 
 * Output DC block
 Xoutput_block VDDPA RFOUT cap_cmim w=163u l=163u ; 40 pF: under 5 ohm at 915 MHz, so the loadline stays 50 ohm

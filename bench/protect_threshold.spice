@@ -1,0 +1,62 @@
+* Protection threshold
+
+.include ../ip/pa_bias.spice
+.include ../ip/pa_protect.spice
+
+* Ramps
+* Each input ramps its 915 MHz swing slowly, with the loop open (the shunt
+* drives a 50 ohm source), and the trip is where the control first passes
+* ramp_mark. The control then rises at up to 5 V/us, so 0.1 V lags the trip by
+* about 20 ns, 10 mV of the drain ramp.
+* sense=1 ramps the drain about VDDPA with MID at its DC; sense=2 ramps MID
+* about its DC with the drain quiet.
+.param sense=1 time_step=27p ramp_time=1.5u settle=0.3u ramp_mark=0.1
+.param drain_from=2.0 drain_to=2.75 mid_dc=0.66 mid_from=0.4 mid_to=1.0
+.csparam run_time_step={time_step} run_stop={settle + ramp_time} run_settle={settle} run_ramp_time={ramp_time}
+.csparam run_mark={ramp_mark} run_drain_from={drain_from} run_drain_to={drain_to}
+.csparam run_mid_from={mid_from} run_mid_to={mid_to} run_mid_dc={mid_dc}
+
+* Supplies and enable
+Vsupply vdd 0 {vdd}
+Renable vdd en 1k
+* IREF sinks from a supply, as from the DAC diode
+Viref vdd iref 0
+Xidrv_load idrv idrv 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1 ; as the driver's replica
+
+* Swings
+Vramp ramp 0 pwl(0 0 {settle} 0 {settle + ramp_time} 1)
+Rramp ramp 0 1meg
+Bdrain drain 0 V = {vddpa} + ({sense} == 1 ? {drain_from} + ({drain_to} - {drain_from})*v(ramp) : 0)*sin(5.749114556e9*time)
+Bmid mid 0 V = {mid_dc} + ({sense} == 2 ? {mid_from} + ({mid_to} - {mid_from})*v(ramp) : 0)*sin(5.749114556e9*time)
+
+* Source at the input
+Rsource rfin 0 50
+
+Xbias en enb iref idrv vcaso vcasd iprot vdd 0 pa_bias
+* The output cascode gate's bypass
+Cvcaso vcaso 0 10p
+Xprotect rfin mid drain vcaso vcasd iprot enb vdd 0 0 pa_protect
+
+.save v(ramp) v(xprotect.ctrl) v(vcaso)
+.options klu method=trap
+
+.control
+set num_threads=1
+* Drain ramp, then MID ramp
+tran $&run_time_step $&run_stop 0 $&run_time_step
+meas tran vcaso_v avg v(vcaso) from=$&run_settle to=$&run_stop
+meas tran drain_mark_time when v(xprotect.ctrl)=$&run_mark rise=1
+let drain_trip_v = run_drain_from + (run_drain_to - run_drain_from)*(drain_mark_time - run_settle)/run_ramp_time
+* Kept as a variable, because the next run starts a new plot
+set drain_trip = "$&drain_trip_v"
+alterparam sense=2
+reset
+tran $&run_time_step $&run_stop 0 $&run_time_step
+meas tran mid_mark_time when v(xprotect.ctrl)=$&run_mark rise=1
+let mid_trip_v = run_mid_dc + run_mid_from + (run_mid_to - run_mid_from)*(mid_mark_time - run_settle)/run_ramp_time
+echo "drain_trip_v = $drain_trip"
+echo "mid_trip_v = $&mid_trip_v"
+shell sh $ROOT/bench/cpu_time.sh
+.endc
+
+.end

@@ -2,7 +2,7 @@
 
 ikastack is a 915 MHz class-AB power amplifier hard macro for IHP SG13G2. It delivers 10 dBm or more into 50 ohm with no output transformer, from one 1.8 to 2.2 V supply, and its output-stage quiescent current is trimmed in production through a five-bit word on pins.
 
-A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, with its own cascode on the output cascode's gate and fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin, fed through an external choke.
+A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, with its own cascode on the output cascode's gate and fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin, fed through an external choke. A load protection block, `pa_protect`, holds the stack inside its stress limits into a mismatched antenna: it compares the peaks of the output lv drain and of a drain tap with a matched follower on the cascode gate, and above the trip it shunts the input through an integrating loop.
 
 ```
  VDD pad                                         VDDPA supply
@@ -16,8 +16,20 @@ RFIN --+--Cin--+-- driver (lv CS + hv CG) --Cc--+-- output stack (lv CS + hv CG)
 EN --> enable --> flat reference --> IREF --> 5-bit DAC --> cascoded replica     RFOUT pad
        |          constant-gm reference --> IDRV --> driver gate replica
        |          flat copy --> rppd string over an hv diode --> VCASO, VCASD
+       |          flat copy --> IPROT --> pa_protect: peaks of MID and of a drain tap against a
+       |                                  follower on VCASO --> integrator --> hv shunt across RFIN
 TRIM[4:0] ------------------------------------^
 ```
+
+## Blocks
+
+| Block | Function | Ports |
+|---|---|---|
+| `pa_driver` | resistive-feedback cascode driver, 50 ohm input match | IN, OUT, VCASD, IDRV, VDD, VSS |
+| `pa_bias` | enable buffer, flat and constant-gm references, cascode gate string, protection bias | EN, ENB, IREF, IDRV, VCASO, VCASD, IPROT, VDD, VSS |
+| `pa_core` | output stack, replica at 1/50 and 5-bit trim DAC; drawn | GATE, DRAIN, VCASO, IREF, ENB, TRIM0 to TRIM4, VDD, VSSPA, MID |
+| `pa_protect` | load mismatch protection: peak followers, comparator, loop filter and input shunt | RFIN, MID, DRAIN, VCASO, VCASD, IPROT, ENB, VDD, VSS, VSSPA |
+| `pa_top` | the macro: the blocks, the output DC block, the VDD bypass and the pads | the pins below |
 
 ## Ports
 
@@ -32,7 +44,7 @@ TRIM[4:0] ------------------------------------^
 | EN | input | high enables the amplifier, CMOS levels referred to VDD |
 | TRIM0 to TRIM4 | input | quiescent-current trim code, TRIM0 is the LSB, CMOS levels referred to VDD |
 
-With EN low every bias current is off, and the output gate and both cascode gates are pulled to VSS.
+With EN low every bias current is off, the output gate and both cascode gates are pulled to VSS, and the protection's input shunt is held off.
 
 ## Application circuit
 
@@ -201,12 +213,12 @@ You run the unit tests alone with:
 
 | Path | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
-| `bench/` | ngspice benches, the application circuit and its operating point hints, the measurement scripts of the rf sweep, the two-tone run and the load mismatch sweep, the variants script, the CPU-time probe, and the configurations of the crossings, the two-tone run and the mismatch sweep |
+| `ip/` | one subcircuit a file: `pa_driver`, `pa_bias`, `pa_core` (output stack, replica and trim DAC), `pa_protect` (load mismatch protection), `pa_top`, and the application parts `pa_choke` and `pa_trap` |
+| `bench/` | ngspice benches, the application circuit and its operating point hints, the measurement and record scripts of the rf sweep, the two-tone run, the load mismatch sweep and the protection loop, the variants script, the CPU-time probe, and the configurations of the crossings, the two-tone run, the mismatch sweep and the protection loop |
 | `model/` | the envelope model and its testbench, and the `model` bench that makes its tables and runs it |
 | `trim/` | the production trim procedure, on the transistors or on the model |
 | `signoff/` | the sign-off configurations (`ikastack.toml` for the amplifier, `pa_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf, two-tone and mismatch measurements, the variants script and the doc scripts, with their cases, and the planted faults under `tests/faults` |
+| `tests/` | unit tests of the trim procedure, the model, the model bench and the rf, two-tone, mismatch and protection measurements, the variants script and the doc scripts, with their cases, and the planted faults under `tests/faults` |
 | `layout/` | the script that draws the core cell `pa_core` |
 | `doc/` | the datasheet with its plots and their script (`doc/plots.py`), the design review, the design notes, the results tables', budget table's and run comparison's scripts, and the layout picture with its script |
-| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the load mismatch sweep, the trim on the model, the trim bench's cost and the comparisons of the sign-off figures before and after the budget changes |
+| `runs/` | recorded runs outside CI: the settling checks, the time-step and step-length variants, the crossings, the two-tone run, the load mismatch sweeps with and without protection, the protection loop, the trim on the model, the trim bench's cost and the comparisons of the sign-off figures before and after the budget changes |

@@ -249,3 +249,21 @@ ngspice's parameter expressions know no `pi` (a `.param` that uses it stops the 
 
 ## Mismatch stresses read above the review's
 Into 30 + j40 ohm at ff_cold and 0 dBm, `make mismatch` read the lv peak at 1.615 V, the hv gate at 4.433 V, the hv drain-source at 4.931 V and the drain at 6.063 V, against 1.58, 4.36, 4.89 and 5.98 V in the design review (E7). Into 50 ohm it read the `rf` bench's figures (lv 1.400 V, hv gate 2.547 V, rf's hv drain 4.377 V). A copy of the same run with Gear's rule, which the `rf` bench used when the review ran, read 1.585, 4.355, 4.873 and 5.962 V, the review's figures within 0.02 V, so the difference is the integration rule: Gear's rule damps the harmonics that a reactive load lets build up at the drain. The record keeps the trapezoidal rule of the other RF benches. Whether its figures hold at half the step under mismatch has not been run.
+
+## Mismatch stresses read low at 27 ps
+Halving the mismatch sweep's step from 27 to 13.5 ps at ff_cold on the design without protection moved the hv gate peak at 135 degrees from 4.653 to 4.773 V and the hv drain-source peak from 5.329 to 5.452 V, more than the 0.05 V that an hv figure may move; the lv peak moved 0.013 V (`runs/time_step_mismatch_ff_cold.md` as committed in d3ff252, run on the design of 4144c5f). The mismatch deck now runs at 13.5 ps. The record's own copies also failed once, because the copies of a relative `--folder` ran ngspice from a folder where the relative path to its init file no longer held; the record resolves the folder first.
+
+## Sinking the driver bias did not cut the drive at full input
+The first lever tried for the protection was the driver's bias: at ff_cold, 3:1 at 135 degrees, 0 dBm, on copies of the schematic mismatch deck, sinking 25, 50 and 75 uA of the 100 uA IDRV moved the drain peak only from 6.27 to 6.28, 6.16 and 6.08 V, because at full input the driver swings rail to rail whatever its bias. Lowering the output gate bias instead (100 uA drawn from GATE through its 2.5 kohm feed) took the hv gate peak from 4.83 to 3.79 V but raised the lv drain-gate pair from 1.53 to 1.70 V, since the gate then swings further below VSSPA; 200 uA took the lv pair to 2.3 V. A fixed 30 or 15 ohm across the input took the hv gate peak to 3.44 and 2.47 V and the lv pair to 1.38 and 1.18 V, so the protection shunts the input.
+
+## The drain peak alone misses the lv stress
+On the extracted core at ff_cold and 0 dBm the lv drain-gate pair passes 1.5 V into 3:1 at 270 and 315 degrees (1.577 and 1.668 V) where the drain peak is only 4.53 and 4.51 V, against 4.34 V into 50 ohm: the output lv drain (MID) rises to 1.54 and 1.49 V, against 1.23 V into 50 ohm, through the drain's coupling. A drain threshold low enough for those phases would leave 4% of margin into 50 ohm, so the protection senses MID as well, and `pa_core` now has MID as a port; its layout already labelled MID, and LVS matches it.
+
+## The drain tap overstressed its follower
+With the drain tap's DC on VSSPA, the tap had to carry 0.73 of the drain swing to reach the trip, and at the settled hv limit it swung to -1.8 V: its follower, drain on VDD, then saw 4.0 V from gate to drain, over the 3.3 V oxide rating. The tap now sits on the reference follower's source, so it needs only a third of the drain swing (59 and 108 fF), and its gate stays within about 2.5 V of any terminal at the unprotected drain swing of 4 V.
+
+## The first protection loop overshot
+In the first cut (1 pF hold node, up to 20 uA into 2 pF, no zero), the control at 135 degrees overshot to 1.2 V, the drain fell to 4.5 V and came back over 0.2 us, and its trip sat at a drain peak near 5.6 V. A 100 kohm zero in series with the filter capacitor, half the mirror gain, a 0.48 pF hold node with followers of 4 um and a tap of a third took the settled hv gate peak to 3.11 V at 135 degrees and 3.04 V at 90 degrees, with a 1 dB source step settling in about 0.1 us (schematic, ff_cold, 54 ps).
+
+## trim_drift stops on the extracted core
+`bench/trim_drift.spice` probes devices of the schematic core by name (`@n.xcore.xdac_diode...`), which the extracted core renames, so `make sim BENCH=trim_drift` stops with "no such device" since the core was drawn. It runs with `signoff sim signoff/ikastack.toml trim_drift --corner CORNER --schematic`. It has no row. The probes are not yet moved to currents that the extracted core keeps.
