@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim two_tone mismatch protect crossings variants layout clean
+.PHONY: all test signoff sim trim two_tone mismatch protect protect_threshold crossings variants layout clean
 
 all: test signoff
 
@@ -41,6 +41,11 @@ mismatch: layout
 # at ff_cold and ss_hot, on the extracted core, recorded in runs/protect.md
 protect: layout
 	$(PYTHON) bench/protect_record.py --jobs $(JOBS)
+
+# Protection trip over the four corners and ten mismatch samples, open loop,
+# recorded in runs/protect_threshold.md
+protect_threshold:
+	$(PYTHON) bench/protect_threshold_record.py --jobs $(JOBS)
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # recorded under runs/crossings with its verdict, failures too

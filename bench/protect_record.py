@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -19,6 +20,10 @@ CONFIG = "bench/protect.toml"
 BENCH = "protect"
 CORNERS = ("ff_cold", "ss_hot")
 CASES = {1: "source step", 2: "load step", 3: "enable"}
+# The deck's own case, load phase and step, which signoff's run of each corner simulates
+DECK_CASE = 1
+DECK_PHASE = 135
+DECK_STEP = "54p"
 
 
 def progress(text):
@@ -37,6 +42,22 @@ def base_run(corner, folder):
     return runs[0]
 
 
+def with_parameter(deck, name, value):
+    """The deck with its one .param assignment name=value changed; name == value comparisons are left alone."""
+    pattern = re.compile(rf"(?im)^(\.param\b.*?\b{re.escape(name)}=)(?!=)(\S+)")
+    if len(pattern.findall(deck)) != 1:
+        raise mismatch.RecordError(f"the deck assigns {name} {len(pattern.findall(deck))} times, not once")
+    return pattern.sub(lambda match: match[1] + value, deck)
+
+
+def found_base(corner, folder):
+    """The signoff run of an earlier record in folder."""
+    runs = sorted((folder / "spec" / BENCH).glob(f"{corner}*"))
+    if len(runs) != 1 or not (runs[0] / "run.sp").is_file():
+        raise mismatch.RecordError(f"no signoff run at {corner} in {folder}")
+    return runs[0]
+
+
 def copy_run(base, folder, parameters):
     """A copy of the corner's deck with parameters changed, run by ngspice as signoff runs it."""
     if folder.exists():
@@ -44,7 +65,7 @@ def copy_run(base, folder, parameters):
     shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "post.log*", "*.txt"))
     text = (folder / "run.sp").read_text()
     for name, value in parameters.items():
-        text = mismatch.with_parameter(text, name, value)
+        text = with_parameter(text, name, value)
     (folder / "run.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
                        ROOT=str(ROOT))
@@ -72,6 +93,8 @@ def run_case(base, folder, parameters):
     try:
         if isinstance(base, Exception):
             raise base
+        if parameters == {"case": str(DECK_CASE), "phase_deg": str(DECK_PHASE), "time_step": DECK_STEP}:
+            return measure_run(base)
         copy_run(base, folder, parameters)
         return measure_run(folder)
     except (mismatch.RecordError, OSError) as error:
@@ -91,16 +114,18 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--folder", default=str(ROOT / "build" / "protect"))
     parser.add_argument("--corner", action="append", choices=CORNERS)
-    parser.add_argument("--phase", type=int, default=135, help="the 3:1 load's phase in degrees")
-    parser.add_argument("--time-step", default="54p")
+    parser.add_argument("--phase", type=int, default=DECK_PHASE, help="the 3:1 load's phase in degrees")
+    parser.add_argument("--time-step", default=DECK_STEP)
     parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)))
+    parser.add_argument("--reuse-base", action="store_true", help="take each corner's signoff run already in the folder")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
     stamp = mismatch.commit()
     bases = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {corner: pool.submit(base_run, corner, folder / corner / "base") for corner in corners}
+        futures = {corner: pool.submit(found_base if arguments.reuse_base else base_run, corner, folder / corner / "base")
+                   for corner in corners}
         for corner, future in futures.items():
             try:
                 bases[corner] = future.result()
@@ -121,7 +146,8 @@ def main(argv=None):
         "",
         f"Written by `bench/protect_record.py` (`make protect`) at commit {stamp}. Each corner's deck comes from "
         f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the other blocks "
-        f"as schematics; each case is a copy of that deck with `case`, `phase_deg` ({arguments.phase}) and `time_step` "
+        f"as schematics and runs the deck's own case (the source step at {DECK_PHASE} deg and {DECK_STEP}); every "
+        f"other case is a copy of that deck with `case`, `phase_deg` ({arguments.phase}) and `time_step` "
         f"({arguments.time_step}) set, run by ngspice as signoff runs it. The load is 3:1 at {arguments.phase} deg "
         "and the source 0 dBm available (full output) unless a case says otherwise. Windows are 10 cycles long; "
         "figures come from `bench/protect_measure.py`.",

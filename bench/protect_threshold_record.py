@@ -1,0 +1,111 @@
+"""Protection threshold record"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch_record as mismatch  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "runs" / "protect_threshold.md"
+CONFIG = "bench/protect_threshold.toml"
+BENCH = "protect_threshold"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+FIGURES = ("drain_trip_v", "mid_trip_v")
+SAMPLE = re.compile(r"^(?P<corner>[a-z_]+?)_sample_(?P<sample>\d+)$")
+
+
+def progress(text):
+    print(f"protect_threshold_record: {text}", flush=True)
+
+
+def read_runs(folder):
+    """{(corner, sample): {figure: value}} from every sample's run.log; a run without its figures is None."""
+    found = {}
+    for run in sorted((folder / "spec" / BENCH).iterdir()):
+        match = SAMPLE.match(run.name)
+        if not match:
+            continue
+        try:
+            log = (run / "run.log").read_text(errors="replace")
+        except OSError:
+            found[(match["corner"], int(match["sample"]))] = None
+            continue
+        figures = mismatch.figures_in(log)
+        ok = not mismatch.FAILED.search(log) and all(name in figures for name in FIGURES)
+        found[(match["corner"], int(match["sample"]))] = {name: figures[name] for name in FIGURES} if ok else None
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "protect_threshold"))
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the folder, run none")
+    parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)))
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder).resolve()
+    stamp_file = folder / "commit.txt"
+    if arguments.reuse:
+        if not stamp_file.is_file():
+            progress(f"no runs in {folder}")
+            return 1
+        stamp = stamp_file.read_text().strip()
+    else:
+        stamp = mismatch.commit()
+        command = ["signoff", "sim", CONFIG, BENCH, "--samples", str(arguments.samples), "-j", str(arguments.jobs),
+                   "--out", str(folder)]
+        progress(" ".join(command))
+        done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "signoff.log").write_text(done.stdout)
+        stamp_file.write_text(stamp + "\n")
+    runs = read_runs(folder)
+    lines = [
+        "# Protection threshold",
+        "",
+        f"Written by `bench/protect_threshold_record.py` (`make protect_threshold`). The runs were made at commit "
+        f"{stamp} by `signoff sim {CONFIG} {BENCH} --samples {arguments.samples}`, which simulates `pa_bias` and "
+        "`pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: the drain "
+        "swing about VDDPA ramps from 2.0 to 2.75 V over 1.5 us with MID at 0.66 V, then MID's swing ramps from 0.4 "
+        "to 1.0 V about 0.66 V with the drain quiet, both at 915 MHz and 27 ps, and each trip is where the control "
+        "first passes 0.1 V. The drain trip is a swing, the MID trip a peak.",
+        "",
+        "The bounds are the project's, for this record, not rows of CI: the drain trip lies above the 2.14 V drain "
+        "swing into 50 ohm at ff_cold and 0 dBm and below the 2.55 V at which the hv gate reaches 3.3 V there; the "
+        "MID trip lies above MID's 1.23 V peak into 50 ohm there and at or below 1.45 V.",
+        "",
+        "| Corner | Drain trip, least (V) | Drain trip, greatest (V) | MID trip, least (V) | MID trip, greatest (V) | Samples measured |",
+        "|---|---|---|---|---|---|",
+    ]
+    failures = []
+    for corner in CORNERS:
+        measured = [figures for (name, _), figures in sorted(runs.items()) if name == corner and figures]
+        failures += [f"{name} sample {sample}" for (name, sample), figures in sorted(runs.items())
+                     if name == corner and figures is None]
+        if not measured:
+            lines.append(f"| {corner} | none | none | none | none | 0 of {arguments.samples} |")
+            continue
+        drain = [figures["drain_trip_v"] for figures in measured]
+        mid = [figures["mid_trip_v"] for figures in measured]
+        lines.append(f"| {corner} | {min(drain):.3f} | {max(drain):.3f} | {min(mid):.3f} | {max(mid):.3f} | "
+                     f"{len(measured)} of {arguments.samples} |")
+    every = [figures for figures in runs.values() if figures]
+    if every:
+        lines += ["", f"Over every corner and sample the drain trip spans {min(f['drain_trip_v'] for f in every):.3f} to "
+                  f"{max(f['drain_trip_v'] for f in every):.3f} V and the MID trip {min(f['mid_trip_v'] for f in every):.3f} "
+                  f"to {max(f['mid_trip_v'] for f in every):.3f} V."]
+    lines += ["", "Runs that gave no figure: " + (", ".join(failures) if failures else "none") + "."]
+    record = ROOT / arguments.record
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
+    progress(f"wrote {record.relative_to(ROOT)}")
+    return 1 if failures or not every else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

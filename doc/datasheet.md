@@ -2,7 +2,7 @@
 
 ikastack is a 915 MHz class-AB power amplifier hard macro for the 902 to 928 MHz ISM band on IHP SG13G2. It delivers 10 dBm or more into 50 ohm with no output transformer, from one 1.8 to 2.2 V supply, and you trim its output-stage quiescent current in production through a five-bit word on pins.
 
-A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin (VDDPA), fed through an external choke, so that an envelope-tracking supply modulator can feed it in a later release.
+A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin (VDDPA), fed through an external choke, so that an envelope-tracking supply modulator can feed it in a later release. A load protection block senses the peaks of the output lv drain and of the drain, and above its trip it shunts the input, so that the stack stays inside its stress limits into a mismatched antenna.
 
 ## Block diagram
 
@@ -18,6 +18,8 @@ RFIN --+--Cin--+-- driver (lv CS + hv CG) --Cc--+-- output stack (lv CS + hv CG)
 EN --> enable --> flat reference --> IREF --> 5-bit DAC --> cascoded replica     RFOUT pad
        |          constant-gm reference --> IDRV --> driver gate replica
        |          flat copy --> rppd string over an hv diode --> VCASO, VCASD
+       |          flat copy --> IPROT --> pa_protect: peaks of MID and of a drain tap against a
+       |                                  follower on VCASO --> integrator --> hv shunt across RFIN
 TRIM[4:0] ------------------------------------^
 ```
 
@@ -36,7 +38,7 @@ The IP holds no clocked logic. EN and TRIM0 to TRIM4 are static pins that drive 
 | EN | input | high enables the amplifier, CMOS levels referred to VDD |
 | TRIM0 to TRIM4 | input | quiescent-current trim code, TRIM0 is the LSB, CMOS levels referred to VDD |
 
-With EN low every bias current is off, and the output gate and both cascode gates are pulled to VSS.
+With EN low every bias current is off, the output gate and both cascode gates are pulled to VSS, and the protection's input shunt is held off.
 
 ## Application circuit
 
@@ -182,7 +184,7 @@ The worse product of the transistors is 1.9 dB above the model's, within 2 dB. T
 ## Limits of the figures
 
 - Every figure is from simulation in ngspice with the kit's models, and none from silicon.
-- The driver and the bias are simulated as schematics with estimated wire loads, and only the core (output stack, replica and DAC) as extracted from its layout, with capacitance only.
+- The driver, the bias and the load protection are simulated as schematics with estimated wire loads, and only the core (output stack, replica and DAC) as extracted from its layout, with capacitance only.
 - The shortest benches were run once at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors), on the extracted core, and met every row there (`runs/crossings`).
 - The model's scaling with VDDPA was not compared with the transistors at any VDDPA but the corner's own, and the model has no memory, so it gives both third-order products the same level.
 - Noise was not simulated.

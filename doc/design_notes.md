@@ -267,3 +267,6 @@ In the first cut (1 pF hold node, up to 20 uA into 2 pF, no zero), the control a
 
 ## trim_drift stops on the extracted core
 `bench/trim_drift.spice` probes devices of the schematic core by name (`@n.xcore.xdac_diode...`), which the extracted core renames, so `make sim BENCH=trim_drift` stops with "no such device" since the core was drawn. It runs with `signoff sim signoff/ikastack.toml trim_drift --corner CORNER --schematic`. It has no row. The probes are not yet moved to currents that the extracted core keeps.
+
+## The MID trip misses the lv pair at three phases
+With the protection, `make mismatch` at 13.5 ps still reads the lv drain-gate pair of the output device over 1.5 V at ff_cold and 0 dBm into 3:1 at 0, 270 and 315 degrees (1.624, 1.544 and 1.633 V). A copy of the 315 degree run that saved the protection's nodes (27 ps) shows the loop at its trip: the hold node sits at 0.949 V against the reference's 1.017 V, with the control rising slowly through 0.25 V, still under the shunt's threshold, 0.7 us after the start. The MID follower trips at 1.39 V on a sine (`bench/protect_threshold.spice`), but the extracted MID waveform peaks in narrow spikes, which the follower reads about 0.08 V low, so the loop holds MID at about 1.48 V. The lv pair is MID less the gate's trough, -0.27 V there, so a MID trip alone would have to sit at about 1.23 V, the peak that MID reaches into 50 ohm. This is the second attempt at the lv pair (the first, an hv MID follower, tripped at 1.74 V); the next is a detector of MID less GATE itself, an lv device with its gate on MID and its source on GATE, against a matched replica.
