@@ -15,6 +15,8 @@ CONFIG = "bench/protect_threshold.toml"
 BENCH = "protect_threshold"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FIGURES = ("drain_trip_v", "mid_trip_v")
+UNTRIPPED = re.compile(r"meas tran drain_mark_time when .* failed!")
+DRAIN_TO = 2.75
 SAMPLE = re.compile(r"^(?P<corner>[a-z_]+?)_sample_(?P<sample>\d+)$")
 
 
@@ -99,7 +101,13 @@ def main(argv=None):
         lines += ["", f"Over every corner and sample the drain trip spans {min(f['drain_trip_v'] for f in every):.3f} to "
                   f"{max(f['drain_trip_v'] for f in every):.3f} V and the MID trip {min(f['mid_trip_v'] for f in every):.3f} "
                   f"to {max(f['mid_trip_v'] for f in every):.3f} V."]
+    untripped = [f"{corner} sample {sample}" for (corner, sample) in sorted(runs) if runs[(corner, sample)] is None
+                 and UNTRIPPED.search((folder / "spec" / BENCH / f"{corner}_sample_{sample}" / "run.log").read_text(errors="replace"))]
     lines += ["", "Runs that gave no figure: " + (", ".join(failures) if failures else "none") + "."]
+    if untripped:
+        lines += ["", f"Of these, {len(untripped)} did not trip within the drain ramp (ngspice's measure of the drain "
+                  f"trip found the control under 0.1 V up to the ramp's end at {DRAIN_TO} V), so their drain trip lies "
+                  "above it; the deck then stops before the MID ramp."]
     record = ROOT / arguments.record
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(lines) + "\n")

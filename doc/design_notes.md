@@ -270,3 +270,6 @@ In the first cut (1 pF hold node, up to 20 uA into 2 pF, no zero), the control a
 
 ## The MID trip misses the lv pair at three phases
 With the protection, `make mismatch` at 13.5 ps still reads the lv drain-gate pair of the output device over 1.5 V at ff_cold and 0 dBm into 3:1 at 0, 270 and 315 degrees (1.624, 1.544 and 1.633 V). A copy of the 315 degree run that saved the protection's nodes (27 ps) shows the loop at its trip: the hold node sits at 0.949 V against the reference's 1.017 V, with the control rising slowly through 0.25 V, still under the shunt's threshold, 0.7 us after the start. The MID follower trips at 1.39 V on a sine (`bench/protect_threshold.spice`), but the extracted MID waveform peaks in narrow spikes, which the follower reads about 0.08 V low, so the loop holds MID at about 1.48 V. The lv pair is MID less the gate's trough, -0.27 V there, so a MID trip alone would have to sit at about 1.23 V, the peak that MID reaches into 50 ohm. This is the second attempt at the lv pair (the first, an hv MID follower, tripped at 1.74 V); the next is a detector of MID less GATE itself, an lv device with its gate on MID and its source on GATE, against a matched replica.
+
+## The drain trip does not follow the supply
+With the protection, `make mismatch` reads the hv gate at tt into 3:1 at 90 and 135 degrees at 3.472 and 3.478 V, over 3.3 V, with the output power of the design without protection (14.56 against 14.55 dBm at 135 degrees): the loop does not trip there. The tap is AC-coupled, so it trips on the drain swing, 2.57 to 2.62 V at tt and 2.37 to 2.46 V at ff_cold over ten samples (`runs/protect_threshold.md`), while the hv gate's limit is a drain peak against VCASO, which includes VDDPA. A tap taking a larger share of the swing would trip at tt but leave about 3% of margin over the 2.14 V drain swing into 50 ohm at ff_cold. The next attempts are a tap that also carries VDDPA's DC, or the threshold in the production trim, as the architecture provides.
