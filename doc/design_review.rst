@@ -226,8 +226,10 @@ by a reviewer who worked cases through it by hand (P1).
        operating point, and the start-up bench runs its copies one at a
        time. The unit tests and the drawn core's sign-off run beside the
        amplifier's. ``.ci/run`` took 14 min 43 s and 87.1 CPU-minutes at
-       8f02549, but 20 min 10 s and 114.5 at 56689fd, so the budget of 20
-       minutes and 100 is not yet shown to hold with margin.
+       8f02549, 20 min 10 s and 114.5 at 56689fd, 32 min 22 s and 195.9 at
+       db5519d on a slower machine, and 16 min 5 s and 93.6 at 518cabd, so
+       the budget of 20 minutes and 100 holds on this machine but is not
+       shown to hold on every machine.
      - The CPU and wall time that ``.ci/run`` prints, the README's budget
        table, ``runs/budget_comparison.md``.
    * - E2
@@ -279,8 +281,40 @@ by a reviewer who worked cases through it by hand (P1).
        (ff_cold, 19.2+j18.1 ohm: lv 1.715 V, hv gate 4.653 V, hv
        drain-source 5.329 V, extracted core, 27 ps).
      - serious
-     - Open. ``make mismatch`` records eight phases at ff_cold, ff at 2.2 V
-       and 85 C, and tt. A cascode gate that follows part of the drain
-       swing was tried on copies of a bench, not in the product
-       (``doc/design_notes.md``); ``pa_protect`` is not built.
-     - ``runs/mismatch.md``; the open rows in ``signoff/pending``.
+     - Partly fixed. ``pa_protect`` senses MID and a drain tap against a
+       follower on VCASO and shunts the input through an integrating loop.
+       With it, at 13.5 ps, the hv drain-source stays under 4.2 V except at
+       tt, 135 deg (4.226 V), but the lv pair stays over 1.5 V at 0, 270 and
+       315 deg at the ff corners (1.633 V at most), the hv gate reads up to
+       3.328 V at the ff corners, and at tt the loop does not trip (hv gate
+       3.478 V). A cascode gate that follows the drain was tried on copies
+       of a bench only.
+     - ``runs/mismatch.md`` (with protection), ``runs/mismatch_unprotected.md``;
+       ``mismatch_stress`` in ``signoff/pending``.
+   * - P2
+     - The stress limits cannot hold while the loop responds.
+     - serious
+     - Settled limits 1 us after a change and instantaneous limits at the
+       breakdowns, as the architecture sets them. The hv drain-source stays
+       under 5.3 V at every instant run; the hv gate passes 3.3 V for up to
+       0.64 us (4.61 V at most, ff_cold, 54 ps), which is not yet shown to be
+       safe. No cascode bound cycle by cycle is in the product.
+     - ``runs/protect.md``, ``runs/mismatch.md``.
+   * - P3
+     - The threshold window is narrower than a threshold's spread.
+     - serious
+     - Open. The trip is referenced to a matched follower on VCASO, so the
+       drain trip follows the hv threshold, but it does not follow VDDPA: over
+       ten samples it spans 2.373 to 2.458 V of drain swing at ff_cold and
+       2.569 to 2.623 V at tt, and at tt the loop does not trip into 3:1. The
+       threshold is not yet in the production trim.
+     - ``runs/protect_threshold.md``; ``protect_threshold`` in
+       ``signoff/pending``.
+   * - P4
+     - An AC loop-gain run of an envelope loop shows nothing.
+     - serious
+     - The loop is shown in transients with it closed: a 1 dB source step,
+       a load step and EN rising into 3:1 at 135 deg at ff_cold and ss_hot.
+       At ff_cold the envelope overshoots 3.1% and settles in 0.06 us with
+       0.23% ripple; at ss_hot the loop does not trip there. No CI row yet.
+     - ``runs/protect.md``; ``protect_overshoot`` in ``signoff/pending``.

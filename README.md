@@ -52,34 +52,34 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from `.ci/run` in a clean clone at commit 56689fd, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver and the bias as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
+Each figure below comes from `.ci/run` in a clean clone at commit 518cabd, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 10 dBm | 15.4 |  |  |  | yes | extracted pa_core |
 | function | at least 10 dBm | 15.4 | 13.2 | 14.6 | 16.8 | yes | extracted pa_core |
-| p1db | at least 10 dBm | 14.9 | 11.8 | 13.9 | 16.6 | yes | extracted pa_core |
-| pae | at least 20 % | 24.7 | 27.8 | 29 | 21.9 | yes | extracted pa_core |
-| gain | at least 18 dB | 22.5 | 21.8 | 23 | 23 | yes | extracted pa_core |
-| s11 | at most -10 dB | -26.6 | -19.1 | -19.7 | -28.3 | yes | extracted pa_core |
-| stability | at least 1 | 1.59 | 1.67 | 1.66 | 1.38 | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.9 | 11.7 | 13.9 | 16.6 | yes | extracted pa_core |
+| pae | at least 20 % | 24.7 | 27.8 | 28.9 | 21.9 | yes | extracted pa_core |
+| gain | at least 18 dB | 22.4 | 21.8 | 22.9 | 23 | yes | extracted pa_core |
+| s11 | at most -10 dB | -26.7 | -19.4 | -19.9 | -26.6 | yes | extracted pa_core |
+| stability | at least 1 | 1.53 | 1.58 | 1.59 | 1.35 | yes | extracted pa_core |
 | lv_stress | at most 1.5 V | 1.18 | 1.11 | 1.21 | 1.4 | yes | extracted pa_core |
-| iq_trim | at most 6 % | 0.678 | 1.65 | 3.27 | 3.73 | yes | extracted pa_core |
+| iq_trim | at most 6 % | 1.34 | 1.76 | 2.84 | 4.02 | yes | extracted pa_core |
 | quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc | -41 | -43.2 | -42.5 | -39.2 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.0763 | 0.0249 | 0.102 | 0.0117 | yes | model, tables from extracted pa_core |
-| h2 | at most -35 dBc | -32.9 | -32.8 | -33.1 | -32.9 | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 3.09 | 2.13 | 2.16 | 3.98 | stretch, missed | extracted pa_core |
-| feed_headroom | at least 0.3 V | 0.681 |  | 0.494 |  | yes | extracted pa_core |
+| imd3 | at most -30 dBc | -41.1 | -42.9 | -42.5 | -39.4 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0771 | 0.05 | 0.107 | 0.0135 | yes | model, tables from extracted pa_core |
+| h2 | at most -35 dBc | -32.9 | -32.7 | -33.1 | -32.9 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 2.98 | 2.05 | 2.06 | 3.86 | stretch, missed | extracted pa_core |
+| feed_headroom | at least 0.3 V | 0.673 |  | 0.487 |  | yes | extracted pa_core |
 | stack_current | at least 45 mA |  |  | 104 |  | yes | extracted pa_core |
-| disabled_current | at most 1 uA | 0.023 | 0.0172 | 0.00328 | 0.0271 | yes | extracted pa_core |
-| lv_disabled | at most 1.5 V | 0.129 | 0.0796 | 0.109 | 0.182 | yes | extracted pa_core |
+| disabled_current | at most 1 uA | 0.0237 | 0.0181 | 0.0033 | 0.0277 | yes | extracted pa_core |
+| lv_disabled | at most 1.5 V | 0.127 | 0.0787 | 0.108 | 0.181 | yes | extracted pa_core |
 | lv_stress_hot | at most 1.5 V |  |  |  | 1.42 | yes | extracted pa_core |
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
-| imd3_tt | at most -30 dBc | -41 |  |  |  | yes | model, tables from extracted pa_core |
+| imd3_tt | at most -30 dBc | -41.1 |  |  |  | yes | model, tables from extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed only in the start-up kicks of `pa_bias`, which are off once the references run. `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
 ## Envelope model
 
@@ -139,6 +139,7 @@ The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear'
 | `runs/time_step_function_ff_cold.md` | the `function` output at 36, 54 and 27 ps, within 0.011 dB, and that 54 ps saves no CPU time |
 | `runs/time_step_model_ff_cold.md` | the `model` figures at 54 and 27 ps: P1dB 0.034 dB apart, the model's P1dB error 0.002 dB |
 | `runs/sweep_step_headroom_ss_cold.md` | the `headroom` knees at 25, 10 and 5 mV steps, the least within 0.7 mV |
+| `runs/time_step_mismatch_ff_cold.md` | the mismatch cases at 90 and 135 deg at 27 and 13.5 ps, without protection: the hv gate 0.12 V apart, so the sweep runs at 13.5 ps |
 
 h2 is read in a run of its own at the available power that the sweep gives for 10 dBm output, at 13.5 ps, from the operating point; the deck prints its output power beside it (9.98 to 10.05 dBm in the CI run).
 
@@ -148,36 +149,48 @@ h2 is read in a run of its own at the available power that the sweep gives for 1
 
 ## Load mismatch
 
-`make mismatch JOBS=4` drives the amplifier, extracted core with the driver and the bias as schematics, at the top of its power sweep into a 3:1 VSWR load at eight phases, and writes `runs/mismatch.md`: every figure at every level for every case, the worst phase of each corner, the settling check and each run's CPU time, failures as rows. It runs `make layout` first, holds `JOBS` ngspice runs at once, and took 135 CPU-minutes for its 25 runs.
+`make mismatch JOBS=4` drives the amplifier, extracted core with the other blocks as schematics, at the top of its power sweep into a 3:1 VSWR load at eight phases, and writes `runs/mismatch.md`: every figure at every level for every case, the worst phase of each corner, the settling check and each run's CPU time, failures as rows. It runs `make layout` first and holds `JOBS` ngspice runs at once.
 
 | Item | Setting |
 |---|---|
 | Loads | \|Gamma\| = 0.5 at 0 to 315 degrees in steps of 45, Z = 50(1 + Gamma)/(1 - Gamma) as a resistor in series with an inductor or a capacitor at 915 MHz; 50 ohm at ff_cold for reference |
 | Corners | ff_cold, tt, and ff_hot_high (ff, 2.2 V, 85 C) from `bench/mismatch.toml` |
-| Drive | -6, -3 and 0 dBm available (full output), 0.2 us a level at 27 ps, each read over its last 10 cycles; 0 dBm lasts 0.1 us longer and is read over its last 91 cycles |
+| Drive | -6, -3 and 0 dBm available (full output), 0.2 us a level at 13.5 ps, each read over its last 10 cycles; 0 dBm lasts 0.1 us longer and is read over its last 91 cycles |
 | Figures | output power into the load, 0.5 Re(V conj(I)) at 915 MHz; the largest lv terminal-pair voltage; the largest hv gate-to-terminal and drain-source voltages; the `rf` bench's hv_drain_vmax_v; the drain peak; the largest line of the output spectrum that is not a harmonic |
 
-The record at 2c093eb (extracted core, no protection yet) gives the worst phase of each corner at full output; every corner breaks a settled limit, and ff_cold also the hv drain-source breakdown:
+The sweep runs at 13.5 ps, because at 27 ps the hv gate peak read 0.12 V low (`runs/time_step_mismatch_ff_cold.md` as committed in d3ff252, on the design without protection). Worst phase at full output on the extracted core, with the protection at 13.5 ps (`runs/mismatch.md`, made at 60989a2) and without it at 27 ps (`runs/mismatch_unprotected.md`, made at 2c093eb):
 
-| Corner | lv, limit 1.5 V settled, 2.0 V at any instant | hv gate, limit 3.3 V | hv drain-source, limit 4.2 V settled, 5.3 V at any instant |
-|---|---|---|---|
-| ff_cold | 1.715 V at 135 deg | 4.653 V at 135 deg | 5.329 V at 135 deg |
-| ff_hot_high | 1.621 V at 315 deg | 3.994 V at 90 deg | 4.609 V at 90 deg |
-| tt | 1.342 V at 270 deg | 3.589 V at 90 deg | 4.253 V at 90 deg |
+| Corner | lv (V), limit 1.5 settled | hv gate (V), limit 3.3 | hv drain-source (V), limit 4.2 settled, 5.3 at any instant | Without protection: lv, hv gate, hv drain-source (V) |
+|---|---|---|---|---|
+| ff_cold | 1.633 at 315 deg | 3.310 at 135 deg | 4.093 at 135 deg | 1.715, 4.653, 5.329 |
+| ff_hot_high | 1.588 at 315 deg | 3.328 at 135 deg | 4.060 at 135 deg | 1.621, 3.994, 4.609 |
+| tt | 1.323 at 270 deg | 3.478 at 135 deg | 4.226 at 135 deg | 1.342, 3.589, 4.253 |
 
-These are 27 ps readings; whether they hold at half the step under mismatch has not been run.
+The 0 dBm window ends 0.3 us after the last level step, so these are read before the 1 us at which the settled limits apply. The protection holds the hv drain-source under its 5.3 V breakdown at every phase, but it does not yet meet every settled limit: the lv drain-gate pair of the output device stays over 1.5 V at 0, 270 and 315 degrees at the ff corners, the hv gate reads up to 0.03 V over 3.3 V at the ff corners, and at tt the loop does not trip, so the hv gate there reads as without protection. `signoff/pending` lists each miss, and `doc/design_notes.md` gives the causes.
 
 `bench/mismatch.spice` sets the load by `.param phase_deg=90 reflection=0.5`. `signoff sim bench/mismatch.toml mismatch --corner ff_cold --out build/NAME` runs that load; `--at phase_deg=45` does not reach it, because ngspice keeps the deck's own later definition. For another load, `bench/mismatch_record.py` copies the deck that signoff wrote with the two parameters changed, and checks the load that each run prints. `bench/mismatch_measure.py` holds the measurement, and `tests/test_mismatch_measure.py` tests it.
 
-The design as it is, without load protection, at 0 dBm available (run at 2c093eb):
+## Load protection
 
-| Corner | lv, worst phase | hv gate, worst phase | hv drain-source, worst phase |
-|---|---|---|---|
-| ff_cold | 1.715 V at 135 degrees | 4.653 V at 135 degrees | 5.329 V at 135 degrees |
-| ff_hot_high | 1.621 V at 315 degrees | 3.994 V at 90 degrees | 4.609 V at 90 degrees |
-| tt | 1.342 V at 270 degrees | 3.589 V at 90 degrees | 4.253 V at 90 degrees |
+`pa_protect` watches two peaks: the output lv drain (MID), through an lv source follower, and a third of the drain swing, through a capacitive tap and an hv follower. Both followers charge one hold node, and a pair compares it with a matched hv follower on VCASO. Above the trip the pair charges the loop filter (1.9 pF with a 100 kohm zero), whose voltage turns on an hv shunt across RFIN, so the drive falls until the hold node sits at the trip. Its bias is a 5 uA copy of the flat reference (IPROT), so it draws nothing with EN low. Into 50 ohm it does not trip. Against the CI run at 56689fd, before the protection (the After column of `runs/budget_comparison.md`), the CI run at 518cabd moves P1dB by at most 0.09 dB (ss_hot, 11.77 to 11.68 dBm), PAE by at most 0.02 points and gain by at most 0.04 dB; the input shunt's capacitance moves S11 at ff_cold from -28.3 to -26.6 dB and K by up to 0.09 (ss_hot, 1.67 to 1.58). The trim readings and some benches' steps also changed between the two runs (`doc/design_notes.md`).
 
-An lv pair passes 1.5 V at six phases at ff_cold and four at ff_hot_high, and the hv gate passes 3.3 V at 45, 90 and 135 degrees at both ff corners and at 90 and 135 degrees at tt. At ff_cold and 135 degrees (19.2 + j18.1 ohm) the hv drain-source passes its 5.3 V breakdown. Into 50 ohm at ff_cold the lv peak is 1.400 V. The largest line of the output spectrum that is neither a harmonic nor folded from one by the 27 ps step is -52.1 dBc.
+| Command | Runs | Record |
+|---|---|---|
+| `make protect` | `bench/protect.spice` on the extracted core at ff_cold and ss_hot into 3:1 at 135 deg, 54 ps: a 1 dB source step, a load step from 50 ohm and back, and EN rising into the load | `runs/protect.md` |
+| `make protect_threshold` | `bench/protect_threshold.spice`, the bias and the protection alone with the loop open, the drain swing and then MID ramped slowly, at every corner with ten mismatch samples | `runs/protect_threshold.md` |
+
+The loop record (commit 60989a2):
+
+| Case | ff_cold | ss_hot |
+|---|---|---|
+| Settled lv, hv gate, hv drain-source (V), 1.2 us into 3:1 | 1.353, 3.109, 3.887 | 1.114, 2.167, 2.980 |
+| Output power protected (dBm) | 15.13 | 11.27 |
+| Overshoot after a 1 dB source step | 3.1%, settled in 0.06 us | no trip |
+| Load step: acting, release error | 0.27 us, 0.008 dB | no trip |
+| EN rising into 3:1: acting | 0.64 us | no trip |
+| Largest hv gate and hv drain-source at any instant (V) | 4.607, 5.222 | 2.484, 3.301 |
+
+At ss_hot the stresses into 3:1 at 135 deg stay under the trip, so the loop stays open there. Until the loop acts, the hv gate passes 3.3 V, for up to 0.64 us after EN rises; that excess is not yet shown to be safe. The trip spreads over ten samples from 2.373 to 2.458 V of drain swing at ff_cold and 2.569 to 2.623 V at tt, and the MID trip from 1.271 to 1.425 V over tt, ss_hot and ff_cold; at the slow corners most samples do not trip within the drain ramp (`runs/protect_threshold.md`). `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
 
 ## Sign-off
 
@@ -187,19 +200,19 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 8f02549 with an empty HOME it took 14 min 43 s on 8 cores and 87.1 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes. The same benches are not that steady: the run at 56689fd, with two sign-off runs a core instead of three, took 20 min 10 s and 114.5 CPU-minutes, so the budget is not yet shown to hold with margin, and the aim of about 70 CPU-minutes is not reached (`signoff/pending`). `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 8f02549:
+In a clean clone at commit 518cabd with an empty HOME it took 16 min 5 s on 8 cores and 93.6 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes; its longest ngspice run took 380 s. The same benches are not steady across machines and loads: on the machine of an earlier session, at db5519d, they took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`), so the budget is not shown to hold on every machine, and the aim of about 70 CPU-minutes is not reached (`signoff/pending`). `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 518cabd:
 
 | Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|---|
-| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,597 | 249 s | 5.7 ms | 16.6 min |
-| headroom | 2 | DC sweeps | | 109 s | | 3.6 min |
-| idle | 1 | 2 us at 1 ns | 239 | 4 s | 16.9 ms | 0.1 min |
-| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 2 ns | 48,321 | 266 s | 5.5 ms | 17.7 min |
-| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,592 | 343 s | 5.1 ms | 28.6 min |
-| sp | 4 | AC | | 4 s | | 0.3 min |
-| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,957 | 15 s | 5.0 ms | 2.0 min |
-| trim | 40 | four readings of 0.4 us at 2 ns | 1,060 | 9 s | 8.2 ms | 5.8 min |
-| all | 68 | | | | | 74.6 min |
+| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,803 | 269 s | 6.1 ms | 17.9 min |
+| headroom | 2 | DC sweeps |  | 113 s |  | 3.8 min |
+| idle | 1 | 2 us at 1 ns | 240 | 6 s | 23.9 ms | 0.1 min |
+| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 10 ns | 45,972 | 287 s | 6.2 ms | 19.1 min |
+| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,589 | 379 s | 5.6 ms | 31.6 min |
+| sp | 4 | AC |  | 5 s |  | 0.3 min |
+| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,961 | 18 s | 6.0 ms | 2.4 min |
+| trim | 40 | four readings of 0.4 us at 10 ns | 328 | 7 s | 22.0 ms | 4.8 min |
+| all | 68 |  |  |  |  | 80.0 min |
 
 The rest of the CPU time is the planted faults (about 5 minutes, one `model` run and eight `startup` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 

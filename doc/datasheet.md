@@ -70,11 +70,23 @@ The design was simulated up to these values and no further. Stay inside them.
 | Available RF input power | 0 dBm |
 | Temperature | -20 to 85 C |
 
-At 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays under 1.5 V, and the sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked.
+Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays under 1.5 V, and the sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked.
+
+## Load mismatch
+
+The amplifier is not yet rated for a 3:1 load mismatch at every phase. The load protection holds the hv drain-source voltage under its 5.3 V breakdown at every phase and corner run, but the settled limits (lv 1.5 V, hv gate 3.3 V, hv drain-source 4.2 V, 1 us after a change) are still passed at some phases, as the table shows. Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit 60989a2 (`runs/mismatch.md`), read 0.2 to 0.3 us after the last level step:
+
+| Corner | Into 50 ohm: lv, hv gate, hv drain-source (V) | Worst 3:1 phase: lv (V) | Worst 3:1 phase: hv gate (V) | Worst 3:1 phase: hv drain-source (V) | Least output power into 3:1 (dBm) |
+|---|---|---|---|---|---|
+| ff_cold | 1.395, 2.536, 3.124 | 1.633 at 315 deg | 3.310 at 135 deg | 4.093 at 135 deg | 13.56 at 45 deg |
+| ff, 2.2 V, 85 C | not run | 1.588 at 315 deg | 3.328 at 135 deg | 4.060 at 135 deg | 13.31 at 0 deg |
+| tt | not run | 1.323 at 270 deg | 3.478 at 135 deg | 4.226 at 135 deg | 12.58 at 0 deg |
+
+At tt the protection does not trip, and into 3:1 at 135 deg the hv gate reads as without it. Until the protection acts, for up to 0.64 us after EN rises into the mismatch at ff_cold, the hv gate passes 3.3 V (4.61 V at most in `runs/protect.md`, 54 ps). Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 56689fd, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver and the bias as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 518cabd, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -88,23 +100,23 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | Figure | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.2 | 15.4 | 16.8 | at least 10 dBm | extracted pa_core |
-| p1db | Output P1dB at 915 MHz | 11.8 | 14.9 | 16.6 | at least 10 dBm | extracted pa_core |
-| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 29 | at least 20 % | extracted pa_core |
-| gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.5 | 23 | at least 18 dB | extracted pa_core |
-| s11 | Input return loss S11, greatest over 902 to 928 MHz | -28.3 | -26.6 | -19.1 | at most -10 dB | extracted pa_core |
-| stability | Rollett K, least over 10 MHz to 10 GHz | 1.38 | 1.59 | 1.67 | at least 1 | extracted pa_core |
+| p1db | Output P1dB at 915 MHz | 11.7 | 14.9 | 16.6 | at least 10 dBm | extracted pa_core |
+| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 28.9 | at least 20 % | extracted pa_core |
+| gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.4 | 23 | at least 18 dB | extracted pa_core |
+| s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.7 | -26.7 | -19.4 | at most -10 dB | extracted pa_core |
+| stability | Rollett K, least over 10 MHz to 10 GHz | 1.35 | 1.53 | 1.59 | at least 1 | extracted pa_core |
 | lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.11 | 1.18 | 1.4 | at most 1.5 V | extracted pa_core |
-| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0988 |  | 3.73 | at most 6 % | extracted pa_core |
+| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0033 |  | 4.02 | at most 6 % | extracted pa_core |
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
-| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -43.2 | -41 | -39.2 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.0117 | 0.0763 | 0.102 | at most 0.5 dB | model, tables from extracted pa_core |
-| h2 | Second harmonic at 10 dBm output | -33.1 | -32.9 | -32.8 | at most -35 dBc (stretch) | extracted pa_core |
-| am_pm | AM/PM, phase change from small signal up to P1dB | 2.13 | 3.09 | 3.98 | at most 3 deg (stretch) | extracted pa_core |
-| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.494 | 0.681 | 0.681 | at least 0.3 V | extracted pa_core |
+| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.9 | -41.1 | -39.4 | at most -30 dBc | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.0135 | 0.0771 | 0.107 | at most 0.5 dB | model, tables from extracted pa_core |
+| h2 | Second harmonic at 10 dBm output | -33.1 | -32.9 | -32.7 | at most -35 dBc (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 2.05 | 2.98 | 3.86 | at most 3 deg (stretch) | extracted pa_core |
+| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.487 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
 | stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 104 |  | 104 | at least 45 mA | extracted pa_core |
-| disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00328 | 0.023 | 0.0271 | at most 1 uA | extracted pa_core |
-| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0796 | 0.129 | 0.182 | at most 1.5 V | extracted pa_core |
+| disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.0033 | 0.0237 | 0.0277 | at most 1 uA | extracted pa_core |
+| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0787 | 0.127 | 0.181 | at most 1.5 V | extracted pa_core |
 
 `h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. Full output is 0 dBm of available input, the largest that this datasheet rates.
 
@@ -112,10 +124,10 @@ Other figures of the same run:
 
 | Figure | Min | Max | Where |
 |---|---|---|---|
-| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.36 us (ff_cold) | 0.63 us (ss_hot) | `function` |
-| Largest sg13_hv gate-oxide voltage at full output | | 2.55 V (ff_cold), 0.002 V from its value at 13.5 and 6.75 ps | `rf` |
-| Largest sg13_hv drain voltage at full output | | 4.38 V (ff_cold), 0.001 V from its value at 13.5 and 6.75 ps | `rf` |
-| P1dB of the model, against the transistors of the same sweep | 11.74 against 11.76 dBm (ss_hot) | 16.66 against 16.67 dBm (ff_cold) | `model` |
+| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.37 us (ff_cold) | 0.64 us (ss_hot) | `function` |
+| Largest sg13_hv gate-oxide voltage at full output | | 2.54 V (ff_cold); without the protection, 2.55 V, 0.002 V from its value at 13.5 and 6.75 ps | `rf` |
+| Largest sg13_hv drain voltage at full output | | 4.37 V (ff_cold); without the protection, 4.38 V, 0.001 V from its value at 13.5 and 6.75 ps | `rf` |
+| P1dB of the model, against the transistors of the same sweep | 11.59 against 11.64 dBm (ss_hot) | 16.67 against 16.68 dBm (ff_cold) | `model` |
 | PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.1% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
 
 The plots below come from the CI run at 09a9305 of the first release and were not drawn again for this run, because the machine of this run lacks matplotlib. The output, gain and PAE against the input power of the `rf` runs:
@@ -139,7 +151,7 @@ You trim each part once, at 27 C and 2.0 V on both supplies, with EN high and no
 
 Readings within 1% of each other mean that the DAC does not steer the current, and the procedure stops with an error, as it does on a missing reading. The code is then held in the application. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code.
 
-In the CI run at 09a9305, whose worst trimmed error at each corner the run above repeats within 0.005 points, the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
+In the CI run at 09a9305 (the run above gives other trimmed errors, up to 4.02% at ff_cold; its netlist also holds the protection's devices, which changes each sample's mismatch draw, but that this is the whole cause was not checked), the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
 
 ![Quiescent VDDPA current against trim code, before and after trim](trim.png)
 
