@@ -29,6 +29,7 @@ Rload rfout 0 50
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
+.save v(xapplication.xamplifier.xprotect.hold)
 
 * Trapezoidal integration
 * Gear's numerical damping read the output 0.05 dB low and the second
@@ -59,13 +60,17 @@ let in_ic = input_current*cos(omega*time)
 let in_is = input_current*sin(omega*time)
 let supply_power = -v(vdd_board)*i(vvdd) - v(vddpa_board)*i(vvddpa)
 
-* Terminal pairs of the signal-path lv devices
+* Terminal pairs of the lv devices
 let output_ds = v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad)
 let output_dg = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate)
 let output_gs = v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad)
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
 let driver_gs = v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad)
+* The protection's MID follower: drain on VCASD, gate on MID, source on its hold node
+let detect_dg = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.mid)
+let detect_gs = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold)
+let detect_ds = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.hold)
 
 * One line a step
 echo "# pin_dbm pout_dbm phase_deg pdc_mw h2_dbc lv_vmax_v" > rf_sweep.txt
@@ -94,6 +99,12 @@ while step < sweep_steps
   meas tran driver_gd_max min driver_dg from=$&window_start to=$&window_end
   meas tran driver_gs_max max driver_gs from=$&window_start to=$&window_end
   meas tran driver_gs_min min driver_gs from=$&window_start to=$&window_end
+  meas tran detect_dg_max max detect_dg from=$&window_start to=$&window_end
+  meas tran detect_gd_max min detect_dg from=$&window_start to=$&window_end
+  meas tran detect_gs_max max detect_gs from=$&window_start to=$&window_end
+  meas tran detect_gs_min min detect_gs from=$&window_start to=$&window_end
+  meas tran detect_ds_max max detect_ds from=$&window_start to=$&window_end
+  meas tran detect_ds_min min detect_ds from=$&window_start to=$&window_end
   meas tran level_dbm find v(level) at=$&window_start
 
   * Fourier coefficients over 10 cycles
@@ -112,7 +123,7 @@ while step < sweep_steps
 
   * Largest lv terminal-pair voltage
   let lv_vmax = output_ds_max
-  foreach pair output_dg_max -output_gd_max output_gs_max -output_gs_min driver_ds_max driver_dg_max -driver_gd_max driver_gs_max -driver_gs_min
+  foreach pair output_dg_max -output_gd_max output_gs_max -output_gs_min driver_ds_max driver_dg_max -driver_gd_max driver_gs_max -driver_gs_min detect_dg_max -detect_gd_max detect_gs_max -detect_gs_min detect_ds_max -detect_ds_min
     let candidate = $pair
     if candidate > lv_vmax
       let lv_vmax = candidate

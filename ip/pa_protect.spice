@@ -14,8 +14,8 @@
 * IPROT is 5 uA from the flat reference, and nothing flows while EN is low.
 Xbias_diode IPROT IPROT VSSPA VSSPA sg13_hv_nmos w=2u l=2u ng=1 ; 5 uA in moderate inversion
 Xhold_sink HOLD IPROT VSSPA VSSPA sg13_hv_nmos w=1u l=2u ng=1 ; 2.5 uA: the hold node falls 5 V/us once the peak drops
-Xreference_sink REFERENCE IPROT VSSPA VSSPA sg13_hv_nmos w=1u l=2u ng=1 ; 2.5 uA, as the hold sink
-Xtail TAIL IPROT VSSPA VSSPA sg13_hv_nmos w=2u l=2u ng=1 ; 5 uA
+Xreference_sink REFERENCE IPROT VSSPA VSSPA sg13_hv_nmos w=1u l=2u ng=1 ; 2.5 uA, as the hold sink, so the followers' Vgs match
+Xtail TAIL IPROT VSSPA VSSPA sg13_hv_nmos w=2u l=2u ng=1 ; 5 uA, a copy of the diode: sets the pair's gain and the mirror's top
 Xrelease CTRL IPROT VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; about 1.2 uA: releases the shunt in about 1 us
 
 * Peak followers
@@ -35,21 +35,21 @@ Xreference_cap REFERENCE VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the hold node,
 * one follower Vgs; that Vgs falls with heat and with fast devices, as VCASO
 * does, and so does the hv gate-drain limit of the drain swing.
 Xtap_top DRAIN TAP cap_cmim w=6.3u l=6.3u ; 59 fF: with the bottom, 0.33 of the drain swing
-Xtap_bottom TAP VSSPA cap_cmim w=8.5u l=8.5u ; 108 fF; 42 fF in series loads the drain, 4 kohm at 915 MHz
+Xtap_bottom TAP VSSPA cap_cmim w=8.5u l=8.5u ; 108 fF; the 38 fF in series loads the drain with 4.6 kohm at 915 MHz
 Xtap_bias TAP REFERENCE VSSPA rhigh w=0.5u l=75u ; about 240 kohm: 40 ns with the tap, so it sets only the DC
 
 * Comparator
-Xpair_hold PAIR_LOAD HOLD TAIL VSSPA sg13_hv_nmos w=4u l=1u ng=1 ; 5 uA tail
+Xpair_hold PAIR_LOAD HOLD TAIL VSSPA sg13_hv_nmos w=4u l=1u ng=1 ; moderate inversion at 2.5 uA, for gain near the trip
 Xpair_reference VDD REFERENCE TAIL VSSPA sg13_hv_nmos w=4u l=1u ng=1 ; matches the hold side
-Xload_diode PAIR_LOAD PAIR_LOAD VDD VDD sg13_hv_pmos w=2u l=1u ng=1 ; mirror input
-Xload_mirror CTRL PAIR_LOAD VDD VDD sg13_hv_pmos w=4u l=1u ng=1 ; twice the hold side, 10 uA at most
+Xload_diode PAIR_LOAD PAIR_LOAD VDD VDD sg13_hv_pmos w=2u l=1u ng=1 ; mirror input, half the output's width
+Xload_mirror CTRL PAIR_LOAD VDD VDD sg13_hv_pmos w=4u l=1u ng=1 ; twice the hold side, 10 uA at most; the first cut, 20 uA with no zero, overshot (doc/design_notes.md)
 
 * Loop filter
 * The integrator sets the settled level; the 100 kohm zero gives the loop its
 * phase margin, so a 1 dB step of the source settles without ringing.
 Xfilter_cap FILTER VSS cap_cmim w=36u l=36u ; 1.9 pF: 5 V/us at most
 Xfilter_zero CTRL FILTER VSS rhigh w=0.5u l=31u ; about 100 kohm
-Xoff CTRL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the shunt off while disabled
+Xoff CTRL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the shunt off while disabled; discharges 1.9 pF in well under 1 us
 
 * Input shunt
 * hv, because CTRL reaches VDD; with its gate at VSS it stays off through the

@@ -190,7 +190,7 @@ The loop record (commit 60989a2):
 | EN rising into 3:1: acting | 0.64 us | no trip |
 | Largest hv gate and hv drain-source at any instant (V) | 4.607, 5.222 | 2.484, 3.301 |
 
-At ss_hot the stresses into 3:1 at 135 deg stay under the trip, so the loop stays open there. Until the loop acts, the hv gate passes 3.3 V, for up to 0.64 us after EN rises; that excess is not yet shown to be safe. The trip spreads over ten samples from 2.373 to 2.458 V of drain swing at ff_cold and 2.569 to 2.623 V at tt, and the MID trip from 1.271 to 1.425 V over tt, ss_hot and ff_cold; at the slow corners most samples do not trip within the drain ramp (`runs/protect_threshold.md`). `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+At ss_hot the stresses into 3:1 at 135 deg stay under the trip, so the loop stays open there. At ff_cold the stresses in the window 0.5 us earlier read within 0.04 V of the settled ones, but the protected output power was still falling: 15.24 dBm then, 15.13 dBm at 1.2 us, so that figure is not settled to 0.05 dB. Until the loop acts, the hv gate passes 3.3 V, for up to 0.64 us after EN rises; that excess is not yet shown to be safe. The trip spreads over ten samples from 2.373 to 2.458 V of drain swing at ff_cold and 2.569 to 2.623 V at tt, and the MID trip from 1.271 to 1.425 V over tt, ss_hot and ff_cold; at the slow corners most samples do not trip within the drain ramp (`runs/protect_threshold.md`). `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
 
 ## Sign-off
 
@@ -200,7 +200,7 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 518cabd with an empty HOME it took 16 min 5 s on 8 cores and 93.6 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes; its longest ngspice run took 380 s. The same benches are not steady across machines and loads: on the machine of an earlier session, at db5519d, they took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`), so the budget is not shown to hold on every machine, and the aim of about 70 CPU-minutes is not reached (`signoff/pending`). `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 518cabd:
+In a clean clone at commit 518cabd with an empty HOME it took 16 min 5 s on 8 cores and 93.6 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes; its longest ngspice run took 380 s. The same benches are not steady across machines and loads: on the machine of an earlier session, at db5519d, they took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`), so the budget is not shown to hold on every machine, and the aim of about 70 CPU-minutes is not reached. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 518cabd:
 
 | Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|---|

@@ -276,3 +276,10 @@ With the protection, `make mismatch` reads the hv gate at tt into 3:1 at 90 and 
 
 ## CI budget attempts
 Three attempts were made at the budget of 100 CPU-minutes and 20 minutes on 8 cores, each recorded above: fewer sweep levels, shorter steps, the trim codes in one run and the unit tests beside the sign-off (193 to 87.1 CPU-minutes at 8f02549); 54 ps steps for `function` and `model`, which saved no CPU time; and 10 ns steps for the quiescent readings with 25 mV headroom sweeps, which saved a little. In a clean clone at 518cabd, with the load protection in every RF bench, `.ci/run` took 93.6 CPU-minutes and 16 min 5 s, inside the budget, but the same benches took 195.9 and 32 min 22 s at db5519d on another machine, so the budget holds on this machine with 6% to spare and the aim of about 70 CPU-minutes is not reached.
+
+## Bench slips met while building the protection
+- Once MID became a port of `pa_core`, every deck that named `xcore.mid` (the fixture's hints, `rf`, `function`, `mismatch`, `trim_drift`) stopped on a `.nodeset` of a missing node; they now name the port's net, `xamplifier.mid`.
+- The two planted `pa_bias` faults stopped applying, because the protection's bias source sat inside their patches' context; it now sits before the constant-gm core.
+- The first `protect` run stopped in its trim search, because its `.save` list lacked `i(vvddpa)`, as the mismatch sweep once did; the deck now saves it.
+- `bench/protect_record.py` first failed every copy: the shared parameter setter matched `case == 2` in the stop time's expression as well as `case=1`. The record now sets only an assignment that no second `=` follows.
+- `bench/protect_threshold.spice` first printed no drain trip, because the MID run's `reset` starts a new plot and the drain trip's vector was gone; the deck keeps it as a variable. Its drain ramp ends at 2.75 V of swing, under the trip of most slow samples, which then give no figure (`runs/protect_threshold.md`); the ramp is to be widened.
