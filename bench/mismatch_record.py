@@ -265,6 +265,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
+    called = " ".join(["python3 bench/mismatch_record.py", *(sys.argv[1:] if argv is None else argv)])
     # absolute, because each copy runs ngspice from its own folder
     folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
@@ -273,15 +274,14 @@ def main(argv=None):
         if not stamp_file.is_file():
             parser.error(f"--reuse needs the runs' {stamp_file}")
         stamp = stamp_file.read_text().strip()
-        made = (f"The runs were made by `make mismatch` at commit {stamp}, and `python3 bench/mismatch_record.py "
-                f"--reuse` measured them again at commit {commit()}")
+        made = (f"The runs were made at commit {stamp}, and `{called}` measured them again at commit {commit()}")
     else:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         stamp = commit()
         stamp_file.write_text(stamp + "\n")
-        made = f"`make mismatch` ran it at commit {stamp}"
+        made = f"`{called}` ran it at commit {stamp}"
     phases = tuple(arguments.phase) if arguments.phase else PHASES
     steps = arguments.time_step or [None]
     cases = [Case(corner, phase, step) for corner in corners
@@ -318,8 +318,8 @@ def main(argv=None):
         "# Load mismatch",
         "",
         f"Written by `bench/mismatch_record.py`. {made}. Each corner's deck comes from "
-        f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the driver and "
-        f"the bias as schematics and runs the deck's own load (3:1 at {DECK_PHASE} deg); every other load is a copy of "
+        f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the driver, "
+        f"the bias and the protection as schematics and runs the deck's own load (3:1 at {DECK_PHASE} deg); every other load is a copy of "
         "that deck with `phase_deg` and `reflection` changed, run by ngspice in the same way. The design has the "
         "load protection `pa_protect`.",
         "",

@@ -89,13 +89,14 @@ def measure_run(folder):
     return figures, mismatch.figures_in(log).get("ngspice_cpu_s", math.nan)
 
 
-def run_case(base, folder, parameters):
+def run_case(base, folder, parameters, reuse=False):
     try:
         if isinstance(base, Exception):
             raise base
         if parameters == {"case": str(DECK_CASE), "phase_deg": str(DECK_PHASE), "time_step": DECK_STEP}:
             return measure_run(base)
-        copy_run(base, folder, parameters)
+        if not reuse:
+            copy_run(base, folder, parameters)
         return measure_run(folder)
     except (mismatch.RecordError, OSError) as error:
         progress(f"{folder.name}: failed: {error}")
@@ -118,13 +119,25 @@ def main(argv=None):
     parser.add_argument("--time-step", default=DECK_STEP)
     parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)))
     parser.add_argument("--reuse-base", action="store_true", help="take each corner's signoff run already in the folder")
+    parser.add_argument("--reuse", action="store_true", help="measure the runs already in the folder, run none")
     arguments = parser.parse_args(argv)
+    called = " ".join(["python3 bench/protect_record.py", *(sys.argv[1:] if argv is None else argv)])
     folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
-    stamp = mismatch.commit()
+    stamp_file = folder / "commit.txt"
+    if arguments.reuse:
+        if not stamp_file.is_file():
+            progress(f"no record of the runs' commit in {stamp_file}")
+            return 1
+        stamp = stamp_file.read_text().strip()
+    else:
+        stamp = mismatch.commit()
+        folder.mkdir(parents=True, exist_ok=True)
+        stamp_file.write_text(stamp + "\n")
     bases = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {corner: pool.submit(found_base if arguments.reuse_base else base_run, corner, folder / corner / "base")
+        futures = {corner: pool.submit(found_base if arguments.reuse_base or arguments.reuse else base_run, corner,
+                                       folder / corner / "base")
                    for corner in corners}
         for corner, future in futures.items():
             try:
@@ -136,7 +149,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {(corner, case): pool.submit(run_case, bases[corner], folder / corner / f"case_{case}",
                                                {"case": str(case), "phase_deg": str(arguments.phase),
-                                                "time_step": arguments.time_step})
+                                                "time_step": arguments.time_step}, arguments.reuse)
                    for corner, case in runs}
         results = {key: future.result() for key, future in futures.items()}
     failures = [f"{corner} case {case}" for (corner, case), result in results.items() if isinstance(result, Exception)]
@@ -144,7 +157,7 @@ def main(argv=None):
     lines = [
         "# Load protection loop",
         "",
-        f"Written by `bench/protect_record.py` (`make protect`) at commit {stamp}. Each corner's deck comes from "
+        f"Written by `{called}`; the runs were made at commit {stamp}. Each corner's deck comes from "
         f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the other blocks "
         f"as schematics and runs the deck's own case (the source step at {DECK_PHASE} deg and {DECK_STEP}); every "
         f"other case is a copy of that deck with `case`, `phase_deg` ({arguments.phase}) and `time_step` "

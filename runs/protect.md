@@ -1,6 +1,6 @@
 # Load protection loop
 
-Written by `bench/protect_record.py` (`make protect`) at commit 60989a2 with uncommitted changes. Each corner's deck comes from `signoff sim bench/protect.toml protect --corner CORNER`, which simulates the extracted pa_core with the other blocks as schematics and runs the deck's own case (the source step at 135 deg and 54p); every other case is a copy of that deck with `case`, `phase_deg` (135) and `time_step` (54p) set, run by ngspice as signoff runs it. The load is 3:1 at 135 deg and the source 0 dBm available (full output) unless a case says otherwise. Windows are 10 cycles long; figures come from `bench/protect_measure.py`.
+Written by `python3 bench/protect_record.py --jobs 3 --reuse-base`, which took the signoff runs of an earlier call at the same commit; the runs were made at commit 60989a2 with uncommitted changes. Each corner's deck comes from `signoff sim bench/protect.toml protect --corner CORNER`, which simulates the extracted pa_core with the other blocks as schematics and runs the deck's own case (the source step at 135 deg and 54p); every other case is a copy of that deck with `case`, `phase_deg` (135) and `time_step` (54p) set, run by ngspice as signoff runs it. The load is 3:1 at 135 deg and the source 0 dBm available (full output) unless a case says otherwise. Windows are 10 cycles long; figures come from `bench/protect_measure.py`.
 
 - Source step: the 3:1 load from the start; -1 dBm from 1.2 us, 0 dBm again from 1.8 us. Settled stresses in the window that ends at 1.2 us, early ones 0.5 us before. The overshoot is the largest envelope after the 1 dB rise at 1.8 us over its mean of the last 0.1 us; the settling time is until the envelope stays within 2% of that mean; the ripple is its spread over the last 0.1 us.
 - Load step: 50 ohm, the 3:1 load from 0.6 to 1.8 us, then 50 ohm to 3.0 us. Acting is the time from the change until every stress stays under its settled limit (lv 1.5 V, hv gate 3.3 V, hv drain-source 4.2 V); the release error is the output power at the end against that before the load step.
