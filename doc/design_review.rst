@@ -295,11 +295,13 @@ by a reviewer who worked cases through it by hand (P1).
      - The stress limits cannot hold while the loop responds.
      - serious
      - Settled limits 1 us after a change and instantaneous limits at the
-       breakdowns, as the architecture sets them. The hv drain-source stays
-       under 5.3 V at every instant run; the hv gate passes 3.3 V for up to
-       0.64 us (4.61 V at most, ff_cold, 54 ps), which is not yet shown to be
-       safe. No cascode bound cycle by cycle is in the product.
-     - ``runs/protect.md``, ``runs/mismatch.md``.
+       breakdowns, as the architecture sets them. Until the loop acts (up to
+       0.65 us) the hv gate passes 3.3 V (4.65 V at ff_cold, 27 ps), and in
+       a load step the hv drain-source reaches 5.295 V at 27 ps against
+       5.222 V at 54 ps, unresolved and close to 5.3 V. Neither is shown to
+       be safe. No cascode bound cycle by cycle is in the product.
+     - ``runs/protect.md``, ``runs/time_step_protect_ff_cold.md``,
+       ``runs/mismatch.md``.
    * - P3
      - The threshold window is narrower than a threshold's spread.
      - serious

@@ -166,7 +166,7 @@ The sweep runs at 13.5 ps, because at 27 ps the hv gate peak read 0.12 V low (`r
 | ff_hot_high | 1.588 at 315 deg | 3.328 at 135 deg | 4.060 at 135 deg | 1.621, 3.994, 4.609 |
 | tt | 1.323 at 270 deg | 3.478 at 135 deg | 4.226 at 135 deg | 1.342, 3.589, 4.253 |
 
-The 0 dBm window ends 0.3 us after the last level step, so these are read before the 1 us at which the settled limits apply. The protection holds the hv drain-source under its 5.3 V breakdown at every phase, but it does not yet meet every settled limit: the lv drain-gate pair of the output device stays over 1.5 V at 0, 270 and 315 degrees at the ff corners, the hv gate reads up to 0.03 V over 3.3 V at the ff corners, and at tt the loop does not trip, so the hv gate there reads as without protection. `signoff/pending` lists each miss, and `doc/design_notes.md` gives the causes.
+The 0 dBm window ends 0.3 us after the last level step, so these are read before the 1 us at which the settled limits apply. The protection holds the hv drain-source under its 5.3 V breakdown at every phase, but it does not yet meet every settled limit: the lv drain-gate pair of the output device stays over 1.5 V at 0, 270 and 315 degrees at the ff corners, the hv gate reads up to 0.03 V over 3.3 V at the ff corners, and at tt the loop does not trip, so the hv gate there reads as without protection. `signoff/pending` lists each miss, and `doc/design_notes.md` gives the causes. At 6.75 ps the two worst ff_cold cases, 90 and 135 deg, read within 0.002 V and 0.01 dB of 13.5 ps (`runs/time_step_mismatch_protected_ff_cold.md`).
 
 `bench/mismatch.spice` sets the load by `.param phase_deg=90 reflection=0.5`. `signoff sim bench/mismatch.toml mismatch --corner ff_cold --out build/NAME` runs that load; `--at phase_deg=45` does not reach it, because ngspice keeps the deck's own later definition. For another load, `bench/mismatch_record.py` copies the deck that signoff wrote with the two parameters changed, and checks the load that each run prints. `bench/mismatch_measure.py` holds the measurement, and `tests/test_mismatch_measure.py` tests it.
 
@@ -190,7 +190,7 @@ The loop record (commit 60989a2):
 | EN rising into 3:1: acting | 0.64 us | no trip |
 | Largest hv gate and hv drain-source at any instant (V) | 4.607, 5.222 | 2.484, 3.301 |
 
-At ss_hot the stresses into 3:1 at 135 deg stay under the trip, so the loop stays open there. At ff_cold the stresses in the window 0.5 us earlier read within 0.04 V of the settled ones, but the protected output power was still falling: 15.24 dBm then, 15.13 dBm at 1.2 us, so that figure is not settled to 0.05 dB. Until the loop acts, the hv gate passes 3.3 V, for up to 0.64 us after EN rises; that excess is not yet shown to be safe. The trip spreads over ten samples from 2.373 to 2.458 V of drain swing at ff_cold and 2.569 to 2.623 V at tt, and the MID trip from 1.271 to 1.425 V over tt, ss_hot and ff_cold; at the slow corners most samples do not trip within the drain ramp (`runs/protect_threshold.md`). `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+At ss_hot the stresses into 3:1 at 135 deg stay under the trip, so the loop stays open there. At ff_cold the stresses in the window 0.5 us earlier read within 0.04 V of the settled ones, but the protected output power was still falling: 15.24 dBm then, 15.13 dBm at 1.2 us, so that figure is not settled to 0.05 dB. Copies at 27 ps (`runs/time_step_protect_ff_cold.md`, on the same signoff decks) move the source step's settled stresses by at most 0.025 V, the overshoot not at all and the acting times by up to 0.07 us, but the stresses 1 us after the load step and after EN by up to 0.077 V (hv drain-source, 3.837 to 3.914 V after the load step), the protected output power by 0.1 dB and the peaks at any instant by up to 0.22 V: in the load step the hv drain-source reads 5.295 V against 5.222 V, so the instantaneous peaks are not resolved at 54 ps, and at a resolving step the hv drain-source may pass its 5.3 V breakdown. Until the loop acts, the hv gate passes 3.3 V, for up to 0.64 us after EN rises; that excess is not yet shown to be safe. The trip spreads over ten samples from 2.373 to 2.458 V of drain swing at ff_cold and 2.569 to 2.623 V at tt, and the MID trip from 1.271 to 1.425 V over tt, ss_hot and ff_cold; at the slow corners most samples do not trip within the drain ramp (`runs/protect_threshold.md`). At 13.5 ps the nominal part's trips at ff_cold move by under 0.001 V. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
 
 ## Sign-off
 

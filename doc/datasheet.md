@@ -82,7 +82,7 @@ The amplifier is not yet rated for a 3:1 load mismatch at every phase. The load 
 | ff, 2.2 V, 85 C | not run | 1.588 at 315 deg | 3.328 at 135 deg | 4.060 at 135 deg | 13.31 at 0 deg |
 | tt | not run | 1.323 at 270 deg | 3.478 at 135 deg | 4.226 at 135 deg | 12.58 at 0 deg |
 
-At tt the protection does not trip, and into 3:1 at 135 deg the hv gate reads as without it. Until the protection acts, for up to 0.64 us after EN rises into the mismatch at ff_cold, the hv gate passes 3.3 V (4.61 V at most in `runs/protect.md`, 54 ps). Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
+At tt the protection does not trip, and into 3:1 at 135 deg the hv gate reads as without it. Until the protection acts, for up to 0.64 us after EN rises into the mismatch at ff_cold, the hv gate passes 3.3 V (4.65 V at most at 27 ps, `runs/time_step_protect_ff_cold.md`), and in a load step the hv drain-source reaches 5.295 V, close to its 5.3 V breakdown; neither peak is resolved at that step. Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
 
 ## Performance
 
