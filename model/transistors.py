@@ -37,7 +37,7 @@ TIME_STEP = float(os.environ.get("MODEL_TIME_STEP", "36e-12"))
 # The code pins step through every code in one run, as a tester sets them on a
 # powered part; each code's last window is read against the one before.
 CODE_TIME = 0.2e-6
-CODE_STEP = 10e-9
+CODE_STEP = 10e-9  # the currents read as at 2 ns (doc/design_notes.md, "Quiescent runs at a 2 ns step")
 IQ_WINDOW = 0.05e-6
 IQ_SETTLE_TOLERANCE = 0.01
 
