@@ -227,7 +227,8 @@ by a reviewer who worked cases through it by hand (P1).
        time. The unit tests and the drawn core's sign-off run beside the
        amplifier's. ``.ci/run`` took 14 min 43 s and 87.1 CPU-minutes at
        8f02549, 20 min 10 s and 114.5 at 56689fd, 32 min 22 s and 195.9 at
-       db5519d on a slower machine, and 16 min 5 s and 93.6 at 518cabd, so
+       db5519d on a slower machine, 16 min 5 s and 93.6 at 518cabd and
+       14 min 44 s and 84.2 at d197a84, so
        the budget of 20 minutes and 100 holds on this machine but is not
        shown to hold on every machine.
      - The CPU and wall time that ``.ci/run`` prints, the README's budget

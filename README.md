@@ -52,7 +52,7 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from `.ci/run` in a clean clone at commit 518cabd, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
+Each figure below comes from `.ci/run` in a clean clone at commit d197a84, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Each figure below comes from `.ci/run` in a clean clone at commit 518cabd, whose
 | gain | at least 18 dB | 22.4 | 21.8 | 22.9 | 23 | yes | extracted pa_core |
 | s11 | at most -10 dB | -26.7 | -19.4 | -19.9 | -26.6 | yes | extracted pa_core |
 | stability | at least 1 | 1.53 | 1.58 | 1.59 | 1.35 | yes | extracted pa_core |
-| lv_stress | at most 1.5 V | 1.18 | 1.11 | 1.21 | 1.4 | yes | extracted pa_core |
+| lv_stress | at most 1.5 V | 1.28 | 1.24 | 1.3 | 1.4 | yes | extracted pa_core |
 | iq_trim | at most 6 % | 1.34 | 1.76 | 2.84 | 4.02 | yes | extracted pa_core |
 | quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
@@ -79,7 +79,7 @@ Each figure below comes from `.ci/run` in a clean clone at commit 518cabd, whose
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
 | imd3_tt | at most -30 dBc | -41.1 |  |  |  | yes | model, tables from extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. At tt and the slow corners `lv_stress` is now the protection's lv MID follower (1.24 to 1.30 V), which the `rf` bench counts since d197a84; the output device's own pairs read 1.11 to 1.21 V there in the run at 518cabd. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
 ## Envelope model
 
@@ -172,7 +172,7 @@ The 0 dBm window ends 0.3 us after the last level step, so these are read before
 
 ## Load protection
 
-`pa_protect` watches two peaks: the output lv drain (MID), through an lv source follower, and a third of the drain swing, through a capacitive tap and an hv follower. Both followers charge one hold node, and a pair compares it with a matched hv follower on VCASO. Above the trip the pair charges the loop filter (1.9 pF with a 100 kohm zero), whose voltage turns on an hv shunt across RFIN, so the drive falls until the hold node sits at the trip. Its bias is a 5 uA copy of the flat reference (IPROT), so it draws nothing with EN low. Into 50 ohm it does not trip. Against the CI run at 56689fd, before the protection (the After column of `runs/budget_comparison.md`), the CI run at 518cabd moves P1dB by at most 0.09 dB (ss_hot, 11.77 to 11.68 dBm), PAE by at most 0.02 points and gain by at most 0.04 dB; the input shunt's capacitance moves S11 at ff_cold from -28.3 to -26.6 dB and K by up to 0.09 (ss_hot, 1.67 to 1.58). The trim readings and some benches' steps also changed between the two runs (`doc/design_notes.md`).
+`pa_protect` watches two peaks: the output lv drain (MID), through an lv source follower, and a third of the drain swing, through a capacitive tap and an hv follower. Both followers charge one hold node, and a pair compares it with a matched hv follower on VCASO. Above the trip the pair charges the loop filter (1.9 pF with a 100 kohm zero), whose voltage turns on an hv shunt across RFIN, so the drive falls until the hold node sits at the trip. Its bias is a 5 uA copy of the flat reference (IPROT), so it draws nothing with EN low. Into 50 ohm it does not trip. Against the CI run at 56689fd, before the protection (the After column of `runs/budget_comparison.md`), the CI run at 518cabd (whose figures d197a84 repeats but for `lv_stress`) moves P1dB by at most 0.09 dB (ss_hot, 11.77 to 11.68 dBm), PAE by at most 0.02 points and gain by at most 0.04 dB; the input shunt's capacitance moves S11 at ff_cold from -28.3 to -26.6 dB and K by up to 0.09 (ss_hot, 1.67 to 1.58). The trim readings and some benches' steps also changed between the two runs (`doc/design_notes.md`).
 
 | Command | Runs | Record |
 |---|---|---|
@@ -200,19 +200,19 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 518cabd with an empty HOME it took 16 min 5 s on 8 cores and 93.6 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes; its longest ngspice run took 380 s. The same benches are not steady across machines and loads: on the machine of an earlier session, at db5519d, they took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`), so the budget is not shown to hold on every machine, and the aim of about 70 CPU-minutes is not reached. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 518cabd:
+In a clean clone at commit d197a84 with an empty HOME it took 14 min 44 s on 8 cores and 84.2 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes; its longest ngspice run took 361 s. The run at 518cabd, with the same benches but for the `rf` bench's extra lv pairs, took 16 min 5 s and 93.6 CPU-minutes. The same benches are not steady across machines and loads: on the machine of an earlier session, at db5519d, they took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`), so the budget is not shown to hold on every machine, and the aim of about 70 CPU-minutes is not reached. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at d197a84:
 
 | Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|---|
-| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,803 | 269 s | 6.1 ms | 17.9 min |
-| headroom | 2 | DC sweeps |  | 113 s |  | 3.8 min |
-| idle | 1 | 2 us at 1 ns | 240 | 6 s | 23.9 ms | 0.1 min |
-| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 10 ns | 45,972 | 287 s | 6.2 ms | 19.1 min |
-| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,589 | 379 s | 5.6 ms | 31.6 min |
-| sp | 4 | AC |  | 5 s |  | 0.3 min |
-| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,961 | 18 s | 6.0 ms | 2.4 min |
-| trim | 40 | four readings of 0.4 us at 10 ns | 328 | 7 s | 22.0 ms | 4.8 min |
-| all | 68 |  |  |  |  | 80.0 min |
+| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,803 | 239 s | 5.5 ms | 15.9 min |
+| headroom | 2 | DC sweeps |  | 89 s |  | 3.0 min |
+| idle | 1 | 2 us at 1 ns | 240 | 5 s | 22.1 ms | 0.1 min |
+| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 10 ns | 45,972 | 250 s | 5.4 ms | 16.7 min |
+| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,589 | 351 s | 5.2 ms | 29.2 min |
+| sp | 4 | AC |  | 4 s |  | 0.3 min |
+| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,961 | 15 s | 5.2 ms | 2.0 min |
+| trim | 40 | four readings of 0.4 us at 10 ns | 328 | 6 s | 19.5 ms | 4.3 min |
+| all | 68 |  |  |  |  | 71.5 min |
 
 The rest of the CPU time is the planted faults (about 5 minutes, one `model` run and eight `startup` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 

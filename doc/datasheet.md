@@ -86,7 +86,7 @@ At tt the protection does not trip, and into 3:1 at 135 deg the hv gate reads as
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 518cabd, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit d197a84, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.4 | 23 | at least 18 dB | extracted pa_core |
 | s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.7 | -26.7 | -19.4 | at most -10 dB | extracted pa_core |
 | stability | Rollett K, least over 10 MHz to 10 GHz | 1.35 | 1.53 | 1.59 | at least 1 | extracted pa_core |
-| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.11 | 1.18 | 1.4 | at most 1.5 V | extracted pa_core |
+| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.24 | 1.28 | 1.4 | at most 1.5 V | extracted pa_core |
 | iq_trim | Output-stage quiescent current after trim, error from its target | 0.0033 |  | 4.02 | at most 6 % | extracted pa_core |
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |

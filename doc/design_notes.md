@@ -275,7 +275,7 @@ With the protection, `make mismatch` at 13.5 ps still reads the lv drain-gate pa
 With the protection, `make mismatch` reads the hv gate at tt into 3:1 at 90 and 135 degrees at 3.472 and 3.478 V, over 3.3 V, with the output power of the design without protection (14.56 against 14.55 dBm at 135 degrees): the loop does not trip there. The tap is AC-coupled, so it trips on the drain swing, 2.57 to 2.62 V at tt and 2.37 to 2.46 V at ff_cold over ten samples (`runs/protect_threshold.md`), while the hv gate's limit is a drain peak against VCASO, which includes VDDPA. A tap taking a larger share of the swing would trip at tt but leave about 3% of margin over the 2.14 V drain swing into 50 ohm at ff_cold. The next attempts are a tap that also carries VDDPA's DC, or the threshold in the production trim, as the architecture provides.
 
 ## CI budget attempts
-Three attempts were made at the budget of 100 CPU-minutes and 20 minutes on 8 cores, each recorded above: fewer sweep levels, shorter steps, the trim codes in one run and the unit tests beside the sign-off (193 to 87.1 CPU-minutes at 8f02549); 54 ps steps for `function` and `model`, which saved no CPU time; and 10 ns steps for the quiescent readings with 25 mV headroom sweeps, which saved a little. In a clean clone at 518cabd, with the load protection in every RF bench, `.ci/run` took 93.6 CPU-minutes and 16 min 5 s, inside the budget, but the same benches took 195.9 and 32 min 22 s at db5519d on another machine, so the budget holds on this machine with 6% to spare and the aim of about 70 CPU-minutes is not reached.
+Three attempts were made at the budget of 100 CPU-minutes and 20 minutes on 8 cores, each recorded above: fewer sweep levels, shorter steps, the trim codes in one run and the unit tests beside the sign-off (193 to 87.1 CPU-minutes at 8f02549); 54 ps steps for `function` and `model`, which saved no CPU time; and 10 ns steps for the quiescent readings with 25 mV headroom sweeps, which saved a little. In a clean clone at 518cabd, with the load protection in every RF bench, `.ci/run` took 93.6 CPU-minutes and 16 min 5 s, and at d197a84 84.2 and 14 min 44 s, inside the budget, but the same benches took 195.9 and 32 min 22 s at db5519d on another machine, so the budget holds on this machine with 6 to 16% to spare and the aim of about 70 CPU-minutes is not reached.
 
 ## Bench slips met while building the protection
 - Once MID became a port of `pa_core`, every deck that named `xcore.mid` (the fixture's hints, `rf`, `function`, `mismatch`, `trim_drift`) stopped on a `.nodeset` of a missing node; they now name the port's net, `xamplifier.mid`.
