@@ -6,15 +6,17 @@
 * Available power at -6, -3 and 0 dBm, the largest input that the datasheet
 * rates. Each step lasts 0.2 us and its last 10 cycles are measured, 5.2 time
 * constants of the output gate (36 ns) after the step. The last step runs
-* 0.1 us longer, and its last 91 cycles are measured, for the spur search.
+* 0.4 us longer, so that its window ends 1 us after the start, where the
+* settled limits apply, and its last 91 cycles are measured, for the spur
+* search as well.
 * The source rises over 5 ns at the start and between steps, because a sudden
 * step in amplitude stalls the time step at full drive.
 * At 27 ps the hv gate peak read 0.12 V under a run at 13.5 ps at ff_cold and
 * 135 deg, without protection (runs/time_step_mismatch_ff_cold.md in d3ff252).
-.param step_time=0.2u spur_time=0.1u rise=5n time_step=13.5p
+.param step_time=0.2u hold_time=0.3u spur_time=0.1u rise=5n time_step=13.5p
 .param rf_on={1 - trimming}
-.csparam sweep_step_time={step_time} sweep_spur_time={spur_time} sweep_steps=3 sweep_time_step={time_step}
-Vlevel level 0 pwl(0 -6 {step_time} -6 {step_time + rise} -3 {2*step_time} -3 {2*step_time + rise} 0 {3*step_time + spur_time} 0)
+.csparam sweep_step_time={step_time} sweep_hold_time={hold_time} sweep_spur_time={spur_time} sweep_steps=3 sweep_time_step={time_step}
+Vlevel level 0 pwl(0 -6 {step_time} -6 {step_time + rise} -3 {2*step_time} -3 {2*step_time + rise} 0 {3*step_time + hold_time + spur_time} 0)
 Rlevel level 0 1meg
 Bsource rf_source 0 V = {rf_on}*min(1, time/{rise})*sqrt(0.4*pwr(10, v(level)/10))*sin(5.749114556e9*time)
 Rsource rf_source rfin 50
@@ -55,7 +57,7 @@ set num_threads=1
 .include trim_search.spice
 
 * Sweep at 80 points a cycle
-let sweep_stop = sweep_steps*sweep_step_time + sweep_spur_time
+let sweep_stop = sweep_steps*sweep_step_time + sweep_hold_time + sweep_spur_time
 tran $&sweep_time_step $&sweep_stop 0 $&sweep_time_step
 rusage tranpoints
 echo "load_resistance_ohm = $&deck_load_resistance"
@@ -99,7 +101,7 @@ while step < sweep_steps
   let window_end = (step + 1)*sweep_step_time
   let window_cycles = 10
   if step = sweep_steps - 1
-    let window_end = window_end + sweep_spur_time
+    let window_end = window_end + sweep_hold_time + sweep_spur_time
     let window_cycles = floor(sweep_spur_time/period)
   end
   let measured = 1

@@ -326,7 +326,7 @@ def main(argv=None):
         *([f"Every case is a copy with `time_step` set to {', '.join(steps)}, against the deck's own {deck_step} "
            "of the main record.", ""] if arguments.time_step else []),
         f"The source steps through -6, -3 and 0 dBm available (0 dBm is full output), 0.2 us a step at {deck_step}. Each "
-        "level is measured over its last 10 cycles, and 0 dBm, which lasts 0.1 us longer, over its last 91 cycles. "
+        "level is measured over its last 10 cycles, and 0 dBm, which lasts 0.4 us longer, over its last 91 cycles, which end 1 us after the start, where the settled limits apply. "
         "The load is a resistor in series with an inductor or a capacitor that gives Z = 50(1 + Gamma)/(1 - Gamma) "
         "at 915 MHz. Pout is 0.5 Re(V conj(I)) of the load's own voltage and current at 915 MHz. lv is the largest "
         "terminal-pair voltage of a signal-path sg13_lv device, hv gate the largest sg13_hv gate-to-terminal voltage, "

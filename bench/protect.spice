@@ -4,7 +4,8 @@
 
 * Cases
 * case=1, source step: the 3:1 load from the start at 0 dBm available (full
-*   output), -1 dBm from step_at, 0 dBm again from back_at.
+*   output), -1 dBm from step_at, 0 dBm again from back_at. The settled
+*   stresses are read 1 us after the start, as the settled limits ask.
 * case=2, load step: 50 ohm, then the 3:1 load from load_at to unload_at,
 *   then 50 ohm again, at 0 dBm throughout.
 * case=3, enable: EN rises at enable_at into the 3:1 load at 0 dBm, with the
@@ -12,8 +13,8 @@
 * The envelope loop has no carrier at its operating point, so only a
 * transient shows its stability.
 .param case=1 time_step=54p rise=5n
-.param step_at=1.2u back_at=1.8u load_at=0.6u unload_at=1.8u
-.param stop_time={case == 2 ? 3.0u : (case == 3 ? 1.5u : 2.4u)}
+.param step_at=1.0u back_at=1.25u load_at=0.6u unload_at=1.8u
+.param stop_time={case == 2 ? 3.0u : 1.5u}
 .param enable_low={case == 3 ? 1 : 0} enable_at=0.3u ramp=0.1u
 .csparam run_stop={stop_time} run_time_step={time_step} run_case={case} run_step_at={step_at} run_back_at={back_at}
 .csparam run_load_at={load_at} run_unload_at={unload_at} run_enable_at={enable_at}
@@ -31,7 +32,7 @@ Rsource rf_source rfin 50
 * Gamma of reflection at phase_deg, Z = 50(1 + Gamma)/(1 - Gamma), as in the
 * mismatch sweep, and 50 ohm beside it. Switches of 1 mohm and 1 Gohm choose
 * one; mismatched is 1 while the 3:1 load is on.
-.param phase_deg=135 reflection=0.5
+.param phase_deg=0 reflection=0.5
 .param gamma_re={reflection*cos(phase_deg*0.0174532925199433)} gamma_im={reflection*sin(phase_deg*0.0174532925199433)}
 .param load_denominator={(1 - gamma_re)*(1 - gamma_re) + gamma_im*gamma_im}
 .param load_resistance={50*(1 - gamma_re*gamma_re - gamma_im*gamma_im)/load_denominator}
@@ -60,7 +61,8 @@ Rload_top_dc load_top 0 1meg
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
-.save v(xapplication.xamplifier.xprotect.ctrl)
+.save v(xapplication.xamplifier.xprotect.ctrl) v(xapplication.xamplifier.xprotect.hold) v(xapplication.xamplifier.xprotect.tap)
+.save v(xapplication.vdd_pad) v(xapplication.rfin_pad)
 
 * Trapezoidal integration, as in the rf sweep
 .options klu method=trap
@@ -89,9 +91,16 @@ let hv_driver_dg = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication
 let hv_driver_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xdriver.mid))
 let hv_output_ds = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.mid))
 let hv_driver_ds = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.xdriver.mid))
+* The protection's own lv follower, its hv tap follower and its input shunt
+let detect_ds = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.hold))
+let detect_dg = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.mid))
+let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold))
+let hv_tap_dg = abs(v(xapplication.vdd_pad) - v(xapplication.xamplifier.xprotect.tap))
+let hv_tap_gs = abs(v(xapplication.xamplifier.xprotect.tap) - v(xapplication.xamplifier.xprotect.hold))
+let hv_shunt_dg = abs(v(xapplication.xamplifier.xprotect.ctrl) - v(xapplication.rfin_pad))
 let load_current = i(vload_sense)
 let control = v(xapplication.xamplifier.xprotect.ctrl)
-wrdata protect_wave.txt v(rfout) load_current control output_ds output_dg output_gs driver_ds driver_dg driver_gs hv_output_dg hv_output_gs hv_driver_dg hv_driver_gs hv_output_ds hv_driver_ds
+wrdata protect_wave.txt v(rfout) load_current control output_ds output_dg output_gs driver_ds driver_dg driver_gs hv_output_dg hv_output_gs hv_driver_dg hv_driver_gs hv_output_ds hv_driver_ds detect_ds detect_dg detect_gs hv_tap_dg hv_tap_gs hv_shunt_dg
 echo "case = $&run_case"
 echo "step_at_s = $&run_step_at"
 echo "back_at_s = $&run_back_at"

@@ -14,9 +14,12 @@ WINDOW_CYCLES = 10
 SETTLED_LIMITS = {"lv": 1.5, "hv_gate": 3.3, "hv_ds": 4.2}
 # Column groups of protect_wave.txt, in the deck's order
 COLUMNS = ("rfout", "load_current", "control", "output_ds", "output_dg", "output_gs", "driver_ds", "driver_dg",
-           "driver_gs", "hv_output_dg", "hv_output_gs", "hv_driver_dg", "hv_driver_gs", "hv_output_ds", "hv_driver_ds")
-GROUPS = {"lv": ("output_ds", "output_dg", "output_gs", "driver_ds", "driver_dg", "driver_gs"),
-          "hv_gate": ("hv_output_dg", "hv_output_gs", "hv_driver_dg", "hv_driver_gs"),
+           "driver_gs", "hv_output_dg", "hv_output_gs", "hv_driver_dg", "hv_driver_gs", "hv_output_ds", "hv_driver_ds",
+           "detect_ds", "detect_dg", "detect_gs", "hv_tap_dg", "hv_tap_gs", "hv_shunt_dg")
+GROUPS = {"lv": ("output_ds", "output_dg", "output_gs", "driver_ds", "driver_dg", "driver_gs", "detect_ds", "detect_dg",
+                 "detect_gs"),
+          "hv_gate": ("hv_output_dg", "hv_output_gs", "hv_driver_dg", "hv_driver_gs", "hv_tap_dg", "hv_tap_gs",
+                      "hv_shunt_dg"),
           "hv_ds": ("hv_output_ds", "hv_driver_ds")}
 CASE_PARAMETERS = ("case", "step_at_s", "back_at_s", "load_at_s", "unload_at_s", "enable_at_s")
 # An envelope is settled once it stays within this share of its final value

@@ -16,13 +16,13 @@ import protect_measure as measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "protect.md"
-CONFIG = "bench/protect.toml"
+CONFIG = "signoff/ikastack.toml"
 BENCH = "protect"
-CORNERS = ("ff_cold", "ss_hot")
+CORNERS = ("ff_cold", "ss_hot", "tt")
 CASES = {1: "source step", 2: "load step", 3: "enable"}
 # The deck's own case, load phase and step, which signoff's run of each corner simulates
 DECK_CASE = 1
-DECK_PHASE = 135
+DECK_PHASE = 0
 DECK_STEP = "54p"
 
 
@@ -115,7 +115,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--folder", default=str(ROOT / "build" / "protect"))
     parser.add_argument("--corner", action="append", choices=CORNERS)
-    parser.add_argument("--phase", type=int, default=DECK_PHASE, help="the 3:1 load's phase in degrees")
+    parser.add_argument("--phase", type=int, action="append",
+                        help="the 3:1 load's phase in degrees; the source step runs at each, the other cases at the first")
     parser.add_argument("--time-step", default=DECK_STEP)
     parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)))
     parser.add_argument("--reuse-base", action="store_true", help="take each corner's signoff run already in the folder")
@@ -124,6 +125,7 @@ def main(argv=None):
     called = " ".join(["python3 bench/protect_record.py", *(sys.argv[1:] if argv is None else argv)])
     folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
+    phases = arguments.phase or [DECK_PHASE]
     stamp_file = folder / "commit.txt"
     if arguments.reuse:
         if not stamp_file.is_file():
@@ -145,14 +147,16 @@ def main(argv=None):
             except mismatch.RecordError as error:
                 progress(f"{corner}: failed: {error}")
                 bases[corner] = error
-    runs = [(corner, case) for corner in corners for case in CASES]
+    runs = [(corner, phase, 1) for corner in corners for phase in phases]
+    runs += [(corner, phases[0], case) for corner in corners for case in CASES if case != 1]
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {(corner, case): pool.submit(run_case, bases[corner], folder / corner / f"case_{case}",
-                                               {"case": str(case), "phase_deg": str(arguments.phase),
-                                                "time_step": arguments.time_step}, arguments.reuse)
-                   for corner, case in runs}
+        futures = {(corner, phase, case): pool.submit(run_case, bases[corner], folder / corner / f"case_{case}_{phase}deg",
+                                                      {"case": str(case), "phase_deg": str(phase),
+                                                       "time_step": arguments.time_step}, arguments.reuse)
+                   for corner, phase, case in runs}
         results = {key: future.result() for key, future in futures.items()}
-    failures = [f"{corner} case {case}" for (corner, case), result in results.items() if isinstance(result, Exception)]
+    failures = [f"{corner} {phase} deg case {case}" for (corner, phase, case), result in results.items()
+                if isinstance(result, Exception)]
     cpu = sum(result[1] for result in results.values() if not isinstance(result, Exception))
     lines = [
         "# Load protection loop",
@@ -160,14 +164,15 @@ def main(argv=None):
         f"Written by `{called}`; the runs were made at commit {stamp}. Each corner's deck comes from "
         f"`signoff sim {CONFIG} {BENCH} --corner CORNER`, which simulates the extracted pa_core with the other blocks "
         f"as schematics and runs the deck's own case (the source step at {DECK_PHASE} deg and {DECK_STEP}); every "
-        f"other case is a copy of that deck with `case`, `phase_deg` ({arguments.phase}) and `time_step` "
-        f"({arguments.time_step}) set, run by ngspice as signoff runs it. The load is 3:1 at {arguments.phase} deg "
-        "and the source 0 dBm available (full output) unless a case says otherwise. Windows are 10 cycles long; "
+        f"other case is a copy of that deck with `case`, `phase_deg` and `time_step` ({arguments.time_step}) set, run "
+        f"by ngspice as signoff runs it. The source step runs into 3:1 at {', '.join(str(phase) for phase in phases)} "
+        f"deg, the other cases at {phases[0]} deg, and the source is 0 dBm available (full output) unless a case "
+        "says otherwise. Windows are 10 cycles long; "
         "figures come from `bench/protect_measure.py`.",
         "",
-        "- Source step: the 3:1 load from the start; -1 dBm from 1.2 us, 0 dBm again from 1.8 us. Settled stresses "
-        "in the window that ends at 1.2 us, early ones 0.5 us before. The overshoot is the largest envelope after "
-        "the 1 dB rise at 1.8 us over its mean of the last 0.1 us; the settling time is until the envelope stays "
+        "- Source step: the 3:1 load from the start; -1 dBm from 1.0 us, 0 dBm again from 1.25 us. Settled stresses "
+        "in the window that ends at 1.0 us, early ones 0.5 us before. The overshoot is the largest envelope after "
+        "the 1 dB rise at 1.25 us over its mean of the last 0.1 us; the settling time is until the envelope stays "
         "within 2% of that mean; the ripple is its spread over the last 0.1 us.",
         "- Load step: 50 ohm, the 3:1 load from 0.6 to 1.8 us, then 50 ohm to 3.0 us. Acting is the time from "
         "the change until every stress stays under its settled limit (lv 1.5 V, hv gate 3.3 V, hv drain-source "
@@ -176,13 +181,13 @@ def main(argv=None):
         "",
         "## Source step",
         "",
-        "| Corner | lv (V) | hv gate (V) | hv drain-source (V) | Early lv, hv gate, hv ds (V) | Pout (dBm) | "
-        "Overshoot (%) | Settling (us) | Ripple (%) | Largest lv, hv gate, hv ds at any instant (V) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Phase (deg) | lv (V) | hv gate (V) | hv drain-source (V) | Early lv, hv gate, hv ds (V) | "
+        "Pout (dBm) | Overshoot (%) | Settling (us) | Ripple (%) | Largest lv, hv gate, hv ds at any instant (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner in corners:
-        result = results[(corner, 1)]
-        lines.append(f"| {corner} | {number(result, 'settled_lv_v')} | {number(result, 'settled_hv_gate_v')} | "
+    for corner, phase in [(corner, phase) for corner in corners for phase in phases]:
+        result = results[(corner, phase, 1)]
+        lines.append(f"| {corner} | {phase} | {number(result, 'settled_lv_v')} | {number(result, 'settled_hv_gate_v')} | "
                      f"{number(result, 'settled_hv_ds_v')} | {number(result, 'early_lv_v')}, "
                      f"{number(result, 'early_hv_gate_v')}, {number(result, 'early_hv_ds_v')} | "
                      f"{number(result, 'pout_protected_dbm', 2)} | {number(result, 'overshoot_pct', 1)} | "
@@ -193,7 +198,7 @@ def main(argv=None):
               "Pout released (dBm) | Release error (dB) | Largest lv, hv gate, hv ds at any instant (V) |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
-        result = results[(corner, 2)]
+        result = results[(corner, phases[0], 2)]
         lines.append(f"| {corner} | {number(result, 'act_us', 2)} | {number(result, 'settled_lv_v')}, "
                      f"{number(result, 'settled_hv_gate_v')}, {number(result, 'settled_hv_ds_v')} | "
                      f"{number(result, 'pout_matched_dbm', 2)} | {number(result, 'pout_protected_dbm', 2)} | "
@@ -203,7 +208,7 @@ def main(argv=None):
               "| Corner | Acting (us) | lv, hv gate, hv ds 1 us after (V) | Pout protected (dBm) | "
               "Largest lv, hv gate, hv ds at any instant (V) |", "|---|---|---|---|---|"]
     for corner in corners:
-        result = results[(corner, 3)]
+        result = results[(corner, phases[0], 3)]
         lines.append(f"| {corner} | {number(result, 'act_us', 2)} | {number(result, 'settled_lv_v')}, "
                      f"{number(result, 'settled_hv_gate_v')}, {number(result, 'settled_hv_ds_v')} | "
                      f"{number(result, 'pout_protected_dbm', 2)} | "

@@ -4,14 +4,15 @@
 .include ../ip/pa_protect.spice
 
 * Ramps
-* Each input ramps its 915 MHz swing slowly, with the loop open (the shunt
-* drives a 50 ohm source), and the trip is where the control first passes
-* ramp_mark. The control then rises at up to 5 V/us, so 0.1 V lags the trip by
-* about 20 ns, 10 mV of the drain ramp.
+* Each input ramps its 915 MHz swing, with the loop open (the shunt drives a
+* 50 ohm source), and the trip is where the control first passes ramp_mark.
+* The control lags the trip: against ramps three times slower, the trips read
+* 0.034 V (drain) and 0.008 V (MID) higher at ff_cold, and 108 ps reads
+* within 0.002 V of 54 ps (doc/design_notes.md).
 * sense=1 ramps the drain about VDDPA with MID at its DC; sense=2 ramps MID
 * about its DC with the drain quiet.
-.param sense=1 time_step=27p ramp_time=1.5u settle=0.3u ramp_mark=0.1
-.param drain_from=2.0 drain_to=2.75 mid_dc=0.66 mid_from=0.4 mid_to=1.0
+.param sense=1 time_step=108p ramp_time=1.0u settle=0.2u ramp_mark=0.1
+.param drain_from=2.0 drain_to=3.0 mid_dc=0.66 mid_from=0.4 mid_to=1.0
 .csparam run_time_step={time_step} run_stop={settle + ramp_time} run_settle={settle} run_ramp_time={ramp_time}
 .csparam run_mark={ramp_mark} run_drain_from={drain_from} run_drain_to={drain_to}
 .csparam run_mid_from={mid_from} run_mid_to={mid_to} run_mid_dc={mid_dc}

@@ -16,7 +16,7 @@ BENCH = "protect_threshold"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FIGURES = ("drain_trip_v", "mid_trip_v")
 UNTRIPPED = re.compile(r"meas tran drain_mark_time when .* failed!")
-DRAIN_TO = 2.75
+DRAIN_TO = 3.0
 SAMPLE = re.compile(r"^(?P<corner>[a-z_]+?)_sample_(?P<sample>\d+)$")
 
 
@@ -73,8 +73,8 @@ def main(argv=None):
         f"Written by `bench/protect_threshold_record.py` (`make protect_threshold`). The runs were made at commit "
         f"{stamp} by `signoff sim {CONFIG} {BENCH} --samples {arguments.samples}`, which simulates `pa_bias` and "
         "`pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: the drain "
-        "swing about VDDPA ramps from 2.0 to 2.75 V over 1.5 us with MID at 0.66 V, then MID's swing ramps from 0.4 "
-        "to 1.0 V about 0.66 V with the drain quiet, both at 915 MHz and 27 ps, and each trip is where the control "
+        "swing about VDDPA ramps from 2.0 to 3.0 V over 1.0 us with MID at 0.66 V, then MID's swing ramps from 0.4 "
+        "to 1.0 V about 0.66 V over 1.0 us with the drain quiet, both at 915 MHz and 108 ps, and each trip is where the control "
         "first passes 0.1 V. The drain trip is a swing, the MID trip a peak.",
         "",
         "The bounds are the project's, for this record, not rows of CI: the drain trip lies above the 2.14 V drain "

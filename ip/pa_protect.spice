@@ -19,10 +19,10 @@ Xtail TAIL IPROT VSSPA VSSPA sg13_hv_nmos w=2u l=2u ng=1 ; 5 uA, a copy of the d
 Xrelease CTRL IPROT VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; about 1.2 uA: releases the shunt in about 1 us
 
 * Peak followers
-* The MID follower is lv, so that its lower Vgs puts the MID trip near 1.4 V;
+* The MID follower is lv, so that its lower Vgs puts the MID trip near 1.3 V;
 * an hv one tripped only at 1.74 V. Its drain is on VCASD, because from VDD its
 * gate-drain pair would reach 2.2 V when MID is low.
-Xdetect_mid VCASD MID HOLD VSSPA sg13_lv_nmos w=4u l=0.13u ng=1 ; MID trip 1.39 V at ff_cold; 8 um gave 1.34 V, 2 um 1.46 V
+Xdetect_mid VCASD MID HOLD VSSPA sg13_lv_nmos w=16u l=0.13u ng=1 ; MID trip 1.23 to 1.33 V at ff_cold; at 4 um the loop held the lv pair only at 1.69 V
 Xdetect_tap VDD TAP HOLD VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; hv: the tap swings about 1.3 V either side of REFERENCE when unprotected
 Xhold HOLD VSSPA cap_cmim w=18u l=18u ; 0.48 pF: 6 mV of droop a carrier cycle
 
@@ -34,8 +34,8 @@ Xreference_cap REFERENCE VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the hold node,
 * The tap sits on REFERENCE, so it trips where its peak exceeds REFERENCE by
 * one follower Vgs; that Vgs falls with heat and with fast devices, as VCASO
 * does, and so does the hv gate-drain limit of the drain swing.
-Xtap_top DRAIN TAP cap_cmim w=6.3u l=6.3u ; 59 fF: with the bottom, 0.33 of the drain swing
-Xtap_bottom TAP VSSPA cap_cmim w=8.5u l=8.5u ; 108 fF; the 38 fF in series loads the drain with 4.6 kohm at 915 MHz
+Xtap_top DRAIN TAP cap_cmim w=6.5u l=6.5u ; 63 fF: with the bottom, 0.35 of the drain swing; 0.33 did not trip at tt
+Xtap_bottom TAP VSSPA cap_cmim w=8.5u l=8.5u ; 108 fF; the 40 fF in series loads the drain with 4.4 kohm at 915 MHz
 Xtap_bias TAP REFERENCE VSSPA rhigh w=0.5u l=75u ; about 240 kohm: 40 ns with the tap, so it sets only the DC
 
 * Comparator
