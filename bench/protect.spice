@@ -32,7 +32,7 @@ Rsource rf_source rfin 50
 * Gamma of reflection at phase_deg, Z = 50(1 + Gamma)/(1 - Gamma), as in the
 * mismatch sweep, and 50 ohm beside it. Switches of 1 mohm and 1 Gohm choose
 * one; mismatched is 1 while the 3:1 load is on.
-.param phase_deg=0 reflection=0.5
+.param phase_deg=135 reflection=0.5
 .param gamma_re={reflection*cos(phase_deg*0.0174532925199433)} gamma_im={reflection*sin(phase_deg*0.0174532925199433)}
 .param load_denominator={(1 - gamma_re)*(1 - gamma_re) + gamma_im*gamma_im}
 .param load_resistance={50*(1 - gamma_re*gamma_re - gamma_im*gamma_im)/load_denominator}
@@ -61,7 +61,7 @@ Rload_top_dc load_top 0 1meg
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
-.save v(xapplication.xamplifier.xprotect.ctrl) v(xapplication.xamplifier.xprotect.hold) v(xapplication.xamplifier.xprotect.tap)
+.save v(xapplication.xamplifier.xprotect.ctrl) v(xapplication.xamplifier.xprotect.hold) v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.tap)
 .save v(xapplication.vdd_pad) v(xapplication.rfin_pad)
 
 * Trapezoidal integration, as in the rf sweep
@@ -92,9 +92,9 @@ let hv_driver_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplif
 let hv_output_ds = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.mid))
 let hv_driver_ds = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.xdriver.mid))
 * The protection's own lv follower, its hv tap follower and its input shunt
-let detect_ds = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.hold))
+let detect_ds = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.hold_mid))
 let detect_dg = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.mid))
-let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold))
+let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
 let hv_tap_dg = abs(v(xapplication.vdd_pad) - v(xapplication.xamplifier.xprotect.tap))
 let hv_tap_gs = abs(v(xapplication.xamplifier.xprotect.tap) - v(xapplication.xamplifier.xprotect.hold))
 let hv_shunt_dg = abs(v(xapplication.xamplifier.xprotect.ctrl) - v(xapplication.rfin_pad))

@@ -22,7 +22,7 @@ CORNERS = ("ff_cold", "ss_hot", "tt")
 CASES = {1: "source step", 2: "load step", 3: "enable"}
 # The deck's own case, load phase and step, which signoff's run of each corner simulates
 DECK_CASE = 1
-DECK_PHASE = 0
+DECK_PHASE = 135
 DECK_STEP = "54p"
 
 
