@@ -75,7 +75,7 @@ variants: layout
 	-$(PYTHON) bench/variants.py function --corner ff_cold --parameter time_step --values 36p,54p,27p --figures pout_dbm,pout_early_dbm,turn_on_us,idd_enabled_ma --jobs $(JOBS) --record runs/time_step_function_ff_cold.md --title "function at ff_cold against its time step"
 	-$(PYTHON) bench/variants.py model --corner ff_cold --parameter time_step --values 54p,27p --figures p1db_error_db,imd3_dbc,transistor_p1db_dbm,model_p1db_dbm,transistor_gain_ss_db,transistor_pae_pct,trim_code --jobs $(JOBS) --record runs/time_step_model_ff_cold.md --title "model at ff_cold against its time step"
 	-$(PYTHON) bench/mismatch_record.py --corner ff_cold --phase 90 --phase 135 --time-step 6.75p --jobs $(JOBS) --folder build/mismatch_half --record runs/time_step_mismatch_protected_ff_cold.md
-	-$(PYTHON) bench/protect_record.py --corner ff_cold --phase 0 --phase 135 --time-step 27p --jobs $(JOBS) --folder build/protect_half --record runs/time_step_protect_ff_cold.md
+	-$(PYTHON) bench/protect_record.py --corner tt --corner ff_cold --phase 135 --time-step 27p --jobs $(JOBS) --folder build/protect_half --record runs/time_step_protect.md
 	-$(PYTHON) bench/variants.py headroom --corner ss_cold --parameter sweep_step --values 25m,10m,5m --figures feed_headroom_min_v,headroom_iref_v,headroom_idrv_v,headroom_dac_v0,headroom_dac_v31,stack_ma_at_0v8 --jobs $(JOBS) --record runs/sweep_step_headroom_ss_cold.md --title "headroom at ss_cold against its sweep step"
 
 # Drawn core: build/gds/pa_core.gds from the kit's PCells, with the Python that has the klayout module
