@@ -9,9 +9,9 @@
 * The control lags the trip: against ramps three times slower, the trips read
 * 0.034 V (drain) and 0.008 V (MID) higher at ff_cold, and 108 ps reads
 * within 0.002 V of 54 ps (doc/design_notes.md).
-* sense=1 ramps the drain about VDDPA with MID at its DC; sense=2 ramps MID
-* about its DC with the drain quiet.
-.param sense=1 time_step=108p ramp_time=1.0u settle=0.2u ramp_mark=0.1
+* sense=2 ramps MID about its DC with the drain quiet; sense=1 ramps the drain
+* about VDDPA with MID at its DC.
+.param sense=2 time_step=108p ramp_time=1.0u settle=0.2u ramp_mark=0.1
 .param drain_from=2.0 drain_to=3.0 mid_dc=0.66 mid_from=0.4 mid_to=1.0
 .csparam run_time_step={time_step} run_stop={settle + ramp_time} run_settle={settle} run_ramp_time={ramp_time}
 .csparam run_mark={ramp_mark} run_drain_from={drain_from} run_drain_to={drain_to}
@@ -43,21 +43,20 @@ Xprotect rfin mid drain vcaso vcasd iprot enb vdd 0 0 pa_protect
 
 .control
 set num_threads=1
-* Drain ramp, then MID ramp
+* MID ramp, then drain ramp, so that a drain trip beyond its ramp, whose
+* measure then stops the script, still leaves the MID trip
 tran $&run_time_step $&run_stop 0 $&run_time_step
 meas tran vcaso_v avg v(vcaso) from=$&run_settle to=$&run_stop
-meas tran drain_mark_time when v(xprotect.ctrl)=$&run_mark rise=1
-let drain_trip_v = run_drain_from + (run_drain_to - run_drain_from)*(drain_mark_time - run_settle)/run_ramp_time
-* Kept as a variable, because the next run starts a new plot
-set drain_trip = "$&drain_trip_v"
-alterparam sense=2
-reset
-tran $&run_time_step $&run_stop 0 $&run_time_step
 meas tran mid_mark_time when v(xprotect.ctrl)=$&run_mark rise=1
 let mid_trip_v = run_mid_dc + run_mid_from + (run_mid_to - run_mid_from)*(mid_mark_time - run_settle)/run_ramp_time
-echo "drain_trip_v = $drain_trip"
 echo "mid_trip_v = $&mid_trip_v"
+alterparam sense=1
+reset
+tran $&run_time_step $&run_stop 0 $&run_time_step
 shell sh $ROOT/bench/cpu_time.sh
+meas tran drain_mark_time when v(xprotect.ctrl)=$&run_mark rise=1
+let drain_trip_v = run_drain_from + (run_drain_to - run_drain_from)*(drain_mark_time - run_settle)/run_ramp_time
+echo "drain_trip_v = $&drain_trip_v"
 .endc
 
 .end

@@ -72,14 +72,15 @@ def main(argv=None):
         "",
         f"Written by `bench/protect_threshold_record.py` (`make protect_threshold`). The runs were made at commit "
         f"{stamp} by `signoff sim {CONFIG} {BENCH} --samples {arguments.samples}`, which simulates `pa_bias` and "
-        "`pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: the drain "
-        "swing about VDDPA ramps from 2.0 to 3.0 V over 1.0 us with MID at 0.66 V, then MID's swing ramps from 0.4 "
-        "to 1.0 V about 0.66 V over 1.0 us with the drain quiet, both at 915 MHz and 108 ps, and each trip is where the control "
-        "first passes 0.1 V. The drain trip is a swing, the MID trip a peak.",
+        "`pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: MID's swing "
+        "ramps from 0.4 to 1.0 V about 0.66 V over 1.0 us with the drain quiet, then the drain swing about VDDPA "
+        "ramps from 2.0 to 3.0 V over 1.0 us with MID at 0.66 V, both at 915 MHz and 108 ps, and each trip is where "
+        "the control first passes 0.1 V. The drain trip is a swing, the MID trip a peak.",
         "",
-        "The bounds are the project's, for this record, not rows of CI: the drain trip lies above the 2.14 V drain "
-        "swing into 50 ohm at ff_cold and 0 dBm and below the 2.55 V at which the hv gate reaches 3.3 V there; the "
-        "MID trip lies above MID's 1.23 V peak into 50 ohm there and at or below 1.45 V.",
+        "The bounds are those of the rows protect_drain_trip and protect_mid_trip, which CI holds at ff_cold: the "
+        "drain trip lies above the 2.13 V drain swing into 50 ohm at ff_cold and 0 dBm and below the 2.55 V at which "
+        "the hv gate reaches 3.3 V there; the MID trip lies above 1.21 V, the sine whose MID hold node matches that "
+        "of MID into 50 ohm there, and at or below 1.41 V, where the settled lv pair at 270 deg would reach 1.5 V.",
         "",
         "| Corner | Drain trip, least (V) | Drain trip, greatest (V) | MID trip, least (V) | MID trip, greatest (V) | Samples measured |",
         "|---|---|---|---|---|---|",
@@ -107,7 +108,7 @@ def main(argv=None):
     if untripped:
         lines += ["", f"Of these, {len(untripped)} did not trip within the drain ramp (ngspice's measure of the drain "
                   f"trip found the control under 0.1 V up to the ramp's end at {DRAIN_TO} V), so their drain trip lies "
-                  "above it; the deck then stops before the MID ramp."]
+                  "above it; their MID trip, which the deck runs first, is in the table."]
     record = ROOT / arguments.record
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(lines) + "\n")

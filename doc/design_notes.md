@@ -283,3 +283,18 @@ Three attempts were made at the budget of 100 CPU-minutes and 20 minutes on 8 co
 - The first `protect` run stopped in its trim search, because its `.save` list lacked `i(vvddpa)`, as the mismatch sweep once did; the deck now saves it.
 - `bench/protect_record.py` first failed every copy: the shared parameter setter matched `case == 2` in the stop time's expression as well as `case=1`. The record now sets only an assignment that no second `=` follows.
 - `bench/protect_threshold.spice` first printed no drain trip, because the MID run's `reset` starts a new plot and the drain trip's vector was gone; the deck keeps it as a variable. Its drain ramp ends at 2.75 V of swing, under the trip of most slow samples, which then give no figure (`runs/protect_threshold.md`); the ramp is to be widened.
+
+## The mismatch sweep read the loop before it settled
+`make mismatch` read 0 dBm in a window that ended 0.7 us after the start, before the 1 us at which the settled limits apply, and the loop was still integrating there. At ff_cold into 3:1 at 315 degrees, a copy of the `protect` deck with the 4 um MID follower (54 ps) read the control at 0.31, 0.63 and 0.97 V at 0.2, 0.6 and 1.2 us and 1.16 V at 2.3 us, with the output power still 14.14 dBm against 14.24 dBm without protection. The sweep now holds 0 dBm 0.3 us longer, so that its window ends 1 us after the start, and the settled stresses of every phase come from the closed-loop `protect` runs.
+
+## The lv pair, third attempt: a matched MID path
+With the MID follower on the hold node of the tap and compared with the hv follower on VCASO, the loop held the lv pair only at 1.69 V at ff_cold into 3:1 at 315 degrees, settled (4 um follower, copies of the `protect` deck at 54 ps). A 16 um follower held it at 1.44 V there and at 1.45 V at 0 degrees, but its trip fell from 1.275 to 1.173 V between -20 and 85 C, and into 50 ohm at ff, 2.2 V, 85 C the control crept up to 0.45 V over 2.4 us, where the shunt starts to act. A release of 2.5 instead of 1.25 uA stopped the creep (the control settled at 0.145 V) but took the settled lv pair at 315 degrees to 1.56 V. The design now gives MID its own hold node, a matched lv follower on VCASD as its reference and its own pair into the same mirror, and the release is 5 uA, the mirror's output with a pair balanced, so that each trip sits where its pair balances and not where the pairs' leakage meets the release. On the same copies the settled lv pair then reads 1.30, 1.33, 1.38 and 1.37 V at 0, 135, 270 and 315 degrees at ff_cold, and into 50 ohm over 2.4 us the control settles at 0.11 V at ff_cold and 0.23 V at ff, 2.2 V, 85 C, with the output 0.03 and 0.04 dB under the runs with the first protection. The MID trip of the matched path still falls 0.07 V from -20 to 85 C (1.291 to 1.221 V, sample 1), which leaves the MID hold node 0.04 V under its reference into 50 ohm at ff, 2.2 V, 85 C. `runs/protect.md` gives the figures of the committed design.
+
+## The drain trip at tt, second attempt
+A tap of 0.35 of the drain swing (6.5 um top plate) tripped at tt: into 3:1 at 135 degrees the settled hv gate read 3.06 V against 3.478 V with 0.33 (a copy of the `protect` deck at 54 ps). With the 5 uA release each trip sits where its pair balances, about 0.05 V higher on the hold node, so the tap is now 0.37 (6.8 um), which the same copies read at 3.17 V at tt and 3.11 V at ff_cold.
+
+## The MID trip followed VCASO across samples
+Over ten mismatch samples at ff_cold, the MID trip against the hv reference spread over 0.10 V (1.233 to 1.332 V), while the drain trip spread over 0.08 V of drain swing, 0.03 V at the tap. The MID trip followed each sample's VCASO (1.587 to 1.718 V), 0.76 V a volt, and a 16 um by 0.3 um follower spread as much, so the spread was not the follower's. With the matched lv reference on VCASD the ten samples span 1.262 to 1.307 V.
+
+## Threshold ramps shortened for CI
+The threshold deck ran 3.6 us at 27 ps, 83 s a sample. At 54 ps the trips of sample 1 at ff_cold moved by under 0.001 V. Ramps of 1.0 us instead of 1.5 us, over 2.0 to 3.0 V of drain swing, read the drain trip 0.034 V and the MID trip 0.008 V higher than the slower ramps, because the control lags the trip, and 108 ps read within 0.002 V of 54 ps on those ramps (2.361 against 2.359 V, and 1.275 V both). The deck now runs the faster ramps at 108 ps, about 17 s a sample, so its trips read slightly high by that lag.
