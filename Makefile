@@ -43,8 +43,8 @@ mismatch: layout
 protect: layout
 	$(PYTHON) bench/protect_record.py --jobs $(JOBS) --phase 0 --phase 135 --phase 270 --phase 315
 
-# Protection trip over the four corners and ten mismatch samples, open loop,
-# recorded in runs/protect_threshold.md
+# Protection trip, open loop, over the four corners and ff, 2.2 V, 85 C, with
+# ten mismatch samples each, recorded in runs/protect_threshold.md
 protect_threshold:
 	$(PYTHON) bench/protect_threshold_record.py --jobs $(JOBS)
 

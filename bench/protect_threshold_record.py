@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "protect_threshold.md"
 CONFIG = "bench/protect_threshold.toml"
 BENCH = "protect_threshold"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_high")
 FIGURES = ("drain_trip_v", "mid_trip_v")
 UNTRIPPED = re.compile(r"meas tran drain_mark_time when .* failed!")
 DRAIN_TO = 3.0
@@ -25,7 +25,7 @@ def progress(text):
 
 
 def read_runs(folder):
-    """{(corner, sample): {figure: value}} from every sample's run.log; a run without its figures is None."""
+    """{(corner, sample): {figure: value}} from every sample's run.log, with the figures that it printed; None without a log."""
     found = {}
     for run in sorted((folder / "spec" / BENCH).iterdir()):
         match = SAMPLE.match(run.name)
@@ -37,8 +37,7 @@ def read_runs(folder):
             found[(match["corner"], int(match["sample"]))] = None
             continue
         figures = mismatch.figures_in(log)
-        ok = not mismatch.FAILED.search(log) and all(name in figures for name in FIGURES)
-        found[(match["corner"], int(match["sample"]))] = {name: figures[name] for name in FIGURES} if ok else None
+        found[(match["corner"], int(match["sample"]))] = {name: figures[name] for name in FIGURES if name in figures}
     return found
 
 
@@ -50,6 +49,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="read the runs already in the folder, run none")
     parser.add_argument("--record", default=str(RECORD.relative_to(ROOT)))
     arguments = parser.parse_args(argv)
+    called = " ".join(["python3 bench/protect_threshold_record.py", *(sys.argv[1:] if argv is None else argv)])
     folder = Path(arguments.folder).resolve()
     stamp_file = folder / "commit.txt"
     if arguments.reuse:
@@ -70,7 +70,7 @@ def main(argv=None):
     lines = [
         "# Protection threshold",
         "",
-        f"Written by `bench/protect_threshold_record.py` (`make protect_threshold`). The runs were made at commit "
+        f"Written by `{called}`. The runs were made at commit "
         f"{stamp} by `signoff sim {CONFIG} {BENCH} --samples {arguments.samples}`, which simulates `pa_bias` and "
         "`pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: MID's swing "
         "ramps from 0.4 to 1.0 V about 0.66 V over 1.0 us with the drain quiet, then the drain swing about VDDPA "
@@ -82,38 +82,42 @@ def main(argv=None):
         "the hv gate reaches 3.3 V there; the MID trip lies above 1.21 V, the sine whose MID hold node matches that "
         "of MID into 50 ohm there, and at or below 1.41 V, where the settled lv pair at 270 deg would reach 1.5 V.",
         "",
-        "| Corner | Drain trip, least (V) | Drain trip, greatest (V) | MID trip, least (V) | MID trip, greatest (V) | Samples measured |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Drain trip, least (V) | Drain trip, greatest (V) | MID trip, least (V) | MID trip, greatest (V) | "
+        "Drain trips measured | MID trips measured |",
+        "|---|---|---|---|---|---|---|",
     ]
     failures = []
     for corner in CORNERS:
-        measured = [figures for (name, _), figures in sorted(runs.items()) if name == corner and figures]
-        failures += [f"{name} sample {sample}" for (name, sample), figures in sorted(runs.items())
-                     if name == corner and figures is None]
-        if not measured:
-            lines.append(f"| {corner} | none | none | none | none | 0 of {arguments.samples} |")
-            continue
-        drain = [figures["drain_trip_v"] for figures in measured]
-        mid = [figures["mid_trip_v"] for figures in measured]
-        lines.append(f"| {corner} | {min(drain):.3f} | {max(drain):.3f} | {min(mid):.3f} | {max(mid):.3f} | "
-                     f"{len(measured)} of {arguments.samples} |")
-    every = [figures for figures in runs.values() if figures]
-    if every:
-        lines += ["", f"Over every corner and sample the drain trip spans {min(f['drain_trip_v'] for f in every):.3f} to "
-                  f"{max(f['drain_trip_v'] for f in every):.3f} V and the MID trip {min(f['mid_trip_v'] for f in every):.3f} "
-                  f"to {max(f['mid_trip_v'] for f in every):.3f} V."]
-    untripped = [f"{corner} sample {sample}" for (corner, sample) in sorted(runs) if runs[(corner, sample)] is None
+        samples = [(sample, figures) for (name, sample), figures in sorted(runs.items()) if name == corner]
+        failures += [f"{corner} sample {sample}" for sample, figures in samples
+                     if not figures or any(name not in figures for name in FIGURES)]
+        cells = []
+        for name in FIGURES:
+            values = [figures[name] for _, figures in samples if figures and name in figures]
+            cells += [f"{min(values):.3f}", f"{max(values):.3f}"] if values else ["none", "none"]
+        counts = [sum(1 for _, figures in samples if figures and name in figures) for name in FIGURES]
+        lines.append(f"| {corner} | {' | '.join(cells)} | {counts[0]} of {arguments.samples} | "
+                     f"{counts[1]} of {arguments.samples} |")
+    spans = []
+    for name, label in zip(FIGURES, ("the drain trip", "the MID trip")):
+        values = [figures[name] for figures in runs.values() if figures and name in figures]
+        if values:
+            spans.append(f"{label} spans {min(values):.3f} to {max(values):.3f} V")
+    if spans:
+        lines += ["", "Over every corner and sample " + " and ".join(spans) + "."]
+    untripped = [f"{corner} sample {sample}" for (corner, sample), figures in sorted(runs.items())
+                 if figures is not None and "drain_trip_v" not in figures
                  and UNTRIPPED.search((folder / "spec" / BENCH / f"{corner}_sample_{sample}" / "run.log").read_text(errors="replace"))]
-    lines += ["", "Runs that gave no figure: " + (", ".join(failures) if failures else "none") + "."]
+    lines += ["", "Runs that lack a figure: " + (", ".join(failures) if failures else "none") + "."]
     if untripped:
         lines += ["", f"Of these, {len(untripped)} did not trip within the drain ramp (ngspice's measure of the drain "
                   f"trip found the control under 0.1 V up to the ramp's end at {DRAIN_TO} V), so their drain trip lies "
-                  "above it; their MID trip, which the deck runs first, is in the table."]
+                  "above it; the deck runs the MID ramp first, so their MID trip is in the table."]
     record = ROOT / arguments.record
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(lines) + "\n")
     progress(f"wrote {record.relative_to(ROOT)}")
-    return 1 if failures or not every else 0
+    return 1 if failures or not spans else 0
 
 
 if __name__ == "__main__":
