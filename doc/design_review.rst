@@ -282,42 +282,49 @@ by a reviewer who worked cases through it by hand (P1).
        (ff_cold, 19.2+j18.1 ohm: lv 1.715 V, hv gate 4.653 V, hv
        drain-source 5.329 V, extracted core, 27 ps).
      - serious
-     - Partly fixed. ``pa_protect`` senses MID and a drain tap against a
-       follower on VCASO and shunts the input through an integrating loop.
-       With it, at 13.5 ps, the hv drain-source stays under 4.2 V except at
-       tt, 135 deg (4.226 V), but the lv pair stays over 1.5 V at 0, 270 and
-       315 deg at the ff corners (1.633 V at most), the hv gate reads up to
-       3.328 V at the ff corners, and at tt the loop does not trip (hv gate
-       3.478 V). A cascode gate that follows the drain was tried on copies
-       of a bench only.
-     - ``runs/mismatch.md`` (with protection), ``runs/mismatch_unprotected.md``;
-       ``mismatch_stress`` in ``signoff/pending``.
+     - Partly fixed. ``pa_protect`` compares a MID follower with a matched lv
+       follower on VCASD and a drain tap follower with a matched hv follower
+       on VCASO, and shunts the input through an integrating loop. At 13.5 ps,
+       1 us after the start, every settled limit holds at every phase at ff
+       and 2.2 V, cold and hot; at tt the hv gate reads 3.330 and 3.367 V at
+       90 and 135 deg. CI holds the settled stresses of the closed loop at
+       ff_cold and 135 deg.
+     - ``runs/mismatch.md``, ``runs/protect.md``,
+       ``runs/mismatch_unprotected.md``; the rows ``mismatch_lv``,
+       ``mismatch_hv_gate`` and ``mismatch_hv_ds``;
+       ``mismatch_tt_hv_gate`` in ``signoff/pending``.
    * - P2
      - The stress limits cannot hold while the loop responds.
      - serious
      - Settled limits 1 us after a change and instantaneous limits at the
-       breakdowns, as the architecture sets them. Until the loop acts (up to
-       0.65 us) the hv gate passes 3.3 V (4.65 V at ff_cold, 27 ps), and in
-       a load step the hv drain-source reaches 5.295 V at 27 ps against
-       5.222 V at 54 ps, unresolved and close to 5.3 V. Neither is shown to
-       be safe. No cascode bound cycle by cycle is in the product.
-     - ``runs/protect.md``, ``runs/time_step_protect_ff_cold.md``,
-       ``runs/mismatch.md``.
+       breakdowns, as the architecture sets them. Settled, they hold at ff
+       (``runs/protect.md``). Until the loop acts the hv gate passes 3.3 V
+       (4.630 V at ff_cold in a load step at 135 deg, 27 ps) and the hv
+       drain-source reaches 5.282 V against its 5.3 V breakdown, not
+       resolved at a finer step; that the short excess is safe is not shown. No cascode bound cycle by cycle is in
+       the product.
+     - ``runs/protect.md``, ``runs/time_step_protect.md``;
+       ``mismatch_instant`` in ``signoff/pending``.
    * - P3
      - The threshold window is narrower than a threshold's spread.
      - serious
-     - Open. The trip is referenced to a matched follower on VCASO, so the
-       drain trip follows the hv threshold, but it does not follow VDDPA: over
-       ten samples it spans 2.373 to 2.458 V of drain swing at ff_cold and
-       2.569 to 2.623 V at tt, and at tt the loop does not trip into 3:1. The
-       threshold is not yet in the production trim.
-     - ``runs/protect_threshold.md``; ``protect_threshold`` in
-       ``signoff/pending``.
+     - Each trip is referenced to a matched follower on a cascode gate and
+       sits where its pair balances. Over ten samples at each of five
+       corners the MID trip spans 1.189 to 1.403 V and the drain trip 2.239
+       to 2.892 V of swing; CI holds both at ff_cold within bounds set by
+       50 ohm and by the limits. At tt the drain trip is 0.2 V higher than at
+       ff_cold, so the loop only just trips there, and at ff, 2.2 V, 85 C the
+       lowest MID trip sits about 0.01 V over MID into 50 ohm. The threshold
+       is not in the production trim.
+     - ``runs/protect_threshold.md``; the rows ``protect_drain_trip`` and
+       ``protect_mid_trip``; ``mismatch_tt_hv_gate`` and
+       ``protect_hot_margin`` in ``signoff/pending``.
    * - P4
      - An AC loop-gain run of an envelope loop shows nothing.
      - serious
-     - The loop is shown in transients with it closed: a 1 dB source step,
-       a load step and EN rising into 3:1 at 135 deg at ff_cold and ss_hot.
-       At ff_cold the envelope overshoots 3.1% and settles in 0.06 us with
-       0.23% ripple; at ss_hot the loop does not trip there. No CI row yet.
-     - ``runs/protect.md``; ``protect_overshoot`` in ``signoff/pending``.
+     - The loop is shown in transients with it closed: a 1 dB source step
+       into 3:1 at four phases at ff_cold, ss_hot and tt, a load step and EN
+       rising into the load. The envelope overshoots 1.9% at most (ff_cold,
+       135 deg), and its ripple over the last 0.1 us is 1.4% at most; at
+       ss_hot the stresses stay under their limits throughout.
+     - ``runs/protect.md``; the row ``protect_overshoot``.

@@ -140,6 +140,7 @@ The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear'
 | `runs/time_step_model_ff_cold.md` | the `model` figures at 54 and 27 ps: P1dB 0.034 dB apart, the model's P1dB error 0.002 dB |
 | `runs/sweep_step_headroom_ss_cold.md` | the `headroom` knees at 25, 10 and 5 mV steps, the least within 0.7 mV |
 | `runs/time_step_mismatch_ff_cold.md` | the mismatch cases at 90 and 135 deg at 27 and 13.5 ps, without protection: the hv gate 0.12 V apart, so the sweep runs at 13.5 ps |
+| `runs/time_step_protect.md` | the protection loop into 3:1 at 135 deg at tt and ff_cold at 27 ps, against 54 ps in `runs/protect.md`: at ff_cold the settled stresses within 0.022 V, at tt the hv gate 0.11 V apart |
 
 h2 is read in a run of its own at the available power that the sweep gives for 10 dBm output, at 13.5 ps, from the operating point; the deck prints its output power beside it (9.98 to 10.05 dBm in the CI run).
 
@@ -155,42 +156,41 @@ h2 is read in a run of its own at the available power that the sweep gives for 1
 |---|---|
 | Loads | \|Gamma\| = 0.5 at 0 to 315 degrees in steps of 45, Z = 50(1 + Gamma)/(1 - Gamma) as a resistor in series with an inductor or a capacitor at 915 MHz; 50 ohm at ff_cold for reference |
 | Corners | ff_cold, tt, and ff_hot_high (ff, 2.2 V, 85 C) from `bench/mismatch.toml` |
-| Drive | -6, -3 and 0 dBm available (full output), 0.2 us a level at 13.5 ps, each read over its last 10 cycles; 0 dBm lasts 0.1 us longer and is read over its last 91 cycles |
+| Drive | -6, -3 and 0 dBm available (full output), 0.2 us a level at 13.5 ps, each read over its last 10 cycles; 0 dBm lasts 0.4 us longer and is read over its last 91 cycles, which end 1 us after the start, where the settled limits apply |
 | Figures | output power into the load, 0.5 Re(V conj(I)) at 915 MHz; the largest lv terminal-pair voltage; the largest hv gate-to-terminal and drain-source voltages; the `rf` bench's hv_drain_vmax_v; the drain peak; the largest line of the output spectrum that is not a harmonic |
 
-The sweep runs at 13.5 ps, because at 27 ps the hv gate peak read 0.12 V low (`runs/time_step_mismatch_ff_cold.md` as committed in d3ff252, on the design without protection). Worst phase at full output on the extracted core, with the protection at 13.5 ps (`runs/mismatch.md`, made at 60989a2) and without it at 27 ps (`runs/mismatch_unprotected.md`, made at 2c093eb):
+The sweep runs at 13.5 ps, because at 27 ps the hv gate peak read 0.12 V low (`runs/time_step_mismatch_ff_cold.md` as committed in d3ff252, on the design without protection). Worst phase at full output on the extracted core, with the protection at 13.5 ps (`runs/mismatch.md`, made at d0d2067) and without it at 27 ps (`runs/mismatch_unprotected.md`, made at 2c093eb):
 
 | Corner | lv (V), limit 1.5 settled | hv gate (V), limit 3.3 | hv drain-source (V), limit 4.2 settled, 5.3 at any instant | Without protection: lv, hv gate, hv drain-source (V) |
 |---|---|---|---|---|
-| ff_cold | 1.633 at 315 deg | 3.310 at 135 deg | 4.093 at 135 deg | 1.715, 4.653, 5.329 |
-| ff_hot_high | 1.588 at 315 deg | 3.328 at 135 deg | 4.060 at 135 deg | 1.621, 3.994, 4.609 |
-| tt | 1.323 at 270 deg | 3.478 at 135 deg | 4.226 at 135 deg | 1.342, 3.589, 4.253 |
+| ff_cold | 1.442 at 225 deg | 3.170 at 90 deg | 3.939 at 90 deg | 1.715, 4.653, 5.329 |
+| ff_hot_high | 1.416 at 225 deg | 3.072 at 90 deg | 3.807 at 90 deg | 1.621, 3.994, 4.609 |
+| tt | 1.309 at 270 deg | 3.367 at 135 deg | 4.127 at 135 deg | 1.342, 3.589, 4.253 |
 
-The 0 dBm window ends 0.3 us after the last level step, so these are read before the 1 us at which the settled limits apply. The protection holds the hv drain-source under its 5.3 V breakdown at every phase, but it does not yet meet every settled limit: the lv drain-gate pair of the output device stays over 1.5 V at 0, 270 and 315 degrees at the ff corners, the hv gate reads up to 0.03 V over 3.3 V at the ff corners, and at tt the loop does not trip, so the hv gate there reads as without protection. `signoff/pending` lists each miss, and `doc/design_notes.md` gives the causes. At 6.75 ps the two worst ff_cold cases, 90 and 135 deg, read within 0.002 V and 0.01 dB of 13.5 ps (`runs/time_step_mismatch_protected_ff_cold.md`).
+Every settled limit holds at every phase at the two ff corners. At tt the loop only just trips, and the hv gate reads 3.330 and 3.367 V at 90 and 135 deg; `signoff/pending` lists it, with the three attempts at the drain trip in `doc/design_notes.md`. The check at 6.75 ps (`runs/time_step_mismatch_protected_ff_cold.md`) was made at 60989a2 on the first protection and has not been run on this one.
 
 `bench/mismatch.spice` sets the load by `.param phase_deg=90 reflection=0.5`. `signoff sim bench/mismatch.toml mismatch --corner ff_cold --out build/NAME` runs that load; `--at phase_deg=45` does not reach it, because ngspice keeps the deck's own later definition. For another load, `bench/mismatch_record.py` copies the deck that signoff wrote with the two parameters changed, and checks the load that each run prints. `bench/mismatch_measure.py` holds the measurement, and `tests/test_mismatch_measure.py` tests it.
 
 ## Load protection
 
-`pa_protect` watches two peaks: the output lv drain (MID), through an lv source follower, and a third of the drain swing, through a capacitive tap and an hv follower. Both followers charge one hold node, and a pair compares it with a matched hv follower on VCASO. Above the trip the pair charges the loop filter (1.9 pF with a 100 kohm zero), whose voltage turns on an hv shunt across RFIN, so the drive falls until the hold node sits at the trip. Its bias is a 5 uA copy of the flat reference (IPROT), so it draws nothing with EN low. Into 50 ohm it does not trip. Against the CI run at 56689fd, before the protection (the After column of `runs/budget_comparison.md`), the CI run at 518cabd (whose figures d197a84 repeats but for `lv_stress`) moves P1dB by at most 0.09 dB (ss_hot, 11.77 to 11.68 dBm), PAE by at most 0.02 points and gain by at most 0.04 dB; the input shunt's capacitance moves S11 at ff_cold from -28.3 to -26.6 dB and K by up to 0.09 (ss_hot, 1.67 to 1.58). The trim readings and some benches' steps also changed between the two runs (`doc/design_notes.md`).
+`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower on VCASD, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. CI_50_OHM
 
 | Command | Runs | Record |
 |---|---|---|
-| `make protect` | `bench/protect.spice` on the extracted core at ff_cold and ss_hot into 3:1 at 135 deg, 54 ps: a 1 dB source step, a load step from 50 ohm and back, and EN rising into the load | `runs/protect.md` |
-| `make protect_threshold` | `bench/protect_threshold.spice`, the bias and the protection alone with the loop open, the drain swing and then MID ramped slowly, at every corner with ten mismatch samples | `runs/protect_threshold.md` |
+| `make protect` | `bench/protect.spice` on the extracted core at ff_cold, ss_hot and tt, 54 ps: a 1 dB source step into 3:1 at 0, 135, 270 and 315 deg, and a load step from 50 ohm and back and EN rising into the load at 0 deg | `runs/protect.md` |
+| `make protect_threshold` | `bench/protect_threshold.spice`, the bias and the protection alone with the loop open, MID and then the drain swing ramped, at the four corners and at ff, 2.2 V, 85 C, with ten mismatch samples each | `runs/protect_threshold.md` |
 
-The loop record (commit 60989a2):
+The loop record (commit d0d2067), settled figures 1 us after full input into 3:1:
 
-| Case | ff_cold | ss_hot |
-|---|---|---|
-| Settled lv, hv gate, hv drain-source (V), 1.2 us into 3:1 | 1.353, 3.109, 3.887 | 1.114, 2.167, 2.980 |
-| Output power protected (dBm) | 15.13 | 11.27 |
-| Overshoot after a 1 dB source step | 3.1%, settled in 0.06 us | no trip |
-| Load step: acting, release error | 0.27 us, 0.008 dB | no trip |
-| EN rising into 3:1: acting | 0.64 us | no trip |
-| Largest hv gate and hv drain-source at any instant (V) | 4.607, 5.222 | 2.484, 3.301 |
+| Figure | ff_cold | ss_hot | tt |
+|---|---|---|---|
+| Largest settled lv, hv gate, hv drain-source over the four phases (V) | 1.376, 3.114, 3.889 | 1.323, 2.147, 2.961 | 1.378, 3.169, 3.911 |
+| Output power protected at 135 deg (dBm) | 14.99 | 11.15 | 14.23 |
+| Largest overshoot after a 1 dB source step | 1.9% (135 deg) | 0.5% | 0.8% |
+| Load step at 0 deg: acting, release error | 0.18 us, 0.010 dB | under every limit throughout | under every limit throughout |
+| EN rising into 3:1 at 0 deg: acting | 0.52 us | under every limit throughout | under every limit throughout |
 
-At ss_hot the stresses into 3:1 at 135 deg stay under the trip, so the loop stays open there. At ff_cold the stresses in the window 0.5 us earlier read within 0.04 V of the settled ones, but the protected output power was still falling: 15.24 dBm then, 15.13 dBm at 1.2 us, so that figure is not settled to 0.05 dB. Copies at 27 ps (`runs/time_step_protect_ff_cold.md`, on the same signoff decks) move the source step's settled stresses by at most 0.025 V, the overshoot not at all and the acting times by up to 0.07 us, but the stresses 1 us after the load step and after EN by up to 0.077 V (hv drain-source, 3.837 to 3.914 V after the load step), the protected output power by 0.1 dB and the peaks at any instant by up to 0.22 V: in the load step the hv drain-source reads 5.295 V against 5.222 V, so the instantaneous peaks are not resolved at 54 ps, and at a resolving step the hv drain-source may pass its 5.3 V breakdown. Until the loop acts, the hv gate passes 3.3 V, for up to 0.64 us after EN rises; that excess is not yet shown to be safe. The trip spreads over ten samples from 2.373 to 2.458 V of drain swing at ff_cold and 2.569 to 2.623 V at tt, and the MID trip from 1.271 to 1.425 V over tt, ss_hot and ff_cold; at the slow corners most samples do not trip within the drain ramp (`runs/protect_threshold.md`). At 13.5 ps the nominal part's trips at ff_cold move by under 0.001 V. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. In a load step at ff_cold and 135 deg the hv drain-source peaks at 5.282 V, 0.02 V under its breakdown, not run at a finer step. The trip spreads over ten samples from 2.382 to 2.500 V of drain swing at ff_cold, 2.587 to 2.710 V at tt and 2.239 to 2.355 V at ff, 2.2 V, 85 C; at ss_cold no sample trips within the 3.0 V ramp. The MID trip spans 1.189 to 1.403 V over every corner and sample (`runs/protect_threshold.md`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` puts the MID reference on the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
 
 ## Sign-off
 

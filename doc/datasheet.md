@@ -74,15 +74,15 @@ Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any sg13_lv devi
 
 ## Load mismatch
 
-The amplifier is not yet rated for a 3:1 load mismatch at every phase. The load protection holds the hv drain-source voltage under its 5.3 V breakdown at every phase and corner run, but the settled limits (lv 1.5 V, hv gate 3.3 V, hv drain-source 4.2 V, 1 us after a change) are still passed at some phases, as the table shows. Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit 60989a2 (`runs/mismatch.md`), read 0.2 to 0.3 us after the last level step:
+You may drive the amplifier at 0 dBm available and 2.2 V into a 3:1 load at any phase with fast devices from -20 to 85 C: 1 us after the load or EN changes, every sg13_lv pair stays under 1.5 V, every sg13_hv gate under 3.3 V and every sg13_hv drain-source under 4.2 V; the closed-loop runs of `runs/protect.md`, at 0, 135, 270 and 315 deg, count the protection's own devices as well. With typical devices the hv gate passes 3.3 V by up to 0.07 V at 90 and 135 deg, so the rating does not yet hold at tt. Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit d0d2067 (`runs/mismatch.md`), read in the window that ends 1 us after the start:
 
 | Corner | Into 50 ohm: lv, hv gate, hv drain-source (V) | Worst 3:1 phase: lv (V) | Worst 3:1 phase: hv gate (V) | Worst 3:1 phase: hv drain-source (V) | Least output power into 3:1 (dBm) |
 |---|---|---|---|---|---|
-| ff_cold | 1.395, 2.536, 3.124 | 1.633 at 315 deg | 3.310 at 135 deg | 4.093 at 135 deg | 13.56 at 45 deg |
-| ff, 2.2 V, 85 C | not run | 1.588 at 315 deg | 3.328 at 135 deg | 4.060 at 135 deg | 13.31 at 0 deg |
-| tt | not run | 1.323 at 270 deg | 3.478 at 135 deg | 4.226 at 135 deg | 12.58 at 0 deg |
+| ff_cold | 1.376, 2.551, 3.141 | 1.442 at 225 deg | 3.170 at 90 deg | 3.939 at 90 deg | 12.79 at 315 deg |
+| ff, 2.2 V, 85 C | not run | 1.416 at 225 deg | 3.072 at 90 deg | 3.807 at 90 deg | 12.62 at 315 deg |
+| tt | not run | 1.309 at 270 deg | 3.367 at 135 deg | 4.127 at 135 deg | 12.57 at 0 deg |
 
-At tt the protection does not trip, and into 3:1 at 135 deg the hv gate reads as without it. Until the protection acts, for up to 0.64 us after EN rises into the mismatch at ff_cold, the hv gate passes 3.3 V (4.65 V at most at 27 ps, `runs/time_step_protect_ff_cold.md`), and in a load step the hv drain-source reaches 5.295 V, close to its 5.3 V breakdown; neither peak is resolved at that step. Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
+Until the protection acts the stack sees the unprotected peaks: in a load step to 3:1 at 135 deg at ff_cold the hv gate reaches 4.63 V, over its 3.3 V oxide rating, for about 0.2 us, and the hv drain-source 5.28 V against its 5.3 V breakdown (`runs/time_step_protect.md`, 27 ps, not run at a finer step). That so short an excess is safe is not shown, and at tt the hv gate still reads 3.36 V 1 us after EN rises into that load. Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
 
 ## Performance
 

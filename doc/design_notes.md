@@ -283,6 +283,8 @@ Three attempts were made at the budget of 100 CPU-minutes and 20 minutes on 8 co
 - The first `protect` run stopped in its trim search, because its `.save` list lacked `i(vvddpa)`, as the mismatch sweep once did; the deck now saves it.
 - `bench/protect_record.py` first failed every copy: the shared parameter setter matched `case == 2` in the stop time's expression as well as `case=1`. The record now sets only an assignment that no second `=` follows.
 - `bench/protect_threshold.spice` first printed no drain trip, because the MID run's `reset` starts a new plot and the drain trip's vector was gone; the deck keeps it as a variable. Its drain ramp ends at 2.75 V of swing, under the trip of most slow samples, which then give no figure (`runs/protect_threshold.md`); the ramp is to be widened.
+- `make mismatch` and `make protect` started together both ran `make layout`, and one stopped when the other removed the kit's temporary PCell file (`/tmp/bondpad_code_pre.py`); the protection record was then run by its own command on the finished layout. Start one layout at a time.
+- The threshold deck stopped at a failed drain measure before its MID ramp, so the ss_cold samples gave no MID trip; the MID ramp now runs first, and the record takes each trip that a run gives.
 
 ## The mismatch sweep read the loop before it settled
 `make mismatch` read 0 dBm in a window that ended 0.7 us after the start, before the 1 us at which the settled limits apply, and the loop was still integrating there. At ff_cold into 3:1 at 315 degrees, a copy of the `protect` deck with the 4 um MID follower (54 ps) read the control at 0.31, 0.63 and 0.97 V at 0.2, 0.6 and 1.2 us and 1.16 V at 2.3 us, with the output power still 14.14 dBm against 14.24 dBm without protection. The sweep now holds 0 dBm 0.3 us longer, so that its window ends 1 us after the start, and the settled stresses of every phase come from the closed-loop `protect` runs.
