@@ -2,7 +2,7 @@
 
 ikastack is a 915 MHz class-AB power amplifier hard macro for IHP SG13G2. It delivers 10 dBm or more into 50 ohm with no output transformer, from one 1.8 to 2.2 V supply, and its output-stage quiescent current is trimmed in production through a five-bit word on pins.
 
-A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, with its own cascode on the output cascode's gate and fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin, fed through an external choke. A load protection block, `pa_protect`, holds the stack inside its stress limits into a mismatched antenna: it compares the peaks of the output lv drain and of a drain tap with a matched follower on the cascode gate, and above the trip it shunts the input through an integrating loop.
+A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, with its own cascode on the output cascode's gate and fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin, fed through an external choke. A load protection block, `pa_protect`, holds the stack inside its stress limits into a mismatched antenna: it compares the peaks of the output lv drain and of a drain tap, each with a matched follower on a cascode gate, and above either trip it shunts the input through an integrating loop.
 
 ```
  VDD pad                                         VDDPA supply
@@ -16,8 +16,8 @@ RFIN --+--Cin--+-- driver (lv CS + hv CG) --Cc--+-- output stack (lv CS + hv CG)
 EN --> enable --> flat reference --> IREF --> 5-bit DAC --> cascoded replica     RFOUT pad
        |          constant-gm reference --> IDRV --> driver gate replica
        |          flat copy --> rppd string over an hv diode --> VCASO, VCASD
-       |          flat copy --> IPROT --> pa_protect: peaks of MID and of a drain tap against a
-       |                                  follower on VCASO --> integrator --> hv shunt across RFIN
+       |          flat copy --> IPROT --> pa_protect: peaks of MID and of a drain tap against
+       |                                  followers on VCASD and VCASO --> integrator --> hv shunt across RFIN
 TRIM[4:0] ------------------------------------^
 ```
 
@@ -52,34 +52,40 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from `.ci/run` in a clean clone at commit d197a84, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
+Each figure below comes from `.ci/run` in a clean clone at commit 195575b, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 10 dBm | 15.4 |  |  |  | yes | extracted pa_core |
-| function | at least 10 dBm | 15.4 | 13.2 | 14.6 | 16.8 | yes | extracted pa_core |
-| p1db | at least 10 dBm | 14.9 | 11.7 | 13.9 | 16.6 | yes | extracted pa_core |
-| pae | at least 20 % | 24.7 | 27.8 | 28.9 | 21.9 | yes | extracted pa_core |
-| gain | at least 18 dB | 22.4 | 21.8 | 22.9 | 23 | yes | extracted pa_core |
-| s11 | at most -10 dB | -26.7 | -19.4 | -19.9 | -26.6 | yes | extracted pa_core |
-| stability | at least 1 | 1.53 | 1.58 | 1.59 | 1.35 | yes | extracted pa_core |
-| lv_stress | at most 1.5 V | 1.28 | 1.24 | 1.3 | 1.4 | yes | extracted pa_core |
-| iq_trim | at most 6 % | 1.34 | 1.76 | 2.84 | 4.02 | yes | extracted pa_core |
-| quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
+| function_tt | at least 10 dBm | 15.3 |  |  |  | yes | extracted pa_core |
+| function | at least 10 dBm | 15.3 | 13.1 | 14.6 | 16.7 | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.8 | 11.6 | 13.8 | 16.6 | yes | extracted pa_core |
+| pae | at least 20 % | 24.7 | 27.8 | 29 | 21.9 | yes | extracted pa_core |
+| gain | at least 18 dB | 22.4 | 21.8 | 22.9 | 22.9 | yes | extracted pa_core |
+| s11 | at most -10 dB | -26.6 | -19.3 | -19.9 | -26.5 | yes | extracted pa_core |
+| stability | at least 1 | 1.51 | 1.57 | 1.57 | 1.28 | yes | extracted pa_core |
+| lv_stress | at most 1.5 V | 1.27 | 1.23 | 1.29 | 1.38 | yes | extracted pa_core |
+| iq_trim | at most 6 % | 1.36 | 1.77 | 2.85 | 3.88 | yes | extracted pa_core |
+| quiescent_power | at most 40 mW | 23.2 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc | -41.1 | -42.9 | -42.5 | -39.4 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.0771 | 0.05 | 0.107 | 0.0135 | yes | model, tables from extracted pa_core |
+| imd3 | at most -30 dBc | -41.3 | -42.8 | -42.5 | -39.5 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0838 | 0.0747 | 0.105 | 0.0134 | yes | model, tables from extracted pa_core |
 | h2 | at most -35 dBc | -32.9 | -32.7 | -33.1 | -32.9 | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 2.98 | 2.05 | 2.06 | 3.86 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 2.91 | 2.02 | 2.01 | 3.8 | stretch, missed | extracted pa_core |
 | feed_headroom | at least 0.3 V | 0.673 |  | 0.487 |  | yes | extracted pa_core |
 | stack_current | at least 45 mA |  |  | 104 |  | yes | extracted pa_core |
-| disabled_current | at most 1 uA | 0.0237 | 0.0181 | 0.0033 | 0.0277 | yes | extracted pa_core |
-| lv_disabled | at most 1.5 V | 0.127 | 0.0787 | 0.108 | 0.181 | yes | extracted pa_core |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.42 | yes | extracted pa_core |
+| disabled_current | at most 1 uA | 0.0241 | 0.0186 | 0.00413 | 0.028 | yes | extracted pa_core |
+| lv_disabled | at most 1.5 V | 0.126 | 0.078 | 0.107 | 0.178 | yes | extracted pa_core |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.4 | yes | extracted pa_core |
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
-| imd3_tt | at most -30 dBc | -41.1 |  |  |  | yes | model, tables from extracted pa_core |
+| imd3_tt | at most -30 dBc | -41.3 |  |  |  | yes | model, tables from extracted pa_core |
+| mismatch_lv | at most 1.5 V |  |  |  | 1.33 | yes | extracted pa_core |
+| mismatch_hv_gate | at most 3.3 V |  |  |  | 3.11 | yes | extracted pa_core |
+| mismatch_hv_ds | at most 4.2 V |  |  |  | 3.89 | yes | extracted pa_core |
+| protect_overshoot | at most 10 % |  |  |  | 1.89 | yes | extracted pa_core |
+| protect_drain_trip | at least 2.2 V |  |  |  | 2.38 | yes | extracted pa_core |
+| protect_mid_trip | at least 1.21 V |  |  |  | 1.26 | yes | extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. At tt and the slow corners `lv_stress` is now the protection's lv MID follower (1.24 to 1.30 V), which the `rf` bench counts since d197a84; the output device's own pairs read 1.11 to 1.21 V there in the run at 518cabd. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. Since d197a84 `lv_stress` counts the protection's lv MID follower beside the signal path; in the run at 518cabd the output device's own pairs read 1.11 to 1.21 V at tt and the slow corners. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
 ## Envelope model
 
@@ -173,7 +179,7 @@ Every settled limit holds at every phase at the two ff corners. At tt the loop o
 
 ## Load protection
 
-`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower on VCASD, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. CI_50_OHM
+`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower on VCASD, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. Into 50 ohm it must leave P1dB, PAE and gain within 0.1 dB and 0.2 points of the run before it: against the CI run at 56689fd, before the protection, the CI run at 195575b moves PAE by 0.02 points at most and gain by 0.07 dB at most, but P1dB by 0.20 dB at ss_hot (11.77 to 11.57 dBm) and 0.11 dB at tt, because the matched MID reference loads the driver's cascode gate (`signoff/pending`, `doc/design_notes.md`).
 
 | Command | Runs | Record |
 |---|---|---|
@@ -200,21 +206,23 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit d197a84 with an empty HOME it took 14 min 44 s on 8 cores and 84.2 CPU-minutes of user time, against 35 minutes and 193 CPU-minutes for the first release and a budget of 100 CPU-minutes and 20 minutes; its longest ngspice run took 361 s. The run at 518cabd, with the same benches but for the `rf` bench's extra lv pairs, took 16 min 5 s and 93.6 CPU-minutes. The same benches are not steady across machines and loads: on the machine of an earlier session, at db5519d, they took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`), so the budget is not shown to hold on every machine, and the aim of about 70 CPU-minutes is not reached. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at d197a84:
+In a clean clone at commit 195575b with an empty HOME it took 21 min 8 s on 8 cores and 127.2 CPU-minutes of user time, over the budget of 100 CPU-minutes and 20 minutes (the first release took 35 minutes and 193 CPU-minutes); its longest ngspice run took 474 s. The run at d197a84, on this machine in an earlier session and without the protection's rows, took 14 min 44 s and 84.2 CPU-minutes. In the run at 195575b every time point cost 23 to 53% more than in that run, in benches whose circuits hardly changed (`startup` 5.2 against 6.4 ms, `trim` 19.5 against 25.5 ms), and the protection's rows add the `protect` and `protect_threshold` benches (10.2 CPU-minutes) and a planted fault that reruns `protect_threshold` (about 4 CPU-minutes). On the machine of another session, at db5519d, the benches of that time took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`). The budget is therefore not held, and `signoff/pending` lists it. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 195575b:
 
 | Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|---|
-| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,803 | 239 s | 5.5 ms | 15.9 min |
-| headroom | 2 | DC sweeps |  | 89 s |  | 3.0 min |
-| idle | 1 | 2 us at 1 ns | 240 | 5 s | 22.1 ms | 0.1 min |
-| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 10 ns | 45,972 | 250 s | 5.4 ms | 16.7 min |
-| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,589 | 351 s | 5.2 ms | 29.2 min |
-| sp | 4 | AC |  | 4 s |  | 0.3 min |
-| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,961 | 15 s | 5.2 ms | 2.0 min |
-| trim | 40 | four readings of 0.4 us at 10 ns | 328 | 6 s | 19.5 ms | 4.3 min |
-| all | 68 |  |  |  |  | 71.5 min |
+| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,625 | 326 s | 7.5 ms | 21.7 min |
+| headroom | 2 | DC sweeps |  | 127 s |  | 4.2 min |
+| idle | 1 | 2 us at 1 ns | 224 | 8 s | 33.8 ms | 0.1 min |
+| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 10 ns | 45,896 | 346 s | 7.5 ms | 23.1 min |
+| protect | 1 | 1.5 us at 54 ps | 46,605 | 381 s | 8.2 ms | 6.4 min |
+| protect_threshold | 10 | two 1.2 us ramps at 108 ps, bias and protection alone |  | 23 s |  | 3.8 min |
+| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,617 | 467 s | 6.9 ms | 38.9 min |
+| sp | 4 | AC |  | 6 s |  | 0.4 min |
+| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,961 | 19 s | 6.4 ms | 2.5 min |
+| trim | 40 | four readings of 0.4 us at 10 ns | 330 | 8 s | 25.5 ms | 5.6 min |
+| all | 79 |  |  |  |  | 106.8 min |
 
-The rest of the CPU time is the planted faults (about 5 minutes, one `model` run and eight `startup` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
+The rest of the CPU time is the planted faults (348 s of wall time: one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 
 You run the unit tests alone with:
 

@@ -18,8 +18,8 @@ RFIN --+--Cin--+-- driver (lv CS + hv CG) --Cc--+-- output stack (lv CS + hv CG)
 EN --> enable --> flat reference --> IREF --> 5-bit DAC --> cascoded replica     RFOUT pad
        |          constant-gm reference --> IDRV --> driver gate replica
        |          flat copy --> rppd string over an hv diode --> VCASO, VCASD
-       |          flat copy --> IPROT --> pa_protect: peaks of MID and of a drain tap against a
-       |                                  follower on VCASO --> integrator --> hv shunt across RFIN
+       |          flat copy --> IPROT --> pa_protect: peaks of MID and of a drain tap against
+       |                                  followers on VCASD and VCASO --> integrator --> hv shunt across RFIN
 TRIM[4:0] ------------------------------------^
 ```
 
@@ -86,7 +86,7 @@ Until the protection acts the stack sees the unprotected peaks: in a load step t
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit d197a84, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 195575b, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -99,24 +99,30 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 
 | Figure | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.2 | 15.4 | 16.8 | at least 10 dBm | extracted pa_core |
-| p1db | Output P1dB at 915 MHz | 11.7 | 14.9 | 16.6 | at least 10 dBm | extracted pa_core |
-| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 28.9 | at least 20 % | extracted pa_core |
-| gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.4 | 23 | at least 18 dB | extracted pa_core |
-| s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.7 | -26.7 | -19.4 | at most -10 dB | extracted pa_core |
-| stability | Rollett K, least over 10 MHz to 10 GHz | 1.35 | 1.53 | 1.59 | at least 1 | extracted pa_core |
-| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.24 | 1.28 | 1.4 | at most 1.5 V | extracted pa_core |
-| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0033 |  | 4.02 | at most 6 % | extracted pa_core |
-| quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
+| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.1 | 15.3 | 16.7 | at least 10 dBm | extracted pa_core |
+| p1db | Output P1dB at 915 MHz | 11.6 | 14.8 | 16.6 | at least 10 dBm | extracted pa_core |
+| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 29 | at least 20 % | extracted pa_core |
+| gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.4 | 22.9 | at least 18 dB | extracted pa_core |
+| s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.6 | -26.6 | -19.3 | at most -10 dB | extracted pa_core |
+| stability | Rollett K, least over 10 MHz to 10 GHz | 1.28 | 1.51 | 1.57 | at least 1 | extracted pa_core |
+| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.23 | 1.27 | 1.38 | at most 1.5 V | extracted pa_core |
+| iq_trim | Output-stage quiescent current after trim, error from its target | 0.00914 |  | 3.88 | at most 6 % | extracted pa_core |
+| quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.2 | 23.2 | 23.2 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
-| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.9 | -41.1 | -39.4 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.0135 | 0.0771 | 0.107 | at most 0.5 dB | model, tables from extracted pa_core |
+| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.8 | -41.3 | -39.5 | at most -30 dBc | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.0134 | 0.0838 | 0.105 | at most 0.5 dB | model, tables from extracted pa_core |
 | h2 | Second harmonic at 10 dBm output | -33.1 | -32.9 | -32.7 | at most -35 dBc (stretch) | extracted pa_core |
-| am_pm | AM/PM, phase change from small signal up to P1dB | 2.05 | 2.98 | 3.86 | at most 3 deg (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 2.01 | 2.91 | 3.8 | at most 3 deg (stretch) | extracted pa_core |
 | feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.487 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
 | stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 104 |  | 104 | at least 45 mA | extracted pa_core |
-| disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.0033 | 0.0237 | 0.0277 | at most 1 uA | extracted pa_core |
-| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0787 | 0.127 | 0.181 | at most 1.5 V | extracted pa_core |
+| disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00413 | 0.0241 | 0.028 | at most 1 uA | extracted pa_core |
+| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.078 | 0.126 | 0.178 | at most 1.5 V | extracted pa_core |
+| mismatch_lv | Largest sg13_lv terminal-pair voltage, the protection's own follower included, 1 us after full input into 3:1 at 135 deg | 1.33 |  | 1.33 | at most 1.5 V | extracted pa_core |
+| mismatch_hv_gate | Largest sg13_hv gate-to-terminal voltage, the protection's own included, 1 us after full input into 3:1 at 135 deg | 3.11 |  | 3.11 | at most 3.3 V | extracted pa_core |
+| mismatch_hv_ds | Largest sg13_hv drain-source voltage 1 us after full input into 3:1 at 135 deg | 3.89 |  | 3.89 | at most 4.2 V | extracted pa_core |
+| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.89 |  | 1.89 | at most 10 % | extracted pa_core |
+| protect_drain_trip | Drain swing at which the protection trips, MID quiet | 2.38 |  | 2.5 | at least 2.2 V | extracted pa_core |
+| protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.26 |  | 1.31 | at least 1.21 V | extracted pa_core |
 
 `h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. Full output is 0 dBm of available input, the largest that this datasheet rates.
 
@@ -124,10 +130,10 @@ Other figures of the same run:
 
 | Figure | Min | Max | Where |
 |---|---|---|---|
-| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.37 us (ff_cold) | 0.64 us (ss_hot) | `function` |
-| Largest sg13_hv gate-oxide voltage at full output | | 2.54 V (ff_cold); without the protection, 2.55 V, 0.002 V from its value at 13.5 and 6.75 ps | `rf` |
-| Largest sg13_hv drain voltage at full output | | 4.37 V (ff_cold); without the protection, 4.38 V, 0.001 V from its value at 13.5 and 6.75 ps | `rf` |
-| P1dB of the model, against the transistors of the same sweep | 11.59 against 11.64 dBm (ss_hot) | 16.67 against 16.68 dBm (ff_cold) | `model` |
+| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.37 us (ff_cold) | 0.66 us (ss_hot) | `function` |
+| Largest sg13_hv gate-oxide voltage at full output | | 2.55 V (ff_cold); without the protection, 2.55 V, 0.002 V from its value at 13.5 and 6.75 ps | `rf` |
+| Largest sg13_hv drain voltage at full output | | 4.36 V (ff_cold); without the protection, 4.38 V, 0.001 V from its value at 13.5 and 6.75 ps | `rf` |
+| P1dB of the model, against the transistors of the same sweep | 11.44 against 11.51 dBm (ss_hot) | 16.62 against 16.63 dBm (ff_cold) | `model` |
 | PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.1% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
 
 The plots below come from the CI run at 09a9305 of the first release and were not drawn again for this run, because the machine of this run lacks matplotlib. The output, gain and PAE against the input power of the `rf` runs:
@@ -151,7 +157,7 @@ You trim each part once, at 27 C and 2.0 V on both supplies, with EN high and no
 
 Readings within 1% of each other mean that the DAC does not steer the current, and the procedure stops with an error, as it does on a missing reading. The code is then held in the application. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code.
 
-In the CI run at 09a9305 (the run above gives other trimmed errors, up to 4.02% at ff_cold; its netlist also holds the protection's devices, which changes each sample's mismatch draw, but that this is the whole cause was not checked), the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
+In the CI run at 09a9305 (the run above gives other trimmed errors, up to 3.88% at ff_cold; its netlist also holds the protection's devices, which changes each sample's mismatch draw, but that this is the whole cause was not checked), the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
 
 ![Quiescent VDDPA current against trim code, before and after trim](trim.png)
 

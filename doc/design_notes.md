@@ -295,8 +295,18 @@ With the MID follower on the hold node of the tap and compared with the hv follo
 ## The drain trip at tt, second attempt
 A tap of 0.35 of the drain swing (6.5 um top plate) tripped at tt: into 3:1 at 135 degrees the settled hv gate read 3.06 V against 3.478 V with 0.33 (a copy of the `protect` deck at 54 ps). With the 5 uA release each trip sits where its pair balances, about 0.05 V higher on the hold node, so the tap is now 0.37 (6.8 um), which the same copies read at 3.17 V at tt and 3.11 V at ff_cold.
 
+## The drain trip at tt, third attempt
+With the tap at 0.37 and balanced comparators, `make mismatch` at 13.5 ps still reads the hv gate at tt at 3.330 and 3.367 V into 3:1 at 90 and 135 degrees, in the window that ends 1 us after the start and 0.6 us after the last level step, and the closed-loop run at 135 degrees reads 3.281 V 1 us after full input and 3.358 V 1 us after EN rises, at 27 ps (`runs/time_step_protect.md`); at 54 ps it read 3.169 V, because at tt the loop only just acts and the coarser step reads the drain peaks low. The drain trip is a swing set by the tap follower's Vgs, 2.59 to 2.71 V at tt against 2.38 to 2.50 V at ff_cold (`runs/protect_threshold.md`), so a tap that trips earlier at tt also trips earlier into 50 ohm at ff. This is the third attempt at the drain trip; the limit stays in `signoff/pending`.
+
 ## The MID trip followed VCASO across samples
 Over ten mismatch samples at ff_cold, the MID trip against the hv reference spread over 0.10 V (1.233 to 1.332 V), while the drain trip spread over 0.08 V of drain swing, 0.03 V at the tap. The MID trip followed each sample's VCASO (1.587 to 1.718 V), 0.76 V a volt, and a 16 um by 0.3 um follower spread as much, so the spread was not the follower's. With the matched lv reference on VCASD the ten samples span 1.262 to 1.307 V.
 
 ## Threshold ramps shortened for CI
 The threshold deck ran 3.6 us at 27 ps, 83 s a sample. At 54 ps the trips of sample 1 at ff_cold moved by under 0.001 V. Ramps of 1.0 us instead of 1.5 us, over 2.0 to 3.0 V of drain swing, read the drain trip 0.034 V and the MID trip 0.008 V higher than the slower ramps, because the control lags the trip, and 108 ps read within 0.002 V of 54 ps on those ramps (2.361 against 2.359 V, and 1.275 V both). The deck now runs the faster ramps at 108 ps, about 17 s a sample, so its trips read slightly high by that lag.
+
+## CI over its budget with the protection's rows
+In a clean clone at 195575b `.ci/run` took 127.2 CPU-minutes and 21 min 8 s on 8 cores, over the budget of 100 and 20. Every ngspice time point cost 23 to 53% more than in the run at d197a84 on this machine in an earlier session, in benches whose circuits hardly changed (`startup` 6.4 against 5.2 ms, `trim` 25.5 against 19.5 ms, `function` 7.5 against 5.5 ms), so at that session's speed the same run would take between about 83 and 103 CPU-minutes, by those ratios. The protection's rows add the `protect` run (6.4 CPU-minutes at 54 ps; a run that resolves tt would take twice that), ten `protect_threshold` samples (3.8) and the fault's ten samples again (about 4). No run was cut in this session.
+
+## The matched MID reference loaded VCASD
+In the CI run at 195575b P1dB fell by 0.12 dB at ss_hot and 0.09 dB at tt against the run at d197a84 (11.68 to 11.57 dBm, 14.92 to 14.83 dBm), and gain by about 0.03 dB at every corner, so against the run at 56689fd, before the protection, P1dB moved by 0.20 dB at ss_hot, over the 0.1 dB allowed. Copies of the `rf` bench at ss_hot read 11.567 dBm with the MID reference at 2 um instead of 1 um and again 11.567 dBm with the shunt's gate tied to VSS, so neither the trip nor the shunt moves it; with the protection of d197a84 the same bench read 11.684 dBm, and with the MID reference's drain on VDD instead of VCASD 11.672 dBm. The matched reference is a diode on VCASD, the driver's cascode gate, and its 2.5 uA moves the driver's bias. On VDD its drain-source voltage rises from about 0.35 to 1.2 V, and the MID trip of sample 1 at ff_cold rises from 1.291 to 1.333 V, so the reference's width is to be set again with it; that change is not yet made or recorded.
+
