@@ -308,5 +308,5 @@ The threshold deck ran 3.6 us at 27 ps, 83 s a sample. At 54 ps the trips of sam
 In a clean clone at 195575b `.ci/run` took 127.2 CPU-minutes and 21 min 8 s on 8 cores, over the budget of 100 and 20. Every ngspice time point cost 23 to 53% more than in the run at d197a84 on this machine in an earlier session, in benches whose circuits hardly changed (`startup` 6.4 against 5.2 ms, `trim` 25.5 against 19.5 ms, `function` 7.5 against 5.5 ms), so at that session's speed the same run would take between about 83 and 103 CPU-minutes, by those ratios. The protection's rows add the `protect` run (6.4 CPU-minutes at 54 ps; a run that resolves tt would take twice that), ten `protect_threshold` samples (3.8) and the fault's ten samples again (about 4). No run was cut in this session.
 
 ## The matched MID reference loaded VCASD
-In the CI run at 195575b P1dB fell by 0.12 dB at ss_hot and 0.09 dB at tt against the run at d197a84 (11.68 to 11.57 dBm, 14.92 to 14.83 dBm), and gain by about 0.03 dB at every corner, so against the run at 56689fd, before the protection, P1dB moved by 0.20 dB at ss_hot, over the 0.1 dB allowed. Copies of the `rf` bench at ss_hot read 11.567 dBm with the MID reference at 2 um instead of 1 um and again 11.567 dBm with the shunt's gate tied to VSS, so neither the trip nor the shunt moves it; with the protection of d197a84 the same bench read 11.684 dBm, and with the MID reference's drain on VDD instead of VCASD 11.672 dBm. The matched reference is a diode on VCASD, the driver's cascode gate, and its 2.5 uA moves the driver's bias. On VDD its drain-source voltage rises from about 0.35 to 1.2 V, and the MID trip of sample 1 at ff_cold rises from 1.291 to 1.333 V, so the reference's width is to be set again with it; that change is not yet made or recorded. More copies at ss_hot: with the drain on VDD and the reference at 0.5 um, P1dB read 11.671 dBm and the ten samples' MID trips 1.260 to 1.304 V at ff_cold and 1.191 to 1.239 V at ff, 2.2 V, 85 C, as the committed design; with the drain on VCASO, 11.561 dBm, because that loads the output cascode's gate instead. On VDD, though, the lv reference would hold 2.2 V from drain to source with EN low, when its gate and source fall to VSS, over the 1.5 V that an lv pair may see, so its drain needs a cascode or a feed of its own that is not a bias node.
+In the CI run at 195575b P1dB fell by 0.12 dB at ss_hot and 0.09 dB at tt against the run at d197a84 (11.68 to 11.57 dBm, 14.92 to 14.83 dBm), and gain by about 0.03 dB at every corner, so against the run at 56689fd, before the protection, P1dB moved by 0.20 dB at ss_hot, over the 0.1 dB allowed. Copies of the `rf` bench at ss_hot read 11.567 dBm with the MID reference at 2 um instead of 1 um and again 11.567 dBm with the shunt's gate tied to VSS, so neither the trip nor the shunt moves it; with the protection of d197a84 the same bench read 11.684 dBm, and with the MID reference's drain on VDD instead of VCASD 11.672 dBm. The matched reference is a diode on VCASD, the driver's cascode gate, and its 2.5 uA moves the driver's bias. On VDD its drain-source voltage rises from about 0.35 to 1.2 V, and the MID trip of sample 1 at ff_cold rises from 1.291 to 1.333 V, so the reference's width is to be set again with it; that change is not yet made or recorded. More copies at ss_hot: with the drain on VDD and the reference at 0.5 um, P1dB read 11.671 dBm and the ten samples' MID trips 1.260 to 1.304 V at ff_cold and 1.191 to 1.239 V at ff, 2.2 V, 85 C, as the committed design; with the drain on VCASO, 11.561 dBm, because that loads the output cascode's gate instead. On VDD, though, the lv reference would hold 2.2 V from drain to source with EN low, when its gate and source fall to VSS, over the 1.5 V that an lv pair may see, so its drain needs a cascode or a feed of its own that is not a bias node. A copy with the reference's drain fed from VDD through an hv device whose gate is on VDD (1 um by 0.45 um) read P1dB 11.672 dBm at ss_hot, but its ten samples' MID trips at ff_cold spread from 1.251 to 1.348 V, twice as wide as the committed design's, and the cause of that spread was not looked into.
 
