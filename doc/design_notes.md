@@ -302,7 +302,7 @@ With the tap at 0.37 and balanced comparators, `make mismatch` at 13.5 ps still 
 Over ten mismatch samples at ff_cold, the MID trip against the hv reference spread over 0.10 V (1.233 to 1.332 V), while the drain trip spread over 0.08 V of drain swing, 0.03 V at the tap. The MID trip followed each sample's VCASO (1.587 to 1.718 V), 0.76 V a volt, and a 16 um by 0.3 um follower spread as much, so the spread was not the follower's. With the matched lv reference on VCASD the ten samples span 1.262 to 1.307 V.
 
 ## Threshold ramps shortened for CI
-The threshold deck ran 3.6 us at 27 ps, 83 s a sample. At 54 ps the trips of sample 1 at ff_cold moved by under 0.001 V. Ramps of 1.0 us instead of 1.5 us, over 2.0 to 3.0 V of drain swing, read the drain trip 0.034 V and the MID trip 0.008 V higher than the slower ramps, because the control lags the trip, and 108 ps read within 0.002 V of 54 ps on those ramps (2.361 against 2.359 V, and 1.275 V both). The deck now runs the faster ramps at 108 ps, about 17 s a sample, so its trips read slightly high by that lag.
+The threshold deck ran 3.6 us at 27 ps, 83 s a sample. At 54 ps the trips of sample 1 at ff_cold moved by under 0.001 V. Ramps of 1.0 us instead of 1.5 us, over 2.0 to 3.0 V of drain swing, read the drain trip 0.034 V and the MID trip 0.008 V higher than the slower ramps, because the control lags the trip, and 108 ps read within 0.002 V of 54 ps on those ramps (2.361 against 2.359 V, and 1.275 V both). The deck now runs the faster ramps at 108 ps, about 17 s a sample, so its trips read slightly high by that lag. On the committed design, sample 1 at ff_cold reads 2.382 and 1.291 V at 108 ps against 2.380 and 1.291 V at 54 ps (copies of its signoff deck).
 
 ## CI over its budget with the protection's rows
 In a clean clone at 195575b `.ci/run` took 127.2 CPU-minutes and 21 min 8 s on 8 cores, over the budget of 100 and 20. Every ngspice time point cost 23 to 53% more than in the run at d197a84 on this machine in an earlier session, in benches whose circuits hardly changed (`startup` 6.4 against 5.2 ms, `trim` 25.5 against 19.5 ms, `function` 7.5 against 5.5 ms), so at that session's speed the same run would take between about 83 and 103 CPU-minutes, by those ratios. The protection's rows add the `protect` run (6.4 CPU-minutes at 54 ps; a run that resolves tt would take twice that), ten `protect_threshold` samples (3.8) and the fault's ten samples again (about 4). No run was cut in this session.
