@@ -206,7 +206,7 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 195575b with an empty HOME it took 21 min 8 s on 8 cores and 127.2 CPU-minutes of user time, over the budget of 100 CPU-minutes and 20 minutes (the first release took 35 minutes and 193 CPU-minutes); its longest ngspice run took 474 s. The run at d197a84, on this machine in an earlier session and without the protection's rows, took 14 min 44 s and 84.2 CPU-minutes. In the run at 195575b every time point cost 23 to 53% more than in that run, in benches whose circuits hardly changed (`startup` 5.2 against 6.4 ms, `trim` 19.5 against 25.5 ms), and the protection's rows add the `protect` and `protect_threshold` benches (10.2 CPU-minutes) and a planted fault that reruns `protect_threshold` (about 4 CPU-minutes). On the machine of another session, at db5519d, the benches of that time took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`). The budget is therefore not held, and `signoff/pending` lists it. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 195575b:
+In a clean clone at commit 195575b with an empty HOME it took 21 min 8 s on 8 cores and 127.2 CPU-minutes of user time, over the budget of 100 CPU-minutes and 20 minutes (the first release took 35 minutes and 193 CPU-minutes); its longest ngspice run took 474 s. The run at d197a84, on this machine in an earlier session and without the protection's rows, took 14 min 44 s and 84.2 CPU-minutes. In the run at 195575b every time point cost 23 to 53% more than in that run, in benches whose circuits hardly changed (`startup` 5.2 against 6.4 ms, `trim` 19.5 against 25.5 ms), and the protection's rows add the `protect` and `protect_threshold` benches (10.2 CPU-minutes) and a planted fault that reruns `protect_threshold` (about 4 CPU-minutes). On the machine of another session, at db5519d, the benches of that time took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`). A second clean run at 47d6245, with the same benches, took 118.9 CPU-minutes and 19 min 3 s (its benches 101.4 CPU-minutes). The CPU budget is therefore not held, and `signoff/pending` lists it. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 195575b:
 
 | Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|---|
