@@ -3,15 +3,13 @@
 import argparse
 import concurrent.futures
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch_measure as measure  # noqa: E402
+import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "mismatch.md"
@@ -28,12 +26,10 @@ DECK_PHASE = 90
 LIMITS = {"lv_vmax_v": 1.5, "hv_gate_vmax_v": 3.3, "hv_ds_vmax_v": 4.2}
 BREAKDOWN = {"lv_vmax_v": 2.0, "hv_gate_vmax_v": 3.3, "hv_ds_vmax_v": 5.3}
 LIMIT_NAMES = {"lv_vmax_v": "lv", "hv_gate_vmax_v": "hv gate", "hv_ds_vmax_v": "hv drain-source"}
-FAILED = re.compile(r"(?m)^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted")
 DECK = ROOT / "bench" / "mismatch.spice"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-class RecordError(RuntimeError):
+class RecordError(runs.RunError):
     """A case that gave no figures."""
 
 
@@ -69,63 +65,18 @@ def impedance_text(impedance):
     return f"{impedance.real:.1f} {sign} j{abs(impedance.imag):.1f}"
 
 
-def figures_in(text):
-    found = {}
-    for line in text.splitlines():
-        if match := FIGURE.match(line):
-            found[match[1]] = float(match[2])
-    return found
-
-
-def with_parameter(deck, name, value):
-    """The deck with its one .param assignment of name set to value."""
-    pattern = re.compile(rf"(?im)^(\.param\b.*?\b{re.escape(name)}\s*=\s*)(\S+)")
-    if len(pattern.findall(deck)) != 1:
-        raise RecordError(f"the deck assigns {name} {len(pattern.findall(deck))} times, not once")
-    return pattern.sub(lambda match: match[1] + value, deck)
-
-
-def base_run(corner, folder):
-    """signoff sim at the corner, which writes the deck and runs its own load; the run folder."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
-    progress(" ".join(command))
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder.parent / f"{folder.name}.log").write_text(done.stdout)
-    runs = sorted((folder / "spec" / BENCH).glob(f"{corner}*"))
-    if len(runs) != 1 or not (runs[0] / "run.sp").is_file():
-        raise RecordError(f"signoff sim wrote no deck at {corner} (exit {done.returncode}); see {folder.parent / folder.name}.log")
-    return runs[0], done.returncode
-
-
-def copy_run(base, case, folder):
-    """A copy of the corner's deck with the case's load, run by ngspice as signoff runs it."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "post.log", "*.txt"))
-    deck = folder / "run.sp"
-    text = with_parameter(deck.read_text(), "phase_deg", str(0 if case.phase is None else case.phase))
-    text = with_parameter(text, "reflection", f"{case.reflection:g}")
+def parameters(case):
+    """The deck's .param values for the case's load and time step."""
+    changed = {"phase_deg": str(0 if case.phase is None else case.phase), "reflection": f"{case.reflection:g}"}
     if case.time_step is not None:
-        text = with_parameter(text, "time_step", case.time_step)
-    deck.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
-                       ROOT=str(ROOT))
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise RecordError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+        changed["time_step"] = case.time_step
+    return changed
 
 
 def measure_run(folder, case):
     """Figures of one finished run, with the deck's load checked against the case's."""
-    try:
-        log = (folder / "run.log").read_text(errors="replace")
-    except OSError:
-        raise RecordError(f"no run.log in {folder}") from None
-    if FAILED.search(log):
-        raise RecordError(f"ngspice reported an error; see {folder / 'run.log'}")
-    printed = figures_in(log)
+    log = runs.run_log(folder)
+    printed = runs.figures_in(log)
     for name, expected in (("load_resistance_ohm", case.impedance.real), ("load_reactance_ohm", case.impedance.imag)):
         if name not in printed:
             raise RecordError(f"the run printed no {name}")
@@ -143,41 +94,19 @@ def measure_run(folder, case):
 
 def run_case(case, bases, folder, reuse=False):
     try:
-        if reuse:
-            run = bases[case.corner] if case.is_base else folder / case.name
-            result = measure_run(run, case)
-            progress(f"{case.name}: measured")
-            return result
         base = bases[case.corner]
-        if isinstance(base, RecordError):
+        if isinstance(base, runs.RunError) and (case.is_base or not reuse):
             raise base
-        if case.is_base:
-            run = base
-        else:
-            run = folder / case.name
+        run = base if case.is_base else folder / case.name
+        if not (reuse or case.is_base):
             progress(f"{case.name}: ngspice")
-            copy_run(base, case, run)
+            runs.copy_run(base, run, parameters(case))
         result = measure_run(run, case)
-        progress(f"{case.name}: done")
+        progress(f"{case.name}: {'measured' if reuse else 'done'}")
         return result
-    except RecordError as error:
+    except runs.RunError as error:
         progress(f"{case.name}: failed: {error}")
         return error
-
-
-def deck_time_step():
-    """The deck's own time_step, such as 13.5p."""
-    found = re.findall(r"(?m)^\.param\b.*\btime_step=(\S+)", DECK.read_text())
-    if len(found) != 1:
-        raise RecordError(f"{DECK.name} sets time_step {len(found)} times, not once")
-    return found[0]
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True)
-    return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
 def over(figures, limits):
@@ -203,7 +132,7 @@ def tables(cases, results):
     for case in cases:
         result = results[case.name]
         head = f"| {case.corner} | {case.load} | {impedance_text(case.impedance)} |"
-        if isinstance(result, RecordError):
+        if isinstance(result, runs.RunError):
             full.append(f"{head} failed: {result} |" + " |" * 9)
             continue
         levels, cpu = result
@@ -233,7 +162,7 @@ def worst_table(cases, results):
              "|---" * 6 + "|"]
     for corner in CORNERS:
         mismatched = [case for case in cases if case.corner == corner and case.phase is not None]
-        done = [case for case in mismatched if not isinstance(results[case.name], RecordError)]
+        done = [case for case in mismatched if not isinstance(results[case.name], runs.RunError)]
         cells = []
         for figure in ("lv_vmax_v", "hv_gate_vmax_v", "hv_ds_vmax_v", "spur_unfolded_dbc"):
             values = {}
@@ -269,18 +198,15 @@ def main(argv=None):
     # absolute, because each copy runs ngspice from its own folder
     folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
-    stamp_file = folder / "commit.txt"
     if arguments.reuse:
-        if not stamp_file.is_file():
-            parser.error(f"--reuse needs the runs' {stamp_file}")
-        stamp = stamp_file.read_text().strip()
-        made = (f"The runs were made at commit {stamp}, and `{called}` measured them again at commit {commit()}")
+        stamp = runs.stamp(folder, reuse=True)
+        if stamp is None:
+            parser.error(f"--reuse needs the runs' {folder / 'commit.txt'}")
+        made = (f"The runs were made at commit {stamp}, and `{called}` measured them again at commit {runs.commit()}")
     else:
         if folder.exists():
             shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        stamp = commit()
-        stamp_file.write_text(stamp + "\n")
+        stamp = runs.stamp(folder)
         made = f"`{called}` ran it at commit {stamp}"
     phases = tuple(arguments.phase) if arguments.phase else PHASES
     steps = arguments.time_step or [None]
@@ -292,17 +218,20 @@ def main(argv=None):
     bases = {}
     if arguments.reuse:
         for corner in corners:
-            runs = sorted((folder / corner / "base" / "spec" / BENCH).glob(f"{corner}*"))
-            bases[corner] = runs[0] if len(runs) == 1 else RecordError(f"no signoff run at {corner} in {folder}")
+            try:
+                bases[corner] = runs.deck_in(folder / corner / "base", BENCH, corner)
+            except runs.RunError as error:
+                bases[corner] = error
     with concurrent.futures.ThreadPoolExecutor(max_workers=1 if arguments.reuse else arguments.jobs) as pool:
-        futures = {} if arguments.reuse else {corner: pool.submit(base_run, corner, folder / corner / "base")
+        futures = {} if arguments.reuse else {corner: pool.submit(runs.deck_run, CONFIG, BENCH, corner,
+                                                                  folder / corner / "base", jobs=1, report=progress)
                                                for corner in corners}
         for corner, future in futures.items():
             try:
                 bases[corner], code = future.result()
                 if code != 0:
                     progress(f"{corner}: signoff sim exited with {code}; its run is measured as a case")
-            except RecordError as error:
+            except runs.RunError as error:
                 progress(f"{corner}: failed: {error}")
                 bases[corner] = error
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -311,9 +240,9 @@ def main(argv=None):
         results = {name: future.result() for name, future in futures.items()}
 
     full, lower, settling = tables(cases, results)
-    failures = [case.name for case in cases if isinstance(results[case.name], RecordError)]
+    failures = [case.name for case in cases if isinstance(results[case.name], runs.RunError)]
     cpu = sum(results[case.name][1] for case in cases if case.name not in failures)
-    deck_step = deck_time_step()
+    deck_step = runs.parameter_value(DECK.read_text(), "time_step")
     lines = [
         "# Load mismatch",
         "",
@@ -366,10 +295,7 @@ def main(argv=None):
         f"Cases run: {len(cases) - len(failures)} of {len(cases)} measured, ngspice CPU {cpu / 60:.0f} min in all"
         + (f"; failed: {', '.join(failures)}." if failures else "."),
     ]
-    record = ROOT / arguments.record
-    record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text("\n".join(lines) + "\n")
-    progress(f"wrote {record.relative_to(ROOT)}")
+    runs.write_record(arguments.record, lines, progress)
     return 1 if failures else 0
 
 

@@ -3,16 +3,12 @@
 import argparse
 import concurrent.futures
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import mismatch_record as mismatch  # noqa: E402
 import protect_measure as measure  # noqa: E402
+import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "protect.md"
@@ -30,63 +26,22 @@ def progress(text):
     print(f"protect_record: {text}", flush=True)
 
 
-def base_run(corner, folder):
-    """signoff sim at the corner, which writes the deck and runs its own case (the source step)."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
-    progress(" ".join(command))
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder.parent / f"{folder.name}.log").write_text(done.stdout)
-    runs = sorted((folder / "spec" / BENCH).glob(f"{corner}*"))
-    if len(runs) != 1 or not (runs[0] / "run.sp").is_file():
-        raise mismatch.RecordError(f"signoff sim wrote no deck at {corner}; see {folder.parent / folder.name}.log")
-    return runs[0]
-
-
-def with_parameter(deck, name, value):
-    """The deck with its one .param assignment name=value changed; name == value comparisons are left alone."""
-    pattern = re.compile(rf"(?im)^(\.param\b.*?\b{re.escape(name)}=)(?!=)(\S+)")
-    if len(pattern.findall(deck)) != 1:
-        raise mismatch.RecordError(f"the deck assigns {name} {len(pattern.findall(deck))} times, not once")
-    return pattern.sub(lambda match: match[1] + value, deck)
-
-
-def found_base(corner, folder):
-    """The signoff run of an earlier record in folder."""
-    runs = sorted((folder / "spec" / BENCH).glob(f"{corner}*"))
-    if len(runs) != 1 or not (runs[0] / "run.sp").is_file():
-        raise mismatch.RecordError(f"no signoff run at {corner} in {folder}")
-    return runs[0]
-
-
-def copy_run(base, folder, parameters):
-    """A copy of the corner's deck with parameters changed, run by ngspice as signoff runs it."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(base, folder, ignore=shutil.ignore_patterns("run.log*", "post.log*", "*.txt"))
-    text = (folder / "run.sp").read_text()
-    for name, value in parameters.items():
-        text = with_parameter(text, name, value)
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
-                       ROOT=str(ROOT))
-    progress(f"ngspice in {folder}")
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise mismatch.RecordError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+def base_run(corner, folder, reuse=False):
+    """The corner's signoff run, which writes the deck and runs its own case (the source step); with reuse, the one
+    that an earlier record left in folder."""
+    if reuse:
+        return runs.deck_in(folder, BENCH, corner)
+    return runs.deck_run(CONFIG, BENCH, corner, folder, jobs=1, report=progress)[0]
 
 
 def measure_run(folder):
-    log = (folder / "run.log").read_text(errors="replace")
-    if mismatch.FAILED.search(log):
-        raise mismatch.RecordError(f"ngspice reported an error; see {folder / 'run.log'}")
+    log = runs.run_log(folder)
     try:
         times, waves = measure.read_wave(folder / "protect_wave.txt")
         figures = measure.figures_of(times, waves, measure.case_parameters(log))
     except measure.MeasureError as error:
-        raise mismatch.RecordError(str(error)) from None
-    return figures, mismatch.figures_in(log).get("ngspice_cpu_s", math.nan)
+        raise runs.RunError(str(error)) from None
+    return figures, runs.figures_in(log).get("ngspice_cpu_s", math.nan)
 
 
 def run_case(base, folder, parameters, reuse=False):
@@ -96,11 +51,12 @@ def run_case(base, folder, parameters, reuse=False):
         if parameters == {"case": str(DECK_CASE), "phase_deg": str(DECK_PHASE), "time_step": DECK_STEP}:
             return measure_run(base)
         if not reuse:
-            copy_run(base, folder, parameters)
+            progress(f"ngspice in {folder}")
+            runs.copy_run(base, folder, parameters)
         return measure_run(folder)
-    except (mismatch.RecordError, OSError) as error:
+    except (runs.RunError, OSError) as error:
         progress(f"{folder.name}: failed: {error}")
-        return mismatch.RecordError(str(error))
+        return runs.RunError(str(error))
 
 
 def number(figures, name, digits=3):
@@ -126,34 +82,28 @@ def main(argv=None):
     folder = Path(arguments.folder).resolve()
     corners = arguments.corner or list(CORNERS)
     phases = arguments.phase or [DECK_PHASE]
-    stamp_file = folder / "commit.txt"
-    if arguments.reuse:
-        if not stamp_file.is_file():
-            progress(f"no record of the runs' commit in {stamp_file}")
-            return 1
-        stamp = stamp_file.read_text().strip()
-    else:
-        stamp = mismatch.commit()
-        folder.mkdir(parents=True, exist_ok=True)
-        stamp_file.write_text(stamp + "\n")
+    stamp = runs.stamp(folder, arguments.reuse)
+    if stamp is None:
+        progress(f"no record of the runs' commit in {folder / 'commit.txt'}")
+        return 1
     bases = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {corner: pool.submit(found_base if arguments.reuse_base or arguments.reuse else base_run, corner,
-                                       folder / corner / "base")
+        futures = {corner: pool.submit(base_run, corner, folder / corner / "base",
+                                       arguments.reuse_base or arguments.reuse)
                    for corner in corners}
         for corner, future in futures.items():
             try:
                 bases[corner] = future.result()
-            except mismatch.RecordError as error:
+            except runs.RunError as error:
                 progress(f"{corner}: failed: {error}")
                 bases[corner] = error
-    runs = [(corner, phase, 1) for corner in corners for phase in phases]
-    runs += [(corner, phases[0], case) for corner in corners for case in CASES if case != 1]
+    cases = [(corner, phase, 1) for corner in corners for phase in phases]
+    cases += [(corner, phases[0], case) for corner in corners for case in CASES if case != 1]
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {(corner, phase, case): pool.submit(run_case, bases[corner], folder / corner / f"case_{case}_{phase}deg",
                                                       {"case": str(case), "phase_deg": str(phase),
                                                        "time_step": arguments.time_step}, arguments.reuse)
-                   for corner, phase, case in runs}
+                   for corner, phase, case in cases}
         results = {key: future.result() for key, future in futures.items()}
     failures = [f"{corner} {phase} deg case {case}" for (corner, phase, case), result in results.items()
                 if isinstance(result, Exception)]
@@ -214,12 +164,9 @@ def main(argv=None):
                      f"{number(result, 'pout_protected_dbm', 2)} | "
                      f"{number(result, 'lv_peak_v')}, {number(result, 'hv_gate_peak_v')}, {number(result, 'hv_ds_peak_v')} |")
     lines += ["", "An acting time of -1.00 means that some stress was still over its settled limit in the last window.",
-              "", f"Cases run: {len(runs) - len(failures)} of {len(runs)} measured, ngspice CPU {cpu / 60:.0f} min in all"
+              "", f"Cases run: {len(cases) - len(failures)} of {len(cases)} measured, ngspice CPU {cpu / 60:.0f} min in all"
               + (f"; failed: {', '.join(failures)}." if failures else ".")]
-    record = ROOT / arguments.record
-    record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text("\n".join(lines) + "\n")
-    progress(f"wrote {record.relative_to(ROOT)}")
+    runs.write_record(arguments.record, lines, progress)
     return 1 if failures else 0
 
 

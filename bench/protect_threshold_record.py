@@ -2,12 +2,11 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import mismatch_record as mismatch  # noqa: E402
+import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "protect_threshold.md"
@@ -27,7 +26,7 @@ def progress(text):
 def read_runs(folder):
     """{(corner, sample): {figure: value}} from every sample's run.log, with the figures that it printed; None without a log."""
     found = {}
-    for run in sorted((folder / "spec" / BENCH).iterdir()):
+    for run in runs.run_folders(folder, BENCH):
         match = SAMPLE.match(run.name)
         if not match:
             continue
@@ -36,7 +35,7 @@ def read_runs(folder):
         except OSError:
             found[(match["corner"], int(match["sample"]))] = None
             continue
-        figures = mismatch.figures_in(log)
+        figures = runs.figures_in(log)
         found[(match["corner"], int(match["sample"]))] = {name: figures[name] for name in FIGURES if name in figures}
     return found
 
@@ -51,22 +50,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     called = " ".join(["python3 bench/protect_threshold_record.py", *(sys.argv[1:] if argv is None else argv)])
     folder = Path(arguments.folder).resolve()
-    stamp_file = folder / "commit.txt"
     if arguments.reuse:
-        if not stamp_file.is_file():
+        stamp = runs.stamp(folder, reuse=True)
+        if stamp is None:
             progress(f"no runs in {folder}")
             return 1
-        stamp = stamp_file.read_text().strip()
     else:
-        stamp = mismatch.commit()
-        command = ["signoff", "sim", CONFIG, BENCH, "--samples", str(arguments.samples), "-j", str(arguments.jobs),
-                   "--out", str(folder)]
-        progress(" ".join(command))
-        done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "signoff.log").write_text(done.stdout)
-        stamp_file.write_text(stamp + "\n")
-    runs = read_runs(folder)
+        stamp = runs.commit()
+        runs.simulate(CONFIG, BENCH, folder, "--samples", str(arguments.samples), jobs=arguments.jobs,
+                      log=folder / "signoff.log", report=progress)
+        # Stamp after the run: signoff sim empties its output folder, and refuses one that holds other files.
+        (folder / "commit.txt").write_text(stamp + "\n")
+    found = read_runs(folder)
     lines = [
         "# Protection threshold",
         "",
@@ -88,7 +83,7 @@ def main(argv=None):
     ]
     failures = []
     for corner in CORNERS:
-        samples = [(sample, figures) for (name, sample), figures in sorted(runs.items()) if name == corner]
+        samples = [(sample, figures) for (name, sample), figures in sorted(found.items()) if name == corner]
         failures += [f"{corner} sample {sample}" for sample, figures in samples
                      if not figures or any(name not in figures for name in FIGURES)]
         cells = []
@@ -100,12 +95,12 @@ def main(argv=None):
                      f"{counts[1]} of {arguments.samples} |")
     spans = []
     for name, label in zip(FIGURES, ("the drain trip", "the MID trip")):
-        values = [figures[name] for figures in runs.values() if figures and name in figures]
+        values = [figures[name] for figures in found.values() if figures and name in figures]
         if values:
             spans.append(f"{label} spans {min(values):.3f} to {max(values):.3f} V")
     if spans:
         lines += ["", "Over every corner and sample " + " and ".join(spans) + "."]
-    untripped = [f"{corner} sample {sample}" for (corner, sample), figures in sorted(runs.items())
+    untripped = [f"{corner} sample {sample}" for (corner, sample), figures in sorted(found.items())
                  if figures is not None and "drain_trip_v" not in figures
                  and UNTRIPPED.search((folder / "spec" / BENCH / f"{corner}_sample_{sample}" / "run.log").read_text(errors="replace"))]
     lines += ["", "Runs that lack a figure: " + (", ".join(failures) if failures else "none") + "."]
@@ -113,10 +108,7 @@ def main(argv=None):
         lines += ["", f"Of these, {len(untripped)} did not trip within the drain ramp (ngspice's measure of the drain "
                   f"trip found the control under 0.1 V up to the ramp's end at {DRAIN_TO} V), so their drain trip lies "
                   "above it; the deck runs the MID ramp first, so their MID trip is in the table."]
-    record = ROOT / arguments.record
-    record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text("\n".join(lines) + "\n")
-    progress(f"wrote {record.relative_to(ROOT)}")
+    runs.write_record(arguments.record, lines, progress)
     return 1 if failures or not spans else 0
 
 

@@ -2,20 +2,20 @@
 
 import argparse
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "two_tone.md"
 CORNER = "tt"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # Beyond this the datasheet must say how far the model and the transistors differ, and why
 NOTABLE_DIFFERENCE_DB = 2.0
 
 
-class RecordError(RuntimeError):
+class RecordError(runs.RunError):
     """A run that gave no figure."""
 
 
@@ -29,14 +29,7 @@ def figures_in(path):
         text = Path(path).read_text()
     except OSError as error:
         raise RecordError(f"can't read {path}: {error.strerror or error}") from None
-    figures = {}
-    for line in text.splitlines():
-        if match := FIGURE.match(line):
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
+    return runs.figures_in(text)
 
 
 def needed(figures, names, where):
@@ -45,26 +38,9 @@ def needed(figures, names, where):
     return figures
 
 
-def simulate(arguments, folder, jobs):
-    command = ["signoff", "sim", *arguments, "--corner", CORNER, "-j", str(jobs), "--out", str(folder)]
-    progress(" ".join(command))
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (Path(folder).parent / f"{Path(folder).name}.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise RecordError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout.strip()[-300:]}")
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True)
-    return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
-
-
-def record(lines):
-    RECORD.parent.mkdir(parents=True, exist_ok=True)
-    RECORD.write_text("\n".join(lines) + "\n")
-    progress(f"wrote {RECORD.relative_to(ROOT)}")
+def simulate(config, bench, folder, jobs, *options):
+    """signoff sim of a bench at the corner; its run folders. Raises unless signoff exits with 0."""
+    return runs.simulate(config, bench, folder, *options, corner=CORNER, jobs=jobs, report=progress, check=True)[0]
 
 
 def main(argv=None):
@@ -76,14 +52,14 @@ def main(argv=None):
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
     head = ["# Two-tone IMD3 at tt", "",
-            f"Written by `make two_tone` (`bench/two_tone_record.py`) at commit {commit()}. The model bench "
+            f"Written by `make two_tone` (`bench/two_tone_record.py`) at commit {runs.commit()}. The model bench "
             f"(`signoff sim signoff/ikastack.toml model --corner {CORNER}`) finds the input for 4 dBm total output "
             "in the model and gives its IMD3; the transistor run (`signoff sim bench/two_tone.toml two_tone`) then "
             "drives the whole circuit, extracted core with the driver and bias as schematics, with two tones at "
             "915.0 and 915.2 MHz at that input, and reads one 5 us period.", ""]
     try:
         # Model
-        simulate(["signoff/ikastack.toml", "model"], folder / "model", arguments.jobs)
+        simulate("signoff/ikastack.toml", "model", folder / "model", arguments.jobs)
         model = needed(figures_in(folder / "model" / "spec" / "model" / CORNER / "command.log"),
                        ("imd3_dbc", "model_two_tone_pin_dbm", "model_two_tone_pout_dbm"), "the model bench")
 
@@ -92,23 +68,22 @@ def main(argv=None):
         tone_dbm = model["model_two_tone_pin_dbm"] - 10 * math.log10(2)
         progress(f"model IMD3 {model['imd3_dbc']:.2f} dBc at {model['model_two_tone_pin_dbm']:.3f} dBm total input; "
                  f"transistors at {tone_dbm:.3f} dBm a tone")
-        simulate(["bench/two_tone.toml", "two_tone", "--at", f"tone_dbm={tone_dbm:.4f}"], folder / "transistors",
-                 arguments.jobs)
-        run_folders = sorted((folder / "transistors" / "spec" / "two_tone").glob(f"{CORNER}*"))
+        run_folders = simulate("bench/two_tone.toml", "two_tone", folder / "transistors", arguments.jobs,
+                               "--at", f"tone_dbm={tone_dbm:.4f}")
         if len(run_folders) != 1:
             raise RecordError(f"expected one two_tone run folder, found {len(run_folders)}")
         transistors = needed(figures_in(run_folders[0] / "post.log"),
                              ("imd3_dbc", "imd3_early_dbc", "pout_dbm", "pin_dbm", "imd3_lower_dbc", "imd3_upper_dbc"),
                              "the two-tone run")
-    except RecordError as error:
-        record(head + ["The run failed, so there are no figures:", "", f"    {error}"])
+    except runs.RunError as error:
+        runs.write_record(RECORD, head + ["The run failed, so there are no figures:", "", f"    {error}"], progress)
         progress(f"failed: {error}")
         return 1
 
     difference = transistors["imd3_dbc"] - model["imd3_dbc"]
     verdict = ("more than 2 dB apart, which the datasheet states with its cause"
                if abs(difference) > NOTABLE_DIFFERENCE_DB else "within 2 dB of each other")
-    record(head + [
+    runs.write_record(RECORD, head + [
         "| Figure | Model | Transistors |",
         "|---|---|---|",
         f"| Total output power | {model['model_two_tone_pout_dbm']:.2f} dBm | {transistors['pout_dbm']:.2f} dBm |",
