@@ -17,6 +17,12 @@ SIMULATORS = ("icarus", "verilator")
 # digits, so their figures may differ only in the last digits that libm rounds.
 AGREEMENT = 1e-6
 
+# Verilator inlines every task of the testbench into one coroutine of some
+# 3 MB of C++, which gcc compiles slowly as a whole; split into functions of
+# about 1000 statements and files of about 10000, the build takes about a
+# quarter less CPU time and the runs are as fast. Two compile jobs at most.
+VERILATOR_BUILD = ("-j", "2", "--output-split-cfuncs", "1000", "--output-split", "10000")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CHECK = re.compile(r"^\s*check\s+(\S+)\s+(pass|FAIL)\b(.*)$")
 CHECK_COUNT = re.compile(r"^\s*checks\s*=\s*(\d+)\s+failed\s*=\s*(\d+)\s*$")
@@ -49,10 +55,12 @@ class Testbench:
         self.command = build(simulator, self.folder)
         self.runs = 0
 
-    def run(self, arguments, name="run"):
-        """The log of one run; raises if the simulator exits non-zero."""
+    def run(self, arguments, name="run", folder=None):
+        """The log of one run, kept in the folder (the build's unless given); raises on a non-zero exit."""
         self.runs += 1
-        return _run([*self.command, *arguments], self.folder, self.folder / f"{name}.log")
+        folder = self.folder if folder is None else Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        return _run([*self.command, *arguments], self.folder, folder / f"{name}.log")
 
 
 def build(simulator, folder):
@@ -67,8 +75,8 @@ def build(simulator, folder):
     if simulator == "verilator":
         if not shutil.which("verilator"):
             raise ModelError("verilator is not on PATH")
-        _run(["verilator", "--binary", "-j", "1", "--top-module", TOP, "--Mdir", "verilator", "-o", "pa_envelope_tb",
-              *sources], folder, folder / "verilator_build.log")
+        _run(["verilator", "--binary", *VERILATOR_BUILD, "--top-module", TOP, "--Mdir", "verilator",
+              "-o", "pa_envelope_tb", *sources], folder, folder / "verilator_build.log")
         return [str(folder / "verilator" / "pa_envelope_tb")]
     raise ModelError(f"no simulator {simulator!r}; the simulators are {', '.join(SIMULATORS)}")
 
@@ -128,12 +136,17 @@ def compare(results):
     return dict(first)
 
 
-def run_all(folder, tables=None, vdd=None, read_code=None, simulators=SIMULATORS):
-    """Build and run the testbench in each simulator; returns the figures they agree on."""
+def run_all(folder, tables=None, vdd=None, read_code=None, simulators=SIMULATORS, testbenches=None):
+    """Run the testbench in each simulator; returns the figures they agree on.
+
+    testbenches maps a simulator to its testbench already built; the others are built in the folder."""
+    testbenches = dict(testbenches or {})
     results = {}
     for simulator in simulators:
-        progress(f"building the testbench in {simulator}")
-        testbench = Testbench(simulator, Path(folder) / simulator)
+        work = Path(folder) / simulator
+        if simulator not in testbenches:
+            progress(f"building the testbench in {simulator}")
+            testbenches[simulator] = Testbench(simulator, work)
         progress(f"running the testbench in {simulator}")
-        results[simulator] = parse(testbench.run(plusargs(tables, vdd, read_code)), simulator)
+        results[simulator] = parse(testbenches[simulator].run(plusargs(tables, vdd, read_code), folder=work), simulator)
     return compare(results)

@@ -13,9 +13,9 @@ BAD_CASES = sorted(path.name for path in CASES.glob("model_bad_*"))
 FATAL = re.compile(r"exited with (1|-6) ")
 
 @pytest.fixture(scope="module", params=simulators.SIMULATORS)
-def testbench(request, tmp_path_factory):
-    print(f"building the testbench in {request.param}")
-    return simulators.Testbench(request.param, tmp_path_factory.mktemp(request.param))
+def testbench(request, builds):
+    print(f"testbench in {request.param}")
+    return builds.get(request.param)
 
 
 def test_bad_cases_are_there():
@@ -50,8 +50,8 @@ def test_quiescent_tables_give_no_rf_figures(testbench):
         testbench.run(simulators.plusargs(tables=CASES / "model_trim_rising"))
 
 
-def test_simulators_agree_on_the_limiter(tmp_path):
-    figures = simulators.run_all(tmp_path, tables=CASES / "model_limiter", vdd=2.0)
+def test_simulators_agree_on_the_limiter(builds, tmp_path):
+    figures = simulators.run_all(tmp_path, tables=CASES / "model_limiter", vdd=2.0, testbenches=builds.all())
     assert figures["two_tone_pout_dbm"] == pytest.approx(4.0, abs=1e-3)
     assert set(figures) == {"gain_ss_db", "p1db_dbm", "ampm_deg", "pae_pct", "imd3_dbc", "two_tone_pout_dbm",
                             "two_tone_pin_dbm"}

@@ -182,9 +182,9 @@ def test_worst_by_corner_fails(labels, errors):
 # trim through the model
 
 @pytest.fixture(scope="module")
-def model_testbenches(tmp_path_factory):
-    print("building the model's testbench in Verilator and Icarus")
-    return trim_model.ModelTestbenches(tmp_path_factory.mktemp("trim_model"))
+def model_testbenches(builds, tmp_path_factory):
+    print("the model's testbench in Verilator and Icarus")
+    return trim_model.ModelTestbenches(tmp_path_factory.mktemp("trim_model"), built=builds.all())
 
 
 def model_part(testbenches, case, tmp_path):

@@ -14,11 +14,14 @@ CHECKING_SIMULATOR = "icarus"
 
 
 class ModelTestbenches:
-    """The model's testbench, built once in each simulator."""
+    """The model's testbench, built once in each simulator, or taken as built by simulator."""
 
-    def __init__(self, folder):
-        self.readings = simulators.Testbench(READING_SIMULATOR, Path(folder) / READING_SIMULATOR)
-        self.checks = simulators.Testbench(CHECKING_SIMULATOR, Path(folder) / CHECKING_SIMULATOR)
+    def __init__(self, folder, built=None):
+        built, folder = built or {}, Path(folder)
+        self.readings = built.get(READING_SIMULATOR) or simulators.Testbench(READING_SIMULATOR,
+                                                                             folder / READING_SIMULATOR)
+        self.checks = built.get(CHECKING_SIMULATOR) or simulators.Testbench(CHECKING_SIMULATOR,
+                                                                            folder / CHECKING_SIMULATOR)
 
 
 def quiescent_tables(folder, iq_path, vddpa, vdd, source):
