@@ -66,7 +66,7 @@ crossings: layout
 
 # Figures against the time step and the step length, each variant a copy of
 # the deck that signoff sim writes, recorded under runs/ (failures too)
-RF_FIGURES := p1db_dbm,pae_pct,gain_ss_db,h2_sweep_dbc,ampm_deg,lv_vmax_v,hv_gate_vmax_v,hv_drain_vmax_v,pout_max_dbm
+RF_FIGURES := p1db_dbm,pae_pct,gain_ss_db,h2_dbc,ampm_deg,lv_vmax_v,hv_gate_vmax_v,hv_drain_vmax_v,pout_max_dbm
 variants: layout
 	-$(PYTHON) bench/variants.py rf --corner ff_cold --parameter time_step --values 27p,13.5p,6.75p --figures $(RF_FIGURES) --jobs $(JOBS) --record runs/time_step_rf_ff_cold.md --title "rf at ff_cold against its time step"
 	-$(PYTHON) bench/variants.py rf --corner ff_cold --parameter h2_time_step --values 13.5p,6.75p,3.375p --figures h2_dbc,h2_early_dbc,h2_output_dbm,h2_available_dbm --jobs $(JOBS) --record runs/time_step_h2_ff_cold.md --title "Second harmonic at ff_cold against the time step of its own run"

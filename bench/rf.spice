@@ -3,25 +3,22 @@
 .include pa_fixture.spice
 
 * Power steps
-* Available power steps from -19 dBm to 0 dBm, the largest input that the
+* Available power from -19 dBm to 0 dBm, the largest input that the
 * datasheet rates, 3 dB a step above the small-signal level. rf_measure.py
 * interpolates between steps with a monotone cubic. Each step lasts 0.2 us
 * and its last 10 cycles are measured, so the window starts more than five
 * time constants (36 ns, the output gate) after the step. Each rise takes
 * 5 ns, because a sudden step in amplitude stalls the time step at full drive.
-.param step_time=0.2u rise=5n time_step=27p
+* bench/segments.py runs the steps as segments, each its own run from the
+* operating point; lead_time lengthens a segment's first step, whose bias
+* starts from RF off.
+.param step_time=0.2u rise=5n time_step=27p lead_time=0 steps=7
+.param level1=-19 level2=-15 level3=-12 level4=-9 level5=-6 level6=-3 level7=0
 .param rf_on={1 - trimming}
-.csparam sweep_step_time={step_time} sweep_steps=7 sweep_time_step={time_step}
-
-* Held level
-* With holding, the source stays at hold_dbm, for the second harmonic's own
-* run at the 10 dBm output point.
-.param holding=0 hold_dbm=-19 h2_time_step=13.5p h2_time=0.2u
-.csparam h2_step={h2_time_step} h2_stop={h2_time}
-.func held(level) {holding ? hold_dbm : level}
-Vlevel level 0 pwl(0 {held(-19)} {step_time} {held(-19)} {step_time + rise} {held(-15)} {2*step_time} {held(-15)} {2*step_time + rise} {held(-12)} {3*step_time} {held(-12)} {3*step_time + rise} {held(-9)} {4*step_time} {held(-9)} {4*step_time + rise} {held(-6)} {5*step_time} {held(-6)} {5*step_time + rise} {held(-3)} {6*step_time} {held(-3)} {6*step_time + rise} {held(0)} {7*step_time} {held(0)})
+.csparam sweep_step_time={step_time} sweep_steps={steps} sweep_time_step={time_step} sweep_lead={lead_time}
+Vlevel level 0 pwl(0 {level1} {lead_time + step_time} {level1} {lead_time + step_time + rise} {level2} {lead_time + 2*step_time} {level2} {lead_time + 2*step_time + rise} {level3} {lead_time + 3*step_time} {level3} {lead_time + 3*step_time + rise} {level4} {lead_time + 4*step_time} {level4} {lead_time + 4*step_time + rise} {level5} {lead_time + 5*step_time} {level5} {lead_time + 5*step_time + rise} {level6} {lead_time + 6*step_time} {level6} {lead_time + 6*step_time + rise} {level7} {lead_time + 7*step_time} {level7})
 Rlevel level 0 1meg
-Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, v(level)/10))*sin(5.749114556e9*time)
+Bsource rf_source 0 V = {rf_on}*min(1, time/{rise})*sqrt(0.4*pwr(10, v(level)/10))*sin(5.749114556e9*time)
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
@@ -42,7 +39,7 @@ set num_threads=1
 .include trim_search.spice
 
 * Sweep at 40 points a cycle
-let sweep_stop = sweep_steps*sweep_step_time
+let sweep_stop = sweep_lead + sweep_steps*sweep_step_time
 tran $&sweep_time_step $&sweep_stop 0 $&sweep_time_step
 rusage tranpoints
 
@@ -74,11 +71,9 @@ let detect_ds = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xpr
 
 * One line a step
 echo "# pin_dbm pout_dbm phase_deg pdc_mw h2_dbc lv_vmax_v" > rf_sweep.txt
-let sweep_level = vector(sweep_steps)
-let sweep_pout = vector(sweep_steps)
 let step = 0
 while step < sweep_steps
-  let window_end = (step + 1)*sweep_step_time
+  let window_end = sweep_lead + (step + 1)*sweep_step_time
   let window_start = window_end - 10*period
   meas tran out_c1_integral integ out_c1 from=$&window_start to=$&window_end
   meas tran out_s1_integral integ out_s1 from=$&window_start to=$&window_end
@@ -105,7 +100,6 @@ while step < sweep_steps
   meas tran detect_gs_min min detect_gs from=$&window_start to=$&window_end
   meas tran detect_ds_max max detect_ds from=$&window_start to=$&window_end
   meas tran detect_ds_min min detect_ds from=$&window_start to=$&window_end
-  meas tran level_dbm find v(level) at=$&window_start
 
   * Fourier coefficients over 10 cycles
   let scale = 2/(10*period)
@@ -131,8 +125,6 @@ while step < sweep_steps
   end
 
   echo "$&pin_dbm $&pout_dbm $&phase_deg $&pdc_mw $&h2_dbc $&lv_vmax" >> rf_sweep.txt
-  let sweep_level[$&step] = level_dbm
-  let sweep_pout[$&step] = pout_dbm
   let step = step + 1
 end
 
@@ -163,58 +155,7 @@ end
 echo "hv_gate_vmax_v = $&hv_gate_high"
 echo "hv_drain_vmax_v = $&hv_drain_high"
 
-* Available power for 10 dBm output, between the two steps that bracket it
-let hold_level = 1000
-let step = 1
-while step < sweep_steps
-  let before = step - 1
-  if hold_level > 999 & sweep_pout[$&step] >= 10 & sweep_pout[$&before] < 10
-    let hold_level = sweep_level[$&before] + (10 - sweep_pout[$&before])*(sweep_level[$&step] - sweep_level[$&before])/(sweep_pout[$&step] - sweep_pout[$&before])
-  end
-  let step = step + 1
-end
-
-* Second harmonic at 10 dBm output
-* Its own run from the operating point at the held level, at half the sweep's
-* step, because the trapezoidal rule still moved it by 0.4 dB from 27 ps to
-* 13.5 ps. The window starts 0.19 us in, after five time constants of the
-* output gate; the window 20 cycles earlier is printed beside it.
-if hold_level > 999
-  echo "Error: the sweep never brackets 10 dBm output, so there is no level for the second harmonic"
-else
-  echo "h2_available_dbm = $&hold_level"
-  alterparam holding=1
-  alterparam hold_dbm=$&hold_level
-  reset
-  tran $&h2_step $&h2_stop 0 $&h2_step
-  let omega = 2*pi*915e6
-  let period = 1/915e6
-  let out_c1 = v(rfout)*cos(omega*time)
-  let out_s1 = v(rfout)*sin(omega*time)
-  let out_c2 = v(rfout)*cos(2*omega*time)
-  let out_s2 = v(rfout)*sin(2*omega*time)
-  let window_end = h2_stop
-  let window_start = window_end - 10*period
-  meas tran c1_integral integ out_c1 from=$&window_start to=$&window_end
-  meas tran s1_integral integ out_s1 from=$&window_start to=$&window_end
-  meas tran c2_integral integ out_c2 from=$&window_start to=$&window_end
-  meas tran s2_integral integ out_s2 from=$&window_start to=$&window_end
-  let h2_dbc = 20*log10(sqrt(c2_integral^2 + s2_integral^2)/sqrt(c1_integral^2 + s1_integral^2))
-  let h2_output_dbm = 10*log10(0.5*(2/(10*period))^2*(c1_integral^2 + s1_integral^2)/50) + 30
-  let window_end = h2_stop - 20*period
-  let window_start = window_end - 10*period
-  meas tran early_c1_integral integ out_c1 from=$&window_start to=$&window_end
-  meas tran early_s1_integral integ out_s1 from=$&window_start to=$&window_end
-  meas tran early_c2_integral integ out_c2 from=$&window_start to=$&window_end
-  meas tran early_s2_integral integ out_s2 from=$&window_start to=$&window_end
-  let h2_early_dbc = 20*log10(sqrt(early_c2_integral^2 + early_s2_integral^2)/sqrt(early_c1_integral^2 + early_s1_integral^2))
-  echo "h2_output_dbm = $&h2_output_dbm"
-  echo "h2_early_dbc = $&h2_early_dbc"
-  echo "h2_dbc = $&h2_dbc"
-end
-
 * CPU time of the whole run, for the record
-rusage tranpoints
 shell sh $ROOT/bench/cpu_time.sh
 .endc
 

@@ -9,6 +9,7 @@ COLUMNS = ("pin_dbm", "pout_dbm", "phase_deg", "pdc_mw", "h2_dbc", "lv_vmax_v")
 POUT_REFERENCE_DBM = 10.0  # the specification's PAE and H2 rows
 COMPRESSION_DB = 1.0
 MINIMUM_STEPS = 3
+FIGURES = ("gain_ss_db", "p1db_dbm", "pae_pct", "h2_dbc", "ampm_deg", "lv_vmax_v", "pout_max_dbm")
 
 
 class SweepError(Exception):
@@ -34,8 +35,8 @@ def sweep_path(arguments):
     return Path(folder) / "rf_sweep.txt"
 
 
-def read_sweep(path):
-    """The steps of a sweep file, a dict of column name to value each."""
+def read_sweep(path, minimum=MINIMUM_STEPS):
+    """The steps of a sweep file, a dict of column name to value each; at least minimum of them."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -68,8 +69,8 @@ def read_sweep(path):
             raise SweepError(f"{path}:{number}: pin_dbm must rise strictly, but {step['pin_dbm']} follows {steps[-1]['pin_dbm']}")
         steps.append(step)
 
-    if len(steps) < MINIMUM_STEPS:
-        raise SweepError(f"{path}: {len(steps)} sweep steps, at least {MINIMUM_STEPS} needed")
+    if len(steps) < minimum:
+        raise SweepError(f"{path}: {len(steps)} sweep steps, at least {minimum} needed")
     return steps
 
 
@@ -205,14 +206,14 @@ def measure(steps):
     reference = reference_input(pin, pout)
     if isinstance(reference, str):
         figures["pae_pct"] = math.nan
-        figures["h2_sweep_dbc"] = math.nan
+        figures["h2_dbc"] = math.nan
         notes.append(f"pae_pct is nan: {reference}")
-        notes.append(f"h2_sweep_dbc is nan: {reference}")
+        notes.append(f"h2_dbc is nan: {reference}")
     else:
         output_mw = 10 ** (at_input(pin, pout, reference) / 10)
         supply_mw = at_input(pin, [step["pdc_mw"] for step in steps], reference)
         figures["pae_pct"] = 100.0 * (output_mw - 10 ** (reference / 10)) / supply_mw
-        figures["h2_sweep_dbc"] = at_input(pin, [step["h2_dbc"] for step in steps], reference)
+        figures["h2_dbc"] = at_input(pin, [step["h2_dbc"] for step in steps], reference)
 
     # Stress and largest output
     figures["lv_vmax_v"] = max(step["lv_vmax_v"] for step in steps)
@@ -233,7 +234,7 @@ def main(arguments):
     figures, notes = measure(steps)
     for text in notes:
         note(text)
-    for name in ("gain_ss_db", "p1db_dbm", "pae_pct", "h2_sweep_dbc", "ampm_deg", "lv_vmax_v", "pout_max_dbm"):
+    for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

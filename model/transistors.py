@@ -4,11 +4,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from trim import transistors as trim_transistors
 
 ROOT = trim_transistors.ROOT
+sys.path.insert(0, str(ROOT / "bench"))
+import runs  # noqa: E402
+
 FIXTURE = ROOT / "bench" / "pa_fixture.spice"
 LOAD_OHM = 50.0
 FREQUENCY = 915e6
@@ -75,21 +79,17 @@ def code_pins(supply="{supply}"):
 
 def fixture_text(stepped_codes=False):
     """The benches' fixture without its include of the cells, which the sign-off netlist replaces."""
-    lines = FIXTURE.read_text().splitlines()
-    kept = [line for line in lines if not re.match(r"(?i)^\s*\.include\s+pa_netlist\.spice", line)]
-    if len(kept) != len(lines) - 1:
-        raise TableError(f"{FIXTURE} no longer includes pa_netlist.spice once")
-    hints = [index for index, line in enumerate(kept) if re.match(r"(?i)^\s*\.include\s+pa_hints\.spice", line)]
-    if len(hints) != 1:
-        raise TableError(f"{FIXTURE} no longer includes pa_hints.spice once")
-    kept[hints[0]] = f'.include "{FIXTURE.parent / "pa_hints.spice"}"'
+    try:
+        kept = runs.fixture_text().split("\n")
+    except runs.RunError as error:
+        raise TableError(str(error)) from None
     if stepped_codes:
         sources = [index for index, line in enumerate(kept) if re.match(r"(?i)^Vtrim[0-4]\s", line)]
         if len(sources) != 5:
             raise TableError(f"{FIXTURE} has {len(sources)} trim sources, not five")
         for index, line in zip(sources, code_pins()):
             kept[index] = line
-    return "\n".join(kept[1:])
+    return "\n".join(kept)
 
 
 def deck_text(header, netlist, root=None, levels=None):

@@ -68,6 +68,48 @@ def test_missing_folder_fails(tmp_path):
         budget.table(tmp_path / "absent")
 
 
+def write_times(path, user, system):
+    path.write_text(f"0m0.5s 0m0.1s\n{int(user // 60)}m{user % 60:.3f}s {int(system // 60)}m{system % 60:.3f}s\n")
+
+
+def test_times_give_the_children_cpu(tmp_path):
+    write_times(tmp_path / "times.txt", 125.5, 4.5)
+    assert budget.child_seconds(tmp_path / "times.txt") == pytest.approx(130.0)
+
+
+@pytest.mark.parametrize("text", ["", "0m0.5s 0m0.1s\n", "0m0.5s 0m0.1s\n12 minutes\n"])
+def test_garbled_times_fail(tmp_path, text):
+    (tmp_path / "times.txt").write_text(text)
+    with pytest.raises(budget.BudgetError, match="children"):
+        budget.child_seconds(tmp_path / "times.txt")
+
+
+def test_run_is_priced_by_the_reference_cost(tmp_path):
+    # 6.5 ms a point here, so the price is twice what this machine took
+    write_log(tmp_path / "spec" / "rf" / "tt" / "segment1" / "rf.log", 130.0, 20000)
+    write_log(tmp_path / "spec" / "function" / "tt" / "segment1" / "function.log", 65.0, 10000)
+    write_log(tmp_path / "spec" / "trim" / "tt" / "run.log", 100.0, 1000)
+    lines, within = budget.priced(tmp_path, cpu_seconds=3000.0, wall_seconds=600.0)
+    assert "6.50 ms a point" in lines[0] and "31,000 transient time points" in lines[0]
+    assert "CPU time of the whole run at 13 ms a point: 100.0 min, within 150 min" in lines[1]
+    assert "wall time at 13 ms a point: 20.0 min, within 25 min" in lines[2]
+    assert "longest ngspice run at 13 ms a point: 4.3 min, within 10 min" in lines[3]
+    assert within
+
+
+def test_run_over_a_budget_is_said(tmp_path):
+    write_log(tmp_path / "spec" / "rf" / "tt" / "run.log", 650.0, 100000)
+    lines, within = budget.priced(tmp_path, cpu_seconds=9000.0, wall_seconds=600.0)
+    assert "300.0 min, over 150 min" in lines[1] and "longest ngspice run at 13 ms a point: 21.7 min, over" in lines[3]
+    assert not within
+
+
+def test_run_without_a_reference_bench_fails(tmp_path):
+    write_log(tmp_path / "spec" / "trim" / "tt" / "run.log", 100.0, 1000)
+    with pytest.raises(budget.BudgetError, match="no run of rf or function"):
+        budget.priced(tmp_path, cpu_seconds=100.0, wall_seconds=60.0)
+
+
 # run comparison
 
 def write_values(path, rows):

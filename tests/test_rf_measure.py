@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "bench" / "rf_measure.py"
 CASES = ROOT / "tests" / "cases"
-FIGURES = {"gain_ss_db", "p1db_dbm", "pae_pct", "h2_sweep_dbc", "ampm_deg", "lv_vmax_v", "pout_max_dbm"}
+FIGURES = {"gain_ss_db", "p1db_dbm", "pae_pct", "h2_dbc", "ampm_deg", "lv_vmax_v", "pout_max_dbm"}
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 
 
@@ -89,7 +89,7 @@ def test_limiter():
     assert close(figures["gain_ss_db"], known["gain_ss_db"], 1e-4)
     assert close(figures["p1db_dbm"], known["p1db_dbm"], 0.05)
     assert close(figures["ampm_deg"], known["ampm_deg"], 0.03), "phase wraps past +180 deg and must be unwrapped"
-    assert close(figures["h2_sweep_dbc"], -30.0, 1e-3)
+    assert close(figures["h2_dbc"], -30.0, 1e-3)
     assert close(figures["lv_vmax_v"], 0.4 + 0.02 * 10 ** (14.9784 / 10), 1e-3)
     assert close(figures["pout_max_dbm"], 14.9784, 1e-3)
 
@@ -146,7 +146,7 @@ def test_curve_refuses_outside():
 def test_pae_on_step():
     figures = measure("pae_on_step")
     assert close(figures["pae_pct"], 100 * (10 - 10 ** 0.4) / 36, 1e-3)
-    assert close(figures["h2_sweep_dbc"], -48.0, 1e-3)
+    assert close(figures["h2_dbc"], -48.0, 1e-3)
     assert close(figures["gain_ss_db"], 6.0, 1e-6)
     assert close(figures["p1db_dbm"], 6 + 2 / 3 + 5.0, 1e-4)
 
@@ -154,14 +154,14 @@ def test_pae_on_step():
 def test_pae_between():
     figures = measure("pae_between")
     assert close(figures["pae_pct"], 100 * (10 - 10 ** 0.4) / 41, 1e-3)
-    assert close(figures["h2_sweep_dbc"], -40.0, 1e-3)
+    assert close(figures["h2_dbc"], -40.0, 1e-3)
     assert close(figures["pout_max_dbm"], 13.5, 1e-6)
 
 
 def test_low_power():
     done = run(CASES / "rf_sweep_low_power.txt")
     figures = figures_of(done)
-    assert math.isnan(figures["pae_pct"]) and math.isnan(figures["h2_sweep_dbc"])
+    assert math.isnan(figures["pae_pct"]) and math.isnan(figures["h2_dbc"])
     assert "never reaches 10 dBm" in done.stdout
     assert close(figures["p1db_dbm"], -5 + 3 / 7 + 11.0, 1e-4)
     assert close(figures["pout_max_dbm"], 6.9, 1e-6)
@@ -170,7 +170,7 @@ def test_low_power():
 def test_starts_above():
     done = run(CASES / "rf_sweep_starts_above.txt")
     figures = figures_of(done)
-    assert math.isnan(figures["pae_pct"]) and math.isnan(figures["h2_sweep_dbc"])
+    assert math.isnan(figures["pae_pct"]) and math.isnan(figures["h2_dbc"])
     assert "starts above 10 dBm" in done.stdout
 
 

@@ -26,32 +26,6 @@ def test_garbled_value_fails(text):
         variants.seconds(text)
 
 
-# figures
-
-def test_figures_take_the_last_value_of_a_name():
-    text = "pout_dbm = 15.2\nnoise\npout_dbm = -3.5e-1\nh2_dbc = -32.9\nlv_vmax_v = 1.4 V\n"
-    assert variants.figures_of(text) == {"pout_dbm": -0.35, "h2_dbc": -32.9}
-
-
-def test_no_figures_in_a_garbled_log():
-    assert variants.figures_of("Error: no such vector\npout_dbm = nan\n") == {}
-
-
-# parameters
-
-def test_parameter_changed_once():
-    deck = ".param step_time=0.2u rise=5n time_step=27p\n.param holding=0\n"
-    changed = variants.with_parameter(deck, "time_step", "13.5p")
-    assert "time_step=13.5p" in changed and "step_time=0.2u" in changed
-    assert variants.current_value(changed, "time_step") == "13.5p"
-
-
-@pytest.mark.parametrize("deck", [".param other=1\n", ".param time_step=27p\n.param time_step=36p\n"])
-def test_parameter_not_assigned_once_fails(deck):
-    with pytest.raises(variants.VariantError):
-        variants.with_parameter(deck, "time_step", "13.5p")
-
-
 # command benches
 
 def test_command_variant_reads_its_figures_and_cpu_time(tmp_path):
@@ -72,3 +46,18 @@ def test_failed_command_variant_fails(tmp_path):
     (run / "command.log").write_text("model bench failed: the transistors did not compress\n")
     with pytest.raises(variants.VariantError):
         variants.run_command_variant("model", "tt", "time_step", "36p", tmp_path, reuse=True)
+
+
+# deck benches
+
+def test_failed_copy_names_its_value(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\necho 'Error: no such vector pout'\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    base = tmp_path / "base" / "spec" / "function" / "tt"
+    base.mkdir(parents=True)
+    (base / "run.sp").write_text(".param time_step=36p\n")
+    with pytest.raises(variants.VariantError, match="^time_step=18p: ngspice reported an error"):
+        variants.run_variant("function", base, "time_step", "18p", tmp_path / "time_step_18p")
