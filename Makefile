@@ -69,7 +69,6 @@ crossings: layout
 RF_FIGURES := p1db_dbm,pae_pct,gain_ss_db,h2_dbc,ampm_deg,lv_vmax_v,hv_gate_vmax_v,hv_drain_vmax_v,pout_max_dbm
 variants: layout
 	-$(PYTHON) bench/variants.py rf --corner ff_cold --parameter time_step --values 27p,13.5p,6.75p --figures $(RF_FIGURES) --jobs $(JOBS) --record runs/time_step_rf_ff_cold.md --title "rf at ff_cold against its time step"
-	-$(PYTHON) bench/variants.py rf --corner ff_cold --parameter h2_time_step --values 13.5p,6.75p,3.375p --figures h2_dbc,h2_early_dbc,h2_output_dbm,h2_available_dbm --jobs $(JOBS) --record runs/time_step_h2_ff_cold.md --title "Second harmonic at ff_cold against the time step of its own run"
 	-$(PYTHON) bench/variants.py function --corner tt --parameter time_step --values 36p,18p --figures pout_dbm,pout_early_dbm,turn_on_us,idd_enabled_ma --jobs $(JOBS) --record runs/time_step_function_tt.md --title "function at tt against its time step"
 	-$(PYTHON) bench/variants.py rf --corner ss_hot --parameter step_time --values 0.2u,0.4u --figures $(RF_FIGURES) --jobs $(JOBS) --record runs/step_time_rf_ss_hot.md --title "rf at ss_hot with its steps doubled"
 	-$(PYTHON) bench/variants.py function --corner ff_cold --parameter time_step --values 36p,54p,27p --figures pout_dbm,pout_early_dbm,turn_on_us,idd_enabled_ma --jobs $(JOBS) --record runs/time_step_function_ff_cold.md --title "function at ff_cold against its time step"
