@@ -310,3 +310,14 @@ In a clean clone at 195575b `.ci/run` took 127.2 CPU-minutes and 21 min 8 s on 8
 ## The matched MID reference loaded VCASD
 In the CI run at 195575b P1dB fell by 0.12 dB at ss_hot and 0.09 dB at tt against the run at d197a84 (11.68 to 11.57 dBm, 14.92 to 14.83 dBm), and gain by about 0.03 dB at every corner, so against the run at 56689fd, before the protection, P1dB moved by 0.20 dB at ss_hot, over the 0.1 dB allowed. Copies of the `rf` bench at ss_hot read 11.567 dBm with the MID reference at 2 um instead of 1 um and again 11.567 dBm with the shunt's gate tied to VSS, so neither the trip nor the shunt moves it; with the protection of d197a84 the same bench read 11.684 dBm, and with the MID reference's drain on VDD instead of VCASD 11.672 dBm. The matched reference is a diode on VCASD, the driver's cascode gate, and its 2.5 uA moves the driver's bias. On VDD its drain-source voltage rises from about 0.35 to 1.2 V, and the MID trip of sample 1 at ff_cold rises from 1.291 to 1.333 V, so the reference's width is to be set again with it; that change is not yet made or recorded. More copies at ss_hot: with the drain on VDD and the reference at 0.5 um, P1dB read 11.671 dBm and the ten samples' MID trips 1.260 to 1.304 V at ff_cold and 1.191 to 1.239 V at ff, 2.2 V, 85 C, as the committed design; with the drain on VCASO, 11.561 dBm, because that loads the output cascode's gate instead. On VDD, though, the lv reference would hold 2.2 V from drain to source with EN low, when its gate and source fall to VSS, over the 1.5 V that an lv pair may see, so its drain needs a cascode or a feed of its own that is not a bias node. A copy with the reference's drain fed from VDD through an hv device whose gate is on VDD (1 um by 0.45 um) read P1dB 11.672 dBm at ss_hot, but its ten samples' MID trips at ff_cold spread from 1.251 to 1.348 V, twice as wide as the committed design's, and the cause of that spread was not looked into.
 
+
+## Sweep steps of 0.1 us
+
+What failed: copies of the `rf` deck with 0.1 us steps read the small-signal gain 0.05 to 0.13 dB low and P1dB up to 0.2 dB low at tt, ss_hot, ss_cold and ff_cold, against the 0.2 us steps. The supply power also read low at every step.
+Cause: the output gate bias pumps up with about 45 ns after the drive changes (a probe held at -9 dBm from the operating point at ss_hot read the output 0.055 dB low 0.18 us in, 0.02 dB 0.23 us in).
+Fix: the steps stay at 0.2 us. The sweep runs as two segments at once, -19 to -9 dBm and -6 to 0 dBm, and the second segment's first step lasts 0.15 us longer, because its bias starts from RF off. At tt, ss_hot and ff_cold (with 85 C) P1dB moved by 0.01 dB at most, PAE by 0.002 points and the stresses by 0.0001 V against the sequential sweep at 1d80815.
+
+## One sweep for three benches
+
+What failed: one sweep a corner cannot feed the rows of `rf`, `function` and `model`. signoff reads each row's figure from the run of the bench that the figure names, and runs every bench on its own, and no bench may share results with another. The locked rows name all three benches.
+Fix: none in the project. `bench/segments.py` runs plain decks in segments for `rf` and `function`, so that a merged bench needs only the locked figures read from one bench.
