@@ -130,7 +130,7 @@ Every RF bench runs the same search in ngspice (`bench/trim_search.spice`) befor
 
 ## Turn-on and settling
 
-After the EN edge the output settles within 0.2 dB in 0.36 to 0.63 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench reads its output over 20 cycles that end 1.25 us after the edge, and again 0.5 us earlier: in the CI run at 8f02549 the two agreed within 0.012 dB at tt, ss_cold and ff_cold, but at ss_hot the earlier reading, 0.75 us after the edge and just after the 0.63 us turn-on, was 0.046 dB low. The row's own window is settled: it agrees within 0.0013 dB at every corner with the window 0.15 us later of the CI run at f6eb1c4, where the two readings agreed within 0.006 dB. The `rf` sweep steps 3 dB at a time and reads the last 10 cycles of each 0.2 us step, more than five time constants of the output gate bias (36 ns) after the step; with the steps doubled, P1dB moved by 0.020 dB and PAE by 0.012 points at ss_hot (`runs/step_time_rf_ss_hot.md`). `runs/settling.md` holds the earlier checks.
+After the EN edge the output settles within 0.2 dB in 0.36 to 0.66 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench runs the supply ramp and the enable edge as two parts at once (`bench/segments.py`), reads its output over the 20 cycles that end 1.05 us after the edge, and again 0.25 us earlier: at ss_hot the earlier window reads 0.033 dB lower, and the row's window is within 0.001 dB of the window that ended 1.25 us after the edge at 1d80815. The `rf` bench runs its sweep as two segments at once (`bench/segments.py`): -19 to -9 dBm, and -6 to 0 dBm, whose first step lasts 0.15 us longer because its bias starts from RF off. Each step lasts 0.2 us and its last 10 cycles are read; steps of 0.1 us read P1dB up to 0.2 dB low (`doc/design_notes.md`). Against the sequential sweep at 1d80815, P1dB moved by 0.012 dB at most, PAE by 0.002 points and the stresses by 0.0001 V at tt, ss_hot and ff_cold.
 
 ## Time steps
 
@@ -148,7 +148,7 @@ The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear'
 | `runs/time_step_mismatch_ff_cold.md` | the mismatch cases at 90 and 135 deg at 27 and 13.5 ps, without protection: the hv gate 0.12 V apart, so the sweep runs at 13.5 ps |
 | `runs/time_step_protect.md` | the protection loop into 3:1 at 135 deg at tt and ff_cold at 27 ps, against 54 ps in `runs/protect.md`: at ff_cold the settled stresses within 0.022 V, at tt the hv gate 0.11 V apart |
 
-h2 is read in a run of its own at the available power that the sweep gives for 10 dBm output, at 13.5 ps, from the operating point; the deck prints its output power beside it (9.98 to 10.05 dBm in the CI run).
+h2 is read from the sweep at 27 ps, interpolated to 10 dBm output like PAE. At 1d80815 it was read in a run of its own at 13.5 ps; the sweep reads it 0.27 to 0.46 dB higher at tt, ss_hot and ff_cold (copies of the `rf` deck run on one machine), within the 0.5 dB resolution of `runs/time_step_rf_ff_cold.md`.
 
 ## Crossings
 
