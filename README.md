@@ -222,7 +222,7 @@ In a clean clone at commit 195575b with an empty HOME it took 21 min 8 s on 8 co
 | trim | 40 | four readings of 0.4 us at 10 ns | 330 | 8 s | 25.5 ms | 5.6 min |
 | all | 79 |  |  |  |  | 106.8 min |
 
-The rest of the CPU time is the planted faults (348 s of wall time: one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms; the rf bench's own h2 run adds 22% to it. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
+The rest of the CPU time is the planted faults (348 s of wall time: one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms. Since that run the rf bench reads h2 from its sweep, and the rf and function benches run in segments (58,700 and 37,500 points a run); `.ci/run` now prints the whole run priced at 13 ms a point. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
 
 You run the unit tests alone with:
 
