@@ -22,7 +22,7 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) a
 # Seven steps of 0.2 us in one run take about 11 minutes at 13 ms a point,
 # over the 10 minutes a run may take. The second segment's first step starts
 # from RF off at -6 dBm, where the output gate bias pumps up with about
-# 45 ns, so it lasts 0.15 us longer (runs/segments.md).
+# 45 ns, so it lasts 0.15 us longer (doc/design_notes.md).
 SWEEP = (
     {"levels": (-19, -15, -12, -9), "lead_time": 0.0},
     {"levels": (-6, -3, 0), "lead_time": 0.15e-6},
