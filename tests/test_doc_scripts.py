@@ -146,3 +146,61 @@ def test_bad_values_fail(tmp_path, text, message):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(values.CompareError, match="can't read"):
         values.read_values(tmp_path / "absent.csv")
+
+
+# bench figures
+
+def write_run(folder, bench, where, text, log="command.log"):
+    run = folder / bench / where
+    run.mkdir(parents=True, exist_ok=True)
+    (run / log).write_text(text)
+    return folder
+
+
+def test_figures_of_a_deck_run_take_the_post_log_last(tmp_path):
+    folder = write_run(tmp_path, "rf", "tt", "p1db_dbm = 14.0\nnoise line\n", log="run.log")
+    write_run(folder, "rf", "tt", "p1db_dbm = 14.8\n", log="post.log")
+    assert values.read_figures([folder], ["rf"]) == {("rf.p1db_dbm", "tt"): 14.8}
+
+
+def test_figures_name_a_temperature_as_signoff_run_does(tmp_path):
+    folder = write_run(tmp_path, "rf", "ff_cold_temp_85.0", "pae_pct = 20.6\n")
+    assert values.read_figures([folder], ["rf"]) == {("rf.pae_pct", "ff_cold_temp_85"): 20.6}
+
+
+@pytest.mark.parametrize("name, before, after, tolerance, within", [
+    ("rf.h2_dbc", -32.6, -32.0, 0.5, False), ("rf.h2_dbc", -32.0, -32.6, 0.5, False),
+    ("rf.h2_dbc", -32.6, -32.2, 0.5, True), ("rf.pae_pct", 24.7, 24.95, 0.2, False),
+    ("rf.lv_vmax_v", 1.27, 1.25, 0.02, True), ("rf.lv_vmax_v", 1.25, 1.28, 0.02, False),
+    ("rf.hv_gate_vmax_v", 2.12, 2.16, 0.05, True), ("rf.hv_gate_vmax_v", 2.16, 2.10, 0.05, False),
+    ("function.pout_dbm", 15.31, 15.37, 0.05, False), ("model.p1db_error_db", 0.08, 0.09, 0.05, True),
+    ("rf.ampm_deg", 2.9, 3.9, None, None)],
+    ids=["h2_rose", "h2_fell", "h2_inside", "pae_rose", "lv_fell_inside", "lv_rose", "hv_inside", "hv_fell",
+         "power_rose", "model_db", "ampm_none"])
+def test_figure_tolerances_both_ways(tmp_path, name, before, after, tolerance, within):
+    found = values.compare({(name, "tt"): before}, {(name, "tt"): after}, names="after")
+    assert found == [(name, "tt", before, after, pytest.approx(after - before), tolerance, within)]
+
+
+def test_figures_of_the_after_runs_alone(tmp_path):
+    found = values.compare({("rf.a_db", "tt"): 1.0, ("rf.b_db", "tt"): 2.0}, {("rf.b_db", "tt"): 2.01}, names="after")
+    assert [row for row, *_ in found] == ["rf.b_db"]
+
+
+def test_figure_missing_before_is_no_pass(tmp_path):
+    [(_, _, old, _, change, tolerance, within)] = values.compare({}, {("rf.p1db_dbm", "tt"): 14.8}, names="after")
+    assert math.isnan(old) and math.isnan(change) and tolerance == 0.05 and within is None
+
+
+def test_bench_without_runs_fails(tmp_path):
+    write_run(tmp_path, "rf", "tt", "p1db_dbm = 14.8\n")
+    with pytest.raises(values.CompareError, match="no run of model"):
+        values.read_figures([tmp_path], ["rf", "model"])
+
+
+@pytest.mark.parametrize("text, message", [("p1db_dbm = 14.8e\n", "not a number"), ("no figures here\n", "prints no")],
+                         ids=["garbled", "empty"])
+def test_garbled_figures_fail(tmp_path, text, message):
+    write_run(tmp_path, "rf", "tt", text)
+    with pytest.raises(values.CompareError, match=message):
+        values.read_figures([tmp_path], ["rf"])
