@@ -790,6 +790,23 @@ box("Metal1", inner[0], far + 0.07, inner[1], far + 2.5)
 stack(inner[0], far + 1.0, inner[1], far + 2.5, "Metal1", "Metal5")
 box("Metal5", inner[0], far + 1.0, sheet_left + 1.0, far + 2.5)
 
+# Drain coupling under the snubber: its top plate on the drain bus, its bottom
+# plate through a TopMetal1 tab below it to the bypass's VCASO sheet
+print("drain coupling", flush=True)
+COUPLING = micron(DEVICES["Xdrain_coupling"]["w"]), micron(DEVICES["Xdrain_coupling"]["l"])
+assert DEVICES["Xdrain_coupling"]["nets"] == ["DRAIN", "VCASO"]
+coupling_x = snubber_x
+coupling_y = snubber_y - 6.5 - COUPLING[1]    # clear of the snubber's Metal5 route
+Placed("Xdrain_coupling", "cmim", {"w": quantity(COUPLING[0]), "l": quantity(COUPLING[1])}, coupling_x, coupling_y)
+cuts("TopVia2", coupling_x + 0.41, coupling_y + 0.41, coupling_x + COUPLING[0] - 0.41, coupling_y + COUPLING[1] - 0.41)
+box("TopMetal2", coupling_x + 0.41, coupling_y + 0.41, coupling_x + COUPLING[0] - 0.41, bus[0])
+# bottom plate to the tab
+tab = (coupling_y - 4.0, coupling_y - 2.0)
+assert tab[0] > plate_bottom, "the VCASO tab must meet the bypass's top plate sheet"
+box("Metal5", coupling_x - 0.6, tab[0], coupling_x + COUPLING[0] + 0.6, coupling_y)
+cuts("TopVia1", coupling_x, tab[0], coupling_x + COUPLING[0], tab[1])
+box("TopMetal1", coupling_x, tab[0], plate_left + 1.0, tab[1])
+
 # Every schematic device is drawn
 missing = sorted(set(DEVICES) - drawn)
 assert not missing, f"not drawn: {missing}"
