@@ -132,6 +132,12 @@ def stress_share(name, width, length, again):
     return result
 
 
+def core_coupling(folder):
+    """The core's own DRAIN-to-VCASO capacitor in a share's copy, as its schematic line, or None."""
+    found = re.search(r"(?m)^Xdrain_coupling .*?(?= ;|$)", (folder / "ip" / "pa_core.spice").read_text())
+    return found[0] if found else None
+
+
 def early(figure):
     """The name of a figure of the window 10 cycles earlier."""
     stem, unit = figure.rsplit("_", 1)
@@ -164,12 +170,13 @@ def main(arguments=None):
             except runs.RunError as error:
                 failures.append(f"{name}: {error}")
     commits = sorted({runs.stamp(FOLDER / slug(name), reuse=True) or "unknown" for name, *_ in SHARES})
-    lines = record(results, failures, " and ".join(commits))
+    own = {core_coupling(FOLDER / slug(name) / "rf") for name in results}
+    lines = record(results, failures, " and ".join(commits), own)
     runs.write_record(options.record, lines, report=progress)
     return 1 if failures else 0
 
 
-def record(results, failures, commit):
+def record(results, failures, commit, own):
     lines = [
         "# Cascode coupling",
         "",
@@ -180,6 +187,10 @@ def record(results, failures, commit):
         f"stresses are `signoff sim bench/mismatch.toml mismatch --corner ff_cold` in a second copy, with the deck's "
         f"load at 3:1 and {PHASE} deg and the protection's shunt held off (its loads stay), and a copy of that run "
         "into 50 ohm; 13.5 ps, 0 dBm available, read over the last 91 cycles of the run, 0.9 us after the start.",
+        "",
+        "The shares add to the core as it was drawn at that commit: "
+        + (" and ".join(f"`{line}`" for line in sorted(own, key=str) if line) if any(own) else
+           "it had no DRAIN-to-VCASO capacitor of its own") + ".",
         "",
         "| Share | String above VCASD | P1dB at ss_hot | PAE at ss_hot | Gain at ss_hot | lv pair, 3:1 | hv gate, 3:1 "
         "| hv drain-source, 3:1 | Drain peak, 3:1 | lv pair, 50 ohm | hv gate, 50 ohm | Output into 50 ohm, ff_cold |",

@@ -327,7 +327,8 @@ by a reviewer who worked cases through it by hand (P1).
        rising into the load. The envelope overshoots 1.9% at most (ff_cold,
        135 deg), and its ripple over the last 0.1 us is 1.4% at most; at
        ss_hot the stresses stay under their limits throughout.
-     - ``runs/protect.md``; the row ``protect_overshoot``.   * - G3
+     - ``runs/protect.md``; the row ``protect_overshoot``.
+   * - G3
      - The sign-off needs about two hours on a slow 2-core machine.
      - serious
      - The rf and function benches run their plain decks as segments at
@@ -335,8 +336,8 @@ by a reviewer who worked cases through it by hand (P1).
        simulator once. ``.ci/run`` prices the whole run at 13 ms a point.
        The budget is not met, because rf, function and model each still
        simulate the circuit at every corner.
-     - The budget lines that ``.ci/run`` prints; ``ci:budget`` in
-       ``signoff/pending``.
+     - The budget lines that ``.ci/run`` prints; ``runs/segments_comparison.md``
+       for the figures before and after; ``ci:budget`` in ``signoff/pending``.
    * - Q1
      - One merged RF run a corner breaks the 10-minute limit.
      - serious
@@ -344,4 +345,5 @@ by a reviewer who worked cases through it by hand (P1).
        dBm and -6 to 0 dBm, each under 30,000 points. Merging the rf,
        function and model benches needs the locked figures of function and
        model read from one bench, so it is not done.
-     - ``bench/segments.py``; ``ci:budget`` in ``signoff/pending``.
+     - ``bench/segments.py``; ``runs/segments_comparison.md``; ``ci:budget``
+       in ``signoff/pending``.
