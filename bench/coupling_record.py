@@ -186,7 +186,7 @@ def record(results, failures, commit, own):
         "in that copy (extracted pa_core, driver, bias and protection as schematics, the protection loop closed). The "
         f"stresses are `signoff sim bench/mismatch.toml mismatch --corner ff_cold` in a second copy, with the deck's "
         f"load at 3:1 and {PHASE} deg and the protection's shunt held off (its loads stay), and a copy of that run "
-        "into 50 ohm; 13.5 ps, 0 dBm available, read over the last 91 cycles of the run, 0.9 us after the start.",
+        "into 50 ohm; 13.5 ps, 0 dBm available, read over the last 91 cycles of the run, which end 1 us after the start.",
         "",
         "The shares add to the core as it was drawn at that commit: "
         + (" and ".join(f"`{line}`" for line in sorted(own, key=str) if line) if any(own) else

@@ -321,3 +321,9 @@ Fix: the steps stay at 0.2 us. The sweep runs as two segments at once, -19 to -9
 
 What failed: one sweep a corner cannot feed the rows of `rf`, `function` and `model`. signoff reads each row's figure from the run of the bench that the figure names, and runs every bench on its own, and no bench may share results with another. The locked rows name all three benches.
 Fix: none in the project. `bench/segments.py` runs plain decks in segments for `rf` and `function`, so that a merged bench needs only the locked figures read from one bench.
+
+## No coupling share both bounds the hv gate and keeps P1dB
+
+What failed: no share of DRAIN-to-VCASO coupling holds the settled hv gate at 3.3 V cycle by cycle and keeps P1dB at ss_hot within 0.5 dB of the design without it. Into 3:1 at 135 deg at ff_cold, 0 dBm and 13.5 ps with the loop open, the hv gate reads 4.62 V without coupling, 3.71 V with 0.4 pF and 3.11 V with 0.8 pF (VCASO 0.085 V lower); P1dB at ss_hot falls from 11.57 dBm to 10.95 and 9.82 dBm (`runs/coupling.md`). 3.3 V needs about 0.65 pF, about 1.4 dB of P1dB.
+Cause: VCASO follows the drain, so it is lowest at the current peak, where the hv device needs its gate high; the knee at 1.8 V and 85 C comes early. Lowering VCASO to hold the lv drain costs more: 0.04 V alone costs 0.14 dB.
+Fix: the share holds the instantaneous hv drain-source alone: 0.2 pF (`Xdrain_coupling`, 11.5 um square) at today's VCASO, which costs 0.31 dB of P1dB at ss_hot and reads the settled hv drain-source at 4.77 V against 5.29 V into that load, loop open. The loop keeps the settled limits. The instantaneous hv gate (4.09 V settled, loop open) stays over 3.3 V, with no reason shown why a short excess is safe.
