@@ -2,7 +2,7 @@
 
 ikastack is a 915 MHz class-AB power amplifier hard macro for IHP SG13G2. It delivers 10 dBm or more into 50 ohm with no output transformer, from one 1.8 to 2.2 V supply, and its output-stage quiescent current is trimmed in production through a five-bit word on pins.
 
-A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, with its own cascode on the output cascode's gate and fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. The output-stage drain is its own pin, fed through an external choke. A load protection block, `pa_protect`, holds the stack inside its stress limits into a mismatched antenna: it compares the peaks of the output lv drain and of a drain tap, each with a matched follower on a cascode gate, and above either trip it shunts the input through an integrating loop.
+A resistive-feedback cascode driver sets the 50 ohm input match and about half of the gain. A stacked output stage, an sg13_lv common-source device under an sg13_hv common-gate device, drives a 50 ohm loadline directly. A replica of the output stack at 1/50, with its own cascode on the output cascode's gate and fed from a temperature-flat reference through a 5-bit binary-weighted current DAC, sets the output gate bias. The cascode gates come from an rppd string fed by a copy of the same reference, so that the output lv drain keeps its voltage over supply, temperature and process. A 0.2 pF capacitor from the drain to the output cascode gate lets that gate follow a small share of the drain swing, which lowers the hv drain-source peak into a mismatched load cycle by cycle. The output-stage drain is its own pin, fed through an external choke. A load protection block, `pa_protect`, holds the stack inside its stress limits into a mismatched antenna: it compares the peaks of the output lv drain and of a drain tap, each with a matched follower on a cascode gate, and above either trip it shunts the input through an integrating loop.
 
 ```
  VDD pad                                         VDDPA supply
@@ -27,7 +27,7 @@ TRIM[4:0] ------------------------------------^
 |---|---|---|
 | `pa_driver` | resistive-feedback cascode driver, 50 ohm input match | IN, OUT, VCASD, IDRV, VDD, VSS |
 | `pa_bias` | enable buffer, flat and constant-gm references, cascode gate string, protection bias | EN, ENB, IREF, IDRV, VCASO, VCASD, IPROT, VDD, VSS |
-| `pa_core` | output stack, replica at 1/50 and 5-bit trim DAC; drawn | GATE, DRAIN, VCASO, IREF, ENB, TRIM0 to TRIM4, VDD, VSSPA, MID |
+| `pa_core` | output stack with its drain-to-cascode-gate coupling, replica at 1/50 and 5-bit trim DAC; drawn | GATE, DRAIN, VCASO, IREF, ENB, TRIM0 to TRIM4, VDD, VSSPA, MID |
 | `pa_protect` | load mismatch protection: peak followers, comparator, loop filter and input shunt | RFIN, MID, DRAIN, VCASO, VCASD, IPROT, ENB, VDD, VSS, VSSPA |
 | `pa_top` | the macro: the blocks, the output DC block, the VDD bypass and the pads | the pins below |
 
