@@ -347,3 +347,21 @@ by a reviewer who worked cases through it by hand (P1).
        model read from one bench, so it is not done.
      - ``bench/segments.py``; ``runs/segments_comparison.md``; ``ci:budget``
        in ``signoff/pending``.
+   * - Q3
+     - The DRAIN-to-VCASO coupling lowers the cascode gate at the current
+       peak, where the hv device needs it high.
+     - serious
+     - The share was chosen from a recorded sweep of shares. No share holds
+       the settled hv gate and keeps P1dB at ss_hot within 0.5 dB, so the
+       core couples 0.2 pF, which costs 0.31 dB there and holds the
+       instantaneous hv drain-source.
+     - ``runs/coupling.md``; ``doc/design_notes.md``.
+   * - G2
+     - Nothing bounds the stack before the loop acts.
+     - serious
+     - The 0.2 pF coupling bounds the hv drain-source cycle by cycle: 5.09 V
+       in a load step to 3:1 at ff_cold, under its 5.3 V breakdown. The hv
+       gate still peaks at 4.45 V there; no CI row reads these peaks yet.
+     - ``runs/protect_coupling_ff_cold.md`` and
+       ``runs/time_step_protect_coupling_ff_cold.md``; ``mismatch_instant``
+       in ``signoff/pending``.
