@@ -196,7 +196,19 @@ The loop record (commit d0d2067), settled figures 1 us after full input into 3:1
 | Load step at 0 deg: acting, release error | 0.18 us, 0.010 dB | under every limit throughout | under every limit throughout |
 | EN rising into 3:1 at 0 deg: acting | 0.52 us | under every limit throughout | under every limit throughout |
 
-At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. In a load step at ff_cold and 135 deg the hv drain-source peaks at 5.282 V, 0.02 V under its breakdown, not run at a finer step. The trip spreads over ten samples from 2.382 to 2.500 V of drain swing at ff_cold, 2.587 to 2.710 V at tt and 2.239 to 2.355 V at ff, 2.2 V, 85 C; at ss_cold no sample trips within the 3.0 V ramp. The MID trip spans 1.189 to 1.403 V over every corner and sample (`runs/protect_threshold.md`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` puts the MID reference on the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. Before the drain coupling, in a load step at ff_cold and 135 deg the hv drain-source peaked at 5.282 V at 27 ps, 0.02 V under its breakdown. The trip spreads over ten samples from 2.382 to 2.500 V of drain swing at ff_cold, 2.587 to 2.710 V at tt and 2.239 to 2.355 V at ff, 2.2 V, 85 C; at ss_cold no sample trips within the 3.0 V ramp. The MID trip spans 1.189 to 1.403 V over every corner and sample (`runs/protect_threshold.md`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` puts the MID reference on the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+
+### Drain coupling
+
+The records above were made before the 0.2 pF from the drain to the output cascode gate. `python3 bench/coupling_record.py` sweeps that share on copies of the project and writes `runs/coupling.md`: P1dB and PAE at ss_hot, and the stresses into 3:1 at 135 deg at ff_cold, 13.5 ps, with the loop open. No share both holds the hv gate at 3.3 V and keeps P1dB at ss_hot within 0.5 dB, so the share bounds the hv drain-source alone (`doc/design_notes.md`). With it, the loop at ff_cold and 135 deg reads (`python3 bench/protect_record.py --corner ff_cold --phase 135 --time-step 13.5p`, extracted core):
+
+| Case | Acting | Settled lv, hv gate, hv drain-source | Largest lv, hv gate, hv drain-source at any instant |
+|---|---|---|---|
+| Full input into 3:1 from the start | | 1.306, 3.100, 3.872 V | 1.640, 3.850, 4.545 V |
+| Load step from 50 ohm | 0.21 us | 1.306, 3.099, 3.871 V | 1.657, 4.454, 5.092 V |
+| EN rising into 3:1 | 0.55 us | 1.309, 3.115, 3.886 V | 1.385, 3.901, 4.591 V |
+
+At 6.75 ps every figure moves by 0.02 V at most (`runs/time_step_protect_coupling_ff_cold.md`). The hv gate still passes 3.3 V before the loop acts (`mismatch_instant` in `signoff/pending`).
 
 ## Sign-off
 
