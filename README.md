@@ -208,7 +208,7 @@ The records above were made before the 0.2 pF from the drain to the output casco
 | Load step from 50 ohm | 0.21 us | 1.306, 3.099, 3.871 V | 1.657, 4.454, 5.092 V |
 | EN rising into 3:1 | 0.55 us | 1.309, 3.115, 3.886 V | 1.385, 3.901, 4.591 V |
 
-At 6.75 ps every figure moves by 0.02 V at most (`runs/time_step_protect_coupling_ff_cold.md`). The hv gate still passes 3.3 V before the loop acts (`mismatch_instant` in `signoff/pending`).
+At 6.75 ps every voltage moves by 0.02 V at most (`runs/time_step_protect_coupling_ff_cold.md`). The hv gate still passes 3.3 V before the loop acts (`mismatch_instant` in `signoff/pending`).
 
 ## Sign-off
 
