@@ -32,3 +32,4 @@
 + v(xapplication.xamplifier.xcore.replica_mid)={0.66*biased}
 + v(xapplication.xamplifier.xcore.shift_gate)={0.84*biased}
 + v(xapplication.xamplifier.mid)={0.7*biased}
++ v(xapplication.xamplifier.xprotect.feed)={1.35*biased}

@@ -62,6 +62,7 @@ Rload_top_dc load_top 0 1meg
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 .save v(xapplication.xamplifier.xprotect.ctrl) v(xapplication.xamplifier.xprotect.hold) v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.tap)
+.save v(xapplication.xamplifier.xprotect.feed)
 .save v(xapplication.vdd_pad) v(xapplication.rfin_pad)
 
 * Trapezoidal integration, as in the rf sweep
@@ -92,8 +93,8 @@ let hv_driver_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplif
 let hv_output_ds = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.mid))
 let hv_driver_ds = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.xdriver.mid))
 * The protection's own lv follower, its hv tap follower and its input shunt
-let detect_ds = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.hold_mid))
-let detect_dg = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.mid))
+let detect_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.hold_mid))
+let detect_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.mid))
 let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
 let hv_tap_dg = abs(v(xapplication.vdd_pad) - v(xapplication.xamplifier.xprotect.tap))
 let hv_tap_gs = abs(v(xapplication.xamplifier.xprotect.tap) - v(xapplication.xamplifier.xprotect.hold))

@@ -26,7 +26,7 @@ Rload rfout 0 50
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
-.save v(xapplication.xamplifier.xprotect.hold_mid)
+.save v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.feed)
 
 * Trapezoidal integration
 * Gear's numerical damping read the output 0.05 dB low and the second
@@ -64,10 +64,10 @@ let output_gs = v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad)
 let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
 let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
 let driver_gs = v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad)
-* The protection's MID follower: drain on VCASD, gate on MID, source on its hold node
-let detect_dg = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.mid)
+* The protection's MID follower: drain on its feed, gate on MID, source on its hold node
+let detect_dg = v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.mid)
 let detect_gs = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid)
-let detect_ds = v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.hold_mid)
+let detect_ds = v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.hold_mid)
 
 * One line a step
 echo "# pin_dbm pout_dbm phase_deg pdc_mw h2_dbc lv_vmax_v" > rf_sweep.txt

@@ -28,13 +28,13 @@ Xreference VDD VCASO REFERENCE VSSPA sg13_hv_nmos w=4u l=0.45u ng=1 ; matches th
 Xreference_cap REFERENCE VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the hold node, against the VCASO ripple
 
 * MID follower and its reference
-* Both lv, drains on VCASD, because from VDD the MID follower's gate-drain
-* pair would reach 2.2 V when MID is low. Against the hv reference an lv
-* follower tripped 0.10 V lower at 85 C than at -20 C; against its own
-* match, 0.07 V lower.
-Xdetect_mid VCASD MID HOLD_MID VSSPA sg13_lv_nmos w=16u l=0.13u ng=1 ; wide, so that it reads MID's narrow peaks
+* Both lv, drains on FEED near VCASD, because from VDD the MID follower's
+* gate-drain pair would reach 2.2 V when MID is low. Against the hv reference
+* an lv follower tripped 0.10 V lower at 85 C than at -20 C; against its own
+* match, 0.07 V lower. The reference's gate alone is on VCASD.
+Xdetect_mid FEED MID HOLD_MID VSSPA sg13_lv_nmos w=16u l=0.13u ng=1 ; wide, so that it reads MID's narrow peaks
 Xhold_mid HOLD_MID VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the tap's hold node
-Xreference_mid VCASD VCASD REFERENCE_MID VSSPA sg13_lv_nmos w=1u l=0.13u ng=1 ; narrower than the follower, so MID trips near 1.29 V at ff_cold, 55 mV under VCASD
+Xreference_mid FEED VCASD REFERENCE_MID VSSPA sg13_lv_nmos w=1u l=0.13u ng=1 ; narrower than the follower, so MID trips near 1.30 V at ff_cold, about 60 mV under VCASD
 Xreference_mid_cap REFERENCE_MID VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the MID hold node
 
 * Drain tap
@@ -64,6 +64,19 @@ Xoff CTRL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the shunt off while
 * hv, because CTRL reaches VDD; with its gate at VSS it stays off through the
 * 0.3 V input swing at 0 dBm.
 Xshunt RFIN CTRL VSS VSS sg13_hv_nmos w=150u l=0.45u ng=10 ; a fixed 15 ohm took the hv gate peak at 3:1, 135 deg, from 4.8 to 2.5 V
+
+* MID follower feed
+* A PMOS copy of the two MID sinks supplies the followers, and an anchor
+* resistor holds FEED near VCASD, so that VCASD, the driver's cascode gate,
+* carries only the copy's error and none of the followers' RF. Drawn from
+* VCASD, their 4.3 uA lowered it 13 mV and P1dB 0.2 dB at ss_hot. The block
+* comes after the others, so that they keep their mismatch draws.
+Xfeed_sink_hold FEED_GATE IPROT VSSPA VSSPA sg13_hv_nmos w=1u l=2u ng=1 ; copy of the MID hold sink
+Xfeed_sink_reference FEED_GATE IPROT VSSPA VSSPA sg13_hv_nmos w=1u l=2u ng=1 ; copy of the MID reference sink
+Xfeed_diode FEED_GATE FEED_GATE VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; at the density of the IPROT source
+Xfeed_source FEED FEED_GATE VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; matches the diode, saturated with 0.45 V at 1.8 V
+Xfeed_anchor FEED VCASD VSS rhigh w=0.5u l=8u ; about 26 kohm: the copy's 0.1 to 0.3 uA of excess lifts FEED under 10 mV
+Xfeed_cap FEED VSSPA cap_cmim w=18u l=18u ; 0.48 pF: 360 ohm at 915 MHz against the anchor's 26 kohm
 
 * Wire loads
 Xwire_mid MID VSSPA cparasitic c=10f ; route from the core's lv array

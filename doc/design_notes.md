@@ -310,6 +310,12 @@ In a clean clone at 195575b `.ci/run` took 127.2 CPU-minutes and 21 min 8 s on 8
 ## The matched MID reference loaded VCASD
 In the CI run at 195575b P1dB fell by 0.12 dB at ss_hot and 0.09 dB at tt against the run at d197a84 (11.68 to 11.57 dBm, 14.92 to 14.83 dBm), and gain by about 0.03 dB at every corner, so against the run at 56689fd, before the protection, P1dB moved by 0.20 dB at ss_hot, over the 0.1 dB allowed. Copies of the `rf` bench at ss_hot read 11.567 dBm with the MID reference at 2 um instead of 1 um and again 11.567 dBm with the shunt's gate tied to VSS, so neither the trip nor the shunt moves it; with the protection of d197a84 the same bench read 11.684 dBm, and with the MID reference's drain on VDD instead of VCASD 11.672 dBm. The matched reference is a diode on VCASD, the driver's cascode gate, and its 2.5 uA moves the driver's bias. On VDD its drain-source voltage rises from about 0.35 to 1.2 V, and the MID trip of sample 1 at ff_cold rises from 1.291 to 1.333 V, so the reference's width is to be set again with it; that change is not yet made or recorded. More copies at ss_hot: with the drain on VDD and the reference at 0.5 um, P1dB read 11.671 dBm and the ten samples' MID trips 1.260 to 1.304 V at ff_cold and 1.191 to 1.239 V at ff, 2.2 V, 85 C, as the committed design; with the drain on VCASO, 11.561 dBm, because that loads the output cascode's gate instead. On VDD, though, the lv reference would hold 2.2 V from drain to source with EN low, when its gate and source fall to VSS, over the 1.5 V that an lv pair may see, so its drain needs a cascode or a feed of its own that is not a bias node. A copy with the reference's drain fed from VDD through an hv device whose gate is on VDD (1 um by 0.45 um) read P1dB 11.672 dBm at ss_hot, but its ten samples' MID trips at ff_cold spread from 1.251 to 1.348 V, twice as wide as the committed design's, and the cause of that spread was not looked into.
 
+## The MID followers get a feed of their own
+
+What failed: with the protection in place, P1dB at ss_hot read 11.568 dBm against 11.774 dBm with `Xprotect` taken out of `pa_top` (copies of the `rf` bench at ss_hot, before the drain coupling).
+Cause: the followers' 4.3 uA of drain current, drawn from VCASD, lowered it by 13 mV and VCASO with it, because both hang on one string. Returning that current to VCASD from an ideal source read 11.765 dBm; keeping the current but taking the followers' RF off VCASD changed nothing (11.568 dBm), and the input shunt, the drain tap and the follower's load on MID each moved P1dB by 0.006 dB or less (one copy each).
+Fix: a FEED node for both followers' drains: a PMOS copy of the two MID sinks from IPROT supplies them, a 26 kohm anchor holds FEED at VCASD's level, and 0.48 pF keeps RF off it; the reference's gate stays on VCASD, so the trip is still referenced there. With the drain coupling in place, P1dB, gain and PAE read within 0.010 dB, 0.024 dB and 0.064 points of the design without the protection at ss_hot, tt and ff_cold (copies of the `rf` bench). The first version put the feed's devices before the comparator's in the file, which changed the kit's mismatch draws of the comparator and widened the ten samples' MID trip at ff_cold to 1.261 to 1.328 V; with the feed last, every sample moves by +11 to +14 mV against the design before it, 1.273 to 1.320 V, from VCASD's return to its unloaded level. The new node also needed its own operating-point hint (`bench/pa_hints.spice`), without which the rf bench at ss_hot fell back to gmin stepping. At ff, 2.2 V, 85 C the loop's control settles 0.379 V into 50 ohm at 0 dBm against 0.336 V before (the shunt starts near 0.45 V), because MID rises 22 mV with the unloaded VCASO while the trip rises 13 mV; two of the ten samples there trip under 1.21 V (`protect_hot_margin`).
+
 
 ## Sweep steps of 0.1 us
 
