@@ -52,38 +52,38 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from `.ci/run` in a clean clone at commit 195575b, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
+Each figure below comes from `.ci/run` in a clean clone at commit 72b47f6, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 10 dBm | 15.3 |  |  |  | yes | extracted pa_core |
-| function | at least 10 dBm | 15.3 | 13.1 | 14.6 | 16.7 | yes | extracted pa_core |
-| p1db | at least 10 dBm | 14.8 | 11.6 | 13.8 | 16.6 | yes | extracted pa_core |
-| pae | at least 20 % | 24.7 | 27.8 | 29 | 21.9 | yes | extracted pa_core |
-| gain | at least 18 dB | 22.4 | 21.8 | 22.9 | 22.9 | yes | extracted pa_core |
-| s11 | at most -10 dB | -26.6 | -19.3 | -19.9 | -26.5 | yes | extracted pa_core |
-| stability | at least 1 | 1.51 | 1.57 | 1.57 | 1.28 | yes | extracted pa_core |
-| lv_stress | at most 1.5 V | 1.27 | 1.23 | 1.29 | 1.38 | yes | extracted pa_core |
-| iq_trim | at most 6 % | 1.36 | 1.77 | 2.85 | 3.88 | yes | extracted pa_core |
-| quiescent_power | at most 40 mW | 23.2 |  |  |  | yes | extracted pa_core |
+| function | at least 10 dBm | 15.3 | 13 | 14.5 | 16.7 | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.8 | 11.5 | 13.7 | 16.6 | yes | extracted pa_core |
+| pae | at least 20 % | 24.6 | 27.7 | 28.8 | 21.8 | yes | extracted pa_core |
+| gain | at least 18 dB | 22.3 | 21.7 | 22.8 | 22.9 | yes | extracted pa_core |
+| s11 | at most -10 dB | -26.8 | -19.3 | -19.9 | -26.8 | yes | extracted pa_core |
+| stability | at least 1 | 1.48 | 1.53 | 1.53 | 1.32 | yes | extracted pa_core |
+| lv_stress | at most 1.5 V | 1.24 | 1.2 | 1.25 | 1.42 | yes | extracted pa_core |
+| iq_trim | at most 6 % | 1.27 | 2.46 | 3.08 | 4.11 | yes | extracted pa_core |
+| quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc | -41.3 | -42.8 | -42.5 | -39.5 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.0838 | 0.0747 | 0.105 | 0.0134 | yes | model, tables from extracted pa_core |
-| h2 | at most -35 dBc | -32.9 | -32.7 | -33.1 | -32.9 | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 2.91 | 2.02 | 2.01 | 3.8 | stretch, missed | extracted pa_core |
-| feed_headroom | at least 0.3 V | 0.673 |  | 0.487 |  | yes | extracted pa_core |
+| imd3 | at most -30 dBc | -41.4 | -42.8 | -42.7 | -39.7 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0846 | 0.0915 | 0.105 | 0.0156 | yes | model, tables from extracted pa_core |
+| h2 | at most -35 dBc | -32.3 | -32.4 | -32.8 | -32.4 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 2.59 | 1.73 | 1.84 | 3.49 | stretch, missed | extracted pa_core |
+| feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | extracted pa_core |
 | stack_current | at least 45 mA |  |  | 104 |  | yes | extracted pa_core |
 | disabled_current | at most 1 uA | 0.0241 | 0.0186 | 0.00413 | 0.028 | yes | extracted pa_core |
-| lv_disabled | at most 1.5 V | 0.126 | 0.078 | 0.107 | 0.178 | yes | extracted pa_core |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.4 | yes | extracted pa_core |
+| lv_disabled | at most 1.5 V | 0.126 | 0.0779 | 0.108 | 0.178 | yes | extracted pa_core |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.44 | yes | extracted pa_core |
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
-| imd3_tt | at most -30 dBc | -41.3 |  |  |  | yes | model, tables from extracted pa_core |
-| mismatch_lv | at most 1.5 V |  |  |  | 1.33 | yes | extracted pa_core |
-| mismatch_hv_gate | at most 3.3 V |  |  |  | 3.11 | yes | extracted pa_core |
-| mismatch_hv_ds | at most 4.2 V |  |  |  | 3.89 | yes | extracted pa_core |
-| protect_overshoot | at most 10 % |  |  |  | 1.89 | yes | extracted pa_core |
+| imd3_tt | at most -30 dBc | -41.4 |  |  |  | yes | model, tables from extracted pa_core |
+| mismatch_lv | at most 1.5 V |  |  |  | 1.32 | yes | extracted pa_core |
+| mismatch_hv_gate | at most 3.3 V |  |  |  | 3.09 | yes | extracted pa_core |
+| mismatch_hv_ds | at most 4.2 V |  |  |  | 3.85 | yes | extracted pa_core |
+| protect_overshoot | at most 10 % |  |  |  | 1.09 | yes | extracted pa_core |
 | protect_drain_trip | at least 2.2 V |  |  |  | 2.38 | yes | extracted pa_core |
-| protect_mid_trip | at least 1.21 V |  |  |  | 1.26 | yes | extracted pa_core |
+| protect_mid_trip | at least 1.21 V |  |  |  | 1.27 | yes | extracted pa_core |
 
 The stretch rows `h2` and `am_pm` gate nothing. Since d197a84 `lv_stress` counts the protection's lv MID follower beside the signal path; in the run at 518cabd the output device's own pairs read 1.11 to 1.21 V at tt and the slow corners. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
@@ -218,23 +218,31 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 195575b with an empty HOME it took 21 min 8 s on 8 cores and 127.2 CPU-minutes of user time, over the budget of 100 CPU-minutes and 20 minutes (the first release took 35 minutes and 193 CPU-minutes); its longest ngspice run took 474 s. The run at d197a84, on this machine in an earlier session and without the protection's rows, took 14 min 44 s and 84.2 CPU-minutes. In the run at 195575b every time point cost 23 to 53% more than in that run, in benches whose circuits hardly changed (`startup` 5.2 against 6.4 ms, `trim` 19.5 against 25.5 ms), and the protection's rows add the `protect` and `protect_threshold` benches (10.2 CPU-minutes) and a planted fault that reruns `protect_threshold` (about 4 CPU-minutes). On the machine of another session, at db5519d, the benches of that time took 195.9 CPU-minutes and 32 min 22 s, with every time point 2.2 times as dear (`doc/design_notes.md`). A second clean run at 47d6245, with the same benches, took 118.9 CPU-minutes and 19 min 3 s (its benches 101.4 CPU-minutes). The CPU budget is therefore not held, and `signoff/pending` lists it. `.ci/run` prints its own wall and CPU time at the end, and before them the cost of every bench run, which `doc/budget_table.py` reads from the CPU time that each ngspice run prints (`bench/cpu_time.sh`). The run at 195575b:
+In a clean clone at commit 72b47f6 with an empty HOME it ended SIGNOFF PASS for both configurations, with 340 unit tests passed, in 21 min 10 s on 8 cores and 122.6 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (7.68 ms there, so that machine is priced 1.69 times) and prints the whole run at that price:
 
-| Bench | Runs | Simulated | Time points a run | CPU time a run | CPU time a point | CPU time in all |
-|---|---|---|---|---|---|---|
-| function | 4 | 3.5 us ramp at 1 ns, then 1.35 us of RF at 36 ps | 43,625 | 326 s | 7.5 ms | 21.7 min |
-| headroom | 2 | DC sweeps |  | 127 s |  | 4.2 min |
-| idle | 1 | 2 us at 1 ns | 224 | 8 s | 33.8 ms | 0.1 min |
-| model | 4 | 1.4 us at 36 ps, 6.4 us of codes at 10 ns | 45,896 | 346 s | 7.5 ms | 23.1 min |
-| protect | 1 | 1.5 us at 54 ps | 46,605 | 381 s | 8.2 ms | 6.4 min |
-| protect_threshold | 10 | two 1.2 us ramps at 108 ps, bias and protection alone |  | 23 s |  | 3.8 min |
-| rf | 5 | 1.4 us at 27 ps, 0.2 us at 13.5 ps | 67,617 | 467 s | 6.9 ms | 38.9 min |
-| sp | 4 | AC |  | 6 s |  | 0.4 min |
-| startup | 8 | 1.2 ms at 0.5 us, 0.2 ms at 0.5 us | 2,961 | 19 s | 6.4 ms | 2.5 min |
-| trim | 40 | four readings of 0.4 us at 10 ns | 330 | 8 s | 25.5 ms | 5.6 min |
-| all | 79 |  |  |  |  | 106.8 min |
+| Quantity | Budget | Run at 72b47f6, priced |
+|---|---|---|
+| CPU time | 150 min | 209.1 min |
+| Wall time on 8 cores | 25 min | 35.8 min |
+| Longest ngspice run | 10 min | 10.9 min (`protect`, 51,752 points) |
 
-The rest of the CPU time is the planted faults (348 s of wall time: one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 5 to 7 ms. The RF benches carry most of the time, because each sweep step must last 0.2 us for the bias to follow a 3 dB step, and each extracted time point costs 4 to 7 ms. Since that run the rf bench reads h2 from its sweep, and the rf and function benches run in segments (58,700 and 37,500 points a run); `.ci/run` now prints the whole run priced at 13 ms a point. `.ci/install` installs pytest, and Icarus Verilog and Verilator from Debian's packages where the machine lacks them; the tests of the model also pass with Debian's Icarus Verilog 12 and Verilator 5.032.
+The budget is not met, and `signoff/pending` lists it (`ci:budget`): `rf`, `function` and `model` each simulate the circuit at every corner, because each locked row reads the bench that its figure names. `runs/segments_comparison.md` compares every figure of those benches before and after they became segments. The table of that run, as `doc/budget_table.py` wrote it from the CPU time and points that each ngspice run prints (`bench/cpu_time.sh`):
+
+| Bench | Runs | Time points a run | CPU time a run | CPU time a point | CPU time in all |
+|---|---|---|---|---|---|
+| function | 4 | 37,633 | 290 s | 7.7 ms | 19.3 min |
+| headroom | 2 | 0 | 131 s | no transient | 4.4 min |
+| idle | 1 | 224 | 8 s | 35.7 ms | 0.1 min |
+| model | 4 | 45,708 | 337 s | 7.4 ms | 22.5 min |
+| protect | 1 | 51,752 | 388 s | 7.5 ms | 6.5 min |
+| protect_threshold | 10 | 0 | 25 s | no transient | 4.1 min |
+| rf | 5 | 58,451 | 448 s | 7.7 ms | 37.3 min |
+| sp | 4 | 0 | 7 s | no transient | 0.4 min |
+| startup | 8 | 2,961 | 22 s | 7.3 ms | 2.9 min |
+| trim | 40 | 309 | 9 s | 28.4 ms | 5.9 min |
+| all | 79 | 713,648 in all | | | 103.4 min |
+
+`rf` runs two segments of its sweep at once (-19 to -9 dBm, and -6 to 0 dBm) and reads h2 from the sweep; `function` runs its supply ramp and its enable edge at once; `model` runs its sweep in four segments and its codes at 10 ns. The rest of the CPU time is the planted faults (one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 13 ms. `.ci/install` installs pytest (from Debian's packages where the machine's Python refuses pip), and Icarus Verilog and Verilator from Debian's packages where the machine lacks them.
 
 You run the unit tests alone with:
 

@@ -82,11 +82,13 @@ You may drive the amplifier at 0 dBm available and 2.2 V into a 3:1 load at any 
 | ff, 2.2 V, 85 C | not run | 1.416 at 225 deg | 3.072 at 90 deg | 3.807 at 90 deg | 12.62 at 315 deg |
 | tt | not run | 1.309 at 270 deg | 3.367 at 135 deg | 4.127 at 135 deg | 12.57 at 0 deg |
 
-Until the protection acts the stack sees the unprotected peaks: in a load step to 3:1 at 135 deg at ff_cold the hv gate reaches 4.63 V, over its 3.3 V oxide rating, for about 0.2 us, and the hv drain-source 5.28 V against its 5.3 V breakdown (`runs/time_step_protect.md`, 27 ps, not run at a finer step). That so short an excess is safe is not shown, and at tt the hv gate still reads 3.36 V 1 us after EN rises into that load. Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
+The table was made before the 0.2 pF drain coupling and the MID followers' own feed. With both, the closed loop at ff_cold and 135 deg reads lv 1.306 V, hv gate 3.100 V and hv drain-source 3.872 V 1 us after full input into 3:1 (`runs/protect_coupling_ff_cold.md`, 13.5 ps, made before the feed); the other phases and corners are not yet run on this design.
+
+Until the protection acts the stack sees its unprotected peaks, which the drain coupling lowers: in a load step from 50 ohm to 3:1 at 135 deg at ff_cold the hv gate reaches 4.45 V, over its 3.3 V oxide rating, for about 0.2 us, and the hv drain-source 5.09 V against its 5.3 V breakdown (`runs/protect_coupling_ff_cold.md`, 13.5 ps; within 0.02 V at 6.75 ps). That so short an excess is safe is not shown, and at tt the hv gate still reads 3.36 V 1 us after EN rises into that load. Without protection the worst stresses at ff_cold were lv 1.715 V, hv gate 4.653 V and hv drain-source 5.329 V (`runs/mismatch_unprotected.md`, 27 ps).
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 195575b, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 72b47f6, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -99,30 +101,30 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 
 | Figure | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13.1 | 15.3 | 16.7 | at least 10 dBm | extracted pa_core |
-| p1db | Output P1dB at 915 MHz | 11.6 | 14.8 | 16.6 | at least 10 dBm | extracted pa_core |
-| pae | PAE at 10 dBm output, all supply pins counted | 21.9 | 24.7 | 29 | at least 20 % | extracted pa_core |
-| gain | Small-signal gain, least over 902 to 928 MHz | 21.8 | 22.4 | 22.9 | at least 18 dB | extracted pa_core |
-| s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.6 | -26.6 | -19.3 | at most -10 dB | extracted pa_core |
-| stability | Rollett K, least over 10 MHz to 10 GHz | 1.28 | 1.51 | 1.57 | at least 1 | extracted pa_core |
-| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.23 | 1.27 | 1.38 | at most 1.5 V | extracted pa_core |
-| iq_trim | Output-stage quiescent current after trim, error from its target | 0.00914 |  | 3.88 | at most 6 % | extracted pa_core |
-| quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.2 | 23.2 | 23.2 | at most 40 mW | extracted pa_core |
+| function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13 | 15.3 | 16.7 | at least 10 dBm | extracted pa_core |
+| p1db | Output P1dB at 915 MHz | 11.5 | 14.8 | 16.6 | at least 10 dBm | extracted pa_core |
+| pae | PAE at 10 dBm output, all supply pins counted | 21.8 | 24.6 | 28.8 | at least 20 % | extracted pa_core |
+| gain | Small-signal gain, least over 902 to 928 MHz | 21.7 | 22.3 | 22.9 | at least 18 dB | extracted pa_core |
+| s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.8 | -26.8 | -19.3 | at most -10 dB | extracted pa_core |
+| stability | Rollett K, least over 10 MHz to 10 GHz | 1.32 | 1.48 | 1.53 | at least 1 | extracted pa_core |
+| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.2 | 1.24 | 1.42 | at most 1.5 V | extracted pa_core |
+| iq_trim | Output-stage quiescent current after trim, error from its target | 0.122 |  | 4.11 | at most 6 % | extracted pa_core |
+| quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
-| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.8 | -41.3 | -39.5 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.0134 | 0.0838 | 0.105 | at most 0.5 dB | model, tables from extracted pa_core |
-| h2 | Second harmonic at 10 dBm output | -33.1 | -32.9 | -32.7 | at most -35 dBc (stretch) | extracted pa_core |
-| am_pm | AM/PM, phase change from small signal up to P1dB | 2.01 | 2.91 | 3.8 | at most 3 deg (stretch) | extracted pa_core |
-| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.487 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
+| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.8 | -41.4 | -39.7 | at most -30 dBc | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.0156 | 0.0846 | 0.105 | at most 0.5 dB | model, tables from extracted pa_core |
+| h2 | Second harmonic at 10 dBm output | -32.8 | -32.3 | -32.3 | at most -35 dBc (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 1.73 | 2.59 | 3.49 | at most 3 deg (stretch) | extracted pa_core |
+| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.486 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
 | stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 104 |  | 104 | at least 45 mA | extracted pa_core |
 | disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00413 | 0.0241 | 0.028 | at most 1 uA | extracted pa_core |
-| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.078 | 0.126 | 0.178 | at most 1.5 V | extracted pa_core |
-| mismatch_lv | Largest sg13_lv terminal-pair voltage, the protection's own follower included, 1 us after full input into 3:1 at 135 deg | 1.33 |  | 1.33 | at most 1.5 V | extracted pa_core |
-| mismatch_hv_gate | Largest sg13_hv gate-to-terminal voltage, the protection's own included, 1 us after full input into 3:1 at 135 deg | 3.11 |  | 3.11 | at most 3.3 V | extracted pa_core |
-| mismatch_hv_ds | Largest sg13_hv drain-source voltage 1 us after full input into 3:1 at 135 deg | 3.89 |  | 3.89 | at most 4.2 V | extracted pa_core |
-| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.89 |  | 1.89 | at most 10 % | extracted pa_core |
+| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0779 | 0.126 | 0.178 | at most 1.5 V | extracted pa_core |
+| mismatch_lv | Largest sg13_lv terminal-pair voltage, the protection's own follower included, 1 us after full input into 3:1 at 135 deg | 1.32 |  | 1.32 | at most 1.5 V | extracted pa_core |
+| mismatch_hv_gate | Largest sg13_hv gate-to-terminal voltage, the protection's own included, 1 us after full input into 3:1 at 135 deg | 3.09 |  | 3.09 | at most 3.3 V | extracted pa_core |
+| mismatch_hv_ds | Largest sg13_hv drain-source voltage 1 us after full input into 3:1 at 135 deg | 3.85 |  | 3.85 | at most 4.2 V | extracted pa_core |
+| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.09 |  | 1.09 | at most 10 % | extracted pa_core |
 | protect_drain_trip | Drain swing at which the protection trips, MID quiet | 2.38 |  | 2.5 | at least 2.2 V | extracted pa_core |
-| protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.26 |  | 1.31 | at least 1.21 V | extracted pa_core |
+| protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.27 |  | 1.32 | at least 1.21 V | extracted pa_core |
 
 `h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. Full output is 0 dBm of available input, the largest that this datasheet rates.
 
