@@ -365,3 +365,11 @@ by a reviewer who worked cases through it by hand (P1).
      - ``runs/protect_coupling_ff_cold.md`` and
        ``runs/time_step_protect_coupling_ff_cold.md``; ``mismatch_instant``
        in ``signoff/pending``.
+   * - G4
+     - The protection moves P1dB into 50 ohm.
+     - major
+     - The MID followers draw from a feed of their own, a PMOS copy of their
+       sinks held at VCASD's level, so VCASD no longer carries their 4.3 uA.
+       P1dB moves by 0.011 dB at most against the design without the
+       protection.
+     - ``runs/protect_quiet.md``; ``doc/design_notes.md``.

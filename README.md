@@ -179,7 +179,7 @@ Every settled limit holds at every phase at the two ff corners. At tt the loop o
 
 ## Load protection
 
-`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower with its gate on VCASD, both supplied from a feed of their own that a PMOS copy of their sinks holds at VCASD's level, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. Into 50 ohm it must leave P1dB, PAE and gain within 0.1 dB and 0.2 points of the design without it. Copies of the `rf` bench with and without `Xprotect` read them within 0.010 dB, 0.024 dB and 0.064 points at ss_hot, tt and ff_cold; ss_cold is not compared yet (`protect_quiet` in `signoff/pending`, `doc/design_notes.md`).
+`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower with its gate on VCASD, both supplied from a feed of their own that a PMOS copy of their sinks holds at VCASD's level, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. Into 50 ohm it must leave P1dB, PAE and gain within 0.1 dB and 0.2 points of the design without it. `runs/protect_quiet.md` runs the `rf` bench with and without `Xprotect` at the four corners: P1dB moves by 0.011 dB at most, gain by 0.024 dB and PAE by 0.076 points, so the protection does not act into 50 ohm.
 
 | Command | Runs | Record |
 |---|---|---|

@@ -314,7 +314,7 @@ In the CI run at 195575b P1dB fell by 0.12 dB at ss_hot and 0.09 dB at tt agains
 
 What failed: with the protection in place, P1dB at ss_hot read 11.568 dBm against 11.774 dBm with `Xprotect` taken out of `pa_top` (copies of the `rf` bench at ss_hot, before the drain coupling).
 Cause: the followers' 4.3 uA of drain current, drawn from VCASD, lowered it by 13 mV and VCASO with it, because both hang on one string. Returning that current to VCASD from an ideal source read 11.765 dBm; keeping the current but taking the followers' RF off VCASD changed nothing (11.568 dBm), and the input shunt, the drain tap and the follower's load on MID each moved P1dB by 0.006 dB or less (one copy each).
-Fix: a FEED node for both followers' drains: a PMOS copy of the two MID sinks from IPROT supplies them, a 26 kohm anchor holds FEED at VCASD's level, and 0.48 pF keeps RF off it; the reference's gate stays on VCASD, so the trip is still referenced there. With the drain coupling in place, P1dB, gain and PAE read within 0.010 dB, 0.024 dB and 0.064 points of the design without the protection at ss_hot, tt and ff_cold (copies of the `rf` bench). The first version put the feed's devices before the comparator's in the file, which changed the kit's mismatch draws of the comparator and widened the ten samples' MID trip at ff_cold to 1.261 to 1.328 V; with the feed last, every sample moves by +11 to +14 mV against the design before it, 1.273 to 1.320 V, from VCASD's return to its unloaded level. The new node also needed its own operating-point hint (`bench/pa_hints.spice`), without which the rf bench at ss_hot fell back to gmin stepping. At ff, 2.2 V, 85 C the loop's control settles 0.379 V into 50 ohm at 0 dBm against 0.336 V before (the shunt starts near 0.45 V), because MID rises 22 mV with the unloaded VCASO while the trip rises 13 mV; the ten samples there trip at 1.204 to 1.251 V, two of them under 1.21 V (`protect_hot_margin`).
+Fix: a FEED node for both followers' drains: a PMOS copy of the two MID sinks from IPROT supplies them, a 26 kohm anchor holds FEED at VCASD's level, and 0.48 pF keeps RF off it; the reference's gate stays on VCASD, so the trip is still referenced there. With the drain coupling in place, P1dB, gain and PAE read within 0.011 dB, 0.024 dB and 0.076 points of the design without the protection at the four corners (`runs/protect_quiet.md`). The first version put the feed's devices before the comparator's in the file, which changed the kit's mismatch draws of the comparator and widened the ten samples' MID trip at ff_cold to 1.261 to 1.328 V; with the feed last, every sample moves by +11 to +14 mV against the design before it, 1.273 to 1.320 V, from VCASD's return to its unloaded level. The new node also needed its own operating-point hint (`bench/pa_hints.spice`), without which the rf bench at ss_hot fell back to gmin stepping. At ff, 2.2 V, 85 C the loop's control settles 0.379 V into 50 ohm at 0 dBm against 0.336 V before (the shunt starts near 0.45 V), because MID rises 22 mV with the unloaded VCASO while the trip rises 13 mV; the ten samples there trip at 1.204 to 1.251 V, two of them under 1.21 V (`protect_hot_margin`).
 
 
 ## Sweep steps of 0.1 us
