@@ -41,7 +41,7 @@ Xoutput_cascode9 DRAIN CASCODE_GATE9 MID VSSPA sg13_hv_nmos w=160u l=0.45u ng=10
 * Two pieces, because the kit allows no larger MIM than 5625 um2
 Xgate_bypass0 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF, with the other piece 10 pF: settles the string tap in under 0.1 us
 Xgate_bypass1 VCASO VSSPA cap_cmim w=58u l=58u ; 5 pF
-Xdrain_coupling DRAIN VCASO cap_cmim w=11.5u l=11.5u ; 0.2 pF: VCASO follows a small share of the drain swing, which bounds the hv drain-source peak cycle by cycle
+Xdrain_coupling DRAIN VCASO cap_cmim w=11.5u l=11.5u ; 0.2 pF: VCASO follows under 2% of the drain swing, which keeps the hv drain-source peak under 5.3 V cycle by cycle and costs 0.31 dB of P1dB at ss_hot; 0.3 pF cost 0.47 dB (runs/coupling.md)
 
 * Drain snubber
 * On the extracted core the drain node and the 1 nH VDDPA wire resonate near

@@ -333,3 +333,10 @@ Fix: none in the project. `bench/segments.py` runs plain decks in segments for `
 What failed: no share of DRAIN-to-VCASO coupling holds the settled hv gate at 3.3 V cycle by cycle and keeps P1dB at ss_hot within 0.5 dB of the design without it. Into 3:1 at 135 deg at ff_cold, 0 dBm and 13.5 ps with the loop open, the hv gate reads 4.62 V without coupling, 3.71 V with 0.4 pF and 3.11 V with 0.8 pF (VCASO 0.085 V lower); P1dB at ss_hot falls from 11.57 dBm to 10.95 and 9.82 dBm (`runs/coupling.md`). 3.3 V needs about 0.65 pF, about 1.4 dB of P1dB.
 Cause: VCASO follows the drain, so it is lowest at the current peak, where the hv device needs its gate high; the knee at 1.8 V and 85 C comes early. Lowering VCASO to hold the lv drain costs more: 0.04 V alone costs 0.14 dB.
 Fix: the share holds the instantaneous hv drain-source alone: 0.2 pF (`Xdrain_coupling`, 11.5 um square) at today's VCASO, which costs 0.31 dB of P1dB at ss_hot and reads the settled hv drain-source at 4.77 V against 5.29 V into that load, loop open. The loop keeps the settled limits. In a load step from 50 ohm to 3:1 at 135 deg at ff_cold, before the loop acts, the hv drain-source now peaks at 5.09 V at 13.5 ps, against 5.44 V without the coupling in the copy that the design review gives (G2), and at 5.08 V at 6.75 ps (`runs/protect_coupling_ff_cold.md`, `runs/time_step_protect_coupling_ff_cold.md`). The hv gate peaks at 4.45 V there, over 3.3 V, with no reason shown why a short excess is safe. With the coupling, `signoff run signoff/ikastack.toml` at 374b00d passed every row; P1dB fell by 0.06 to 0.31 dB over the corners, and Rollett K reads 1.32 or more.
+
+## pip refused by the machine's Python
+
+What failed: `.ci/run` in a fresh clone with an empty HOME stopped at its first step when the Debian Python 3.13 in /usr/bin came first on PATH: `pip install pytest` ended with "externally-managed-environment".
+Cause: a Debian Python refuses pip outside a virtual environment (PEP 668), and `.ci/install` knew only pip.
+Fix: `.ci/install` uses pytest where it is already there, tries pip, and takes Debian's python3-pytest where pip refuses; the clean run at 72b47f6 then passed.
+
