@@ -173,7 +173,7 @@ The sweep runs at 13.5 ps, because at 27 ps the hv gate peak read 0.12 V low (`r
 | ff_hot_high | 1.416 at 225 deg | 3.072 at 90 deg | 3.807 at 90 deg | 1.621, 3.994, 4.609 |
 | tt | 1.309 at 270 deg | 3.367 at 135 deg | 4.127 at 135 deg | 1.342, 3.589, 4.253 |
 
-Every settled limit holds at every phase at the two ff corners. At tt the loop only just trips, and the hv gate reads 3.330 and 3.367 V at 90 and 135 deg; `signoff/pending` lists it, with the three attempts at the drain trip in `doc/design_notes.md`. The check at 6.75 ps (`runs/time_step_mismatch_protected_ff_cold.md`) was made at 60989a2 on the first protection and has not been run on this one.
+Every settled limit holds at every phase at the two ff corners. At tt the loop only just trips, and the hv gate reads 3.330 and 3.367 V at 90 and 135 deg; `signoff/pending` lists it, with the three attempts at the drain trip in `doc/design_notes.md`. With the drain coupling and the MID followers' feed, the same deck at tt reads the hv gate at 3.180 V at 90 deg and 3.074 V at 135 deg (`runs/mismatch_tt_coupling.md`); the other phases, and tt and ss at 2.2 V, are not yet run. The check at 6.75 ps (`runs/time_step_mismatch_protected_ff_cold.md`) was made at 60989a2 on the first protection and has not been run on this one.
 
 `bench/mismatch.spice` sets the load by `.param phase_deg=90 reflection=0.5`. `signoff sim bench/mismatch.toml mismatch --corner ff_cold --out build/NAME` runs that load; `--at phase_deg=45` does not reach it, because ngspice keeps the deck's own later definition. For another load, `bench/mismatch_record.py` copies the deck that signoff wrote with the two parameters changed, and checks the load that each run prints. `bench/mismatch_measure.py` holds the measurement, and `tests/test_mismatch_measure.py` tests it.
 

@@ -74,7 +74,7 @@ Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any sg13_lv devi
 
 ## Load mismatch
 
-You may drive the amplifier at 0 dBm available and 2.2 V into a 3:1 load at any phase with fast devices from -20 to 85 C: 1 us after the load or EN changes, every sg13_lv pair stays under 1.5 V, every sg13_hv gate under 3.3 V and every sg13_hv drain-source under 4.2 V, in runs of the nominal part (mismatch samples were run for the trips alone, `runs/protect_threshold.md`); the closed-loop runs of `runs/protect.md`, at 0, 135, 270 and 315 deg, count the protection's own devices as well. With typical devices the hv gate passes 3.3 V by up to 0.07 V at 90 and 135 deg, so the rating does not yet hold at tt. Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit d0d2067 (`runs/mismatch.md`), read in the window that ends 1 us after the start:
+You may drive the amplifier at 0 dBm available and 2.2 V into a 3:1 load at any phase with fast devices from -20 to 85 C: 1 us after the load or EN changes, every sg13_lv pair stays under 1.5 V, every sg13_hv gate under 3.3 V and every sg13_hv drain-source under 4.2 V, in runs of the nominal part (mismatch samples were run for the trips alone, `runs/protect_threshold.md`); the closed-loop runs of `runs/protect.md`, at 0, 135, 270 and 315 deg, count the protection's own devices as well. With typical devices the hv gate passed 3.3 V by up to 0.07 V at 90 and 135 deg in that record; with the drain coupling and the MID followers' feed it reads 3.180 and 3.074 V there at 2.0 V (`runs/mismatch_tt_coupling.md`), but the other phases and 2.2 V are not run, so the rating does not yet hold at tt. Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit d0d2067 (`runs/mismatch.md`), read in the window that ends 1 us after the start:
 
 | Corner | Into 50 ohm: lv, hv gate, hv drain-source (V) | Worst 3:1 phase: lv (V) | Worst 3:1 phase: hv gate (V) | Worst 3:1 phase: hv drain-source (V) | Least output power into 3:1 (dBm) |
 |---|---|---|---|---|---|
