@@ -63,6 +63,8 @@ Rload_top_dc load_top 0 1meg
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 .save v(xapplication.xamplifier.xprotect.ctrl) v(xapplication.xamplifier.xprotect.hold) v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.tap)
 .save v(xapplication.xamplifier.xprotect.feed)
+.save v(xapplication.xamplifier.xprotect.reference_mid) v(xapplication.xamplifier.idrv)
+.save v(xapplication.xamplifier.xcore.replica_mid) v(xapplication.xamplifier.xcore.irep)
 .save v(xapplication.vdd_pad) v(xapplication.rfin_pad)
 
 * Trapezoidal integration, as in the rf sweep
@@ -80,12 +82,16 @@ echo "load_reactance_ohm = $&deck_load_reactance"
 * Waveforms for bench/protect_measure.py
 * Terminal pairs as in the mismatch sweep, each its own column; wrdata writes
 * a time column before each vector's column.
-let output_ds = v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad)
+let output_ds = abs(v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad))
 let output_dg = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate))
 let output_gs = abs(v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad))
-let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
+let replica_ds = abs(v(xapplication.xamplifier.xcore.replica_mid) - v(xapplication.vsspa_pad))
+let replica_dg = abs(v(xapplication.xamplifier.xcore.replica_mid) - v(xapplication.xamplifier.xcore.irep))
+let replica_gs = abs(v(xapplication.xamplifier.xcore.irep) - v(xapplication.vsspa_pad))
+let driver_ds = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad))
 let driver_dg = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate))
 let driver_gs = abs(v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad))
+let driver_replica_gs = abs(v(xapplication.xamplifier.idrv) - v(xapplication.vss_pad))
 let hv_output_dg = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.vcaso))
 let hv_output_gs = abs(v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.mid))
 let hv_driver_dg = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.vcasd))
@@ -96,12 +102,20 @@ let hv_driver_ds = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication
 let detect_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.hold_mid))
 let detect_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.mid))
 let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
+let detect_db = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.vsspa_pad))
+let detect_sb = abs(v(xapplication.xamplifier.xprotect.hold_mid) - v(xapplication.vsspa_pad))
+* The MID reference follower, gate on VCASD and bulk on VSSPA
+let reference_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_mid))
+let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.vcasd))
+let reference_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.reference_mid))
+let reference_gb = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.vsspa_pad))
+let reference_sb = abs(v(xapplication.xamplifier.xprotect.reference_mid) - v(xapplication.vsspa_pad))
 let hv_tap_dg = abs(v(xapplication.vdd_pad) - v(xapplication.xamplifier.xprotect.tap))
 let hv_tap_gs = abs(v(xapplication.xamplifier.xprotect.tap) - v(xapplication.xamplifier.xprotect.hold))
 let hv_shunt_dg = abs(v(xapplication.xamplifier.xprotect.ctrl) - v(xapplication.rfin_pad))
 let load_current = i(vload_sense)
 let control = v(xapplication.xamplifier.xprotect.ctrl)
-wrdata protect_wave.txt v(rfout) load_current control output_ds output_dg output_gs driver_ds driver_dg driver_gs hv_output_dg hv_output_gs hv_driver_dg hv_driver_gs hv_output_ds hv_driver_ds detect_ds detect_dg detect_gs hv_tap_dg hv_tap_gs hv_shunt_dg
+wrdata protect_wave.txt v(rfout) load_current control output_ds output_dg output_gs replica_ds replica_dg replica_gs driver_ds driver_dg driver_gs driver_replica_gs hv_output_dg hv_output_gs hv_driver_dg hv_driver_gs hv_output_ds hv_driver_ds detect_ds detect_dg detect_gs detect_db detect_sb reference_ds reference_dg reference_gs reference_gb reference_sb hv_tap_dg hv_tap_gs hv_shunt_dg
 echo "case = $&run_case"
 echo "step_at_s = $&run_step_at"
 echo "back_at_s = $&run_back_at"

@@ -13,11 +13,15 @@ WINDOW_CYCLES = 10
 # Settled limits of the architecture's table (SG13G2 process specification, sections 2.1 and 2.4)
 SETTLED_LIMITS = {"lv": 1.5, "hv_gate": 3.3, "hv_ds": 4.2}
 # Column groups of protect_wave.txt, in the deck's order
-COLUMNS = ("rfout", "load_current", "control", "output_ds", "output_dg", "output_gs", "driver_ds", "driver_dg",
-           "driver_gs", "hv_output_dg", "hv_output_gs", "hv_driver_dg", "hv_driver_gs", "hv_output_ds", "hv_driver_ds",
-           "detect_ds", "detect_dg", "detect_gs", "hv_tap_dg", "hv_tap_gs", "hv_shunt_dg")
-GROUPS = {"lv": ("output_ds", "output_dg", "output_gs", "driver_ds", "driver_dg", "driver_gs", "detect_ds", "detect_dg",
-                 "detect_gs"),
+COLUMNS = ("rfout", "load_current", "control", "output_ds", "output_dg", "output_gs", "replica_ds", "replica_dg",
+           "replica_gs", "driver_ds", "driver_dg", "driver_gs", "driver_replica_gs", "hv_output_dg", "hv_output_gs",
+           "hv_driver_dg", "hv_driver_gs", "hv_output_ds", "hv_driver_ds", "detect_ds", "detect_dg", "detect_gs",
+           "detect_db", "detect_sb", "reference_ds", "reference_dg", "reference_gs", "reference_gb", "reference_sb",
+           "hv_tap_dg", "hv_tap_gs", "hv_shunt_dg")
+# Every terminal pair of every lv device, bulk included
+GROUPS = {"lv": ("output_ds", "output_dg", "output_gs", "replica_ds", "replica_dg", "replica_gs", "driver_ds",
+                 "driver_dg", "driver_gs", "driver_replica_gs", "detect_ds", "detect_dg", "detect_gs", "detect_db",
+                 "detect_sb", "reference_ds", "reference_dg", "reference_gs", "reference_gb", "reference_sb"),
           "hv_gate": ("hv_output_dg", "hv_output_gs", "hv_driver_dg", "hv_driver_gs", "hv_tap_dg", "hv_tap_gs",
                       "hv_shunt_dg"),
           "hv_ds": ("hv_output_ds", "hv_driver_ds")}

@@ -27,6 +27,8 @@ Rload rfout 0 50
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 .save v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.feed)
+.save v(xapplication.xamplifier.xprotect.reference_mid) v(xapplication.xamplifier.idrv)
+.save v(xapplication.xamplifier.xcore.replica_mid) v(xapplication.xamplifier.xcore.irep)
 
 * Trapezoidal integration
 * Gear's numerical damping read the output 0.05 dB low and the second
@@ -57,17 +59,32 @@ let in_ic = input_current*cos(omega*time)
 let in_is = input_current*sin(omega*time)
 let supply_power = -v(vdd_board)*i(vvdd) - v(vddpa_board)*i(vvddpa)
 
-* Terminal pairs of the lv devices
-let output_ds = v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad)
-let output_dg = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate)
-let output_gs = v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad)
-let driver_ds = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad)
-let driver_dg = v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate)
-let driver_gs = v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad)
-* The protection's MID follower: drain on its feed, gate on MID, source on its hold node
-let detect_dg = v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.mid)
-let detect_gs = v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid)
-let detect_ds = v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.hold_mid)
+* Terminal pairs of every lv device
+* Each pair between distinct nodes, bulk included: a device whose source is
+* its bulk has three. The MID reference follower straddles the grounds, its
+* gate on VCASD and its bulk on VSSPA.
+let output_dg = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate))
+let output_ds = abs(v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad))
+let output_gs = abs(v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad))
+let replica_dg = abs(v(xapplication.xamplifier.xcore.replica_mid) - v(xapplication.xamplifier.xcore.irep))
+let replica_ds = abs(v(xapplication.xamplifier.xcore.replica_mid) - v(xapplication.vsspa_pad))
+let replica_gs = abs(v(xapplication.xamplifier.xcore.irep) - v(xapplication.vsspa_pad))
+let driver_dg = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate))
+let driver_ds = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad))
+let driver_gs = abs(v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad))
+let driver_replica_gs = abs(v(xapplication.xamplifier.idrv) - v(xapplication.vss_pad))
+let detect_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.mid))
+let detect_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.hold_mid))
+let detect_db = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.vsspa_pad))
+let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
+let detect_sb = abs(v(xapplication.xamplifier.xprotect.hold_mid) - v(xapplication.vsspa_pad))
+let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.vcasd))
+let reference_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_mid))
+let reference_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.reference_mid))
+let reference_gb = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.vsspa_pad))
+let reference_sb = abs(v(xapplication.xamplifier.xprotect.reference_mid) - v(xapplication.vsspa_pad))
+* The MID follower's gate-to-bulk pair is output_ds, and the reference's
+* drain-to-bulk pair is detect_db.
 
 * One line a step
 echo "# pin_dbm pout_dbm phase_deg pdc_mw h2_dbc lv_vmax_v" > rf_sweep.txt
@@ -84,22 +101,6 @@ while step < sweep_steps
   meas tran in_ic_integral integ in_ic from=$&window_start to=$&window_end
   meas tran in_is_integral integ in_is from=$&window_start to=$&window_end
   meas tran supply_power_mean avg supply_power from=$&window_start to=$&window_end
-  meas tran output_ds_max max output_ds from=$&window_start to=$&window_end
-  meas tran output_dg_max max output_dg from=$&window_start to=$&window_end
-  meas tran output_gd_max min output_dg from=$&window_start to=$&window_end
-  meas tran output_gs_max max output_gs from=$&window_start to=$&window_end
-  meas tran output_gs_min min output_gs from=$&window_start to=$&window_end
-  meas tran driver_ds_max max driver_ds from=$&window_start to=$&window_end
-  meas tran driver_dg_max max driver_dg from=$&window_start to=$&window_end
-  meas tran driver_gd_max min driver_dg from=$&window_start to=$&window_end
-  meas tran driver_gs_max max driver_gs from=$&window_start to=$&window_end
-  meas tran driver_gs_min min driver_gs from=$&window_start to=$&window_end
-  meas tran detect_dg_max max detect_dg from=$&window_start to=$&window_end
-  meas tran detect_gd_max min detect_dg from=$&window_start to=$&window_end
-  meas tran detect_gs_max max detect_gs from=$&window_start to=$&window_end
-  meas tran detect_gs_min min detect_gs from=$&window_start to=$&window_end
-  meas tran detect_ds_max max detect_ds from=$&window_start to=$&window_end
-  meas tran detect_ds_min min detect_ds from=$&window_start to=$&window_end
 
   * Fourier coefficients over 10 cycles
   let scale = 2/(10*period)
@@ -115,14 +116,16 @@ while step < sweep_steps
   let pdc_mw = 1000*supply_power_mean
   let h2_dbc = 20*log10(mag(out2)/mag(out1))
 
-  * Largest lv terminal-pair voltage
-  let lv_vmax = output_ds_max
-  foreach pair output_dg_max -output_gd_max output_gs_max -output_gs_min driver_ds_max driver_dg_max -driver_gd_max driver_gs_max -driver_gs_min detect_dg_max -detect_gd_max detect_gs_max -detect_gs_min detect_ds_max -detect_ds_min
-    let candidate = $pair
-    if candidate > lv_vmax
-      let lv_vmax = candidate
+  * Largest lv terminal-pair voltage, and its pair
+  let lv_vmax = 0
+  foreach pair output_dg output_ds output_gs replica_dg replica_ds replica_gs driver_dg driver_ds driver_gs driver_replica_gs detect_dg detect_ds detect_db detect_gs detect_sb reference_dg reference_ds reference_gs reference_gb reference_sb
+    meas tran pair_max max $pair from=$&window_start to=$&window_end
+    if pair_max > lv_vmax
+      let lv_vmax = pair_max
+      set lv_pair = $pair
     end
   end
+  echo "lv_worst_pair step $&step: $lv_pair"
 
   echo "$&pin_dbm $&pout_dbm $&phase_deg $&pdc_mw $&h2_dbc $&lv_vmax" >> rf_sweep.txt
   let step = step + 1

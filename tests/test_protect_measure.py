@@ -58,6 +58,13 @@ def test_worst_pair_in_both_orders(first, second):
     assert measure.windows(times, waves)[0]["lv"] == pytest.approx(1.7)
 
 
+@pytest.mark.parametrize("bulk_pair", ["reference_gb", "reference_sb", "detect_db", "detect_sb", "replica_gs",
+                                       "driver_replica_gs"])
+def test_every_lv_pair_counts(bulk_pair):
+    times, waves = wave(20 * PERIOD, lambda time: 1.0, {"output_ds": lambda time: 1.2, bulk_pair: lambda time: 1.6})
+    assert measure.windows(times, waves)[0]["lv"] == pytest.approx(1.6)
+
+
 def test_overshoot_of_a_known_step():
     # A step from 1.0 to 1.0 at 100 ns with a 10% bump for 50 ns, then 1.0 again
     times, waves = wave(600e-9, lambda time: 1.1 if 100e-9 <= time < 150e-9 else 1.0)
