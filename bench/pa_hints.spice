@@ -33,3 +33,5 @@
 + v(xapplication.xamplifier.xcore.shift_gate)={0.84*biased}
 + v(xapplication.xamplifier.mid)={0.7*biased}
 + v(xapplication.xamplifier.xprotect.feed)={1.35*biased}
++ v(xapplication.xamplifier.xprotect.reference_gate)={1.35*biased}
++ v(xapplication.xamplifier.xprotect.reference_mid)={0.85*biased}

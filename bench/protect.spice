@@ -63,7 +63,7 @@ Rload_top_dc load_top 0 1meg
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 .save v(xapplication.xamplifier.xprotect.ctrl) v(xapplication.xamplifier.xprotect.hold) v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.tap)
 .save v(xapplication.xamplifier.xprotect.feed)
-.save v(xapplication.xamplifier.xprotect.reference_mid) v(xapplication.xamplifier.idrv)
+.save v(xapplication.xamplifier.xprotect.reference_mid) v(xapplication.xamplifier.xprotect.reference_gate) v(xapplication.xamplifier.idrv)
 .save v(xapplication.xamplifier.xcore.replica_mid) v(xapplication.xamplifier.xcore.irep)
 .save v(xapplication.vdd_pad) v(xapplication.rfin_pad)
 
@@ -104,11 +104,11 @@ let detect_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xa
 let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
 let detect_db = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.vsspa_pad))
 let detect_sb = abs(v(xapplication.xamplifier.xprotect.hold_mid) - v(xapplication.vsspa_pad))
-* The MID reference follower, gate on VCASD and bulk on VSSPA
+* The MID reference follower, gate on its filter and bulk on VSSPA
 let reference_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_mid))
-let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.vcasd))
-let reference_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.reference_mid))
-let reference_gb = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.vsspa_pad))
+let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_gate))
+let reference_gs = abs(v(xapplication.xamplifier.xprotect.reference_gate) - v(xapplication.xamplifier.xprotect.reference_mid))
+let reference_gb = abs(v(xapplication.xamplifier.xprotect.reference_gate) - v(xapplication.vsspa_pad))
 let reference_sb = abs(v(xapplication.xamplifier.xprotect.reference_mid) - v(xapplication.vsspa_pad))
 let hv_tap_dg = abs(v(xapplication.vdd_pad) - v(xapplication.xamplifier.xprotect.tap))
 let hv_tap_gs = abs(v(xapplication.xamplifier.xprotect.tap) - v(xapplication.xamplifier.xprotect.hold))

@@ -27,7 +27,7 @@ Rload rfout 0 50
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.vddpa_pad) v(xapplication.xamplifier.vcaso) v(xapplication.xamplifier.xdriver.drain) v(xapplication.xamplifier.vcasd)
 .save v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.feed)
-.save v(xapplication.xamplifier.xprotect.reference_mid) v(xapplication.xamplifier.idrv)
+.save v(xapplication.xamplifier.xprotect.reference_mid) v(xapplication.xamplifier.xprotect.reference_gate) v(xapplication.xamplifier.idrv)
 .save v(xapplication.xamplifier.xcore.replica_mid) v(xapplication.xamplifier.xcore.irep)
 
 * Trapezoidal integration
@@ -61,8 +61,7 @@ let supply_power = -v(vdd_board)*i(vvdd) - v(vddpa_board)*i(vvddpa)
 
 * Terminal pairs of every lv device
 * Each pair between distinct nodes, bulk included: a device whose source is
-* its bulk has three. The MID reference follower straddles the grounds, its
-* gate on VCASD and its bulk on VSSPA.
+* its bulk has three.
 let output_dg = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate))
 let output_ds = abs(v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad))
 let output_gs = abs(v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad))
@@ -78,10 +77,10 @@ let detect_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xa
 let detect_db = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.vsspa_pad))
 let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
 let detect_sb = abs(v(xapplication.xamplifier.xprotect.hold_mid) - v(xapplication.vsspa_pad))
-let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.vcasd))
+let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_gate))
 let reference_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_mid))
-let reference_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xprotect.reference_mid))
-let reference_gb = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.vsspa_pad))
+let reference_gs = abs(v(xapplication.xamplifier.xprotect.reference_gate) - v(xapplication.xamplifier.xprotect.reference_mid))
+let reference_gb = abs(v(xapplication.xamplifier.xprotect.reference_gate) - v(xapplication.vsspa_pad))
 let reference_sb = abs(v(xapplication.xamplifier.xprotect.reference_mid) - v(xapplication.vsspa_pad))
 * The MID follower's gate-to-bulk pair is output_ds, and the reference's
 * drain-to-bulk pair is detect_db.

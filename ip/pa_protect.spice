@@ -31,10 +31,11 @@ Xreference_cap REFERENCE VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the hold node,
 * Both lv, drains on FEED near VCASD, because from VDD the MID follower's
 * gate-drain pair would reach 2.2 V when MID is low. Against the hv reference
 * an lv follower tripped 0.10 V lower at 85 C than at -20 C; against its own
-* match, 0.07 V lower. The reference's gate alone is on VCASD.
+* match, 0.07 V lower. The reference's gate alone follows VCASD, through a
+* filter to VSSPA.
 Xdetect_mid FEED MID HOLD_MID VSSPA sg13_lv_nmos w=16u l=0.13u ng=1 ; wide, so that it reads MID's narrow peaks
 Xhold_mid HOLD_MID VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the tap's hold node
-Xreference_mid FEED VCASD REFERENCE_MID VSSPA sg13_lv_nmos w=1u l=0.13u ng=1 ; narrower than the follower, so MID trips near 1.30 V at ff_cold, about 60 mV under VCASD
+Xreference_mid FEED REFERENCE_GATE REFERENCE_MID VSSPA sg13_lv_nmos w=2u l=0.13u ng=1 ; an eighth of the follower: MID trips near 1.33 V at ff_cold, and into 50 ohm at 0 dBm its source sits 0.05 V over the MID hold node there and 0.03 V at ff, 2.2 V, 85 C
 Xreference_mid_cap REFERENCE_MID VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the MID hold node
 
 * Drain tap
@@ -77,6 +78,13 @@ Xfeed_diode FEED_GATE FEED_GATE VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; at the de
 Xfeed_source FEED FEED_GATE VDD VDD sg13_hv_pmos w=10u l=2u ng=1 ; matches the diode, saturated with 0.45 V at 1.8 V
 Xfeed_anchor FEED VCASD VSS rhigh w=0.5u l=8u ; about 26 kohm: the copy's 0.1 to 0.3 uA of excess lifts FEED under 10 mV
 Xfeed_cap FEED VSSPA cap_cmim w=18u l=18u ; 0.48 pF: 360 ohm at 915 MHz against the anchor's 26 kohm
+
+* MID reference gate filter
+* VCASD is bypassed to VSS, and at full output VSSPA bounces against VSS
+* through the bond wires. Straight on VCASD, the reference's gate-to-bulk
+* pair reached 1.59 V at ff_cold, and its source rose 30 mV with the bounce.
+Xgate_filter VCASD REFERENCE_GATE VSSPA rhigh w=0.5u l=16u ; about 50 kohm; the gate draws no DC
+Xgate_filter_cap REFERENCE_GATE VSSPA cap_cmim w=18u l=18u ; 0.48 pF: 24 ns, the bounce down 140 times
 
 * Wire loads
 Xwire_mid MID VSSPA cparasitic c=10f ; route from the core's lv array
