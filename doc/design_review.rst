@@ -373,3 +373,10 @@ by a reviewer who worked cases through it by hand (P1).
        P1dB moves by 0.011 dB at most against the design without the
        protection.
      - ``runs/protect_quiet.md``; ``doc/design_notes.md``.
+   * - B1
+     - The MID reference follower's gate sat on VCASD, bypassed to VSS, and
+       its bulk on VSSPA: ground bounce took its gate-to-bulk pair to 1.59 V.
+     - major
+     - Its gate is filtered to VSSPA; lv figures count every pair.
+     - ``rf`` rows ``lv_stress``, ``lv_stress_hot``; ``protect`` row
+       ``mismatch_lv``.

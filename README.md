@@ -85,7 +85,7 @@ Each figure below comes from `.ci/run` in a clean clone at commit 72b47f6, whose
 | protect_drain_trip | at least 2.2 V |  |  |  | 2.38 | yes | extracted pa_core |
 | protect_mid_trip | at least 1.21 V |  |  |  | 1.27 | yes | extracted pa_core |
 
-The stretch rows `h2` and `am_pm` gate nothing. Since d197a84 `lv_stress` counts the protection's lv MID follower beside the signal path; in the run at 518cabd the output device's own pairs read 1.11 to 1.21 V at tt and the slow corners. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
+The stretch rows `h2` and `am_pm` gate nothing. `lv_stress` counts every terminal pair, bulk included, of every sg13_lv device: the output device and its replica, the driver and its gate replica, and both MID followers of the protection. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
 ## Envelope model
 
@@ -196,7 +196,7 @@ The loop record (commit d0d2067), settled figures 1 us after full input into 3:1
 | Load step at 0 deg: acting, release error | 0.18 us, 0.010 dB | under every limit throughout | under every limit throughout |
 | EN rising into 3:1 at 0 deg: acting | 0.52 us | under every limit throughout | under every limit throughout |
 
-At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. Before the drain coupling, in a load step at ff_cold and 135 deg the hv drain-source peaked at 5.282 V at 27 ps, 0.02 V under its breakdown. The trip spreads over ten samples from 2.382 to 2.500 V of drain swing at ff_cold, 2.587 to 2.710 V at tt and 2.239 to 2.355 V at ff, 2.2 V, 85 C; at ss_cold no sample trips within the 3.0 V ramp. The MID trip spans 1.189 to 1.403 V over every corner and sample (`runs/protect_threshold.md`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` puts the MID reference on the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. Before the drain coupling, in a load step at ff_cold and 135 deg the hv drain-source peaked at 5.282 V at 27 ps, 0.02 V under its breakdown. The trip spreads over ten samples from 2.380 to 2.496 V of drain swing at ff_cold, 2.577 to 2.697 V at tt and 2.240 to 2.358 V at ff, 2.2 V, 85 C; at ss_cold one sample trips at the end of the 3.0 V ramp and nine do not trip within it. The MID trip spans 1.247 to 1.425 V over every corner and sample, and passes its 1.41 V bound at ss_cold (`runs/protect_threshold.md`, `signoff/pending`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` feeds the MID reference's gate filter from the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
 
 ### Drain coupling
 

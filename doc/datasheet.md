@@ -70,7 +70,7 @@ The design was simulated up to these values and no further. Stay inside them.
 | Available RF input power | 0 dBm |
 | Temperature | -20 to 85 C |
 
-Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any sg13_lv device stays under 1.5 V, and the sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked.
+Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any terminal pair, bulk included, of any sg13_lv device stays under 1.5 V: 1.43 V at most, the output device's drain-to-gate pair with fast devices (`signoff sim` of `rf` at the four corners and at ff, 2.2 V, 85 C, commit 3a50811, extracted core). The sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked.
 
 ## Load mismatch
 

@@ -1,19 +1,19 @@
 # Protection threshold
 
-Written by `python3 bench/protect_threshold_record.py --jobs 2`. The runs were made at commit bfc03aa by `signoff sim bench/protect_threshold.toml protect_threshold --samples 10`, which simulates `pa_bias` and `pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: MID's swing ramps from 0.4 to 1.0 V about 0.66 V over 1.0 us with the drain quiet, then the drain swing about VDDPA ramps from 2.0 to 3.0 V over 1.0 us with MID at 0.66 V, both at 915 MHz and 108 ps, and each trip is where the control first passes 0.1 V. The drain trip is a swing, the MID trip a peak.
+Written by `python3 bench/protect_threshold_record.py --jobs 4`. The runs were made at commit 3a50811 by `signoff sim bench/protect_threshold.toml protect_threshold --samples 10`, which simulates `pa_bias` and `pa_protect` as schematics with fixed-seed mismatch samples at every corner. The loop is open: MID's swing ramps from 0.4 to 1.0 V about 0.66 V over 1.0 us with the drain quiet, then the drain swing about VDDPA ramps from 2.0 to 3.0 V over 1.0 us with MID at 0.66 V, both at 915 MHz and 108 ps, and each trip is where the control first passes 0.1 V. The drain trip is a swing, the MID trip a peak.
 
 The bounds are those of the rows protect_drain_trip and protect_mid_trip, which CI holds at ff_cold: the drain trip lies above the 2.13 V drain swing into 50 ohm at ff_cold and 0 dBm and below the 2.55 V at which the hv gate reaches 3.3 V there; the MID trip lies above 1.21 V, the sine whose MID hold node matches that of MID into 50 ohm there, and at or below 1.41 V, where the settled lv pair at 270 deg would reach 1.5 V.
 
 | Corner | Drain trip, least (V) | Drain trip, greatest (V) | MID trip, least (V) | MID trip, greatest (V) | Drain trips measured | MID trips measured |
 |---|---|---|---|---|---|---|
-| tt | 2.587 | 2.710 | 1.267 | 1.302 | 10 of 10 | 10 of 10 |
-| ss_hot | 2.777 | 2.892 | 1.269 | 1.293 | 10 of 10 | 10 of 10 |
-| ss_cold | none | none | 1.383 | 1.403 | 0 of 10 | 10 of 10 |
-| ff_cold | 2.382 | 2.500 | 1.262 | 1.307 | 10 of 10 | 10 of 10 |
-| ff_hot_high | 2.239 | 2.355 | 1.189 | 1.235 | 10 of 10 | 10 of 10 |
+| tt | 2.577 | 2.697 | 1.304 | 1.350 | 10 of 10 | 10 of 10 |
+| ss_hot | 2.766 | 2.877 | 1.305 | 1.335 | 10 of 10 | 10 of 10 |
+| ss_cold | 2.999 | 2.999 | 1.401 | 1.425 | 1 of 10 | 10 of 10 |
+| ff_cold | 2.380 | 2.496 | 1.306 | 1.362 | 10 of 10 | 10 of 10 |
+| ff_hot_high | 2.240 | 2.358 | 1.247 | 1.300 | 10 of 10 | 10 of 10 |
 
-Over every corner and sample the drain trip spans 2.239 to 2.892 V and the MID trip spans 1.189 to 1.403 V.
+Over every corner and sample the drain trip spans 2.240 to 2.999 V and the MID trip spans 1.247 to 1.425 V.
 
-Runs that lack a figure: ss_cold sample 1, ss_cold sample 2, ss_cold sample 3, ss_cold sample 4, ss_cold sample 5, ss_cold sample 6, ss_cold sample 7, ss_cold sample 8, ss_cold sample 9, ss_cold sample 10.
+Runs that lack a figure: ss_cold sample 1, ss_cold sample 2, ss_cold sample 3, ss_cold sample 4, ss_cold sample 5, ss_cold sample 6, ss_cold sample 8, ss_cold sample 9, ss_cold sample 10.
 
-Of these, 10 did not trip within the drain ramp (ngspice's measure of the drain trip found the control under 0.1 V up to the ramp's end at 3.0 V), so their drain trip lies above it; the deck runs the MID ramp first, so their MID trip is in the table.
+Of these, 9 did not trip within the drain ramp (ngspice's measure of the drain trip found the control under 0.1 V up to the ramp's end at 3.0 V), so their drain trip lies above it; the deck runs the MID ramp first, so their MID trip is in the table.
