@@ -5,7 +5,7 @@ CONFIG := signoff/ikastack.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test signoff sim trim two_tone mismatch protect protect_threshold crossings variants layout clean
+.PHONY: all test signoff sim trim two_tone mismatch protect protect_threshold input_rise crossings variants layout clean
 
 all: test signoff
 
@@ -47,6 +47,11 @@ protect: layout
 # ten mismatch samples each, recorded in runs/protect_threshold.md
 protect_threshold:
 	$(PYTHON) bench/protect_threshold_record.py --jobs $(JOBS)
+
+# A single rise of the RF input from -25 to 0 dBm available in 500 ns at
+# ff_cold, at its time step and at half of it, recorded in runs/input_rise.md
+input_rise: layout
+	$(PYTHON) bench/variants.py input_rise --config bench/input_rise.toml --corner ff_cold --parameter time_step --values 27p,13.5p --figures lv_vmax_v,settled_lv_v,pout_dbm --jobs $(JOBS) --record runs/input_rise.md --title "A 500 ns rise of the input at ff_cold"
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # recorded under runs/crossings with its verdict, failures too

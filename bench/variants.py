@@ -31,12 +31,12 @@ def progress(text):
     print(f"variants: {text}", flush=True)
 
 
-def base_run(bench, corner, folder, reuse=False):
+def base_run(bench, corner, folder, reuse=False, config=CONFIG):
     """The bench's own deck at the corner, written and run by signoff sim; its run folder."""
     run = folder / "spec" / bench / corner
     if reuse and (run / "run.log").is_file():
         return run
-    return runs.deck_run(CONFIG, bench, corner, folder, report=progress)[0]
+    return runs.deck_run(config, bench, corner, folder, report=progress)[0]
 
 
 def base_figures(bench, base):
@@ -109,6 +109,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Run a bench's deck again with one .param changed, and tabulate.")
     parser.add_argument("bench")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=CONFIG, help="a deck bench's configuration, for one outside CI")
     parser.add_argument("--parameter", required=True, help="the .param to change, for example time_step")
     parser.add_argument("--values", required=True, help="comma-separated values, the bench's own first")
     parser.add_argument("--figures", required=True, help="comma-separated figures to tabulate")
@@ -117,6 +118,8 @@ def main(arguments=None):
     parser.add_argument("--title", default="")
     parser.add_argument("--reuse", action="store_true", help="take the runs already in build/variants, run no new one")
     options = parser.parse_args(arguments)
+    if options.bench in COMMANDS and options.config != CONFIG:
+        parser.error(f"the {options.bench} bench runs from {CONFIG} alone")
     values = options.values.split(",")
     figures = options.figures.split(",")
     folder = ROOT / "build" / "variants" / f"{options.bench}_{options.corner}_{options.parameter}"
@@ -131,7 +134,7 @@ def main(arguments=None):
         parser.error(f"the {options.bench} bench takes only {', '.join(COMMANDS[options.bench])}")
     if not command:
         progress(f"{options.bench} at {options.corner}: signoff sim writes the deck")
-        base = base_run(options.bench, options.corner, folder / "base", options.reuse)
+        base = base_run(options.bench, options.corner, folder / "base", options.reuse, options.config)
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         if command:
             futures = {value: pool.submit(run_command_variant, options.bench, options.corner, options.parameter, value,

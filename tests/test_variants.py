@@ -61,3 +61,17 @@ def test_failed_copy_names_its_value(tmp_path, monkeypatch):
     (base / "run.sp").write_text(".param time_step=36p\n")
     with pytest.raises(variants.VariantError, match="^time_step=18p: ngspice reported an error"):
         variants.run_variant("function", base, "time_step", "18p", tmp_path / "time_step_18p")
+
+
+def test_base_run_uses_the_given_configuration(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(variants.runs, "deck_run", lambda config, *rest, **keywords: calls.append(config) or [tmp_path])
+    variants.base_run("input_rise", "ff_cold", tmp_path, config="bench/input_rise.toml")
+    variants.base_run("rf_copy", "ff_cold", tmp_path)
+    assert calls == ["bench/input_rise.toml", variants.CONFIG]
+
+
+def test_command_bench_refuses_another_configuration():
+    with pytest.raises(SystemExit):
+        variants.main(["model", "--config", "bench/input_rise.toml", "--parameter", "time_step", "--values", "54p",
+                       "--figures", "imd3_dbc"])
