@@ -16,7 +16,8 @@ Bsource rf_source 0 V = {rf_on}*sqrt(0.4*pwr(10, v(level)/10))*sin(5.749114556e9
 Rsource rf_source rfin 50
 Rload rfout 0 50
 
-.save v(level) v(rfout)
+* i(vvddpa) for the trim search
+.save v(level) v(rfout) i(vvddpa)
 .save v(xapplication.xamplifier.gate) v(xapplication.xamplifier.mid) v(xapplication.vsspa_pad)
 .save v(xapplication.xamplifier.xdriver.gate) v(xapplication.xamplifier.xdriver.mid) v(xapplication.vss_pad)
 .save v(xapplication.xamplifier.xprotect.hold_mid) v(xapplication.xamplifier.xprotect.feed)

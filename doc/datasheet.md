@@ -74,7 +74,7 @@ Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any terminal pai
 
 ## Load mismatch
 
-You may drive the amplifier at 0 dBm available and 2.2 V into a 3:1 load at any phase with fast devices from -20 to 85 C: 1 us after the load or EN changes, every sg13_lv pair stays under 1.5 V, every sg13_hv gate under 3.3 V and every sg13_hv drain-source under 4.2 V, in runs of the nominal part (mismatch samples were run for the trips alone, `runs/protect_threshold.md`); the closed-loop runs of `runs/protect.md`, at 0, 135, 270 and 315 deg, count the protection's own devices as well. With typical devices the hv gate passed 3.3 V by up to 0.07 V at 90 and 135 deg in that record; with the drain coupling and the MID followers' feed it reads 3.180 and 3.074 V there at 2.0 V (`runs/mismatch_tt_coupling.md`), but the other phases and 2.2 V are not run, so the rating does not yet hold at tt. Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit d0d2067 (`runs/mismatch.md`), read in the window that ends 1 us after the start:
+You may drive the amplifier at 0 dBm available and 2.2 V into a 3:1 load at any phase with fast devices from -20 to 85 C: 1 us after the load or EN changes, every sg13_hv gate stays under 3.3 V and every sg13_hv drain-source under 4.2 V, in runs of the nominal part (mismatch samples were run for the trips alone, `runs/protect_threshold.md`); the closed-loop runs of `runs/protect.md`, at 0, 135, 270 and 315 deg, count the protection's own devices as well. With typical devices the hv gate passed 3.3 V by up to 0.07 V at 90 and 135 deg in that record; with the drain coupling and the MID followers' feed it reads 3.180 and 3.074 V there at 2.0 V (`runs/mismatch_tt_coupling.md`), but the other phases and 2.2 V are not run, so the rating does not yet hold at tt. The sg13_lv pairs are not rated into 3:1: the table's lv column counts the output device, the driver and the MID detect follower's drain, gate and source, and leaves out the MID reference follower, both gate replicas and every bulk terminal, and with every pair counted only the closed-loop run at ff_cold and 135 deg has been made (row `mismatch_lv`). Figures at 0 dBm available, extracted core, 13.5 ps, from `make mismatch` at commit d0d2067 (`runs/mismatch.md`), read in the window that ends 1 us after the start:
 
 | Corner | Into 50 ohm: lv, hv gate, hv drain-source (V) | Worst 3:1 phase: lv (V) | Worst 3:1 phase: hv gate (V) | Worst 3:1 phase: hv drain-source (V) | Least output power into 3:1 (dBm) |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | protect_drain_trip | Drain swing at which the protection trips, MID quiet | 2.38 |  | 2.5 | at least 2.2 V | extracted pa_core |
 | protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.27 |  | 1.32 | at least 1.21 V | extracted pa_core |
 
-`h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. Full output is 0 dBm of available input, the largest that this datasheet rates.
+`h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. `am_pm` is the output phase against the RFIN voltage, read at the sweep's steps (3 dB apart from -15 dBm available) and at the compression point; the phase can peak between the steps, so the figure can read low. Full output is 0 dBm of available input, the largest that this datasheet rates.
 
 Other figures of the same run:
 
@@ -205,6 +205,6 @@ The worse product of the transistors is 1.9 dB above the model's, within 2 dB. T
 
 - Every figure is from simulation in ngspice with the kit's models, and none from silicon.
 - The driver, the bias and the load protection are simulated as schematics with estimated wire loads, and only the core (output stack, replica and DAC) as extracted from its layout, with capacitance only.
-- The shortest benches were run once at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors), on the extracted core, and met every row there (`runs/crossings`).
+- The shortest benches were run once at the crossings of the specification's ranges (ff at 85 C at both supply ends, ss at -20 C and 2.2 V, passives against transistors), on the extracted core: `startup`, `headroom`, `sp` and `function` met every row of those benches there (`runs/crossings`); `trim` and `rf` were not run there.
 - The model's scaling with VDDPA was not compared with the transistors at any VDDPA but the corner's own, and the model has no memory, so it gives both third-order products the same level.
 - Noise was not simulated.
