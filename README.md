@@ -179,12 +179,13 @@ Every settled limit holds at every phase at the two ff corners. At tt the loop o
 
 ## Load protection
 
-`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower with its gate on VCASD, both supplied from a feed of their own that a PMOS copy of their sinks holds at VCASD's level, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. Into 50 ohm it must leave P1dB, PAE and gain within 0.1 dB and 0.2 points of the design without it. `runs/protect_quiet.md` runs the `rf` bench with and without `Xprotect` at the four corners: P1dB moves by 0.011 dB at most, gain by 0.024 dB and PAE by 0.076 points, so the protection does not act into 50 ohm.
+`pa_protect` watches two peaks, each against a matched follower on a cascode gate: the output lv drain (MID), through a wide lv source follower, against an lv follower whose gate follows VCASD through a filter to VSSPA, both supplied from a feed of their own that a PMOS copy of their sinks holds at VCASD's level, and 0.37 of the drain swing, through a capacitive tap and an hv follower, against an hv follower on VCASO. Each comparison has its own hold node and pair, and both pairs feed one mirror. A 5 uA release holds the loop filter (1.9 pF with a 100 kohm zero) low until a pair passes balance; above it the filter voltage turns on an hv shunt across RFIN, so the drive falls until that hold node sits at its trip. The bias is a 5 uA copy of the flat reference (IPROT), so the block draws nothing with EN low. Into 50 ohm it must leave P1dB, PAE and gain within 0.1 dB and 0.2 points of the design without it. `runs/protect_quiet.md` runs the `rf` bench with and without `Xprotect` at the four corners: P1dB moves by 0.011 dB at most, gain by 0.024 dB and PAE by 0.076 points, so the protection does not act into 50 ohm; that record predates the reference's gate filter and its 2 um width, with which the MID reference sits 32 mV over its hold node at ff, 2.2 V, 85 C and 0 dBm (`doc/design_notes.md`).
 
 | Command | Runs | Record |
 |---|---|---|
 | `make protect` | `bench/protect.spice` on the extracted core at ff_cold, ss_hot and tt, 54 ps: a 1 dB source step into 3:1 at 0, 135, 270 and 315 deg, and a load step from 50 ohm and back and EN rising into the load at 0 deg | `runs/protect.md` |
 | `make protect_threshold` | `bench/protect_threshold.spice`, the bias and the protection alone with the loop open, MID and then the drain swing ramped, at the four corners and at ff, 2.2 V, 85 C, with ten mismatch samples each | `runs/protect_threshold.md` |
+| `make input_rise` | `bench/input_rise.spice` at ff_cold from its own configuration `bench/input_rise.toml`: the input rises once from -25 to 0 dBm available in 500 ns, and every lv terminal pair is read from the start of the rise, at 27 and 13.5 ps | `runs/input_rise.md` |
 
 The loop record (commit d0d2067), settled figures 1 us after full input into 3:1, as the limits define them. They are not yet steady: between 0.5 and 1.0 us the hv gate at ff_cold and 135 deg still rose 0.068 V (3.046 to 3.114 V) and the lv pair at 0 deg fell 0.048 V, more than the 0.05 and 0.02 V resolutions. In the CI run at 195575b the same case reads the hv gate at 3.067 V in its last window, 0.25 us after the source returns to 0 dBm at 1.25 us, so it did not go on rising; a longer run at full input was not made.
 

@@ -346,3 +346,9 @@ Fix: `.ci/install` uses pytest where it is already there, tries pip, and takes D
 What failed: counting every terminal pair of every sg13_lv device, bulk included, the gate-to-bulk pair of the MID reference follower (`Xreference_mid`) read 1.588 V at ff_cold and 1.517 V at ff, 2.2 V, 85 C at 0 dBm available into 50 ohm (`signoff sim` of `rf`, extracted core), against 1.5 V. The rf and protect benches had counted only the output device, the driver and the MID detect follower's drain, gate and source.
 Cause: its gate sat on VCASD, which `pa_bias` bypasses to VSS, and its bulk, sink and feed bypass on VSSPA, which bounces against VSS through the bond wires at full output. The bounce also lifted the reference's source by peak detection: at ff_cold and 0 dBm it sat at 0.874 V against 0.840 V with its gate filtered (copies of the rf deck's last segment, 27 ps), so in the whole macro the MID trip sat higher than in `protect_threshold`, where both grounds are one node.
 Fix: a 50 kohm rhigh and 0.48 pF to VSSPA (`Xgate_filter`, `Xgate_filter_cap`) feed the gate, so it sees VCASD's level with the bounce 140 times smaller. The lv figure of `rf` and the settled lv figure of `protect` now count every pair: 1.43 V at most over the four corners and ff, 2.2 V, 85 C, the output device's drain-to-gate pair at ff (`build/sim_rf_final`, 3a50811). Filtered at 1 um, the reference left the MID hold node of the nominal part 11 mV over it at ff, 2.2 V, 85 C, 0 dBm into 50 ohm, where the bounce had kept it 10 mV under: over 2.4 us the control crept from 0.45 to 0.61 V and the output fell 0.04 dB, against 0.38 V and no fall before (copies of the rf deck at 0 dBm, 27 ps). Widening the reference raises its source, and the trip: at ff, 2.2 V, 85 C the reference's margin over the hold node is +5.8, +18.6 and +31.8 mV at 1.3, 1.6 and 2 um, and at 2 um the control settles at 0.26 V. The reference is now 2 um. Its ten samples trip at 1.306 to 1.362 V at ff_cold and 1.247 to 1.300 V at ff, 2.2 V, 85 C, but 1.401 to 1.425 V at ss_cold, over the 1.41 V bound that `make protect_threshold` holds at every corner (CI holds it at ff_cold). At 1 um ss_cold read 1.386 to 1.406 V, at 1.3 um 1.394 to 1.413 V and at 1.6 um 1.397 to 1.419 V, so no width keeps both ss_cold under 1.41 V and the loop off into 50 ohm at ff, 2.2 V, 85 C (`protect_mid_trip_ss_cold` in `signoff/pending`). The new nodes needed operating-point hints: with the 2 um reference the rf bench's operating point fell back to gmin stepping at ss.
+
+## Datasheet statements wider than their runs
+
+What failed: four statements of the datasheet went past the runs behind them. The load-mismatch section rated every sg13_lv pair into 3:1, but `make mismatch` and `make protect` count only the output device, the driver and the MID detect follower's drain, gate and source. The AM/PM figure is read at the rf sweep's steps, 3 dB apart, between which the phase can peak. The crossings sentence said the crossings met every row, but only `startup`, `headroom`, `sp` and `function` ran there. No document said how fast the RF input may rise, though the output gate bias takes tens of nanoseconds to pump up after a drive step, so a fast rise stresses the lv pairs before the bias settles.
+Cause: each statement was written from the rows that the runs met, without the runs' reach.
+Fix: the lv rating into 3:1 is withdrawn, with the devices that the table's lv column counts; the AM/PM figure says how it is read and that it can read low; the crossings sentence names its benches; the absolute maximum ratings give the input rise that `make input_rise` shows holding 1.5 V at ff_cold (`bench/input_rise.spice`, `runs/input_rise.md`).
