@@ -10,15 +10,26 @@ XinvP2 enable ENB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; two gates of load
 * Flat reference core
 * The core runs in moderate inversion, so rsil and rppd share the resistance about equally
 * rather than in the strong-inversion ratio; the mix was set by a temperature sweep at tt.
-XflatP1 flat_ngate flat_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; Vsg near 0.9 V at 20 uA for 1.8 V headroom
+* The mix leans to rsil, so that IREF at tt and 2.0 V reads +1.5% at -20 C and +0.7% at
+* 85 C: the replica-to-stack ratio rises 1.1% from 27 to 85 C at ff, and the held code
+* drifts most there.
+* XflatN2 and the IREF sink are cascoded from flat_cascode, a fixed 0.43 V over XflatN1's
+* gate, so that neither drain follows the supply. Uncascoded, IREF rose 1.9% from 2.0 to
+* 2.2 V; cascoded it rises 0.4%, the rest mostly XflatP1's drain.
+XflatP1 flat_cascode flat_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; Vsg near 0.9 V at 20 uA for 1.8 V headroom
 XflatP2 flat_pgate flat_pgate VDD VDD sg13_hv_pmos w=40u l=2u ng=4 ; matches XflatP1
+XflatShift flat_cascode flat_ngate VSS rppd w=1u l=85u ; 22 kohm: 0.43 V at 20 uA, XflatP1 keeps 0.5 V at ss_cold
 XflatN1 flat_ngate flat_ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 ; 20 uA in moderate inversion
-XflatN2 flat_pgate flat_ngate flat_source VSS sg13_hv_nmos w=64u l=2u ng=8 ; four times XflatN1
-XflatRsil flat_source flat_mid VSS rsil w=0.5u l=198u ; 2.7 kohm at +3100 ppm/K, drawn folded
-XflatRppd flat_mid VSS VSS rppd w=1u l=9.9u ; 2.6 kohm at +170 ppm/K, sets the flat mix
+XflatN2 flat_drain flat_ngate flat_source VSS sg13_hv_nmos w=64u l=2u ng=8 ; four times XflatN1
+XflatN2Cascode flat_pgate flat_cascode flat_drain VSS sg13_hv_nmos w=32u l=1u ng=4 ; holds the XflatN2 drain near 0.4 V and keeps 0.4 V itself at ss_cold
+XflatRsil flat_source flat_mid VSS rsil w=0.5u l=210u ; 2.9 kohm at +3100 ppm/K, drawn folded
+XflatRppd flat_mid VSS VSS rppd w=1u l=8.6u ; 2.3 kohm at +170 ppm/K, sets the flat mix
 
 * Flat reference output
-XflatOut IREF flat_ngate VSS VSS sg13_hv_nmos w=19.2u l=2u ng=2 ; 1.2 times XflatN1 sinks 24 uA, six DAC units of 4 uA
+* The sink's drain sits 0.36 V up at ss_cold, against the 0.87 V of XflatN1's, so it is
+* 4% wider than 1.2 times XflatN1 for the same 24 uA.
+XflatOutCascode IREF flat_cascode flat_out VSS sg13_hv_nmos w=19.2u l=1u ng=2 ; half the sink's length, keeps 0.45 V at ss_cold
+XflatOut flat_out flat_ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; sinks 1.2 times XflatN1's current, 24 uA, six DAC units of 4 uA
 
 * Flat reference start-up and disable
 XflatKickLoad flat_kick ENB VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ; under 1 uA while enabled
@@ -78,5 +89,6 @@ XwireEnb ENB VSS cparasitic c=8f ; route to the DAC switches
 XwireEn EN VSS cparasitic c=3f ; pin to buffer
 XwireEnable enable VSS cparasitic c=3f ; two disable gates
 XwireFlatGate flat_ngate VSS cparasitic c=3f ; across the block to the IREF sink
+XwireFlatCascode flat_cascode VSS cparasitic c=3f ; across the block to the IREF sink cascode
 XwireGmGate gm_pgate VSS cparasitic c=3f ; across the block to the IDRV source
 .ends pa_bias
