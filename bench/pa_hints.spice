@@ -15,6 +15,9 @@
 + v(xapplication.xamplifier.enb)={start*supply*held_low}
 + v(xapplication.xamplifier.xbias.flat_ngate)={0.84*biased}
 + v(xapplication.xamplifier.xbias.flat_pgate)={start*supply - 0.95*biased}
++ v(xapplication.xamplifier.xbias.flat_cascode)={1.27*biased}
++ v(xapplication.xamplifier.xbias.flat_drain)={0.42*biased}
++ v(xapplication.xamplifier.xbias.flat_out)={0.4*biased}
 + v(xapplication.xamplifier.xbias.gm_ngate)={0.96*biased}
 + v(xapplication.xamplifier.xbias.gm_pgate)={start*supply - 0.97*biased}
 + v(xapplication.xamplifier.xbias.string_gate)={start*supply - 0.95*biased}

@@ -243,6 +243,8 @@ The budget is not met, and `signoff/pending` lists it (`ci:budget`): `rf`, `func
 | trim | 40 | 309 | 9 s | 28.4 ms | 5.9 min |
 | all | 79 | 713,648 in all | | | 103.4 min |
 
+The row `iq_trim_hot`, new since that run, adds ten `trim` runs at ff, 2.2 V, 85 C: at the 9 s of CPU time of a `trim` run above, 1.5 CPU-minutes, 2.5 minutes priced at 13 ms a point.
+
 `rf` runs two segments of its sweep at once (-19 to -9 dBm, and -6 to 0 dBm) and reads h2 from the sweep; `function` runs its supply ramp and its enable edge at once; `model` runs its sweep in four segments and its codes at 10 ns. The rest of the CPU time is the planted faults (one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 13 ms. `.ci/install` installs pytest (from Debian's packages where the machine's Python refuses pip), and Icarus Verilog and Verilator from Debian's packages where the machine lacks them.
 
 You run the unit tests alone with:
