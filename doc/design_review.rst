@@ -380,3 +380,9 @@ by a reviewer who worked cases through it by hand (P1).
      - Its gate is filtered to VSSPA; lv figures count every pair.
      - ``rf`` rows ``lv_stress``, ``lv_stress_hot``; ``protect`` row
        ``mismatch_lv``.
+   * - B2
+     - A code trimmed at 27 C and 2.0 V drifted 6.3% when held at ff, 2.2 V,
+       85 C, mostly from IREF's supply dependence.
+     - major
+     - Cascodes hold the drains of the flat core and the IREF sink.
+     - ``trim`` rows ``iq_trim`` and ``iq_trim_hot``.
