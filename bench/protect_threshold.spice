@@ -20,8 +20,10 @@
 * Supplies and enable
 Vsupply vdd 0 {vdd}
 Renable vdd en 1k
-* IREF sinks from a supply, as from the DAC diode
-Viref vdd iref 0
+* IREF sinks from a copy of the DAC's reference diode. Tied to VDD instead,
+* the IREF sink's cascode sat at 1.8 V drain-source, where the kit's model
+* cut the time step to a third and each point cost eight times as much.
+Xiref_load iref iref vdd vdd sg13_hv_pmos w=42u l=2u ng=6 ; as Xdac_diode in pa_core
 Xidrv_load idrv idrv 0 0 sg13_lv_nmos w=5.3u l=0.13u ng=1 ; as the driver's replica
 
 * Swings
