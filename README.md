@@ -197,7 +197,7 @@ The loop record (commit d0d2067), settled figures 1 us after full input into 3:1
 | Load step at 0 deg: acting, release error | 0.18 us, 0.010 dB | under every limit throughout | under every limit throughout |
 | EN rising into 3:1 at 0 deg: acting | 0.52 us | under every limit throughout | under every limit throughout |
 
-At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. Before the drain coupling, in a load step at ff_cold and 135 deg the hv drain-source peaked at 5.282 V at 27 ps, 0.02 V under its breakdown. The trip spreads over ten samples from 2.380 to 2.496 V of drain swing at ff_cold, 2.577 to 2.697 V at tt and 2.240 to 2.358 V at ff, 2.2 V, 85 C; at ss_cold one sample trips at the end of the 3.0 V ramp and nine do not trip within it. The MID trip spans 1.247 to 1.425 V over every corner and sample, and passes its 1.41 V bound at ss_cold (`runs/protect_threshold.md`, `signoff/pending`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` feeds the MID reference's gate filter from the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
+At 27 ps (`runs/time_step_protect.md`) the ff_cold figures at 135 deg move by 0.022 V at most and the overshoot by 0.2 points, but at tt, where the loop only just acts, the hv gate reads 3.281 V against 3.169 V, so the tt figures of `runs/protect.md` read low, and 1 us after EN rises into 3:1 at tt it reads 3.358 V. Before the drain coupling, in a load step at ff_cold and 135 deg the hv drain-source peaked at 5.282 V at 27 ps, 0.02 V under its breakdown. The trip spreads over ten samples from 2.377 to 2.491 V of drain swing at ff_cold, 2.580 to 2.672 V at tt and 2.231 to 2.351 V at ff, 2.2 V, 85 C; at ss_cold one sample trips at the end of the 3.0 V ramp and nine do not trip within it. The MID trip spans 1.259 to 1.426 V over every corner and sample, and passes its 1.41 V bound at ss_cold (`runs/protect_threshold.md`, `signoff/pending`). CI holds both trips at ff_cold with ten samples (`protect_drain_trip`, `protect_mid_trip`), and the settled stresses and the overshoot of one closed-loop run at ff_cold and 135 deg (`mismatch_lv`, `mismatch_hv_gate`, `mismatch_hv_ds`, `protect_overshoot`). The planted fault `protect_mid_reference_on_vcaso` feeds the MID reference's gate filter from the wrong cascode gate, and `protect_mid_trip` catches it. `bench/protect_measure.py` reads the loop's waveforms, and `tests/test_protect_measure.py` tests it.
 
 ### Drain coupling
 
