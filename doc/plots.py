@@ -187,7 +187,10 @@ def read_trim(spec):
     # Trimmed parts
     parts = {}
     names = ["code", "iq_ma", "untrimmed_error_pct", "signed_untrimmed_error_pct"]
-    for run in bench_runs(spec, "trim", seeds=True):
+    for run in bench_runs(spec, "trim", changes=True, seeds=True):
+        # Parts held at other conditions than their corner's have no curve here
+        if run.changes:
+            continue
         path = run.folder / "command.log"
         values = logged(path, names)
         if missing := [name for name in names[:3] if values[name] is None]:

@@ -52,38 +52,39 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from `.ci/run` in a clean clone at commit 72b47f6, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
+Each figure below comes from `.ci/run` in a clean clone at commit ed9024d, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot`, `iq_trim_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 10 dBm | 15.3 |  |  |  | yes | extracted pa_core |
 | function | at least 10 dBm | 15.3 | 13 | 14.5 | 16.7 | yes | extracted pa_core |
-| p1db | at least 10 dBm | 14.8 | 11.5 | 13.7 | 16.6 | yes | extracted pa_core |
-| pae | at least 20 % | 24.6 | 27.7 | 28.8 | 21.8 | yes | extracted pa_core |
-| gain | at least 18 dB | 22.3 | 21.7 | 22.8 | 22.9 | yes | extracted pa_core |
+| p1db | at least 10 dBm | 14.8 | 11.4 | 13.7 | 16.6 | yes | extracted pa_core |
+| pae | at least 20 % | 24.6 | 27.7 | 28.7 | 21.8 | yes | extracted pa_core |
+| gain | at least 18 dB | 22.3 | 21.7 | 22.9 | 22.9 | yes | extracted pa_core |
 | s11 | at most -10 dB | -26.8 | -19.3 | -19.9 | -26.8 | yes | extracted pa_core |
-| stability | at least 1 | 1.48 | 1.53 | 1.53 | 1.32 | yes | extracted pa_core |
-| lv_stress | at most 1.5 V | 1.24 | 1.2 | 1.25 | 1.42 | yes | extracted pa_core |
-| iq_trim | at most 6 % | 1.27 | 2.46 | 3.08 | 4.11 | yes | extracted pa_core |
+| stability | at least 1 | 1.49 | 1.53 | 1.52 | 1.32 | yes | extracted pa_core |
+| lv_stress | at most 1.5 V | 1.36 | 1.34 | 1.37 | 1.43 | yes | extracted pa_core |
+| iq_trim | at most 6 % | 1.24 | 2.19 | 1.79 | 2.89 | yes | extracted pa_core |
 | quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
-| imd3 | at most -30 dBc | -41.4 | -42.8 | -42.7 | -39.7 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.0846 | 0.0915 | 0.105 | 0.0156 | yes | model, tables from extracted pa_core |
-| h2 | at most -35 dBc | -32.3 | -32.4 | -32.8 | -32.4 | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 2.59 | 1.73 | 1.84 | 3.49 | stretch, missed | extracted pa_core |
-| feed_headroom | at least 0.3 V | 0.673 |  | 0.486 |  | yes | extracted pa_core |
-| stack_current | at least 45 mA |  |  | 104 |  | yes | extracted pa_core |
+| imd3 | at most -30 dBc | -41.4 | -42.7 | -42.7 | -39.6 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0851 | 0.103 | 0.0946 | 0.0146 | yes | model, tables from extracted pa_core |
+| h2 | at most -35 dBc | -32.3 | -32.4 | -32.9 | -32.4 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 2.59 | 1.72 | 1.87 | 3.52 | stretch, missed | extracted pa_core |
+| feed_headroom | at least 0.3 V | 0.708 |  | 0.484 |  | yes | extracted pa_core |
+| stack_current | at least 45 mA |  |  | 105 |  | yes | extracted pa_core |
 | disabled_current | at most 1 uA | 0.0241 | 0.0186 | 0.00413 | 0.028 | yes | extracted pa_core |
 | lv_disabled | at most 1.5 V | 0.126 | 0.0779 | 0.108 | 0.178 | yes | extracted pa_core |
-| lv_stress_hot | at most 1.5 V |  |  |  | 1.44 | yes | extracted pa_core |
+| lv_stress_hot | at most 1.5 V |  |  |  | 1.43 | yes | extracted pa_core |
+| iq_trim_hot | at most 6 % |  |  |  | 4.52 | yes | extracted pa_core |
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
 | imd3_tt | at most -30 dBc | -41.4 |  |  |  | yes | model, tables from extracted pa_core |
-| mismatch_lv | at most 1.5 V |  |  |  | 1.32 | yes | extracted pa_core |
-| mismatch_hv_gate | at most 3.3 V |  |  |  | 3.09 | yes | extracted pa_core |
-| mismatch_hv_ds | at most 4.2 V |  |  |  | 3.85 | yes | extracted pa_core |
-| protect_overshoot | at most 10 % |  |  |  | 1.09 | yes | extracted pa_core |
+| mismatch_lv | at most 1.5 V |  |  |  | 1.39 | yes | extracted pa_core |
+| mismatch_hv_gate | at most 3.3 V |  |  |  | 3.02 | yes | extracted pa_core |
+| mismatch_hv_ds | at most 4.2 V |  |  |  | 3.79 | yes | extracted pa_core |
+| protect_overshoot | at most 10 % |  |  |  | 1.48 | yes | extracted pa_core |
 | protect_drain_trip | at least 2.2 V |  |  |  | 2.38 | yes | extracted pa_core |
-| protect_mid_trip | at least 1.21 V |  |  |  | 1.27 | yes | extracted pa_core |
+| protect_mid_trip | at least 1.21 V |  |  |  | 1.33 | yes | extracted pa_core |
 
 The stretch rows `h2` and `am_pm` gate nothing. `lv_stress` counts every terminal pair, bulk included, of every sg13_lv device: the output device and its replica, the driver and its gate replica, and both MID followers of the protection. `runs/budget_comparison.md` compares every row with the first release's figures and gives the cause of each move: P1dB and the `function` output read 0.06 to 0.15 dB higher, because the benches now use the trapezoidal rule instead of Gear's, which read the output low at their old steps, and h2 reads 6 dB lower in its own run at 13.5 ps. Since the schematic comparison of commit 9f06319 the circuits have changed in the start-up kicks of `pa_bias`, which are off once the references run, and by the load protection (see Load protection). `lv_disabled` reads higher on the extracted core than on the schematic, because the 231 fF of wiring from DRAIN to MID lifts the floating output lv drain as VDDPA ramps with EN low (`doc/design_notes.md`); it stays far under its limit.
 
@@ -219,31 +220,30 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit 72b47f6 with an empty HOME it ended SIGNOFF PASS for both configurations, with 340 unit tests passed, in 21 min 10 s on 8 cores and 122.6 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (7.68 ms there, so that machine is priced 1.69 times) and prints the whole run at that price:
+In a clean clone at commit ed9024d with an empty HOME it ended SIGNOFF PASS for both configurations, with 348 unit tests passed, in 21 min 28 s on 8 cores and 115.1 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (7.02 ms there, so that machine is priced 1.85 times) and prints the whole run at that price:
 
-| Quantity | Budget | Run at 72b47f6, priced |
+| Quantity | Budget | Run at ed9024d, priced |
 |---|---|---|
-| CPU time | 150 min | 209.1 min |
-| Wall time on 8 cores | 25 min | 35.8 min |
-| Longest ngspice run | 10 min | 10.9 min (`protect`, 51,752 points) |
+| CPU time | 150 min | 214.8 min |
+| Wall time on 8 cores | 25 min | 39.8 min |
+| Longest ngspice run | 10 min | 11.3 min (`protect`, 49,166 points) |
 
 The budget is not met, and `signoff/pending` lists it (`ci:budget`): `rf`, `function` and `model` each simulate the circuit at every corner, because each locked row reads the bench that its figure names. `runs/segments_comparison.md` compares every figure of those benches before and after they became segments. The table of that run, as `doc/budget_table.py` wrote it from the CPU time and points that each ngspice run prints (`bench/cpu_time.sh`):
 
 | Bench | Runs | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|
-| function | 4 | 37,633 | 290 s | 7.7 ms | 19.3 min |
-| headroom | 2 | 0 | 131 s | no transient | 4.4 min |
-| idle | 1 | 224 | 8 s | 35.7 ms | 0.1 min |
-| model | 4 | 45,708 | 337 s | 7.4 ms | 22.5 min |
-| protect | 1 | 51,752 | 388 s | 7.5 ms | 6.5 min |
-| protect_threshold | 10 | 0 | 25 s | no transient | 4.1 min |
-| rf | 5 | 58,451 | 448 s | 7.7 ms | 37.3 min |
-| sp | 4 | 0 | 7 s | no transient | 0.4 min |
-| startup | 8 | 2,961 | 22 s | 7.3 ms | 2.9 min |
-| trim | 40 | 309 | 9 s | 28.4 ms | 5.9 min |
-| all | 79 | 713,648 in all | | | 103.4 min |
+| function | 4 | 37,631 | 269 s | 7.1 ms | 17.9 min |
+| headroom | 2 | 0 | 105 s | no transient | 3.5 min |
+| idle | 1 | 240 | 6 s | 24.7 ms | 0.1 min |
+| model | 4 | 45,712 | 319 s | 7.0 ms | 21.2 min |
+| protect | 1 | 49,166 | 366 s | 7.4 ms | 6.1 min |
+| protect_threshold | 10 | 0 | 28 s | no transient | 4.6 min |
+| rf | 5 | 58,459 | 407 s | 7.0 ms | 33.9 min |
+| sp | 4 | 0 | 5 s | no transient | 0.4 min |
+| startup | 8 | 2,959 | 18 s | 6.2 ms | 2.4 min |
+| trim | 50 | 291 | 8 s | 28.5 ms | 6.9 min |
+| all | 89 | 713,312 in all | | | 97.1 min |
 
-The row `iq_trim_hot`, new since that run, adds ten `trim` runs at ff, 2.2 V, 85 C: at the 9 s of CPU time of a `trim` run above, 1.5 CPU-minutes, 2.5 minutes priced at 13 ms a point.
 
 `rf` runs two segments of its sweep at once (-19 to -9 dBm, and -6 to 0 dBm) and reads h2 from the sweep; `function` runs its supply ramp and its enable edge at once; `model` runs its sweep in four segments and its codes at 10 ns. The rest of the CPU time is the planted faults (one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 13 ms. `.ci/install` installs pytest (from Debian's packages where the machine's Python refuses pip), and Icarus Verilog and Verilator from Debian's packages where the machine lacks them.
 

@@ -71,7 +71,7 @@ The design was simulated up to these values and no further. Stay inside them.
 | Temperature | -20 to 85 C |
 | Rise of the RF input envelope from -25 to 0 dBm available | 500 ns at the fastest |
 
-Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any terminal pair, bulk included, of any sg13_lv device stays under 1.5 V: 1.43 V at most, the output device's drain-to-gate pair with fast devices (`signoff sim` of `rf` at the four corners and at ff, 2.2 V, 85 C, commit 3a50811, extracted core). The sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked. Until the output gate bias settles after a drive step, the lv pairs read higher: with the input rising linearly in dBm from -25 to 0 dBm available in 500 ns at ff_cold, the largest lv pair, the output device's drain-to-gate, reads 1.46 V from the start of the rise and 1.42 V once settled (`make input_rise`, `runs/input_rise.md`, 27 ps, within 0.01 V at 13.5 ps). Faster rises were not run, so ramp the input over at least 500 ns.
+Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any terminal pair, bulk included, of any sg13_lv device stays under 1.5 V: 1.43 V at most, the output device's drain-to-gate pair with fast devices (rows `lv_stress` and `lv_stress_hot` of the CI run below). The sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked. Until the output gate bias settles after a drive step, the lv pairs read higher: with the input rising linearly in dBm from -25 to 0 dBm available in 500 ns at ff_cold, the largest lv pair, the output device's drain-to-gate, reads 1.46 V from the start of the rise and 1.42 V once settled (`make input_rise`, `runs/input_rise.md`, 27 ps, within 0.01 V at 13.5 ps). Faster rises were not run, so ramp the input over at least 500 ns.
 
 ## Load mismatch
 
@@ -89,7 +89,7 @@ Until the protection acts the stack sees its unprotected peaks, which the drain 
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit 72b47f6, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit ed9024d, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -103,29 +103,30 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | Figure | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | function | Output power into 50 ohms at 915 MHz, -5 dBm available input, whole circuit from enable | 13 | 15.3 | 16.7 | at least 10 dBm | extracted pa_core |
-| p1db | Output P1dB at 915 MHz | 11.5 | 14.8 | 16.6 | at least 10 dBm | extracted pa_core |
-| pae | PAE at 10 dBm output, all supply pins counted | 21.8 | 24.6 | 28.8 | at least 20 % | extracted pa_core |
+| p1db | Output P1dB at 915 MHz | 11.4 | 14.8 | 16.6 | at least 10 dBm | extracted pa_core |
+| pae | PAE at 10 dBm output, all supply pins counted | 21.8 | 24.6 | 28.7 | at least 20 % | extracted pa_core |
 | gain | Small-signal gain, least over 902 to 928 MHz | 21.7 | 22.3 | 22.9 | at least 18 dB | extracted pa_core |
 | s11 | Input return loss S11, greatest over 902 to 928 MHz | -26.8 | -26.8 | -19.3 | at most -10 dB | extracted pa_core |
-| stability | Rollett K, least over 10 MHz to 10 GHz | 1.32 | 1.48 | 1.53 | at least 1 | extracted pa_core |
-| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.2 | 1.24 | 1.42 | at most 1.5 V | extracted pa_core |
-| iq_trim | Output-stage quiescent current after trim, error from its target | 0.122 |  | 4.11 | at most 6 % | extracted pa_core |
+| stability | Rollett K, least over 10 MHz to 10 GHz | 1.32 | 1.49 | 1.53 | at least 1 | extracted pa_core |
+| lv_stress | Largest voltage across any terminal pair of any sg13_lv device at full output | 1.34 | 1.36 | 1.43 | at most 1.5 V | extracted pa_core |
+| iq_trim | Output-stage quiescent current after trim, error from its target | 0.0987 |  | 2.89 | at most 6 % | extracted pa_core |
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
-| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.8 | -41.4 | -39.7 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.0156 | 0.0846 | 0.105 | at most 0.5 dB | model, tables from extracted pa_core |
-| h2 | Second harmonic at 10 dBm output | -32.8 | -32.3 | -32.3 | at most -35 dBc (stretch) | extracted pa_core |
-| am_pm | AM/PM, phase change from small signal up to P1dB | 1.73 | 2.59 | 3.49 | at most 3 deg (stretch) | extracted pa_core |
-| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.486 | 0.673 | 0.673 | at least 0.3 V | extracted pa_core |
-| stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 104 |  | 104 | at least 45 mA | extracted pa_core |
+| imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.7 | -41.4 | -39.6 | at most -30 dBc | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.0146 | 0.0851 | 0.103 | at most 0.5 dB | model, tables from extracted pa_core |
+| h2 | Second harmonic at 10 dBm output | -32.9 | -32.3 | -32.3 | at most -35 dBc (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 1.72 | 2.59 | 3.52 | at most 3 deg (stretch) | extracted pa_core |
+| feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.484 | 0.708 | 0.708 | at least 0.3 V | extracted pa_core |
+| stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 105 |  | 105 | at least 45 mA | extracted pa_core |
 | disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00413 | 0.0241 | 0.028 | at most 1 uA | extracted pa_core |
 | lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0779 | 0.126 | 0.178 | at most 1.5 V | extracted pa_core |
-| mismatch_lv | Largest sg13_lv terminal-pair voltage, the protection's own follower included, 1 us after full input into 3:1 at 135 deg | 1.32 |  | 1.32 | at most 1.5 V | extracted pa_core |
-| mismatch_hv_gate | Largest sg13_hv gate-to-terminal voltage, the protection's own included, 1 us after full input into 3:1 at 135 deg | 3.09 |  | 3.09 | at most 3.3 V | extracted pa_core |
-| mismatch_hv_ds | Largest sg13_hv drain-source voltage 1 us after full input into 3:1 at 135 deg | 3.85 |  | 3.85 | at most 4.2 V | extracted pa_core |
-| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.09 |  | 1.09 | at most 10 % | extracted pa_core |
-| protect_drain_trip | Drain swing at which the protection trips, MID quiet | 2.38 |  | 2.5 | at least 2.2 V | extracted pa_core |
-| protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.27 |  | 1.32 | at least 1.21 V | extracted pa_core |
+| iq_trim_hot | Output-stage quiescent current after trim, error from its target, fast devices at 2.2 V and 85 C | 0.221 |  | 4.52 | at most 6 % | extracted pa_core |
+| mismatch_lv | Largest sg13_lv terminal-pair voltage, the protection's own follower included, 1 us after full input into 3:1 at 135 deg | 1.39 |  | 1.39 | at most 1.5 V | extracted pa_core |
+| mismatch_hv_gate | Largest sg13_hv gate-to-terminal voltage, the protection's own included, 1 us after full input into 3:1 at 135 deg | 3.02 |  | 3.02 | at most 3.3 V | extracted pa_core |
+| mismatch_hv_ds | Largest sg13_hv drain-source voltage 1 us after full input into 3:1 at 135 deg | 3.79 |  | 3.79 | at most 4.2 V | extracted pa_core |
+| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.48 |  | 1.48 | at most 10 % | extracted pa_core |
+| protect_drain_trip | Drain swing at which the protection trips, MID quiet | 2.38 |  | 2.49 | at least 2.2 V | extracted pa_core |
+| protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.33 |  | 1.36 | at least 1.21 V | extracted pa_core |
 
 `h2` and `am_pm` are stretch rows of the specification, which gate nothing, and both miss their limits. `am_pm` is the output phase against the RFIN voltage, read at the sweep's steps (3 dB apart from -15 dBm available) and at the compression point; the phase can peak between the steps, so the figure can read low. Full output is 0 dBm of available input, the largest that this datasheet rates.
 
@@ -139,7 +140,7 @@ Other figures of the same run:
 | P1dB of the model, against the transistors of the same sweep | 11.44 against 11.51 dBm (ss_hot) | 16.62 against 16.63 dBm (ff_cold) | `model` |
 | PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.1% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
 
-The plots below come from the CI run at 09a9305 of the first release and were not drawn again for this run, because the machine of this run lacks matplotlib. The output, gain and PAE against the input power of the `rf` runs:
+The plots below come from the same run, drawn by `python3 doc/plots.py` from its spec folder. The output, gain and PAE against the input power of the `rf` runs:
 
 ![Output power, gain and PAE against input power](rf_sweep.png)
 
@@ -160,7 +161,7 @@ You trim each part once, at 27 C and 2.0 V on both supplies, with EN high and no
 
 Readings within 1% of each other mean that the DAC does not steer the current, and the procedure stops with an error, as it does on a missing reading. The code is then held in the application. The DAC gives 0.63 to 1.51 of the nominal replica current over codes 0 to 31, 2.9% a code.
 
-In the CI run at 09a9305 (the run above gives other trimmed errors, up to 3.88% at ff_cold; its netlist also holds the protection's devices, which changes each sample's mismatch draw, but that this is the whole cause was not checked), the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply. Untrimmed, at code 13, the forty parts ran from -19.9% to +38.3% of the target (a spread of 58.2 points); trimmed, from -3.27% to +3.73% (a spread of 7.0 points). The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
+In the CI run above the `trim` bench trimmed ten mismatch samples at each corner at 27 C and 2.0 V and then read the held code at the corner's own temperature and supply, and at ff, 2.2 V, 85 C. Untrimmed, at code 13, the forty parts of the four corners ran from -17.3% to +45.3% of the target (a spread of 62.6 points); trimmed, from -2.19% to +2.89% (a spread of 5.1 points), and the ten parts held at ff, 2.2 V, 85 C from +0.22% to +4.52%. The trimmed codes lie from 2 to 7 at ff_cold and from 8 to 20 at the other corners, so these parts keep two codes above the DAC's lowest. The lines below are the quiescent current at every code at each corner's own conditions, for the nominal part, from the `model` bench's tables; the circles are the trimmed parts and the crosses the same parts untrimmed.
 
 ![Quiescent VDDPA current against trim code, before and after trim](trim.png)
 
