@@ -188,7 +188,7 @@ Every settled limit holds at every phase at the two ff corners. At tt the loop o
 | `make protect_threshold` | `bench/protect_threshold.spice`, the bias and the protection alone with the loop open, MID and then the drain swing ramped, at the four corners and at ff, 2.2 V, 85 C, with ten mismatch samples each | `runs/protect_threshold.md` |
 | `make input_rise` | `bench/input_rise.spice` at ff_cold from its own configuration `bench/input_rise.toml`: the input rises once from -25 to 0 dBm available in 500 ns, and every lv terminal pair is read from the start of the rise, at 27 and 13.5 ps | `runs/input_rise.md` |
 
-The loop record (commit d0d2067), settled figures 1 us after full input into 3:1, as the limits define them. They are not yet steady: between 0.5 and 1.0 us the hv gate at ff_cold and 135 deg still rose 0.068 V (3.046 to 3.114 V) and the lv pair at 0 deg fell 0.048 V, more than the 0.05 and 0.02 V resolutions. In the CI run at 195575b the same case reads the hv gate at 3.067 V in its last window, 0.25 us after the source returns to 0 dBm at 1.25 us, so it did not go on rising; a longer run at full input was not made.
+The loop record (commit d0d2067, whose lv figures count only the output device, the driver and the MID detect follower's drain, gate and source), settled figures 1 us after full input into 3:1, as the limits define them. They are not yet steady: between 0.5 and 1.0 us the hv gate at ff_cold and 135 deg still rose 0.068 V (3.046 to 3.114 V) and the lv pair at 0 deg fell 0.048 V, more than the 0.05 and 0.02 V resolutions. In the CI run at 195575b the same case reads the hv gate at 3.067 V in its last window, 0.25 us after the source returns to 0 dBm at 1.25 us, so it did not go on rising; a longer run at full input was not made.
 
 | Figure | ff_cold | ss_hot | tt |
 |---|---|---|---|
