@@ -80,36 +80,16 @@ echo "load_resistance_ohm = $&deck_load_resistance"
 echo "load_reactance_ohm = $&deck_load_reactance"
 
 * Waveforms for bench/protect_measure.py
-* Terminal pairs as in the mismatch sweep, each its own column; wrdata writes
-* a time column before each vector's column.
-let output_ds = abs(v(xapplication.xamplifier.mid) - v(xapplication.vsspa_pad))
-let output_dg = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.gate))
-let output_gs = abs(v(xapplication.xamplifier.gate) - v(xapplication.vsspa_pad))
-let replica_ds = abs(v(xapplication.xamplifier.xcore.replica_mid) - v(xapplication.vsspa_pad))
-let replica_dg = abs(v(xapplication.xamplifier.xcore.replica_mid) - v(xapplication.xamplifier.xcore.irep))
-let replica_gs = abs(v(xapplication.xamplifier.xcore.irep) - v(xapplication.vsspa_pad))
-let driver_ds = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.vss_pad))
-let driver_dg = abs(v(xapplication.xamplifier.xdriver.mid) - v(xapplication.xamplifier.xdriver.gate))
-let driver_gs = abs(v(xapplication.xamplifier.xdriver.gate) - v(xapplication.vss_pad))
-let driver_replica_gs = abs(v(xapplication.xamplifier.idrv) - v(xapplication.vss_pad))
+* Terminal pairs, each its own column; wrdata writes a time column before
+* each vector's column.
+.include lv_pairs.spice
 let hv_output_dg = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.vcaso))
 let hv_output_gs = abs(v(xapplication.xamplifier.vcaso) - v(xapplication.xamplifier.mid))
 let hv_driver_dg = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.vcasd))
 let hv_driver_gs = abs(v(xapplication.xamplifier.vcasd) - v(xapplication.xamplifier.xdriver.mid))
 let hv_output_ds = abs(v(xapplication.vddpa_pad) - v(xapplication.xamplifier.mid))
 let hv_driver_ds = abs(v(xapplication.xamplifier.xdriver.drain) - v(xapplication.xamplifier.xdriver.mid))
-* The protection's own lv follower, its hv tap follower and its input shunt
-let detect_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.hold_mid))
-let detect_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.mid))
-let detect_gs = abs(v(xapplication.xamplifier.mid) - v(xapplication.xamplifier.xprotect.hold_mid))
-let detect_db = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.vsspa_pad))
-let detect_sb = abs(v(xapplication.xamplifier.xprotect.hold_mid) - v(xapplication.vsspa_pad))
-* The MID reference follower, gate on its filter and bulk on VSSPA
-let reference_ds = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_mid))
-let reference_dg = abs(v(xapplication.xamplifier.xprotect.feed) - v(xapplication.xamplifier.xprotect.reference_gate))
-let reference_gs = abs(v(xapplication.xamplifier.xprotect.reference_gate) - v(xapplication.xamplifier.xprotect.reference_mid))
-let reference_gb = abs(v(xapplication.xamplifier.xprotect.reference_gate) - v(xapplication.vsspa_pad))
-let reference_sb = abs(v(xapplication.xamplifier.xprotect.reference_mid) - v(xapplication.vsspa_pad))
+* The protection's hv tap follower and its input shunt
 let hv_tap_dg = abs(v(xapplication.vdd_pad) - v(xapplication.xamplifier.xprotect.tap))
 let hv_tap_gs = abs(v(xapplication.xamplifier.xprotect.tap) - v(xapplication.xamplifier.xprotect.hold))
 let hv_shunt_dg = abs(v(xapplication.xamplifier.xprotect.ctrl) - v(xapplication.rfin_pad))
