@@ -35,7 +35,7 @@ Xreference_cap REFERENCE VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the hold node,
 * filter to VSSPA.
 Xdetect_mid FEED MID HOLD_MID VSSPA sg13_lv_nmos w=16u l=0.13u ng=1 ; wide, so that it reads MID's narrow peaks
 Xhold_mid HOLD_MID VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the tap's hold node
-Xreference_mid FEED REFERENCE_GATE REFERENCE_MID VSSPA sg13_lv_nmos w=2u l=0.13u ng=1 ; an eighth of the follower: MID trips near 1.33 V at ff_cold, and into 50 ohm at 0 dBm its source sits 0.05 V over the MID hold node there and 0.03 V at ff, 2.2 V, 85 C
+Xreference_mid FEED REFERENCE_GATE REFERENCE_MID VSSPA sg13_lv_nmos w=2u l=0.13u ng=1 ; an eighth of the follower: MID trips near 1.35 V at ff_cold, and into 50 ohm at 0 dBm its source sits about 0.05 V over the MID hold node there and 0.03 V at ff, 2.2 V, 85 C
 Xreference_mid_cap REFERENCE_MID VSSPA cap_cmim w=18u l=18u ; 0.48 pF, as the MID hold node
 
 * Drain tap

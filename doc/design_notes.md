@@ -358,3 +358,9 @@ Fix: the lv rating into 3:1 is withdrawn, with the devices that the table's lv c
 What failed: trimmed at 27 C and 2.0 V and held at ff, 2.2 V, 85 C, three of ten samples read 6.22% to 6.29% off the 7.0 mA target (`signoff sim` of `trim` at ff_cold and 85 C, schematic bias). `iq_trim` ran only at the four corners, where ff is at -20 C.
 Cause: at code 16 `trim_drift` there split the held-code drift into IREF +3.12%, the DAC +0.12% and the replica-to-stack ratio +1.10%, +4.38% in all, on top of up to half an LSB of rounding. IREF rose 1.9% from 2.0 to 2.2 V, because the drains of XflatN2 and of the IREF sink followed the supply.
 Fix: a 22 kohm rppd under XflatP1's drain makes `flat_cascode`, 0.43 V over XflatN1's gate, and 1 um cascodes on it hold both drains near 0.4 V; IREF now rises 0.4% from 2.0 to 2.2 V. The rsil and rppd mix moved from 198 and 8.9 um to 210 and 8.6 um, so that IREF falls a little when hot against the ratio's rise at ff: at tt and 2.0 V IREF reads +1.54% at -20 C and +0.66% at 85 C against 27 C (+0.83% and +1.21% before). `trim_drift` at ff, 2.2 V, 85 C reads IREF +1.30%, DAC +0.13% and ratio +1.07%, +2.51% in all, and the ten samples there read 0.22 to 4.52%; with the old mix the worst read 4.96%. At 1.8 V and ss_cold XflatP1 keeps 0.52 V, the core cascode 0.43 V and the sink cascode 0.45 V, and `feed_headroom` reads 0.484 V there. Trials that failed: a cascode on the IREF sink alone, gate on VCASD, cut the supply rise only to 1.31% at tt and leaves too little headroom at ss_cold by calculation; a cascode on XflatN2 alone from a fixed 1.0 V cut it to 1.04% but lowered the core current 7.4% and doubled its rise from 27 to 85 C; a cascode on XflatP1 alone cut it to 1.73%, and PMOS and NMOS cascodes together do not fit at 1.8 V. The new devices move the fixed-seed draws of every later device, so samples before and after differ one by one; over 12 seeds at tt (an operating-point probe of `pa_bias` and `pa_core`) the untrimmed spread of IREF went from 3.58% to 3.20%. The protection's trips moved with the draws: at ff_cold the MID trip reads 1.330 to 1.365 V and the drain trip 2.377 to 2.491 V, and at ss_cold the MID trip 1.407 to 1.426 V (`runs/protect_threshold.md`). The threshold bench had tied IREF to VDD, which held the new sink cascode at 1.8 V drain-source; there its time step fell to a third, each point cost eight times as much, and some samples stopped on a time step too small, so the bench now loads IREF with a copy of the DAC's reference diode.
+
+## The input-rise bench ran without its trim
+
+What failed: the first run of `bench/input_rise.spice` read the lv pairs at code 16, because the deck did not save the VDDPA current, so the trim search's readings failed ("no such vector") and `alterparam code=` got no value; signoff reported the row as not measured.
+Cause: the trim search needs i(vvddpa), which each deck that includes it must save.
+Fix: the deck saves i(vvddpa), and the recorded run trims to code 6 at ff_cold.
