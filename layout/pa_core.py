@@ -97,6 +97,7 @@ UNIT_GAP = 0.6          # between DAC source PCells
 LOGIC_PITCH = 3.5       # between logic columns
 SIDE_GAP = 2.0          # between the hv NMOS devices beside the logic
 SWITCH_WELL_SPACE = 2.0  # between switch wells of different nets
+DRAIN_SPACE = 5.0       # between drain strips, TopMetal2 (TM2.bR)
 
 # The ladder of unit sources in two rows: the weight of each slot, None for a dummy
 # Each row mirrors the other about the array centre, and the one-unit weight sits
@@ -323,9 +324,13 @@ for gate, placed in gate_groups:
 # Each row is one PCell of several devices' fingers; each device has its own
 # gate strap and its own stopper resistor to the VCASO bar.
 # The drain's TopMetal2 is cut into strips narrower than the width that needs slits.
+# Strips wider than 5 um that run side by side for more than 50 um need 5 um
+# between them (layout rules, section 5.25, TM2.bR); the run here is 51 um.
 count = math.ceil(hv_width / 25.0)
-width = (hv_width - 2.5 * (count - 1)) / count
-drain_strips = [(XH + index * (width + 2.5), XH + index * (width + 2.5) + width) for index in range(count)]
+width = (hv_width - DRAIN_SPACE * (count - 1)) / count
+drain_strips = [(XH + index * (width + DRAIN_SPACE), XH + index * (width + DRAIN_SPACE) + width) for index in range(count)]
+# The kit's deck, as signoff runs it, reports no TM2.bR space, so this stands in.
+assert width <= 5.0 or YA + hv_finger - YB <= 50.0 or DRAIN_SPACE >= 5.0, "drain strips closer than TM2.bR"
 hv_rows = []
 vcaso_bars = []
 for row, (bottom, flip) in enumerate([(YA, False), (YB, True)]):

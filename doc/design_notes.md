@@ -364,3 +364,9 @@ Fix: a 22 kohm rppd under XflatP1's drain makes `flat_cascode`, 0.43 V over Xfla
 What failed: the first run of `bench/input_rise.spice` read the lv pairs at code 16, because the deck did not save the VDDPA current, so the trim search's readings failed ("no such vector") and `alterparam code=` got no value; signoff reported the row as not measured.
 Cause: the trim search needs i(vvddpa), which each deck that includes it must save.
 Fix: the deck saves i(vvddpa), and the recorded run trims to code 6 at ff_cold.
+
+## The drain strips stood too close on TopMetal2
+
+What failed: the two TopMetal2 drain strips of `pa_core`, each 19.65 um wide, stood 2.5 um apart over a run of 50.96 um, where the layout rules (section 5.25, TM2.bR) ask 5.0 um beside a line wider than 5.0 um over a run of more than 50.0 um. A KLayout run outside the sign-off found it at (20.9, 25.48), the middle of the gap.
+Cause: the strips were spaced by the plain TopMetal2 space, TM2.b (2.0 um). The kit's KLayout deck, as `signoff run` starts it with the recommended rules on, reports nothing there: its TM2.bR measures TopMetal2 against the wide part of TopMetal2 itself, and that separation finds no pair. Two separate 10 um lines 2.5 um apart over 60 um pass its `topmetal2` table too.
+Fix: `DRAIN_SPACE` of 5.0 um in `layout/pa_core.py`, so the strips are 18.4 um wide, and the script stops when strips wider than 5 um over a run longer than 50 um stand closer. KLayout's plain space check on the merged TopMetal2 now finds no gap under 5.0 um. The extracted wiring from DRAIN to VSSPA fell from 36.5 to 35.6 fF, and the whole wiring from 2103 to 2102 fF.
