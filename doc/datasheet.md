@@ -56,7 +56,7 @@ Every figure below was simulated in exactly this circuit (`bench/pa_application.
 
 ## Layout
 
-The drawn core `pa_core` (output stack, replica and trim DAC) is 289.5 by 202.2 um. It passes the kit's KLayout DRC with no error and matches its schematic in netgen (`signoff run signoff/pa_core.toml`). Only the core is drawn: the driver, the bias, the DC blocks, the VDD bypass and the pads are schematics, so this release gives no outline of the whole macro. The picture is written by `doc/layout_plot.py`.
+The drawn core `pa_core` (output stack, replica and trim DAC) is 289.5 by 202.2 um. It passes the kit's KLayout DRC with no error (that deck's TM2.bR reports no pair of lines; the drain strips are drawn 5.0 um apart to meet it) and matches its schematic in netgen (`signoff run signoff/pa_core.toml`). Only the core is drawn: the driver, the bias, the DC blocks, the VDD bypass and the pads are schematics, so this release gives no outline of the whole macro. The picture is written by `doc/layout_plot.py`.
 
 ![pa_core layout](pa_core_layout.png)
 
