@@ -52,7 +52,7 @@ You mount the die with 1 nH bond wires on every pad: three on VSS, four on VSSPA
 
 ## Results
 
-Each figure below comes from `.ci/run` in a clean clone at commit ed9024d, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot`, `iq_trim_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
+Each figure below comes from `.ci/run` in a clean clone at commit bd9e3b0, whose `signoff run signoff/ikastack.toml` simulated the extracted pa_core with the driver, the bias and the load protection as schematics. Each cell is the worst value at that corner, over the ten mismatch samples of `iq_trim` and the two temperatures of `startup`. The `lv_stress_hot`, `iq_trim_hot` and `pae_hot` figures are taken at ff and 2.2 V, but at 85 C. The rows `imd3`, `imd3_tt` and `model_p1db` come from the envelope model, with tables that the same run made from the transistors at each corner. The table is written by `python3 doc/results_table.py --values VALUES` from the run's `values.csv`, and `doc/datasheet.md` gives the same run as least, typical and greatest values.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Met | Source |
 |---|---|---|---|---|---|---|---|
@@ -68,13 +68,13 @@ Each figure below comes from `.ci/run` in a clean clone at commit ed9024d, whose
 | quiescent_power | at most 40 mW | 23.3 |  |  |  | yes | extracted pa_core |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | yes | extracted pa_core |
 | imd3 | at most -30 dBc | -41.4 | -42.7 | -42.7 | -39.6 | yes | model, tables from extracted pa_core |
-| model_p1db | at most 0.5 dB | 0.0851 | 0.103 | 0.0946 | 0.0146 | yes | model, tables from extracted pa_core |
+| model_p1db | at most 0.5 dB | 0.0848 | 0.101 | 0.0948 | 0.0147 | yes | model, tables from extracted pa_core |
 | h2 | at most -35 dBc | -32.3 | -32.4 | -32.9 | -32.4 | stretch, missed | extracted pa_core |
-| am_pm | at most 3 deg | 2.59 | 1.72 | 1.87 | 3.52 | stretch, missed | extracted pa_core |
+| am_pm | at most 3 deg | 2.59 | 1.72 | 1.87 | 3.51 | stretch, missed | extracted pa_core |
 | feed_headroom | at least 0.3 V | 0.708 |  | 0.484 |  | yes | extracted pa_core |
 | stack_current | at least 45 mA |  |  | 105 |  | yes | extracted pa_core |
 | disabled_current | at most 1 uA | 0.0241 | 0.0186 | 0.00413 | 0.028 | yes | extracted pa_core |
-| lv_disabled | at most 1.5 V | 0.126 | 0.0779 | 0.108 | 0.178 | yes | extracted pa_core |
+| lv_disabled | at most 1.5 V | 0.126 | 0.0778 | 0.108 | 0.178 | yes | extracted pa_core |
 | lv_stress_hot | at most 1.5 V |  |  |  | 1.43 | yes | extracted pa_core |
 | iq_trim_hot | at most 6 % |  |  |  | 4.52 | yes | extracted pa_core |
 | pae_hot | at least 20 % |  |  |  | 20.6 | yes | extracted pa_core |
@@ -82,7 +82,7 @@ Each figure below comes from `.ci/run` in a clean clone at commit ed9024d, whose
 | mismatch_lv | at most 1.5 V |  |  |  | 1.39 | yes | extracted pa_core |
 | mismatch_hv_gate | at most 3.3 V |  |  |  | 3.02 | yes | extracted pa_core |
 | mismatch_hv_ds | at most 4.2 V |  |  |  | 3.79 | yes | extracted pa_core |
-| protect_overshoot | at most 10 % |  |  |  | 1.48 | yes | extracted pa_core |
+| protect_overshoot | at most 10 % |  |  |  | 1.36 | yes | extracted pa_core |
 | protect_drain_trip | at least 2.2 V |  |  |  | 2.38 | yes | extracted pa_core |
 | protect_mid_trip | at least 1.21 V |  |  |  | 1.33 | yes | extracted pa_core |
 
@@ -110,13 +110,13 @@ The cell is 290 by 202 um. The output stack is at the top: the lv array (two sho
 
 The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by the maximum current densities of the SG13G2 process specification (section 2.15). A shared MID strip of the lv array carries 1.6 mA at the peak, half through each end, so its Metal2 ends beyond the active are 0.45 um wide (0.9 mA).
 
-`signoff/pa_core.toml` judges the core alone. The last `signoff run signoff/pa_core.toml` ended SIGNOFF PASS with these results:
+`signoff/pa_core.toml` judges the core alone. Its `signoff run` in the clean CI run at bd9e3b0 ended SIGNOFF PASS with these results:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no error; its TM2.bR reports no pair of lines (see below) |
 | LVS, netgen | match |
-| Extracted wiring capacitance | 2095 fF |
+| Extracted wiring capacitance | 2102 fF |
 | Area | 58,535 um2 |
 | stack_current, extracted, 0.8 V drain, lv gate at 1.2 V | 103.3 mA at ss_cold (at least 45 mA) |
 | Planted fault `tests/faults/replica_drain_to_mid.patch` | caught by LVS |
@@ -133,7 +133,7 @@ Every RF bench runs the same search in ngspice (`bench/trim_search.spice`) befor
 
 ## Turn-on and settling
 
-After the EN edge the output settles within 0.2 dB in 0.36 to 0.66 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench runs the supply ramp and the enable edge as two parts at once (`bench/segments.py`), reads its output over the 20 cycles that end 1.05 us after the edge, and again 0.25 us earlier: at ss_hot the earlier window reads 0.033 dB lower, and the row's window is within 0.001 dB of the window that ended 1.25 us after the edge at 1d80815. The `rf` bench runs its sweep as two segments at once (`bench/segments.py`): -19 to -9 dBm, and -6 to 0 dBm, whose first step lasts 0.15 us longer because its bias starts from RF off. Each step lasts 0.2 us and its last 10 cycles are read; steps of 0.1 us read P1dB up to 0.2 dB low (`doc/design_notes.md`). Against the sequential sweep at 1d80815, P1dB moved by 0.012 dB at most, PAE by 0.002 points and the stresses by 0.0001 V at tt, ss_hot and ff_cold.
+After the EN edge the output settles within 0.2 dB in 0.38 to 0.67 us (the `function` bench prints this as turn_on_us at every corner). The `function` bench runs the supply ramp and the enable edge as two parts at once (`bench/segments.py`), reads its output over the 20 cycles that end 1.05 us after the edge, and again 0.25 us earlier: at ss_hot the earlier window reads 0.033 dB lower, and the row's window is within 0.001 dB of the window that ended 1.25 us after the edge at 1d80815. The `rf` bench runs its sweep as two segments at once (`bench/segments.py`): -19 to -9 dBm, and -6 to 0 dBm, whose first step lasts 0.15 us longer because its bias starts from RF off. Each step lasts 0.2 us and its last 10 cycles are read; steps of 0.1 us read P1dB up to 0.2 dB low (`doc/design_notes.md`). Against the sequential sweep at 1d80815, P1dB moved by 0.012 dB at most, PAE by 0.002 points and the stresses by 0.0001 V at tt, ss_hot and ff_cold.
 
 ## Time steps
 
@@ -222,29 +222,29 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit ed9024d with an empty HOME it ended SIGNOFF PASS for both configurations, with 348 unit tests passed, in 21 min 28 s on 8 cores and 115.1 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (7.02 ms there, so that machine is priced 1.85 times) and prints the whole run at that price:
+In a clean clone at commit bd9e3b0 with an empty HOME it ended SIGNOFF PASS for both configurations, with 348 unit tests passed, in 25 min 15 s on 8 cores and 145.8 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (9.38 ms there, so that machine is priced 1.39 times) and prints the whole run at that price:
 
-| Quantity | Budget | Run at ed9024d, priced |
+| Quantity | Budget | Run at bd9e3b0, priced |
 |---|---|---|
-| CPU time | 150 min | 214.8 min |
-| Wall time on 8 cores | 25 min | 39.8 min |
-| Longest ngspice run | 10 min | 11.3 min (`protect`, 49,166 points) |
+| CPU time | 150 min | 203.6 min |
+| Wall time on 8 cores | 25 min | 35.0 min |
+| Longest ngspice run | 10 min | 11.3 min (`protect`, 49,286 points) |
 
 The budget is not met, and `signoff/pending` lists it (`ci:budget`): `rf`, `function` and `model` each simulate the circuit at every corner, because each locked row reads the bench that its figure names. `runs/segments_comparison.md` compares every figure of those benches before and after they became segments. The table of that run, as `doc/budget_table.py` wrote it from the CPU time and points that each ngspice run prints (`bench/cpu_time.sh`):
 
 | Bench | Runs | Time points a run | CPU time a run | CPU time a point | CPU time in all |
 |---|---|---|---|---|---|
-| function | 4 | 37,631 | 269 s | 7.1 ms | 17.9 min |
-| headroom | 2 | 0 | 105 s | no transient | 3.5 min |
-| idle | 1 | 240 | 6 s | 24.7 ms | 0.1 min |
-| model | 4 | 45,712 | 319 s | 7.0 ms | 21.2 min |
-| protect | 1 | 49,166 | 366 s | 7.4 ms | 6.1 min |
-| protect_threshold | 10 | 0 | 28 s | no transient | 4.6 min |
-| rf | 5 | 58,459 | 407 s | 7.0 ms | 33.9 min |
-| sp | 4 | 0 | 5 s | no transient | 0.4 min |
-| startup | 8 | 2,959 | 18 s | 6.2 ms | 2.4 min |
-| trim | 50 | 291 | 8 s | 28.5 ms | 6.9 min |
-| all | 89 | 713,312 in all | | | 97.1 min |
+| function | 4 | 37,634 | 358 s | 9.5 ms | 23.8 min |
+| headroom | 2 | 0 | 136 s | no transient | 4.5 min |
+| idle | 1 | 240 | 7 s | 27.9 ms | 0.1 min |
+| model | 4 | 45,704 | 423 s | 9.3 ms | 28.2 min |
+| protect | 1 | 49,286 | 491 s | 10.0 ms | 8.2 min |
+| protect_threshold | 10 | 0 | 26 s | no transient | 4.3 min |
+| rf | 5 | 58,466 | 545 s | 9.3 ms | 45.4 min |
+| sp | 4 | 0 | 6 s | no transient | 0.4 min |
+| startup | 8 | 2,959 | 23 s | 7.8 ms | 3.1 min |
+| trim | 50 | 291 | 9 s | 30.6 ms | 7.4 min |
+| all | 89 | 713,446 in all | | | 125.5 min |
 
 
 `rf` runs two segments of its sweep at once (-19 to -9 dBm, and -6 to 0 dBm) and reads h2 from the sweep; `function` runs its supply ramp and its enable edge at once; `model` runs its sweep in four segments and its codes at 10 ns. The rest of the CPU time is the planted faults (one `model` run, eight `startup` runs and ten `protect_threshold` runs), the unit tests, the model's Icarus Verilog and Verilator runs, the extraction and the drawn core's own sign-off. You price a new run as its time points times 13 ms. `.ci/install` installs pytest (from Debian's packages where the machine's Python refuses pip), and Icarus Verilog and Verilator from Debian's packages where the machine lacks them.

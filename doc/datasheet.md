@@ -89,7 +89,7 @@ Until the protection acts the stack sees its unprotected peaks, which the drain 
 
 ## Performance
 
-Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit ed9024d, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
+Every figure comes from the `signoff run signoff/ikastack.toml` of `.ci/run` in a clean clone at commit bd9e3b0, which simulated the drawn core as extracted from its layout (`pa_core`) with the driver, the bias and the load protection as schematics, at four corners:
 
 | Corner | Devices | VDD and VDDPA | Temperature | Passives |
 |---|---|---|---|---|
@@ -113,18 +113,18 @@ Min and Max run over every corner, over ten fixed-seed mismatch samples at each 
 | quiescent_power | Quiescent supply power, enabled with RF off, at 2.0 V and 27 C | 23.3 | 23.3 | 23.3 | at most 40 mW | extracted pa_core |
 | startup | Bias reference current after a 1 ms supply ramp, as a share of its current when started by an initial condition | 1 |  | 1 | at least 0.95 | extracted pa_core |
 | imd3 | IMD3, two tones 200 kHz apart at 4 dBm total output, from the model | -42.7 | -41.4 | -39.6 | at most -30 dBc | model, tables from extracted pa_core |
-| model_p1db | Model P1dB against the transistors, absolute difference | 0.0146 | 0.0851 | 0.103 | at most 0.5 dB | model, tables from extracted pa_core |
+| model_p1db | Model P1dB against the transistors, absolute difference | 0.0147 | 0.0848 | 0.101 | at most 0.5 dB | model, tables from extracted pa_core |
 | h2 | Second harmonic at 10 dBm output | -32.9 | -32.3 | -32.3 | at most -35 dBc (stretch) | extracted pa_core |
-| am_pm | AM/PM, phase change from small signal up to P1dB | 1.72 | 2.59 | 3.52 | at most 3 deg (stretch) | extracted pa_core |
+| am_pm | AM/PM, phase change from small signal up to P1dB | 1.72 | 2.59 | 3.51 | at most 3 deg (stretch) | extracted pa_core |
 | feed_headroom | Least headroom of the DAC, IREF and IDRV feeds, at codes 0, 8, 24 and 31 | 0.484 | 0.708 | 0.708 | at least 0.3 V | extracted pa_core |
 | stack_current | Output stack current at 0.8 V drain with the lv gate at 1.2 V | 105 |  | 105 | at least 45 mA | extracted pa_core |
 | disabled_current | Supply current with EN low after the supply ramp, VDD and VDDPA together | 0.00413 | 0.0241 | 0.028 | at most 1 uA | extracted pa_core |
-| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0779 | 0.126 | 0.178 | at most 1.5 V | extracted pa_core |
+| lv_disabled | Largest voltage across a terminal pair of a signal-path sg13_lv device during the ramp with EN low | 0.0778 | 0.126 | 0.178 | at most 1.5 V | extracted pa_core |
 | iq_trim_hot | Output-stage quiescent current after trim, error from its target, fast devices at 2.2 V and 85 C | 0.221 |  | 4.52 | at most 6 % | extracted pa_core |
 | mismatch_lv | Largest sg13_lv terminal-pair voltage, the protection's own follower included, 1 us after full input into 3:1 at 135 deg | 1.39 |  | 1.39 | at most 1.5 V | extracted pa_core |
 | mismatch_hv_gate | Largest sg13_hv gate-to-terminal voltage, the protection's own included, 1 us after full input into 3:1 at 135 deg | 3.02 |  | 3.02 | at most 3.3 V | extracted pa_core |
 | mismatch_hv_ds | Largest sg13_hv drain-source voltage 1 us after full input into 3:1 at 135 deg | 3.79 |  | 3.79 | at most 4.2 V | extracted pa_core |
-| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.48 |  | 1.48 | at most 10 % | extracted pa_core |
+| protect_overshoot | Overshoot of the output envelope after a 1 dB rise of the source, the loop closed, into 3:1 at 135 deg | 1.36 |  | 1.36 | at most 10 % | extracted pa_core |
 | protect_drain_trip | Drain swing at which the protection trips, MID quiet | 2.38 |  | 2.49 | at least 2.2 V | extracted pa_core |
 | protect_mid_trip | MID peak at which the protection trips, drain quiet | 1.33 |  | 1.36 | at least 1.21 V | extracted pa_core |
 
@@ -134,11 +134,11 @@ Other figures of the same run:
 
 | Figure | Min | Max | Where |
 |---|---|---|---|
-| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.37 us (ff_cold) | 0.66 us (ss_hot) | `function` |
-| Largest sg13_hv gate-oxide voltage at full output | | 2.55 V (ff_cold); without the protection, 2.55 V, 0.002 V from its value at 13.5 and 6.75 ps | `rf` |
-| Largest sg13_hv drain voltage at full output | | 4.36 V (ff_cold); without the protection, 4.38 V, 0.001 V from its value at 13.5 and 6.75 ps | `rf` |
-| P1dB of the model, against the transistors of the same sweep | 11.44 against 11.51 dBm (ss_hot) | 16.62 against 16.63 dBm (ff_cold) | `model` |
-| PAE at 10 dBm of the model, against the transistors of the same sweep | 22.0% against 22.1% (ff_cold) | 29.1% against 29.1% (ss_cold) | `model` |
+| Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.38 us (ff_cold) | 0.67 us (ss_hot) | `function` |
+| Largest sg13_hv gate-oxide voltage at full output | | 2.45 V (ff_cold); before the load protection and the cascoded bias, 2.55 V, within 0.002 V at 13.5 and 6.75 ps (`runs/time_step_rf_ff_cold.md`) | `rf` |
+| Largest sg13_hv drain voltage at full output | | 4.31 V (ff_cold); before the load protection and the cascoded bias, 4.38 V, within 0.001 V at 13.5 and 6.75 ps (`runs/time_step_rf_ff_cold.md`) | `rf` |
+| P1dB of the model, against the transistors of the same sweep | 11.25 against 11.35 dBm (ss_hot) | 16.61 against 16.62 dBm (ff_cold) | `model` |
+| PAE at 10 dBm of the model, against the transistors of the same sweep | 21.9% against 22.0% (ff_cold) | 28.9% against 28.9% (ss_cold) | `model` |
 
 The plots below come from the same run, drawn by `python3 doc/plots.py` from its spec folder. The output, gain and PAE against the input power of the `rf` runs:
 
