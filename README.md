@@ -121,7 +121,7 @@ The drain and VSSPA carry the 40 mA peak on TopMetal1 and TopMetal2, sized by th
 | stack_current, extracted, 0.8 V drain, lv gate at 1.2 V | 103.3 mA at ss_cold (at least 45 mA) |
 | Planted fault `tests/faults/replica_drain_to_mid.patch` | caught by LVS |
 
-The deck's recommended rule TM2.bR (5.0 um beside a TopMetal2 line wider than 5.0 um over a run of more than 50.0 um) measures TopMetal2 against its own wide part and reports no pair, even two separate lines 2.5 um apart. The two drain strips, the only TopMetal2 lines that long, are drawn 5.0 um apart, and `layout/pa_core.py` stops when strips that wide and long stand closer.
+The deck's recommended rule TM2.bR (5.0 um beside a TopMetal2 line wider than 5.0 um over a run of more than 50.0 um) measures TopMetal2 against its own wide part and reports no pair, even two separate lines 2.5 um apart. TopMetal2 is two shapes, the drain strips, the first joined to the snubber's 10 um bus. The strips are drawn 5.0 um apart, and `layout/pa_core.py` stops when strips that wide and long stand closer. KLayout's plain space check of 5.0 um on the merged TopMetal2, run by hand on the GDS of the clean CI run at bd9e3b0 and not in CI, found no gap.
 
 The rows of `signoff/ikastack.toml` simulate the extracted core (its `[[cell]]` entry gives the layout), with the driver and the bias as schematics. The extraction simulates each cascode finger on its own, with the model's gate resistance on each, and adds 231 fF from DRAIN to MID, so the extracted core first read Rollett K of 0.02 at ff_cold. The drain snubber brought K to 1.38 or more; `doc/design_notes.md` gives the trials. signoff's reports say "on the schematic" for these rows, because two of the three cells are schematics. The extracted core has 277 transistors against 45 in its schematic, and a transient time point of the whole circuit costs about 7 ms of CPU time on it (the budget table below).
 
