@@ -141,7 +141,7 @@ The `rf`, `function` and `model` benches use the trapezoidal rule, because Gear'
 
 | Record | What it shows |
 |---|---|
-| `runs/time_step_rf_ff_cold.md` | the sweep at 27, 13.5 and 6.75 ps: P1dB within 0.015 dB, PAE 0.016 points, the lv peak 0.004 V and both hv peaks 0.002 V, h2 of the sweep 0.42 dB |
+| `runs/time_step_rf_ff_cold.md` | the sweep at 27, 13.5 and 6.75 ps: P1dB within 0.009 dB, PAE 0.010 points, both hv peaks 0.001 V, h2 of the sweep 0.40 dB; the lv peak, every pair counted, reads 1.429 V at 27 ps against 1.419 and 1.418 V, so the CI figure at ff_cold reads 0.010 V high |
 | `runs/time_step_h2_ff_cold.md` | h2 in its own run at 13.5, 6.75 and 3.4 ps: -32.92, -32.85 and -32.88 dBc |
 | `runs/time_step_function_tt.md` | the `function` output at 36 and 18 ps, 0.004 dB apart |
 | `runs/step_time_rf_ss_hot.md` | the sweep with 0.2 and 0.4 us steps |

@@ -71,7 +71,7 @@ The design was simulated up to these values and no further. Stay inside them.
 | Temperature | -20 to 85 C |
 | Rise of the RF input envelope from -25 to 0 dBm available | 500 ns at the fastest |
 
-Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any terminal pair, bulk included, of any sg13_lv device stays under 1.5 V: 1.43 V at most, the output device's drain-to-gate pair with fast devices (rows `lv_stress` and `lv_stress_hot` of the CI run below). The sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked. Until the output gate bias settles after a drive step, the lv pairs read higher: with the input rising linearly in dBm from -25 to 0 dBm available in 500 ns at ff_cold, the largest lv pair, the output device's drain-to-gate, reads 1.46 V from the start of the rise and 1.43 V once settled (`make input_rise`, `runs/input_rise.md`, 27 ps; 0.003 and 0.010 V lower at 13.5 ps, and the settled figure 0.002 V lower 0.2 us earlier, `runs/input_rise_settling.md`). Faster rises were not run, so ramp the input over at least 500 ns.
+Into 50 ohm at 2.2 V and 0 dBm input the largest voltage across any terminal pair, bulk included, of any sg13_lv device stays under 1.5 V: 1.43 V at most, the output device's drain-to-gate pair with fast devices (rows `lv_stress` and `lv_stress_hot` of the CI run below, at 27 ps; at ff_cold it reads 0.010 V lower at 13.5 ps, `runs/time_step_rf_ff_cold.md`). The sg13_hv gate oxide and drain stay under the 3.3 V and 5.3 V of the SG13G2 process specification (section 2.4). Above 2.2 V or 0 dBm this was not checked. Until the output gate bias settles after a drive step, the lv pairs read higher: with the input rising linearly in dBm from -25 to 0 dBm available in 500 ns at ff_cold, the largest lv pair, the output device's drain-to-gate, reads 1.46 V from the start of the rise and 1.43 V once settled (`make input_rise`, `runs/input_rise.md`, 27 ps; 0.003 and 0.010 V lower at 13.5 ps, and the settled figure 0.002 V lower 0.2 us earlier, `runs/input_rise_settling.md`). Faster rises were not run, so ramp the input over at least 500 ns.
 
 ## Load mismatch
 
@@ -135,8 +135,8 @@ Other figures of the same run:
 | Figure | Min | Max | Where |
 |---|---|---|---|
 | Turn-on time, from the EN edge until the output stays within 0.2 dB | 0.38 us (ff_cold) | 0.67 us (ss_hot) | `function` |
-| Largest sg13_hv gate-oxide voltage at full output | | 2.45 V (ff_cold); before the load protection and the cascoded bias, 2.55 V, within 0.002 V at 13.5 and 6.75 ps (`runs/time_step_rf_ff_cold.md`) | `rf` |
-| Largest sg13_hv drain voltage at full output | | 4.31 V (ff_cold); before the load protection and the cascoded bias, 4.38 V, within 0.001 V at 13.5 and 6.75 ps (`runs/time_step_rf_ff_cold.md`) | `rf` |
+| Largest sg13_hv gate-oxide voltage at full output | | 2.45 V (ff_cold), within 0.001 V at 13.5 and 6.75 ps (`runs/time_step_rf_ff_cold.md`) | `rf` |
+| Largest sg13_hv drain voltage at full output | | 4.31 V (ff_cold), within 0.001 V at 13.5 and 6.75 ps (`runs/time_step_rf_ff_cold.md`) | `rf` |
 | P1dB of the model, against the transistors of the same sweep | 11.25 against 11.35 dBm (ss_hot) | 16.61 against 16.62 dBm (ff_cold) | `model` |
 | PAE at 10 dBm of the model, against the transistors of the same sweep | 21.9% against 22.0% (ff_cold) | 28.9% against 28.9% (ss_cold) | `model` |
 
