@@ -370,3 +370,9 @@ Fix: the deck saves i(vvddpa), and the recorded run trims to code 6 at ff_cold.
 What failed: the two TopMetal2 drain strips of `pa_core`, each 19.65 um wide, stood 2.5 um apart over a run of 50.96 um, where the layout rules (section 5.25, TM2.bR) ask 5.0 um beside a line wider than 5.0 um over a run of more than 50.0 um. A KLayout run outside the sign-off found it at (20.9, 25.48), the middle of the gap.
 Cause: the strips were spaced by the plain TopMetal2 space, TM2.b (2.0 um). The kit's KLayout deck, as `signoff run` starts it with the recommended rules on, reports nothing there: its TM2.bR measures TopMetal2 against the wide part of TopMetal2 itself, and that separation finds no pair. Two separate 10 um lines 2.5 um apart over 60 um pass its `topmetal2` table too.
 Fix: `DRAIN_SPACE` of 5.0 um in `layout/pa_core.py`, so the strips are 18.4 um wide, and the script stops when strips wider than 5 um over a run longer than 50 um stand closer. KLayout's plain space check on the merged TopMetal2 now finds no gap under 5.0 um. The extracted wiring from DRAIN to VSSPA fell from 36.5 to 35.6 fF, and the whole wiring from 2103 to 2102 fF.
+
+## The lv peak at full output under-resolved at 27 ps
+
+What failed: with every lv pair counted, the `rf` sweep at ff_cold reads the lv peak at 0 dBm available 1.429 V at 27 ps, against 1.419 V at 13.5 ps and 1.418 V at 6.75 ps (`runs/time_step_rf_ff_cold.md`, 1b025e2), so halving the step moves the `lv_stress` figure by 0.010 V, as much as the 0.01 V to which the tables give it. At -6 dBm and below the three steps agree within 0.0003 V, and at -3 dBm 27 ps reads 0.006 V high.
+Cause: not found. The difference appears only in compression, at the last two steps of the sweep.
+Fix: none yet. 27 ps reads the peak high, and both steps meet the 1.5 V limit. A step of 13.5 ps would double the CPU time of `rf`, which is already over the budget (`ci:budget`). The datasheet gives the 13.5 ps reading beside the row.
