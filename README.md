@@ -222,7 +222,7 @@ You set up a fresh machine and run the whole job (tests and sign-off) with:
 
     bash .ci/run
 
-In a clean clone at commit bd9e3b0 with an empty HOME it ended SIGNOFF PASS for both configurations, with 348 unit tests passed, in 25 min 15 s on 8 cores and 145.8 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (9.38 ms there, so that machine is priced 1.39 times) and prints the whole run at that price:
+In a clean clone at commit bd9e3b0 with an empty HOME it ended SIGNOFF PASS for both configurations, with 348 unit tests passed, in 25 min 15 s on 8 cores and 145.8 CPU-minutes of user time. The budget is priced at 13 ms a time point of the whole circuit with the extracted core, the slowest machine seen; `.ci/run` measures its own machine's cost a point on `rf` and `function` (9.38 ms there, so that machine is priced 1.39 times) and prints the whole run at that price. The next clean run, at 3b4e1bd, also ended SIGNOFF PASS with 348 tests, but its machine measured 14.59 ms a point, slower than the 13 ms of the price, and took 41 min 10 s and 228.6 CPU-minutes (205.3 CPU-minutes, 36.7 minutes of wall time and 12.0 minutes for its longest run at 13 ms). The table gives the run at bd9e3b0:
 
 | Quantity | Budget | Run at bd9e3b0, priced |
 |---|---|---|
